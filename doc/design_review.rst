@@ -1,0 +1,228 @@
+Design review
+=============
+
+The design under review is ``bgr_0v6``, a current-mode (Banba) reference that
+Giarb sizes for a VREF of 0.60 V from a 1.08 to 1.32 V supply over -40 to
+125 C on SKY130. Its core is a 3x3 pnp array at a ratio of 8, res_xhigh_po
+resistors R1, R2A, R2B and R3, three lvt PMOS current sources and a
+five-transistor error amplifier. The review was made on the plan (Giarb
+architecture) before any of it was built.
+
+Each row gives a case that breaks the plan as first written, its severity,
+what the plan now does about it, and the test or run that will catch it if it
+comes back. Only the project skeleton exists so far. Where the covering test
+is not written yet, the row names the step of the plan's order of work (Giarb
+architecture, section Order of work) that adds it.
+
+First review
+------------
+
+The thirteen findings are those of Design review of the plan. Their figures
+were read from that document and were not run again for this one, except the
+flat resistance in finding 2, which ``tests/cases/kit_resistor_temp.sp``
+reproduces.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 32 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - At tt, 27 C and 10 pF the pnp shot and base-current flicker noise was
+       missing from the budget. Q1 adds about 85 uVrms and Q2 about 60, so
+       the total is 160 to 177 uVrms against 150. Raising every current by
+       the 1.36 that the supply row allows only reaches 151 uVrms.
+     - high
+     - The budget carries pnp and R2 lines, with gains of 0.55 R3 at ``va``
+       and 1.55 R3 at ``vb``. Giarb characterises both pnp units and picks
+       one by noise. The small unit has about 14 times less noise current at
+       10 Hz.
+     - Per-source noise prediction against ``.noise`` (step 4). The
+       ``noise`` row (step 3).
+   * - 2
+     - ngspice drops the temperature coefficient of res_xhigh_po. A
+       0.69 x 100 um segment reads 315.4 kOhm at -40, 27 and 125 C, so the
+       hot current rise that silicon will show never appears in simulation.
+     - high
+     - Giarb sizes from what the simulator does, keeps R(T) in its tables and
+       reports a second supply-current estimate with the kit's coefficient on
+       plain resistors. The datasheet states this.
+     - ``tests/kit_resistor.test`` (exists). R(T) table test (step 2).
+       Current estimate in the sizing report (step 3).
+   * - 3
+     - The first-cut R2 was 7.7 % high, because the VBE slope at the PTAT
+       current is about -1.81 mV/K and not -1.95. R2/R1 of 10.88 gives 110 to
+       116 ppm/C at every corner, against 12 to 15 ppm/C at 10.10.
+     - medium
+     - The first cut now has R2 of about 1.09 MOhm and R3 of about 540 kOhm.
+       The TC budget has lines for the ratio, the mirror ratio and the offset
+       drift.
+     - Core solver test against a hand calculation at one point (step 3).
+       The ``tc`` row (step 3).
+   * - 4
+     - M1 and M2 sit at VDD - VBE1 and M3 at VDD - VREF. With L = 4 um the
+       ratio I3/I1 moves 2.2 % over temperature at 1.08 V (about 130 ppm/C).
+       At ss_cold_low PSRR is 38.4 dB with matched devices and 29.4 dB with
+       only M3 cascoded. L = 16 um gives the same gds as L = 8 um.
+     - high
+     - M1 to M3 are matched, the ratio term enters the core solve and the TC
+       prediction, and low-voltage cascodes go on all three where needed. The
+       OTA load runs at the current density of M1 to M3. PSRR is predicted
+       from both terms.
+     - The ``psrr`` and ``tc`` rows at every corner, and Giarb's PSRR
+       prediction (step 3).
+   * - 5
+     - At ss and sf, -40 C and 1.08 V the output-side input device of the
+       amplifier has a VDS of 0.013 to 0.08 V. The 2 to 5 mV of offset that
+       follows moves VREF by 12 to 28 mV at the cold end only.
+     - high
+     - The headroom report holds every amplifier device to 4 VT plus a margin
+       at every corner, temperature and supply that the rows run, with
+       VSG(M1) at most about 0.70 V. A level shift or a second stage is the
+       fallback.
+     - Headroom report tests with a case just past the margin (step 3). The
+       ``tc`` and ``start`` rows at the cold corners (step 3).
+   * - 6
+     - Cutting the input-pair area to an eighth may leave the noise row
+       passing. A 100 um2 pair gives 23 uVrms of flicker, and the faulted
+       total is about 146 uVrms.
+     - high
+     - Giarb predicts the faulted noise, and the fault gets a second entry on
+       Giarb's per-source check. It stays listed if the honest design does not
+       reveal it.
+     - ``pair_area_eighth`` fault entries (step 7).
+   * - 7
+     - At -40 C with high resistors R3 CL is about 7.4 us, which takes 34 us
+       to reach 1 %. With a 20 kHz loop the total is 51 to 60 us before
+       start-up is counted.
+     - medium
+     - The loop crossover stays above about 100 kHz at tt. A narrower loop is
+       no longer used to lower noise.
+     - The ``settle`` row at -40 and 125 C, every corner (step 3).
+   * - 8
+     - The gates of M1 to M4 put 2.4 to 5 pF on ``vg``. With Cc of 2 pF the
+       margin is about 59 degrees at tt and 46 at ss_cold_low. With Cc above
+       about 25 pF a cut to a quarter still leaves it above 60.
+     - medium
+     - The phase margin is computed with the gate capacitance at the worst
+       corner and predicted with Cc cut to a quarter.
+     - The ``pm`` row (step 3). The ``ccomp_quarter`` fault (step 7).
+   * - 9
+     - A start-up that senses ``va`` releases inside the dead zone. At ss and
+       -40 C, with the pnps off, Za equals Zb and the error signal is 4.5 uV at
+       ``va`` of 0.51 V, so the core can stop near a ``vref`` of 0.29 V.
+     - medium
+     - The start-up senses ``vref``. Giarb checks its release point against
+       the dead-zone edge at the cold and hot corners.
+     - The ``start`` row at -40 and 125 C, every corner (step 3). The
+       ``startup_removed`` fault (step 7).
+   * - 10
+     - The views step read sign-off figures before the sign-off run had
+       written them. On a clean checkout the datasheet and the Verilog-A fit
+       read nothing, or the previous landing's figures.
+     - medium
+     - The symbol and LEF are built before sign-off. The model and datasheet
+       are built after ``signoff run`` in the same CI job, from its report.
+     - CI order, and a datasheet that names the run behind each figure
+       (step 8).
+   * - 11
+     - CI did not fit 60 minutes on 2 cores. Two to four times the 21 to
+       31 minutes on 8 cores, plus one rebuild for each planted fault, comes
+       to 75 to 115 minutes.
+     - medium
+     - The first issue times a whole CI run and gives each step a budget. The
+       table grid is cut to what the sizer reads, and tables may be committed
+       with their generator and checked by regenerating a fixed subset.
+     - The step times of ``.ci/run`` in ``doc/ci.md``, on this machine and
+       on two cores (step 1).
+   * - 12
+     - The kit's library header swaps the meaning of sf and fs. In the models
+       sf moves pfet_01v8_lvt vth0 by -0.149 V and nfet_01v8_lvt by
+       -0.027 V, which is fast NMOS and slow PMOS.
+     - low
+     - Corners keep the kit's section names, and the documents describe them
+       by behaviour.
+     - Per-corner VGS in the tables (step 2).
+   * - 13
+     - A transistor-level sketch (small pnp, taps at 0.8, five-transistor
+       OTA, 5.9 uA, tt, 27 C) gave 182 uVrms. Twice the current gave 167,
+       four times 143, and a 40 pF load 106. Each weak-inversion source
+       integrates to about q VREF / (2 C), whatever its current. The sketch
+       also showed 53 ppm/C at tt and a false operating point at -40 C.
+     - high
+     - Capacitance at ``vref`` comes first, bounded by settling (R3 C under
+       about 8 us), then degeneration of M1 to M3, then current.
+     - The ``noise``, ``settle`` and ``start`` rows (step 3). Giarb's noise
+       prediction (step 4).
+
+Second review
+-------------
+
+A second review of the plan raised two cases about the kit resistor. Both
+were run with ngspice 45 on the kit's combined library at tt, each deck in its
+own folder with ``set ngbehavior=hsa`` and ``set num_threads=1``, and both
+hold. The two decks are kept as ``tests/cases/kit_resistor_temp.sp`` and
+``tests/cases/kit_resistor_noise.sp``. You can run them again with
+``tclsh tests/kit_resistor.test``, which checks what ngspice does today so that
+a kit or simulator update is noticed. It does not claim that this behaviour is
+correct physics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 40 7 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ``kit_resistor_temp.sp`` printed 315.449, 315.454 and 315.423 kOhm
+       at -40, 27 and 125 C, so sign-off sees flat resistors. Silicon follows
+       the kit's coefficient, which moves R1 and with it the PTAT current in
+       each pnp. VBE1 then shifts against the flat case and VREF, through
+       R3/R2, gains about 5.8 mV over the range (58 ppm/C) against a 5.9 mV
+       box. The TC row can pass in sign-off and fail on silicon.
+     - high
+     - Repeat the ``tc`` bench at every corner with plain resistors that
+       carry the kit's coefficient, and choose R2/R1 so that both results
+       meet the specification's TC row.
+     - ``tests/kit_resistor.test`` for the simulator's behaviour. The second
+       ``tc`` bench is open (step 3).
+   * - 2
+     - ngspice turns the body of res_xhigh_po into a behavioural source
+       (``b.xkit.x0.brbody``), which has no thermal noise.
+       ``kit_resistor_noise.sp`` printed 1.746 nV/rtHz for a 315.45 kOhm
+       segment, which is the noise of its two 92.07 Ohm heads (1.747 by
+       hand), against 72.31 nV/rtHz for a plain resistor of the same value
+       (72.31 from 4kTR). The resistor lines of the plan's budget (R3 18,
+       R1 44, R2A and R2B 21 uVrms, about 52 uVrms in power) are missing
+       from the simulated ``noise`` row.
+     - high
+     - A check that runs ``.noise`` with each kit resistor replaced by a
+       plain resistor of equal value, held to the specification's noise row.
+     - ``tests/kit_resistor.test`` for the simulator's behaviour. The
+       plain-resistor noise check is open (step 3).
+
+The figures of case 1 follow from the kit's own coefficients for the
+res_xhigh_po body at the tt sheet resistance of 2000 Ohm, tc1 = -2.47e-3 and
+tc2 = 2.7e-6 per K with tnom at 25 C. Against 27 C they give R(125)/R(27) =
+0.780 / 0.9951 = 0.784 and R(-40)/R(27) = 1.1720 / 0.9951 = 1.178. With VT of
+34.31 mV at 125 C and 20.09 mV at -40 C, VBE1 moves by
+34.31 mV x ln(1 / 0.784) = +8.4 mV hot and 20.09 mV x ln(1 / 1.178) = -3.3 mV
+cold. With R3/R2 of 0.495 (540 kOhm over 1.09 MOhm) VREF gains
+0.495 x 11.6 mV = 5.8 mV over the range, or 58 ppm/C, against the 60 ppm/C
+limit. The case as first raised used tc1 alone (0.755 and 1.17), which gives
++9.6 and -3.1 mV and 64 ppm/C. Its steps are right but its resistor ratio is
+high by the tc2 term. A single-device run of the small pnp unit at 0.5 uA
+times T / 300.15 K, not kept in the project, gave +8.96 mV at 125 C and
+-3.43 mV at -40 C for the same current ratios, which brings the shift to about
+62 ppm/C. Either way the shift alone fills the box, so any TC left over from
+the flat-resistor sizing takes silicon past the limit.
+
+The same run confirmed that ngspice applies tc1 and tc2 to a plain resistor
+(0.784 and 1.178 of its 27 C value), so the fix for case 1 can be simulated.

@@ -1,0 +1,138 @@
+# Physical constants and hand formulas
+
+package require Tcl 8.6
+
+namespace eval giarb::physics {
+    variable boltzmann 1.380649e-23
+    variable elementary_charge 1.602176634e-19
+    variable zero_celsius 273.15
+
+    namespace export kelvin thermal_voltage delta_vbe ptat_resistor \
+        thermal_noise_vrms converter_lsb
+}
+
+# Check arguments
+
+proc giarb::physics::Reject {caller name message} {
+    return -code error -errorcode [list GIARB ARG $name] "$caller: $message"
+}
+
+# Accept plain decimal notation only, because expr reads 010 as octal 8
+# and also takes hex, inf and nan.
+proc giarb::physics::Argument {name value rule} {
+    variable zero_celsius
+    set caller [namespace tail [lindex [info level -1] 0]]
+
+    if {$value eq ""} {
+        Reject $caller $name "$name is missing"
+    }
+
+    # Read a converter width
+    if {$rule eq "bits"} {
+        if {![regexp {^[0-9]+$} $value]} {
+            Reject $caller $name "$name must be a whole number, got \"$value\""
+        }
+        scan $value %lld bits
+
+        # Cap the width at 64 bits, beyond any real converter, so that a
+        # mistyped width fails instead of returning a vanishing step.
+        if {$bits < 1 || $bits > 64} {
+            Reject $caller $name "$name must be from 1 to 64, got $value"
+        }
+        return $bits
+    }
+
+    # Read a finite decimal number
+    set decimal {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    if {![regexp $decimal $value]} {
+        Reject $caller $name "$name must be a decimal number, got \"$value\""
+    }
+    scan $value %g number
+    if {abs($number) == Inf} {
+        Reject $caller $name "$name must be finite, got $value"
+    }
+
+    # Apply the range
+    switch -- $rule {
+        positive {
+            if {$number <= 0} {
+                Reject $caller $name "$name must be above zero, got $value"
+            }
+        }
+        ratio {
+            if {$number <= 1} {
+                Reject $caller $name "$name must be above 1, got $value"
+            }
+        }
+        celsius {
+            if {$number + $zero_celsius <= 0} {
+                Reject $caller $name \
+                    "$name must be above absolute zero (-273.15 C), got $value"
+            }
+        }
+        default {
+            error "unknown argument rule \"$rule\""
+        }
+    }
+    return $number
+}
+
+proc giarb::physics::Finite {value} {
+    if {abs($value) == Inf} {
+        set caller [namespace tail [lindex [info level -1] 0]]
+        return -code error -errorcode [list GIARB RANGE $caller] \
+            "$caller: result is out of the floating-point range"
+    }
+    return $value
+}
+
+# Convert temperature
+
+proc giarb::physics::kelvin {{tempC ""}} {
+    variable zero_celsius
+    set celsius [Argument tempC $tempC celsius]
+    return [expr {$celsius + $zero_celsius}]
+}
+
+proc giarb::physics::thermal_voltage {{tempC ""}} {
+    variable boltzmann
+    variable elementary_charge
+    variable zero_celsius
+    set celsius [Argument tempC $tempC celsius]
+    return [expr {$boltzmann * ($celsius + $zero_celsius) / $elementary_charge}]
+}
+
+# Solve the Banba core
+
+proc giarb::physics::delta_vbe {{ratio ""} {tempC ""}} {
+    set ratio [Argument ratio $ratio ratio]
+    set celsius [Argument tempC $tempC celsius]
+    return [expr {[thermal_voltage $celsius] * log($ratio)}]
+}
+
+proc giarb::physics::ptat_resistor {{ratio ""} {current ""} {tempC ""}} {
+    set ratio [Argument ratio $ratio ratio]
+    set current [Argument current $current positive]
+    set celsius [Argument tempC $tempC celsius]
+    return [Finite [expr {[delta_vbe $ratio $celsius] / $current}]]
+}
+
+# Estimate noise and resolution
+
+proc giarb::physics::thermal_noise_vrms {{resistance ""} {bandwidth ""} {tempC ""}} {
+    variable boltzmann
+    variable zero_celsius
+    set resistance [Argument resistance $resistance positive]
+    set bandwidth [Argument bandwidth $bandwidth positive]
+    set celsius [Argument tempC $tempC celsius]
+    set kelvin [expr {$celsius + $zero_celsius}]
+    return [Finite [expr {sqrt(4.0 * $boltzmann * $kelvin * $resistance * $bandwidth)}]]
+}
+
+proc giarb::physics::converter_lsb {{bits ""} {fullscale ""}} {
+    set bits [Argument bits $bits bits]
+    set fullscale [Argument fullscale $fullscale positive]
+    return [expr {$fullscale / 2.0**$bits}]
+}
+
+package provide giarb::physics 0.1

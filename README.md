@@ -1,0 +1,69 @@
+# Giarb
+
+Giarb (gm/ID-Assisted Reference Builder) sizes a sub-1 V current-mode (Banba) bandgap reference on SKY130 for one chip's own specification, and proves the result on the block that it produces. It is written in Tcl and runs from tclsh, with its layout part in Magic 8.3 in batch. The first target is `bgr_0v6`, a 0.60 V reference for a supply of 1.08 to 1.32 V over -40 to 125 C. Its specification is `signoff/bgr_0v6.limits.toml`.
+
+The block is not complete yet. What exists is the first central tile, the 3x3 pnp array, from its hand-drawn leaf cells through DRC, LVS and extraction, and Giarb's physical constants with the worked values of the design note. Every part that is not built yet, and every row of the specification that is not met yet, stands in `signoff/pending`.
+
+## Getting started
+
+On a machine of the `chip` kind (Debian 13 with the open EDA tools and `$PDK_ROOT/sky130A`), two commands do all the set-up and work:
+
+```
+make
+make test
+```
+
+`make` emits the schematic of the pnp array into `build/netlist/` and tiles its layout in Magic into `build/mag/` and `build/gds/`. `make test` runs the unit tests and then `signoff run signoff/bgr_0v6.toml` on what was just built. `.ci/run` does the same on a fresh machine, after installing any Debian package that is missing, and ends with a line of the form `N passed, N failed`.
+
+## Tools
+
+| tool | version here | used for |
+|---|---|---|
+| `signoff` | 1.6c | the project's sign-off: DRC, LVS, extraction, the specification's rows, rebuilt views |
+| Magic | 8.3 | drawing the leaf cells, tiling in batch, extraction inside `signoff` |
+| netgen | 1.5 | LVS inside `signoff` |
+| KLayout | 0.30 | the kit's DRC deck inside `signoff` |
+| ngspice | 45 | simulation of the kit's models (`libs.tech/combined/sky130.lib.spice`) |
+| tclsh and tcllib | 8.6 and 2.0 | Giarb itself and its tcltest unit tests |
+
+`signoff` is installed on the machine and is a tool that the project needs. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is the state of the project until the block is complete. xschem and OpenVAF will be needed for the symbol and the Verilog-A model of later releases. Every tool that the requirements name is installed on the machine, so none has a stand-in.
+
+## Giarb commands
+
+| command | writes |
+|---|---|
+| `tclsh giarb/giarb.tcl emit pnp_array ?file?` | the schematic of the pnp array, by default over `netlist/giarb_pnp_array.spice` |
+| `tclsh giarb/giarb.tcl layout` | `build/mag/giarb_pnp_array.mag` and `build/gds/giarb_pnp_array.gds`, tiled in Magic from `cells/` |
+
+The committed schematic in `netlist/` must equal the one that `make` emits, which `signoff` checks. After you change the tiling in `giarb/pnp_array.tcl`, run `make update-netlist` and commit the result.
+
+## The pnp array
+
+`giarb_pnp_array` holds nine units of `sky130_fd_pr__pnp_05v5_W0p68L0p68` in a 3x3 grid. Q1 is the centre unit and Q2 is the eight units around it, so the emitter ratio is 8. Each unit sits in its own square of p-tap, and the outer squares form a closed ring around all nine. Collectors (the substrate) and bases are tied to `vss`. The array is 11.84 um square.
+
+| port | layer | description |
+|---|---|---|
+| `e1` | metal3 | emitter of Q1 |
+| `e8` | metal2 | emitters of the eight units of Q2, joined |
+| `vss` | metal1 | bases, collectors and the p-tap ring |
+
+The leaf cells in `cells/` were written by hand as Magic `.mag` files from the kit's layers, without the kit's device generator, which would load the kit's own cell.
+
+| leaf | contents |
+|---|---|
+| `giarb_pnp_unit` | a 0.68 x 0.68 um emitter in its n-well base (Magic's `nbase`), a closed n-tap base ring with local-interconnect leads to the cell's four sides, and the emitter contact stacked up to metal2 |
+| `giarb_ring_ptap_straight` | a 3.40 x 0.41 um p-tap segment with contacts, local interconnect and metal1, used across and, turned by 90 degrees, upright |
+| `giarb_ring_ptap_corner` | a 0.41 um square of the same tap, used at every corner and crossing of the grid |
+
+## Files
+
+| folder | contents |
+|---|---|
+| `giarb/` | the tool, with `giarb/layout/` for the Magic scripts |
+| `cells/` | hand-drawn leaf cells |
+| `netlist/` | emitted schematics, committed with their generator |
+| `targets/` | one target file for each reference (none yet) |
+| `benches/` | ngspice benches (none yet) |
+| `signoff/` | the sign-off configuration, the copied specification and the open list |
+| `tests/` | tcltest unit tests, with `tests/cases/` for inputs written here, `tests/fixtures/` for files from elsewhere and `tests/faults/` for planted faults |
+| `doc/` | the design review table and the CI timings |
