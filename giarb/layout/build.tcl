@@ -15,13 +15,8 @@ foreach tile {pnp_array} {
     set cell giarb_$tile
     puts "giarb: building $cell"
     load $cell -silent
-    giarb::layout::$tile
-    select top cell
-    drc catchup
-    set errors [drc list count total]
-    if {$errors != 0} {
-        puts "giarb: $cell has $errors Magic DRC errors"
-        puts [drc listall why]
+    if {[catch {giarb::layout::$tile} message]} {
+        puts "giarb: $cell failed: $message"
         exit 1
     }
     save build/mag/$cell

@@ -4,6 +4,10 @@ namespace eval giarb::layout {}
 
 # Place one leaf with its lower-left corner at x y microns
 proc giarb::layout::place {cell name x y {orientation 0}} {
+    # Stop at a missing leaf, which Magic would place as an empty cell
+    if {![file exists [file join cells $cell.mag]]} {
+        error "leaf cell cells/$cell.mag is missing"
+    }
     box ${x}um ${y}um ${x}um ${y}um
     getcell $cell $orientation
     identify $name
@@ -71,11 +75,11 @@ proc giarb::layout::pnp_array {} {
     set half [expr {$e8_width / 2.0}]
     box [expr {$first - $half}]um ${top}um [expr {$first + $half}]um ${outline}um
     label e8 n metal2
-    port make 1
+    port make 2
     set half [expr {$e1_width / 2.0}]
     box [expr {$x - $half}]um ${top}um [expr {$x + $half}]um ${outline}um
     label e1 n metal3
-    port make 2
+    port make 1
     set middle [expr {($first + $x) / 2.0}]
     box [expr {$middle - $label_size / 2.0}]um [expr {$outline - $ring}]um \
         [expr {$middle + $label_size / 2.0}]um ${outline}um
