@@ -55,6 +55,17 @@ The leaf cells in `cells/` were written by hand as Magic `.mag` files from the k
 | `giarb_ring_ptap_straight` | a 3.40 x 0.41 um p-tap segment with contacts, local interconnect and metal1, used across and, turned by 90 degrees, upright |
 | `giarb_ring_ptap_corner` | a 0.41 um square of the same tap, used at every corner and crossing of the grid |
 
+## Tests
+
+`make unit` runs only the unit tests (`tclsh tests/all.tcl`). Each test file runs in its own tclsh and prints its progress. A skipped test, a file that stops with an error and a file that runs no test all count as failures.
+
+| file | what it tests |
+|---|---|
+| `tests/physics.test` | the constants and the worked values of the design note (Low-noise bandgap reference design, sections 1.1, 4.1 and 5.2) at 300 K, and the refusal of a missing, garbled or out-of-range argument |
+| `tests/pnp_array.test` | the tiling plan and the emitted schematic of the pnp array |
+| `tests/layout.test` | the Magic tiling in a copy of the tool, and its stop at a missing leaf |
+| `tests/kit_resistor.test` | what ngspice does with res_xhigh_po: a flat R(T) and no thermal noise from the body, so that a change of the kit or the simulator is noticed |
+
 ## Files
 
 | folder | contents |

@@ -4,15 +4,15 @@ CI runs `.ci/run` on every landing. It installs any Debian package that a fresh 
 
 ## Step times
 
-Both runs were made with `bash .ci/run` on a clean clone of commit f70bc93, the first with all 8 cores of this machine and the second with `taskset -c 0,1` on the script, which every process that it starts inherits. The times are whole seconds as `.ci/run` printed them.
+Both runs were made with `bash .ci/run` on a clean clone of commit a4e0b4a, the first with all 8 cores of this machine and the second with `taskset -c 0,1` on the script, which every process that it starts inherits. The times are whole seconds as `.ci/run` printed them, so a step under a second shows as 0. Both runs ended with `191 passed, 0 failed` and `SIGNOFF OPEN`.
 
 | step | 8 cores (s) | 2 cores (s) |
 |---|---|---|
 | install (nothing was missing) | 0 | 0 |
 | build (`make`: netlist and Magic tiling) | 0 | 1 |
-| unit tests (187 tests, 3 ngspice runs) | 7 | 8 |
-| `signoff run` (DRC, LVS, extraction, rebuilt view) | 4 | 5 |
-| whole run, by `time` | 11 | 14 |
+| unit tests (190 tests, with 4 ngspice runs and 2 Magic tilings) | 6 | 5 |
+| `signoff run` (DRC, LVS, extraction, rebuilt view) | 3 | 3 |
+| whole run, by `time` | 9 | 9 |
 
 An install on a machine that does lack packages adds the time of `apt-get`, which was not measured here.
 
