@@ -1,7 +1,6 @@
 # Giarb build and test
 
 TCLSH ?= tclsh
-MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES = $(wildcard cells/*.mag)
 
 .PHONY: all netlist layout test unit signoff update-netlist clean
