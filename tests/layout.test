@@ -20,6 +20,17 @@ proc tile_copy {name {drop ""}} {
     return $folder
 }
 
+# Tile the whole array once and return its .mag
+proc whole_array {} {
+    global root
+    set mag [file join $root build tests layout whole build mag giarb_pnp_array.mag]
+    if {![info exists ::tiled]} {
+        tile_copy whole
+        set ::tiled 1
+    }
+    return $mag
+}
+
 # Count the instances of a leaf in a .mag file
 proc count_uses {path cell} {
     set channel [open $path]
@@ -29,14 +40,13 @@ proc count_uses {path cell} {
 }
 
 test layout-1.1 {the array holds nine units, sixteen corners and twenty-four straights} -body {
-    set folder [tile_copy whole]
-    set mag [file join $folder build mag giarb_pnp_array.mag]
+    set mag [whole_array]
     list [count_uses $mag giarb_pnp_unit] [count_uses $mag giarb_ring_ptap_corner] \
         [count_uses $mag giarb_ring_ptap_straight]
 } -result {9 16 24}
 
 test layout-1.2 {the ports are labelled on metal in the top cell, in schematic order} -body {
-    set channel [open [file join $root build tests layout whole build mag giarb_pnp_array.mag]]
+    set channel [open [whole_array]]
     set text [read $channel]
     close $channel
     set ports {}

@@ -30,4 +30,4 @@ Almost all of the 60 minutes is still free. The later steps of the plan must fit
 | Verilog-A model with OpenVAF and the datasheet, after sign-off | 3 |
 | margin | 5 |
 
-The plan's own estimate puts the sign-off run at 15 to 25 minutes on 8 cores and two to four times that on two, which exceeds these shares. The benches therefore use their short forms in CI, and the table grid is cut to what the sizer reads.
+The plan's own estimate puts the sign-off run at 15 to 25 minutes on 8 cores and two to four times that on two, which exceeds these shares, so the benches must use their short forms in CI and the table grid must be cut to what the sizer reads.
