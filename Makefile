@@ -2,10 +2,23 @@
 
 TCLSH ?= tclsh
 LEAVES = $(wildcard cells/*.mag)
+TABLES = build/tables/sky130A/runs.txt
 
-.PHONY: all netlist layout test unit signoff update-netlist clean
+.PHONY: all tables pnp netlist layout test unit signoff update-netlist clean
 
-all: netlist layout
+all: tables pnp netlist layout
+
+# Characterise the kit's devices, as many ngspice runs at a time as there are cores
+tables: $(TABLES)
+
+$(TABLES): giarb/characterise.tcl giarb/ngspice.tcl giarb/giarb.tcl
+	$(TCLSH) giarb/giarb.tcl tables
+
+# Choose the pnp unit of each target
+pnp: build/bgr_0v6/pnp_unit.md
+
+build/bgr_0v6/pnp_unit.md: $(TABLES) targets/bgr_0v6.tcl giarb/pnp_unit.tcl giarb/tables.tcl giarb/target.tcl
+	$(TCLSH) giarb/giarb.tcl pnp bgr_0v6
 
 # Emit the schematics into build/ for comparison with the committed copies
 netlist: build/netlist/giarb_pnp_array.spice

@@ -8,6 +8,8 @@ lappend auto_path [file join $root giarb]
 proc usage {} {
     puts stderr "usage: tclsh giarb/giarb.tcl emit pnp_array ?file?"
     puts stderr "       tclsh giarb/giarb.tcl layout"
+    puts stderr "       tclsh giarb/giarb.tcl tables ?-kit KIT? ?-jobs N? ?-out FOLDER?"
+    puts stderr "       tclsh giarb/giarb.tcl pnp TARGET"
     exit 2
 }
 
@@ -73,6 +75,53 @@ proc layout {} {
     }
 }
 
+# Count the cores that this process may use
+proc cores {} {
+    if {[auto_execok nproc] ne "" && ![catch {exec nproc} count] && [string is integer -strict $count]} {
+        return $count
+    }
+    puts "giarb: nproc gave no core count, so runs go one at a time"
+    return 1
+}
+
+# Characterise the kit's devices into tables
+proc tables {arguments} {
+    global root
+    set options [dict create -kit sky130A -jobs [cores] -out [file join $root build tables]]
+    if {[llength $arguments] % 2} usage
+    foreach {option value} $arguments {
+        if {![dict exists $options $option]} usage
+        dict set options $option $value
+    }
+    package require giarb::characterise
+    set start [clock milliseconds]
+    if {[catch {
+        giarb::characterise::run [dict get $options -kit] [dict get $options -out] [dict get $options -jobs]
+    } message]} {
+        puts stderr "giarb: tables failed: $message"
+        exit 1
+    }
+    puts [format "giarb: tables took %.0f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
+}
+
+# Choose the pnp unit of a target from the tables
+proc pnp {name} {
+    global root
+    package require giarb::target
+    package require giarb::pnpunit
+    if {[catch {
+        set target [giarb::target::load $name]
+        giarb::tables::use [dict get $target kit]
+        set choice [giarb::pnpunit::choose $target]
+        set text [giarb::pnpunit::report $target $choice]
+    } message]} {
+        puts stderr "giarb: pnp choice failed: $message"
+        exit 1
+    }
+    puts -nonewline $text
+    write_file [file join $root build $name pnp_unit.md] $text
+}
+
 # Run one subcommand
 switch -- [lindex $argv 0] {
     emit {
@@ -82,6 +131,13 @@ switch -- [lindex $argv 0] {
     layout {
         if {[llength $argv] != 1} usage
         layout
+    }
+    tables {
+        tables [lrange $argv 1 end]
+    }
+    pnp {
+        if {[llength $argv] != 2} usage
+        pnp [lindex $argv 1]
     }
     default usage
 }

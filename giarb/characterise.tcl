@@ -1,0 +1,602 @@
+# Device characterisation
+
+package require Tcl 8.6
+package require giarb::ngspice
+
+namespace eval giarb::characterise {
+    namespace export plan run convert
+
+    # MOS grid. Every finger is 4 um wide, inside one width bin of the lvt
+    # models, and Giarb draws its devices from fingers of that width.
+    variable mos_devices {
+        sky130_fd_pr__nfet_01v8_lvt n
+        sky130_fd_pr__pfet_01v8_lvt p
+    }
+    variable finger_um 4
+    variable lengths_um {0.35 0.5 1 2 4 8 16}
+    variable mos_temps {-40 27 125}
+    variable vsb_values {0 0.2 0.4}
+    variable vgs_sweep {0 1.2 0.01}
+    variable vds_sweep {0.1 0.9 0.1}
+
+    # Noise bias points, at one drain voltage and no body bias
+    variable noise_vds 0.3
+    variable noise_vgs {0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 1.0}
+    variable noise_freqs {10 100 1000}
+
+    # pnp grid. The currents reach down to 10 nA so that a unit of the
+    # eight-unit device at an eighth of the branch current stays inside.
+    variable pnp_units {
+        sky130_fd_pr__pnp_05v5_W0p68L0p68
+        sky130_fd_pr__pnp_05v5_W3p40L3p40
+    }
+    variable pnp_decades {-8 -5}
+    variable pnp_per_decade 10
+    variable pnp_temp_sweep {-40 125 1}
+    variable pnp_noise_temps {-40 27 125}
+    variable pnp_noise_freqs {10 100 1000 10000 100000}
+
+    # Resistor grid, each segment measured with 50 mV across it
+    variable resistors {
+        sky130_fd_pr__res_xhigh_po_0p35 0.35
+        sky130_fd_pr__res_xhigh_po_0p69 0.69
+    }
+    variable res_lengths_um {10 20 50 100 200}
+    variable res_volts 0.05
+    variable res_temp_sweep {-40 125 1}
+}
+
+# Count the points of a sweep
+proc giarb::characterise::Count {sweep} {
+    lassign $sweep start stop step
+    return [expr {int(round(($stop - $start) / $step)) + 1}]
+}
+
+proc giarb::characterise::Currents {} {
+    variable pnp_decades
+    variable pnp_per_decade
+    lassign $pnp_decades low high
+    set currents {}
+    set steps [expr {($high - $low) * $pnp_per_decade}]
+    for {set index 0} {$index <= $steps} {incr index} {
+        lappend currents [format %.4g [expr {10.0 ** ($low + double($index) / $pnp_per_decade)}]]
+    }
+    return $currents
+}
+
+# Name the inner device of a kit cell as ngspice does
+proc giarb::characterise::Inner {instance device prefix} {
+    return "$prefix.$instance.$prefix[string tolower $device]"
+}
+
+# Build the deck of one MOS device at one process corner
+proc giarb::characterise::mos_deck {kit device polarity process} {
+    variable finger_um
+    variable lengths_um
+    variable mos_temps
+    variable vsb_values
+    variable vgs_sweep
+    variable vds_sweep
+    variable noise_vds
+    variable noise_vgs
+    variable noise_freqs
+
+    set sign [expr {$polarity eq "n" ? 1 : -1}]
+    set lines [list "gm/ID characterisation of $device at $process" \
+        [giarb::ngspice::models $kit $process] \
+        "vg g 0 dc 0 ac 1" "vd d 0 dc [expr {$sign * $noise_vds}]" "vb b 0 dc 0" \
+        "hout out 0 vd 1"]
+    set index 0
+    foreach length $lengths_um {
+        lappend lines "xl$index d g 0 b $device w=$finger_um l=$length"
+        incr index
+    }
+
+    # Name the saved quantities
+    set dc_vectors {v(g) v(d) v(b)}
+    set op_vectors {v(g) v(d)}
+    set noise_vectors {}
+    for {set index 0} {$index < [llength $lengths_um]} {incr index} {
+        set inner [Inner xl$index $device m]
+        foreach quantity {id gm gds cgg cgso cgdo} {
+            lappend dc_vectors "@$inner\[$quantity\]"
+        }
+        foreach quantity {id gm} {
+            lappend op_vectors "@$inner\[$quantity\]"
+        }
+        lappend noise_vectors "onoise.$inner.1overf" "onoise.$inner.id"
+    }
+
+    lappend lines .control "set wr_singlescale" "set wr_vecnames"
+
+    # Measure the noise first, because a save list would drop the noise of each generator
+    lassign [list [lindex $noise_freqs 0] [lindex $noise_freqs end]] first last
+    foreach temp $mos_temps {
+        set tindex [lsearch $mos_temps $temp]
+        lappend lines "option temp=$temp"
+        set bindex 0
+        foreach vgs $noise_vgs {
+            lappend lines "alter vg dc=[expr {$sign * $vgs}]" op \
+                "wrdata op_t${tindex}_g$bindex.txt [join $op_vectors]" "destroy all" \
+                "noise v(out) vg dec 1 $first $last 1" "setplot previous" \
+                "wrdata noise_t${tindex}_g$bindex.txt [join $noise_vectors]" "destroy all"
+            incr bindex
+        }
+    }
+
+    # Sweep the gate and drain at each body bias and temperature
+    lassign $vgs_sweep gstart gstop gstep
+    lassign $vds_sweep dstart dstop dstep
+    set sweep [format "dc vg %g %g %g vd %g %g %g" \
+        [expr {$sign * $gstart}] [expr {$sign * $gstop}] [expr {$sign * $gstep}] \
+        [expr {$sign * $dstart}] [expr {$sign * $dstop}] [expr {$sign * $dstep}]]
+    lappend lines "save [join $dc_vectors]"
+    foreach temp $mos_temps {
+        set tindex [lsearch $mos_temps $temp]
+        lappend lines "option temp=$temp"
+        set bindex 0
+        foreach vsb $vsb_values {
+            lappend lines "alter vb dc=[expr {-$sign * $vsb}]" $sweep \
+                "wrdata dc_t${tindex}_b$bindex.txt [join $dc_vectors]" "destroy all"
+            incr bindex
+        }
+    }
+    lappend lines "echo $giarb::ngspice::marker" .endc .end
+    return [join $lines \n]\n
+}
+
+# Build the deck of both pnp units at one process corner
+proc giarb::characterise::pnp_deck {kit process} {
+    variable pnp_units
+    variable pnp_temp_sweep
+    variable pnp_noise_temps
+    variable pnp_noise_freqs
+
+    set lines [list "VBE and noise characterisation of the pnp units at $process" \
+        [giarb::ngspice::models $kit $process] "vsense acg 0 dc 0" "hout out 0 vsense 1"]
+
+    # Bias each unit from its own current, and short its emitter to the sense
+    # source through a large capacitor so that its noise current is measured
+    set dc_vectors {}
+    set noise_vectors {}
+    set currents [Currents]
+    foreach unit $pnp_units {
+        set uindex [lsearch $pnp_units $unit]
+        set cindex 0
+        foreach current $currents {
+            set name u${uindex}i$cindex
+            set ac [expr {$uindex == 0 && $cindex == 0 ? " ac 1" : ""}]
+            lappend lines "ie$name 0 e$name dc $current$ac" \
+                "xq$name c$name b$name e$name $unit" \
+                "vc$name c$name 0 dc 0" "vb$name b$name 0 dc 0" \
+                "ce$name e$name acg 1"
+            lappend dc_vectors "v(e$name)" "i(vc$name)" "i(vb$name)"
+            lappend noise_vectors "onoise_[Inner xq$name $unit q]"
+            incr cindex
+        }
+    }
+    lappend lines .control "set wr_singlescale" "set wr_vecnames"
+
+    # Integrate the noise of every unit at each temperature
+    set first [lindex $pnp_noise_freqs 0]
+    set last [lindex $pnp_noise_freqs end]
+    foreach temp $pnp_noise_temps {
+        set tindex [lsearch $pnp_noise_temps $temp]
+        lappend lines "option temp=$temp" "noise v(out) ieu0i0 dec 1 $first $last 1" \
+            "setplot previous" "wrdata noise_t$tindex.txt [join $noise_vectors]" "destroy all"
+    }
+
+    # Sweep the temperature at every current
+    lassign $pnp_temp_sweep start stop step
+    lappend lines "save [join $dc_vectors]" "dc temp $start $stop $step" \
+        "wrdata vbe.txt [join $dc_vectors]" "destroy all" \
+        "echo $giarb::ngspice::marker" .endc .end
+    return [join $lines \n]\n
+}
+
+# Read the kit's temperature coefficients of a resistor model from the
+# files that the section includes, as written in the model card
+proc giarb::characterise::res_coefficients {kit process cell model} {
+    foreach file [giarb::ngspice::included $kit $process] {
+        set channel [open $file r]
+        set text [read $channel]
+        close $channel
+
+        # Find the model card inside the subcircuit
+        set inside 0
+        set settings ""
+        foreach line [split $text \n] {
+            if {[regexp [format {^\.subckt\s+%s\s} $cell] $line]} {
+                set inside 1
+            } elseif {$inside && [regexp {^\.ends} $line]} {
+                break
+            } elseif {$inside && [regexp [format {^\.model\s+%s\s+r\s+(.*)$} $model] $line -> settings]} {
+                break
+            }
+        }
+        if {!$inside} {
+            continue
+        }
+        if {$settings eq ""} {
+            error "$file: subcircuit $cell has no .model $model card"
+        }
+        set result {}
+        foreach key {tc1 tc2 tnom} {
+            if {![regexp [format {\m%s\s*=\s*(\{[^\}]*\}|\S+)} $key] $settings -> value]} {
+                error "$file: .model $model gives no $key"
+            }
+            dict set result $key [string trim $value "{}"]
+        }
+        return $result
+    }
+    error "no file of section $process defines subcircuit $cell"
+}
+
+# Build the deck of the resistor segments at one process and passive corner
+proc giarb::characterise::res_deck {kit process passive} {
+    variable resistors
+    variable res_lengths_um
+    variable res_volts
+    variable res_temp_sweep
+
+    set lines [list "res_xhigh_po characterisation at $process with $passive passives" \
+        [giarb::ngspice::models $kit $process $passive]]
+
+    # Evaluate the kit's stated coefficients at this corner
+    set vectors {}
+    foreach model {resbody reshead} {
+        dict for {key value} [res_coefficients $kit $process sky130_fd_pr__res_xhigh_po $model] {
+            lappend lines "b${model}_$key ${model}_$key 0 v={$value}"
+            lappend vectors "v(${model}_$key)"
+        }
+    }
+
+    # Bias every segment
+    set sindex 0
+    foreach {cell width} $resistors {
+        foreach length $res_lengths_um {
+            set name s$sindex
+            lappend lines "v$name t$name 0 dc $res_volts" "x$name t$name 0 0 $cell l=$length"
+            lappend vectors "i(v$name)"
+            incr sindex
+        }
+    }
+    lappend lines .control "set wr_singlescale" "set wr_vecnames"
+
+    # Read the nominal head value, which the temperature sweep leaves unchanged
+    lappend lines op
+    set heads {}
+    for {set index 0} {$index < $sindex} {incr index} {
+        lappend heads "@r.xs$index.x0.rend1\[resistance\]"
+    }
+    lappend lines "wrdata heads.txt [join $heads]" "destroy all"
+
+    lassign $res_temp_sweep start stop step
+    lappend lines "save [join $vectors]" "dc temp $start $stop $step" \
+        "wrdata res.txt [join $vectors]" "destroy all" \
+        "echo $giarb::ngspice::marker" .endc .end
+    return [join $lines \n]\n
+}
+
+# List every run of a kit: name, folder, deck and the rows that each output must hold
+proc giarb::characterise::plan {kit folder} {
+    variable mos_devices
+    variable mos_temps
+    variable vsb_values
+    variable vgs_sweep
+    variable vds_sweep
+    variable noise_vgs
+    variable noise_freqs
+    variable pnp_noise_temps
+    variable pnp_noise_freqs
+    variable pnp_temp_sweep
+    variable res_temp_sweep
+
+    set runs {}
+    set dc_rows [expr {[Count $vgs_sweep] * [Count $vds_sweep]}]
+    foreach process $giarb::ngspice::processes {
+        foreach {device polarity} $mos_devices {
+            set outputs {}
+            for {set t 0} {$t < [llength $mos_temps]} {incr t} {
+                for {set b 0} {$b < [llength $vsb_values]} {incr b} {
+                    lappend outputs dc_t${t}_b$b.txt $dc_rows
+                }
+                for {set g 0} {$g < [llength $noise_vgs]} {incr g} {
+                    lappend outputs op_t${t}_g$g.txt 1 noise_t${t}_g$g.txt [llength $noise_freqs]
+                }
+            }
+            set name mos_[string map {sky130_fd_pr__ ""} $device]_$process
+            lappend runs [dict create name $name kind mos device $device polarity $polarity \
+                process $process folder [file join $folder runs $name] outputs $outputs \
+                deck [mos_deck $kit $device $polarity $process]]
+        }
+
+        set outputs [list vbe.txt [Count $pnp_temp_sweep]]
+        for {set t 0} {$t < [llength $pnp_noise_temps]} {incr t} {
+            lappend outputs noise_t$t.txt [llength $pnp_noise_freqs]
+        }
+        set name pnp_$process
+        lappend runs [dict create name $name kind pnp process $process \
+            folder [file join $folder runs $name] outputs $outputs deck [pnp_deck $kit $process]]
+
+        foreach passive $giarb::ngspice::passives {
+            set name res_${process}_$passive
+            lappend runs [dict create name $name kind res process $process passive $passive \
+                folder [file join $folder runs $name] \
+                outputs [list heads.txt 1 res.txt [Count $res_temp_sweep]] \
+                deck [res_deck $kit $process $passive]]
+        }
+    }
+    return $runs
+}
+
+# Header of a table file
+proc giarb::characterise::Header {kit fields columns} {
+    set lines [list "# Generated by tclsh giarb/giarb.tcl tables from the kit's combined sky130.lib.spice, do not edit" \
+        "# kit $kit"]
+    foreach {key value} $fields {
+        lappend lines "# $key $value"
+    }
+    lappend lines "# columns [join $columns]"
+    return [join $lines \n]
+}
+
+proc giarb::characterise::Write {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
+
+proc giarb::characterise::Column {table name} {
+    set index [lsearch -exact [dict get $table names] $name]
+    if {$index < 0} {
+        error "column $name missing from the output"
+    }
+    return $index
+}
+
+# Turn the outputs of a MOS run into its gm/ID and noise tables
+proc giarb::characterise::convert_mos {kit run folder} {
+    variable finger_um
+    variable lengths_um
+    variable mos_temps
+    variable vsb_values
+    variable noise_vgs
+    variable noise_freqs
+
+    set device [dict get $run device]
+    set sign [expr {[dict get $run polarity] eq "n" ? 1 : -1}]
+    set runfolder [dict get $run folder]
+    set process [dict get $run process]
+
+    # Convert the sweeps
+    set rows {}
+    foreach temp $mos_temps {
+        set t [lsearch $mos_temps $temp]
+        foreach vsb $vsb_values {
+            set b [lsearch $vsb_values $vsb]
+            set table [giarb::ngspice::read_columns [file join $runfolder dc_t${t}_b$b.txt]]
+            set gate [Column $table v(g)]
+            set drain [Column $table v(d)]
+            set index 0
+            foreach length $lengths_um {
+                set inner [Inner xl$index $device m]
+                foreach quantity {id gm gds cgg cgso cgdo} {
+                    set at($quantity) [Column $table "@$inner\[$quantity\]"]
+                }
+                foreach values [dict get $table rows] {
+                    set id [expr {abs([lindex $values $at(id)])}]
+                    set gm [expr {abs([lindex $values $at(gm)])}]
+                    set gds [expr {abs([lindex $values $at(gds)])}]
+                    set cgate [expr {[lindex $values $at(cgg)] + [lindex $values $at(cgso)] + [lindex $values $at(cgdo)]}]
+                    if {$id <= 0 || $gds <= 0 || $cgate <= 0} {
+                        error "[dict get $run name]: no current, output conductance or gate capacitance at L $length, VGS [lindex $values $gate]"
+                    }
+                    lappend rows [format "%g %g %g %.4f %.4f %.6e %.6e %.6e %.6e" \
+                        $temp $length $vsb [expr {$sign * [lindex $values $drain]}] \
+                        [expr {$sign * [lindex $values $gate]}] [expr {$id / $finger_um}] \
+                        [expr {$gm / $id}] [expr {$gm / $gds}] [expr {$cgate / $finger_um}]]
+                }
+                incr index
+            }
+        }
+    }
+    set name [file join $folder mos_${device}_$process.tbl]
+    Write $name [Header $kit [list device $device corner $process finger_um $finger_um] \
+        {temp_c l_um vsb_v vds_v vgs_v id_w_a_per_um gm_id_per_v gm_gds cgg_w_f_per_um}]\n[join $rows \n]
+
+    # Convert the noise points
+    set boltzmann 1.380649e-23
+    set rows {}
+    foreach temp $mos_temps {
+        set t [lsearch $mos_temps $temp]
+        set kelvin [expr {$temp + 273.15}]
+        for {set g 0} {$g < [llength $noise_vgs]} {incr g} {
+            set op [giarb::ngspice::read_columns [file join $runfolder op_t${t}_g$g.txt]]
+            set noise [giarb::ngspice::read_columns [file join $runfolder noise_t${t}_g$g.txt]]
+            set opvalues [lindex [dict get $op rows] 0]
+            set freq [Column $noise frequency]
+            set index 0
+            foreach length $lengths_um {
+                set inner [Inner xl$index $device m]
+                set id [expr {abs([lindex $opvalues [Column $op "@$inner\[id\]"]])}]
+                set gm [expr {abs([lindex $opvalues [Column $op "@$inner\[gm\]"]])}]
+                set flicker [Column $noise "onoise.$inner.1overf"]
+                set thermal [Column $noise "onoise.$inner.id"]
+                set densities {}
+                foreach values [dict get $noise rows] expected $noise_freqs {
+                    if {abs([lindex $values $freq] / $expected - 1) > 1e-6} {
+                        error "[dict get $run name]: noise point at [lindex $values $freq] Hz, expected $expected Hz"
+                    }
+                    set current [lindex $values $flicker]
+                    lappend densities [expr {($current / $gm) ** 2 * $finger_um * $length}]
+                }
+                set white [lindex [dict get $noise rows] end $thermal]
+                set gamma [expr {$white ** 2 / (4 * $boltzmann * $kelvin * $gm)}]
+                lappend rows [format "%g %g %.4f %.4f %.6e %.6e %.6e %.6e %.4f" \
+                    $temp $length [expr {$sign * [lindex $opvalues [Column $op v(d)]]}] \
+                    [expr {$sign * [lindex $opvalues [Column $op v(g)]]}] \
+                    [expr {$id / $finger_um}] [expr {$gm / $id}] \
+                    [lindex $densities 0] [lindex $densities end] $gamma]
+                incr index
+            }
+        }
+    }
+    set name [file join $folder flicker_${device}_$process.tbl]
+    Write $name [Header $kit [list device $device corner $process finger_um $finger_um] \
+        {temp_c l_um vds_v vgs_v id_w_a_per_um gm_id_per_v svf_10hz_v2um2_per_hz svf_1khz_v2um2_per_hz gamma}]\n[join $rows \n]
+}
+
+# Turn the outputs of a pnp run into its VBE and noise tables
+proc giarb::characterise::convert_pnp {kit run folder} {
+    variable pnp_units
+    variable pnp_noise_temps
+    variable pnp_noise_freqs
+
+    set runfolder [dict get $run folder]
+    set process [dict get $run process]
+    set currents [Currents]
+    set dc [giarb::ngspice::read_columns [file join $runfolder vbe.txt]]
+    set sweep [Column $dc temp-sweep]
+    foreach unit $pnp_units {
+        set u [lsearch $pnp_units $unit]
+
+        # Tabulate VBE and beta
+        set rows {}
+        foreach values [dict get $dc rows] {
+            set c 0
+            foreach current $currents {
+                set name u${u}i$c
+                set vbe [lindex $values [Column $dc v(e$name)]]
+                set collector [lindex $values [Column $dc i(vc$name)]]
+                set base [lindex $values [Column $dc i(vb$name)]]
+                if {$collector <= 0 || $base <= 0} {
+                    error "[dict get $run name]: $unit at $current A draws no collector or base current"
+                }
+                lappend rows [format "%g %.4e %.7f %.5f" [lindex $values $sweep] $current $vbe \
+                    [expr {$collector / $base}]]
+                incr c
+            }
+        }
+        Write [file join $folder vbe_${unit}_$process.tbl] \
+            [Header $kit [list device $unit corner $process] {temp_c ie_a vbe_v beta}]\n[join $rows \n]
+
+        # Tabulate the emitter noise current
+        set rows {}
+        foreach temp $pnp_noise_temps {
+            set t [lsearch $pnp_noise_temps $temp]
+            set noise [giarb::ngspice::read_columns [file join $runfolder noise_t$t.txt]]
+            set c 0
+            foreach current $currents {
+                set column [Column $noise "onoise_[Inner xqu${u}i$c $unit q]"]
+                set row [list $temp $current]
+                foreach values [dict get $noise rows] {
+                    lappend row [format %.5e [lindex $values $column]]
+                }
+                lappend rows [join $row]
+                incr c
+            }
+        }
+        set columns {temp_c ie_a}
+        foreach freq $pnp_noise_freqs {
+            lappend columns in_${freq}hz_a_per_rthz
+        }
+        Write [file join $folder pnpnoise_${unit}_$process.tbl] \
+            [Header $kit [list device $unit corner $process] $columns]\n[join $rows \n]
+    }
+}
+
+# Turn the outputs of a resistor run into its R(T) tables
+proc giarb::characterise::convert_res {kit run folder} {
+    variable resistors
+    variable res_lengths_um
+    variable res_volts
+
+    set runfolder [dict get $run folder]
+    set process [dict get $run process]
+    set passive [dict get $run passive]
+    set heads [giarb::ngspice::read_columns [file join $runfolder heads.txt]]
+    set table [giarb::ngspice::read_columns [file join $runfolder res.txt]]
+    set sweep [Column $table temp-sweep]
+    set first [lindex [dict get $table rows] 0]
+    foreach model {resbody reshead} {
+        foreach key {tc1 tc2 tnom} {
+            set coefficient($model,$key) [lindex $first [Column $table v(${model}_$key)]]
+        }
+    }
+
+    set sindex 0
+    foreach {cell width} $resistors {
+        set rows {}
+        set head_ohms {}
+        foreach length $res_lengths_um {
+            set head [lindex [dict get $heads rows] 0 [Column $heads "@r.xs$sindex.x0.rend1\[resistance\]"]]
+            set source [Column $table i(vs$sindex)]
+            set samples {}
+            set body ""
+            foreach values [dict get $table rows] {
+                set temp [expr {double([lindex $values $sweep])}]
+                set ohms [expr {-$res_volts / [lindex $values $source]}]
+                lappend samples $temp $ohms
+                if {abs($temp - $coefficient(resbody,tnom)) < 1e-6} {
+                    set body [expr {$ohms - 2 * $head}]
+                }
+            }
+
+            # Apply the kit's coefficients to the body and the heads, the
+            # body's value taken from the simulation at its own tnom
+            if {$body eq ""} {
+                error "[dict get $run name]: the temperature sweep misses tnom $coefficient(resbody,tnom)"
+            }
+            foreach {temp ohms} $samples {
+                set body_dt [expr {$temp - $coefficient(resbody,tnom)}]
+                set head_dt [expr {$temp - $coefficient(reshead,tnom)}]
+                set kit_ohms [expr {$body * (1 + $coefficient(resbody,tc1) * $body_dt + $coefficient(resbody,tc2) * $body_dt ** 2) \
+                    + 2 * $head * (1 + $coefficient(reshead,tc1) * $head_dt + $coefficient(reshead,tc2) * $head_dt ** 2)}]
+                lappend rows [format "%g %g %.6e %.6e" $temp $length $ohms $kit_ohms]
+            }
+            lappend head_ohms $length $head
+            incr sindex
+        }
+        set fields [list device $cell corner $process passive $passive width_um $width volts $res_volts \
+            body_tc1 $coefficient(resbody,tc1) body_tc2 $coefficient(resbody,tc2) body_tnom $coefficient(resbody,tnom) \
+            head_tc1 $coefficient(reshead,tc1) head_tc2 $coefficient(reshead,tc2) head_tnom $coefficient(reshead,tnom) \
+            head_ohm [dict get $head_ohms [lindex $res_lengths_um 0]]]
+        Write [file join $folder res_${cell}_${process}_$passive.tbl] \
+            [Header $kit $fields {temp_c l_um r_sim_ohm r_kit_ohm}]\n[join $rows \n]
+    }
+}
+
+# Run the whole plan and write the tables
+proc giarb::characterise::run {kit folder jobs} {
+    set runs [plan $kit $folder]
+    file delete [file join $folder $kit runs.txt]
+    foreach item $runs {
+        giarb::ngspice::prepare [dict get $item folder] [dict get $item deck]
+    }
+    puts "tables: [llength $runs] ngspice runs for $kit, $jobs at a time"
+    set start [clock milliseconds]
+    giarb::ngspice::run_all $runs $jobs [list apply {{done total} {
+        puts "tables: $done of $total runs done"
+    }}]
+    puts [format "tables: simulation took %.0f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
+
+    set folder [file join $folder $kit]
+    file mkdir $folder
+    foreach item $runs {
+        if {[catch {convert_[dict get $item kind] $kit $item $folder} message]} {
+            error "[dict get $item name]: $message"
+        }
+    }
+
+    # List the runs with their times, which also marks the tables complete
+    set lines [list "# Generated by tclsh giarb/giarb.tcl tables, do not edit" "# columns run seconds"]
+    dict for {name seconds} $giarb::ngspice::durations {
+        lappend lines [format "%s %.1f" $name $seconds]
+    }
+    Write [file join $folder runs.txt] [join $lines \n]
+    puts "tables: wrote [llength [glob -directory $folder *.tbl]] tables to $folder"
+}
+
+package provide giarb::characterise 0.1

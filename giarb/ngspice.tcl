@@ -1,0 +1,280 @@
+# ngspice runs
+
+package require Tcl 8.6
+
+namespace eval giarb::ngspice {
+    namespace export kits library models prepare run_all read_columns
+
+    # Kits that Giarb can characterise, each with its model library
+    variable libraries {
+        sky130A libs.tech/combined/sky130.lib.spice
+    }
+
+    # Process and passive corners of the combined library
+    variable processes {tt ss ff sf fs}
+    variable passives {nom low high}
+
+    # Every deck echoes this as its last line, so a run that stops early shows
+    variable marker "giarb: run complete"
+
+    # Runs under way, by channel
+    variable active
+    array set active {}
+    variable failures {}
+    variable finished 0
+
+    # Seconds that each finished run took, by name
+    variable durations [dict create]
+}
+
+# Find the kit
+
+proc giarb::ngspice::kits {} {
+    variable libraries
+    return [dict keys $libraries]
+}
+
+proc giarb::ngspice::library {kit} {
+    global env
+    variable libraries
+    if {![dict exists $libraries $kit]} {
+        error "unknown kit \"$kit\": Giarb has tables for [join [kits] {, }] only"
+    }
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set, so the library of $kit cannot be found"
+    }
+    set path [file join $env(PDK_ROOT) $kit [dict get $libraries $kit]]
+    if {![file isfile $path]} {
+        error "kit library $path not found"
+    }
+    return $path
+}
+
+# Write out one section of the library with whole paths. The kit pairs its
+# resistor and capacitor corners with typical transistors only, so for a low
+# or high passive corner the section's nominal passive files are swapped.
+proc giarb::ngspice::models {kit process {passive nom}} {
+    variable processes
+    variable passives
+    if {$process ni $processes} {
+        error "unknown process corner \"$process\": expected one of $processes"
+    }
+    if {$passive ni $passives} {
+        error "unknown passive corner \"$passive\": expected one of $passives"
+    }
+    set path [library $kit]
+    set folder [file dirname $path]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # Cut the section
+    set lines {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {!$inside} {
+            set inside [regexp [format {^\.lib\s+%s\s*$} $process] $line]
+            continue
+        }
+        if {[regexp {^\.endl} $line]} {
+            set inside 2
+            break
+        }
+        if {[regexp {^\.include\s+"?([^"\s]+)"?} $line -> file]} {
+            lappend lines ".include [file join $folder $file]"
+        } elseif {[string match .* $line]} {
+            lappend lines $line
+        }
+    }
+    if {$inside != 2} {
+        error "$path has no complete section $process"
+    }
+    set section [join $lines \n]
+
+    # Swap the passive corner
+    if {$passive ne "nom"} {
+        foreach nominal {res_nom cap_nom res_typical__cap_typical} {
+            if {[string first $nominal $section] < 0} {
+                error "section $process of $path names no $nominal to replace"
+            }
+        }
+        set section [string map [list \
+            res_nom res_$passive cap_nom cap_$passive \
+            res_typical__cap_typical res_${passive}__cap_$passive] $section]
+    }
+    return $section
+}
+
+# Files that a section includes, for reading the kit's model cards
+proc giarb::ngspice::included {kit process} {
+    set files {}
+    foreach line [split [models $kit $process] \n] {
+        if {[regexp {^\.include\s+(\S+)} $line -> file]} {
+            lappend files $file
+        }
+    }
+    return $files
+}
+
+# Make an empty run folder with its start-up file
+proc giarb::ngspice::prepare {folder deck} {
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set ngbehavior=hsa"
+    puts $channel "set num_threads=1"
+    puts $channel "set rndseed=1"
+    close $channel
+    set channel [open [file join $folder deck.sp] w]
+    puts -nonewline $channel $deck
+    close $channel
+}
+
+# Run a list of runs, each a dict of name, folder and outputs (file and row
+# count), at most jobs at a time. Returns nothing, or fails naming every run
+# that failed.
+proc giarb::ngspice::run_all {runs jobs {progress ""}} {
+    variable active
+    variable failures
+    variable finished
+    variable durations
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice not found on PATH"
+    }
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "jobs must be a whole number above zero, got \"$jobs\""
+    }
+    set failures {}
+    set finished 0
+    set durations [dict create]
+    set queue $runs
+    set total [llength $runs]
+
+    while {[llength $queue] || [array size active]} {
+        while {[llength $queue] && [array size active] < $jobs} {
+            set queue [lassign $queue run]
+            Start $run
+        }
+        vwait ::giarb::ngspice::finished
+        if {$progress ne ""} {
+            {*}$progress $finished $total
+        }
+    }
+    if {[llength $failures]} {
+        error "[llength $failures] of $total ngspice runs failed:\n[join $failures \n]"
+    }
+}
+
+proc giarb::ngspice::Start {run} {
+    variable active
+    set folder [dict get $run folder]
+    set previous [pwd]
+    cd $folder
+    try {
+        set channel [open |[list ngspice -b deck.sp 2>@1] r]
+    } finally {
+        cd $previous
+    }
+    fconfigure $channel -blocking 0 -translation lf
+    set log [open [file join $folder ngspice.log] w]
+    set active($channel) [dict merge $run [dict create log $log started [clock milliseconds]]]
+    fileevent $channel readable [list giarb::ngspice::Drain $channel]
+}
+
+proc giarb::ngspice::Drain {channel} {
+    variable active
+    variable failures
+    variable finished
+    variable durations
+    set run $active($channel)
+    puts -nonewline [dict get $run log] [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+
+    # Collect the exit status
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message options]
+    close [dict get $run log]
+    unset active($channel)
+    dict set durations [dict get $run name] [expr {([clock milliseconds] - [dict get $run started]) / 1000.0}]
+    set problem ""
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set problem "ngspice exited with status [lindex $code 2]"
+        } elseif {[lindex $code 0] eq "CHILDKILLED"} {
+            set problem "ngspice was killed by [lindex $code 2]"
+        } elseif {[lindex $code 0] ne "NONE"} {
+            set problem "ngspice failed: $message"
+        }
+    }
+    if {$problem eq ""} {
+        set problem [Check $run]
+    }
+    if {$problem ne ""} {
+        lappend failures "[dict get $run name]: $problem (see [file join [dict get $run folder] ngspice.log])"
+    }
+    incr finished
+}
+
+# Read the log and the outputs of a finished run
+proc giarb::ngspice::Check {run} {
+    variable marker
+    set folder [dict get $run folder]
+    set channel [open [file join $folder ngspice.log] r]
+    set log [read $channel]
+    close $channel
+    foreach line [split $log \n] {
+        if {[regexp -nocase {\m(error|aborted|fatal|failed|singular|timestep too small)\M|is not available} $line]} {
+            return "ngspice reported \"[string trim $line]\""
+        }
+    }
+    if {[string first $marker $log] < 0} {
+        return "the run ended before its last line"
+    }
+    foreach {file rows} [dict get $run outputs] {
+        set path [file join $folder $file]
+        if {![file isfile $path]} {
+            return "$file was not written"
+        }
+        if {[catch {read_columns $path} table]} {
+            return $table
+        }
+        set count [llength [dict get $table rows]]
+        if {$count != $rows} {
+            return "$file holds $count rows, expected $rows"
+        }
+    }
+    return ""
+}
+
+# Read a wrdata file written with wr_vecnames and wr_singlescale
+proc giarb::ngspice::read_columns {path} {
+    set channel [open $path r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    if {![llength $lines]} {
+        error "$path is empty"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set width [llength $names]
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != $width} {
+            error "$path:$number: [llength $values] values, expected $width"
+        }
+        foreach value $values {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                error "$path:$number: unreadable value \"$value\""
+            }
+        }
+        lappend rows $values
+    }
+    return [dict create names $names rows $rows]
+}
+
+package provide giarb::ngspice 0.1

@@ -2,7 +2,7 @@
 
 Giarb (gm/ID-Assisted Reference Builder) sizes a sub-1 V current-mode (Banba) bandgap reference on SKY130 for one chip's own specification, and proves the result on the block that it produces. It is written in Tcl and runs from tclsh, with its layout part in Magic 8.3 in batch. The first target is `bgr_0v6`, a 0.60 V reference for a supply of 1.08 to 1.32 V over -40 to 125 C. Its specification is `signoff/bgr_0v6.limits.toml`.
 
-The block is not complete yet. What exists is the first central tile, the 3x3 pnp array, from its hand-drawn leaf cells through DRC, LVS and extraction, and Giarb's physical constants with the worked values of the design note. Every part that is not built yet, and every row of the specification that is not met yet, stands in `signoff/pending`.
+The block is not complete yet. What exists is the first central tile, the 3x3 pnp array, from its hand-drawn leaf cells through DRC, LVS and extraction, Giarb's physical constants with the worked values of the design note, and the characterisation tables of the kit's devices that every sizing step reads (`doc/characterisation.md`). Every part that is not built yet, and every row of the specification that is not met yet, stands in `signoff/pending`.
 
 ## Getting started
 
@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` emits the schematic of the pnp array into `build/netlist/` and tiles its layout in Magic into `build/mag/` and `build/gds/`. `make test` runs the unit tests and then `signoff run signoff/bgr_0v6.toml` on what was just built. `.ci/run` does the same on a fresh machine, after installing any Debian package that is missing, and ends with a line of the form `N passed, N failed`.
+`make` characterises the kit's devices into `build/tables/`, chooses the pnp unit of `bgr_0v6`, emits the schematic of the pnp array into `build/netlist/` and tiles its layout in Magic into `build/mag/` and `build/gds/`. `make test` runs the unit tests and then `signoff run signoff/bgr_0v6.toml` on what was just built. `.ci/run` does the same on a fresh machine, after installing any Debian package that is missing, and ends with a line of the form `N passed, N failed`.
 
 ## Tools
 
@@ -34,6 +34,8 @@ make test
 |---|---|
 | `tclsh giarb/giarb.tcl emit pnp_array ?file?` | the schematic of the pnp array, by default over `netlist/giarb_pnp_array.spice` |
 | `tclsh giarb/giarb.tcl layout` | `build/mag/giarb_pnp_array.mag` and `build/gds/giarb_pnp_array.gds`, tiled in Magic from `cells/` |
+| `tclsh giarb/giarb.tcl tables ?-jobs N?` | the gm/ID, noise, VBE and R(T) tables in `build/tables/sky130A/`, from ngspice runs in `build/tables/runs/` |
+| `tclsh giarb/giarb.tcl pnp bgr_0v6` | `build/bgr_0v6/pnp_unit.md`, the pnp unit chosen for the target's noise budget |
 
 The committed schematic in `netlist/` must equal the one that `make` emits, which `signoff` checks. After you change the tiling in `giarb/pnp_array.tcl`, run `make update-netlist` and commit the result.
 
@@ -65,6 +67,8 @@ The leaf cells in `cells/` were written by hand as Magic `.mag` files from the k
 | `tests/pnp_array.test` | the tiling plan and the emitted schematic of the pnp array |
 | `tests/layout.test` | the Magic tiling in a copy of the tool, and its stop at a missing leaf |
 | `tests/kit_resistor.test` | what ngspice does with res_xhigh_po: a flat R(T) and no thermal noise from the body, so that a change of the kit or the simulator is noticed |
+| `tests/characterisation.test` | the ngspice runner's refusals, the kit's sections and model cards, and one point of each kind of table figure against a second simulation or a hand value, on the tables that `make` built |
+| `tests/tables.test` | the table reader on small tables in `tests/cases/tables/` with answers worked by hand, its edges and its refusals |
 
 ## Files
 
@@ -73,8 +77,8 @@ The leaf cells in `cells/` were written by hand as Magic `.mag` files from the k
 | `giarb/` | the tool, with `giarb/layout/` for the Magic scripts |
 | `cells/` | hand-drawn leaf cells |
 | `netlist/` | emitted schematics, committed with their generator |
-| `targets/` | one target file for each reference (none yet) |
+| `targets/` | one target file for each reference (`bgr_0v6.tcl`) |
 | `benches/` | ngspice benches (none yet) |
 | `signoff/` | the sign-off configuration, the copied specification and the open list |
 | `tests/` | tcltest unit tests, with `tests/cases/` for inputs written here, `tests/fixtures/` for files from elsewhere and `tests/faults/` for planted faults |
-| `doc/` | the design review table and the CI timings |
+| `doc/` | the design review table, the CI timings and the guide to the characterisation tables |
