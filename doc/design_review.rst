@@ -10,7 +10,8 @@ architecture) before any of it was built.
 
 Each row gives a case that breaks the plan as first written, its severity,
 what the plan now does about it, and the test or run that will catch it if it
-comes back. Only the project skeleton and the 3x3 pnp array exist so far.
+comes back. Only the project skeleton, the 3x3 pnp array and the
+characterisation tables exist so far.
 Where the covering test is not written yet, the row names the step of the
 plan's order of work (Giarb architecture, section Order of work) that adds it.
 
@@ -41,8 +42,9 @@ reproduces.
        and 1.55 R3 at ``vb``. Giarb characterises both pnp units and picks
        one by noise. The small unit has about 14 times less noise current at
        10 Hz.
-     - Per-source noise prediction against ``.noise`` (step 4). The
-       ``noise`` row (step 3).
+     - The pnp choice, ``choice-1.1`` in ``tests/characterisation.test``,
+       which picks the small unit for ``bgr_0v6``. Per-source noise
+       prediction against ``.noise`` (step 4). The ``noise`` row (step 3).
    * - 2
      - ngspice drops the temperature coefficient of res_xhigh_po. A
        0.69 x 100 um segment reads 315.4 kOhm at -40, 27 and 125 C, so the
@@ -51,7 +53,8 @@ reproduces.
      - Giarb sizes from what the simulator does, keeps R(T) in its tables and
        reports a second supply-current estimate with the kit's coefficient on
        plain resistors. The datasheet states this.
-     - ``tests/kit_resistor.test`` (exists). R(T) table test (step 2).
+     - ``tests/kit_resistor.test``. The R(T) tables, held flat against the
+       kit's coefficient by ``res-1.2`` in ``tests/characterisation.test``.
        Current estimate in the sizing report (step 3).
    * - 3
      - The first-cut R2 was 7.7 % high, because the VBE slope at the PTAT
@@ -146,7 +149,9 @@ reproduces.
      - low
      - Corners keep the kit's section names, and the documents describe them
        by behaviour.
-     - Per-corner VGS in the tables (step 2).
+     - ``corner-1.1`` in ``tests/characterisation.test``, which finds sf
+       fast for the nfet and slow for the pfet, and the corner table of
+       ``doc/characterisation.md``.
    * - 13
      - A transistor-level sketch (small pnp, taps at 0.8, five-transistor
        OTA, 5.9 uA, tt, 27 C) gave 182 uVrms. Twice the current gave 167,
@@ -191,8 +196,10 @@ correct physics.
      - Repeat the ``tc`` bench at every corner with plain resistors that
        carry the kit's coefficient, and choose R2/R1 so that both results
        meet the specification's TC row.
-     - ``tests/kit_resistor.test`` for the simulator's behaviour. The second
-       ``tc`` bench is open (step 3).
+     - ``tests/kit_resistor.test`` and ``res-1.2`` in
+       ``tests/characterisation.test`` for the simulator's behaviour. The
+       ``tc_kit`` and ``idd_kit`` rows of the specification, listed in
+       ``signoff/pending`` until their benches exist (step 3).
    * - 2
      - ngspice turns the body of res_xhigh_po into a behavioural source
        (``b.xkit.x0.brbody``), which has no thermal noise.
@@ -206,7 +213,8 @@ correct physics.
      - A check that runs ``.noise`` with each kit resistor replaced by a
        plain resistor of equal value, held to the specification's noise row.
      - ``tests/kit_resistor.test`` for the simulator's behaviour. The
-       plain-resistor noise check is open (step 3).
+       ``noise_body`` row of the specification, listed in
+       ``signoff/pending`` until its bench exists (step 3).
 
 The figures of case 1 follow from the kit's own coefficients for the
 res_xhigh_po body at the tt sheet resistance of 2000 Ohm, tc1 = -2.47e-3 and

@@ -69,11 +69,13 @@ proc giarb::tables::Load {file} {
     set number 0
     foreach line $lines {
         incr number
-        if {[regexp {^#\s*(\S+)\s+(.*)$} $line -> key value]} {
-            if {$key eq "columns"} {
-                set width [llength $value]
+        if {[string match #* $line]} {
+            if {[regexp {^#\s*(\S+)\s+(.*)$} $line -> key value]} {
+                if {$key eq "columns"} {
+                    set width [llength $value]
+                }
+                dict set header $key [string trim $value]
             }
-            dict set header $key [string trim $value]
             continue
         }
         if {[string trim $line] eq ""} {
@@ -109,10 +111,16 @@ proc giarb::tables::Load {file} {
     return $table
 }
 
-# Accept plain decimal numbers only, because expr reads 010 as octal and
-# also takes hex, inf and nan
+# Accept plain finite decimal numbers only, because expr reads 010 as octal
+# and also takes hex, inf and nan
 proc giarb::tables::Decimal {value} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        return 0
+    }
+    if {[regexp {^[-+]?0[0-9]} $value]} {
+        return 0
+    }
+    return [expr {abs(double($value)) != Inf}]
 }
 
 proc giarb::tables::Number {key value} {
@@ -142,7 +150,7 @@ proc giarb::tables::Options {arguments defaults required {kinds {}}} {
     }
     dict for {key value} $options {
         set kind [expr {[dict exists $kinds $key] ? [dict get $kinds $key] : "number"}]
-        if {$value eq "" && $key ni $required} {
+        if {$value eq "" && [dict exists $defaults $key] && [dict get $defaults $key] eq ""} {
             continue
         }
         switch -- $kind {
@@ -195,9 +203,9 @@ proc giarb::tables::Either {options} {
 }
 
 # Group rows by the values of their first columns, in the order of the file
-proc giarb::tables::Group {table count} {
+proc giarb::tables::Group {table count {single 0}} {
     variable cache
-    set key "[dict get $table path] group $count"
+    set key "[dict get $table path] group $count $single"
     if {[info exists cache($key)]} {
         return $cache($key)
     }
@@ -226,12 +234,19 @@ proc giarb::tables::Group {table count} {
     if {[dict size $groups] != $expected} {
         error "[dict get $table path]: the grid has [dict size $groups] of its $expected points"
     }
+
+    # Refuse a repeated point, where each point must be one row, and sweeps of
+    # unequal length
+    set lengths [lsort -integer -unique [lmap {values rows} $groups {llength $rows}]]
+    if {[llength $lengths] != 1 || ($single && $lengths != 1)} {
+        error "[dict get $table path]: some grid points repeat or their sweeps differ in length"
+    }
     set cache($key) [list $groups $axes]
     return $cache($key)
 }
 
-# Bracket a value on a grid, as pairs of grid value and weight
-proc giarb::tables::Bracket {name value axis path {scale linear}} {
+# Refuse a value off a grid, and return the slack that the grid allows
+proc giarb::tables::Inside {name value axis path} {
     variable slack
     set low [lindex $axis 0]
     set high [lindex $axis end]
@@ -239,9 +254,15 @@ proc giarb::tables::Bracket {name value axis path {scale linear}} {
     if {$value < $low - $slack * $span || $value > $high + $slack * $span} {
         error "$name $value is outside the table's $low to $high ($path)"
     }
+    return [expr {$slack * $span}]
+}
+
+# Bracket a value on a grid, as pairs of grid value and weight
+proc giarb::tables::Bracket {name value axis path {scale linear}} {
+    set slack [Inside $name $value $axis $path]
     set count [llength $axis]
     if {$count == 1} {
-        return [list $low 1.0]
+        return [list [lindex $axis 0] 1.0]
     }
     for {set index 0} {$index < $count - 2} {incr index} {
         if {$value <= [lindex $axis $index+1]} {
@@ -250,29 +271,23 @@ proc giarb::tables::Bracket {name value axis path {scale linear}} {
     }
     set left [lindex $axis $index]
     set right [lindex $axis $index+1]
-    if {abs($value - $left) <= $slack * $span} {
+    if {abs($value - $left) <= $slack} {
         return [list $left 1.0]
     }
-    if {abs($value - $right) <= $slack * $span} {
+    if {abs($value - $right) <= $slack} {
         return [list $right 1.0]
     }
     if {$scale eq "log"} {
-        set weight [expr {log($value / $left) / log($right / $left)}]
+        set weight [expr {log(double($value) / $left) / log(double($right) / $left)}]
     } else {
-        set weight [expr {($value - $left) / ($right - $left)}]
+        set weight [expr {double($value - $left) / ($right - $left)}]
     }
     return [list $left [expr {1.0 - $weight}] $right $weight]
 }
 
 # Four-point Lagrange weights around a value on a grid, for the smooth VBE
 proc giarb::tables::Smooth {name value axis path {scale linear}} {
-    variable slack
-    set low [lindex $axis 0]
-    set high [lindex $axis end]
-    set span [expr {max(abs($high), abs($low), 1e-300)}]
-    if {$value < $low - $slack * $span || $value > $high + $slack * $span} {
-        error "$name $value is outside the table's $low to $high ($path)"
-    }
+    Inside $name $value $axis $path
     set count [llength $axis]
     if {$count < 4} {
         error "$path: the $name axis has fewer than four points"
@@ -351,10 +366,10 @@ proc giarb::tables::Along {rows column target path label} {
             if {$left == $right} {
                 return [list $index 0.0]
             }
-            return [list $index [expr {($target - $left) / ($right - $left)}]]
+            return [list $index [expr {double($target - $left) / ($right - $left)}]]
         }
     }
-    return [list [lsearch -real $values $target] 0.0]
+    error "$label $target is not crossed along the sweep ($path)"
 }
 
 # Blend two neighbouring rows, the columns in logs on a log scale
@@ -435,7 +450,7 @@ proc giarb::tables::Pnp {unit corner arguments} {
     set options [Options $arguments {} {temp ie}]
     set table [Load vbe_${unit}_$corner.tbl]
     set path [dict get $table path]
-    lassign [Group $table 2] groups axes
+    lassign [Group $table 2 1] groups axes
     lassign $axes temps currents
     set brackets [list \
         [Smooth temperature [dict get $options temp] $temps $path] \
@@ -466,7 +481,7 @@ proc giarb::tables::vbe_slope {unit corner args} {
     Device $unit $giarb::characterise::pnp_units
     Corner $corner
     set table [Load vbe_${unit}_$corner.tbl]
-    set temps [lindex [Group $table 2] 1 0]
+    set temps [lindex [Group $table 2 1] 1 0]
 
     # Step half a degree, one-sided at the ends of the table
     set step 0.5
@@ -496,7 +511,7 @@ proc giarb::tables::vbe_slope {unit corner args} {
 proc giarb::tables::Spectrum {unit corner temp current} {
     set table [Load pnpnoise_${unit}_$corner.tbl]
     set path [dict get $table path]
-    lassign [Group $table 2] groups axes
+    lassign [Group $table 2 1] groups axes
     lassign $axes temps currents
     set brackets [list [Bracket temperature $temp $temps $path] \
         [Bracket current $current $currents $path log]]
@@ -505,6 +520,9 @@ proc giarb::tables::Spectrum {unit corner temp current} {
     foreach name [lrange $columns 2 end] {
         if {![regexp {^in_([0-9]+)hz_a_per_rthz$} $name -> freq]} {
             error "$path: unknown column $name"
+        }
+        if {[llength $freqs] && $freq <= [lindex $freqs end]} {
+            error "$path: the frequency columns do not rise"
         }
         lappend freqs $freq
     }
@@ -548,7 +566,10 @@ proc giarb::tables::emitter_noise_rms {unit corner args} {
     foreach density $densities {
         lappend powers [expr {$density ** 2}]
     }
-    return [expr {sqrt([integrate $freqs $powers {*}[dict get $options band]])}]
+    if {[catch {integrate $freqs $powers {*}[dict get $options band]} power]} {
+        error "$power ($path)"
+    }
+    return [expr {sqrt($power)}]
 }
 
 # Integrate a spectral density given at points, as a power law between
@@ -565,6 +586,11 @@ proc giarb::tables::integrate {freqs powers low high} {
     if {$low <= 0 || $high <= $low} {
         error "integrate: the band must rise from above zero, got $low to $high"
     }
+    for {set index 0} {$index < [llength $freqs]} {incr index} {
+        if {[lindex $powers $index] <= 0 || ($index && [lindex $freqs $index] <= [lindex $freqs $index-1])} {
+            error "integrate: frequencies must rise and densities must be above zero"
+        }
+    }
     if {$low < [lindex $freqs 0] * (1 - 1e-9) || $high > [lindex $freqs end] * (1 + 1e-9)} {
         error "integrate: the band $low to $high leaves the points' [lindex $freqs 0] to [lindex $freqs end]"
     }
@@ -572,11 +598,8 @@ proc giarb::tables::integrate {freqs powers low high} {
     for {set index 0} {$index < [llength $freqs] - 1} {incr index} {
         set f1 [lindex $freqs $index]
         set f2 [lindex $freqs $index+1]
-        set s1 [lindex $powers $index]
-        set s2 [lindex $powers $index+1]
-        if {$f2 <= $f1 || $s1 <= 0 || $s2 <= 0} {
-            error "integrate: frequencies must rise and densities must be above zero"
-        }
+        set s1 [expr {double([lindex $powers $index])}]
+        set s2 [expr {double([lindex $powers $index+1])}]
         set a [expr {max($f1, $low)}]
         set b [expr {min($f2, $high)}]
         if {$b <= $a} {
@@ -607,7 +630,7 @@ proc giarb::tables::resistance {device corner passive args} {
     set table [Resistor $device $corner $passive]
     set options [Options $args {model sim} {temp l} {model {sim kit}}]
     set path [dict get $table path]
-    lassign [Group $table 2] groups axes
+    lassign [Group $table 2 1] groups axes
     lassign $axes temps lengths
     set brackets [list [Bracket temperature [dict get $options temp] $temps $path] \
         [Bracket length [dict get $options l] $lengths $path]]

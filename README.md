@@ -68,7 +68,7 @@ The leaf cells in `cells/` were written by hand as Magic `.mag` files from the k
 | `tests/layout.test` | the Magic tiling in a copy of the tool, and its stop at a missing leaf |
 | `tests/kit_resistor.test` | what ngspice does with res_xhigh_po: a flat R(T) and no thermal noise from the body, so that a change of the kit or the simulator is noticed |
 | `tests/characterisation.test` | the ngspice runner's refusals, the kit's sections and model cards, and one point of each kind of table figure against a second simulation or a hand value, on the tables that `make` built |
-| `tests/tables.test` | the table reader on small tables in `tests/cases/tables/` with answers worked by hand, its edges and its refusals |
+| `tests/tables.test` | the table reader on small tables in `tests/cases/tables/`, whose round values give every expected answer in closed form, with its edges and its refusals |
 
 ## Files
 

@@ -133,7 +133,7 @@ Giarb chooses the small unit, whose noise over the band is 2.30 times (7.2 dB) l
 
 ## Checks
 
-`tests/characterisation.test` holds one point of each kind of figure against a second source, and `tests/tables.test` holds the reader to tables written for the test with answers worked by hand.
+`tests/characterisation.test` holds one point of each kind of figure against a second source, and `tests/tables.test` holds the reader to tables written for the test, whose round values give every expected answer in closed form.
 
 | figure | second source | agreement in the run that made the tables above |
 |---|---|---|
