@@ -8,6 +8,8 @@ tclsh giarb/giarb.tcl tables
 
 which prints each finished run as `tables: 12 of 30 runs done`. `make` does the same when the tables are older than their generator. The options are `-jobs N` (default: the cores that `nproc` reports), `-kit` (only `sky130A`) and `-out FOLDER` (default `build/tables`).
 
+The figures in this guide were read from the tables that `.ci/run` built on a clean clone of commit 5a74966 with two cores, and each names the run that made it. The figures of the checks at the end are the lines that `tests/characterisation.test` printed in the same CI run.
+
 ## Runs
 
 Each run has its own folder in `build/tables/runs/` with its deck (`deck.sp`), a `.spiceinit` that sets `ngbehavior=hsa`, one thread and seed 1, the ngspice log and the raw vectors that the deck wrote. The deck loads one section of the kit's library written out with whole paths. For a low or high passive corner the section's nominal resistor and capacitor files are swapped for the low or high ones, because the kit pairs its passive corners with typical transistors only. Every analysis has a fixed number of points, so a run is bounded by its count of points and ngspice's iteration counts, not by a time limit.

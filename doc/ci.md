@@ -4,19 +4,19 @@ CI runs `.ci/run` on every landing. It installs any Debian package that a fresh 
 
 ## Step times
 
-Both runs were made with `bash .ci/run` on a clean clone of commit 61043a1, the first with all 8 cores of this machine and the second with `taskset -c 0,1` on the script, which every process that it starts inherits (`nproc` then reports 2, so the table step runs two ngspice runs at a time). The times are whole seconds as `.ci/run` printed them. Both runs ended with `219 passed, 0 failed` and `SIGNOFF OPEN`.
+Both runs were made with `bash .ci/run` on a clean clone of commit 5a74966, the first with all 8 cores of this machine and the second with `taskset -c 0,1` on the script, which every process that it starts inherits (`nproc` then reports 2, so the table step runs two ngspice runs at a time). The times are whole seconds as `.ci/run` printed them. Both runs ended with `435 passed, 0 failed` and `SIGNOFF OPEN`.
 
 | step | 8 cores (s) | 2 cores (s) |
 |---|---|---|
-| install (nothing was missing) | 0 | 0 |
-| tables (`make tables`: 30 ngspice runs, then the conversion into tables) | 35 | 38 |
-| of which the ngspice runs | 12 | 17 |
-| build (`make`: pnp choice, netlist and Magic tiling) | 0 | 1 |
-| unit tests (218 tests, with 18 ngspice runs and 2 Magic tilings) | 20 | 18 |
-| `signoff run` (DRC, LVS, extraction, rebuilt view) | 6 | 5 |
-| whole run, by `time` | 61 | 62 |
+| install (nothing was missing) | 1 | 1 |
+| tables (`make tables`: 30 ngspice runs, then the conversion into tables) | 38 | 44 |
+| of which the ngspice runs | 15 | 20 |
+| build (`make`: pnp choice, netlist and Magic tiling) | 1 | 1 |
+| unit tests (434 tests, with 14 ngspice runs and 2 Magic tilings) | 25 | 21 |
+| `signoff run` (DRC, LVS, extraction, rebuilt view) | 6 | 6 |
+| whole run, by `time` | 71 | 73 |
 
-The table step is mostly the conversion of the raw vectors into tables, which runs in one tclsh and takes about 20 s on either machine. The full grid takes well under its share of 10 minutes on two cores, so CI rebuilds every table from the kit on each landing and no table is committed. An install on a machine that does lack packages adds the time of `apt-get`, which was not measured here.
+The table step is mostly the conversion of the raw vectors into tables, which runs in one tclsh and takes about 23 s on either machine. The full grid takes well under its share of 10 minutes on two cores, so CI rebuilds every table from the kit on each landing and no table is committed. An install on a machine that does lack packages adds the time of `apt-get`, which was not measured here.
 
 ## Budget for later steps
 
