@@ -261,12 +261,12 @@ test noise-1.1 {the small unit's emitter noise at 100 kHz is the shot noise 2qI}
 # Work the 0.69 x 100 um segment from the kit's sheet resistance of
 # 2000 Ohm/sq, its length and width biases of 0.0592 and 0.056 um, and its
 # two heads.
-test res-1.1 {the simulated segment matches its sheet resistance by hand} -body {
+test res-1.1 {the simulated segment matches the hand formula of its sheet resistance} -body {
     tables
     set head [dict get [giarb::tables::kit_coefficients $segment tt nom] head_ohm]
     set hand [expr {2000 * (100 - 0.0592) / (0.69 - 0.056) + 2 * $head}]
     set table [giarb::tables::resistance $segment tt nom -temp 27 -l 100]
-    puts [format "characterisation: 0.69 x 100 um is %.1f Ohm, %.1f by hand" $table $hand]
+    puts [format "characterisation: 0.69 x 100 um is %.1f Ohm, %.1f from the hand formula" $table $hand]
     expr {[ratio_error $table $hand] < 0.002}
 } -result 1
 
@@ -283,7 +283,7 @@ test res-1.2 {ngspice keeps the segment flat, and the kit's coefficient does not
     # Expect tc1 -2.47e-3 and tc2 2.7e-6 about 25 C on the body
     set hand_hot [expr {(1 - 2.47e-3 * 100 + 2.7e-6 * 100 ** 2) / (1 - 2.47e-3 * 2 + 2.7e-6 * 4)}]
     set hand_cold [expr {(1 + 2.47e-3 * 65 + 2.7e-6 * 65 ** 2) / (1 - 2.47e-3 * 2 + 2.7e-6 * 4)}]
-    puts [format "characterisation: simulated R(125)/R(27) %.5f, R(-40)/R(27) %.5f; kit %.4f and %.4f, by hand %.4f and %.4f" \
+    puts [format "characterisation: simulated R(125)/R(27) %.5f, R(-40)/R(27) %.5f; kit %.4f and %.4f, hand formula %.4f and %.4f" \
         [expr {$value(sim,125) / $value(sim,27)}] [expr {$value(sim,-40) / $value(sim,27)}] $hot $cold $hand_hot $hand_cold]
     list [expr {[ratio_error $value(sim,125) $value(sim,27)] < 0.001}] \
         [expr {[ratio_error $value(sim,-40) $value(sim,27)] < 0.001}] \

@@ -147,7 +147,7 @@ Giarb chooses the small unit, whose noise over the band is 2.30 times (7.2 dB) l
 | VBE and beta at 0.5 uA | a separate `.op` of one unit | 0.72342 against 0.72343 V, beta 13.953 against 13.953 |
 | small unit's noise at 100 kHz | the shot noise sqrt(2qI) | 0.403 against 0.401 pA/rtHz at 0.5 uA |
 | R of 0.69 x 100 um at 27 C | 2000 Ohm/sq times (L - 0.0592)/(W - 0.056) plus two heads | 315454.6 against 315454.8 Ohm |
-| kit R(125)/R(27) and R(-40)/R(27) | tc1 = -2.47e-3 and tc2 = 2.7e-6 per K about 25 C by hand | 0.7839 and 1.1776 against 0.7839 and 1.1778 |
+| kit R(125)/R(27) and R(-40)/R(27) | the hand formula with tc1 = -2.47e-3 and tc2 = 2.7e-6 per K about 25 C | 0.7839 and 1.1776 against 0.7839 and 1.1778 |
 
 The VBE difference of the small unit lies 2.2 % above nf VT ln 8, because the base current's recombination term and the series resistances add to it. The test allows 3 %, which still catches a factor of 2 or a swapped sign.
 
