@@ -11,9 +11,9 @@ architecture) before any of it was built.
 Each row gives a case that breaks the plan as first written, its severity,
 what the plan now does about it, and the test or run that will catch it if it
 comes back. Only the project skeleton, the 3x3 pnp array and the
-characterisation tables exist so far.
-Where the covering test is not written yet, the row names the step of the
-plan's order of work (Giarb architecture, section Order of work) that adds it.
+characterisation tables exist so far. Where the covering test is not written
+yet, the row names the step of the plan's order of work (Giarb architecture,
+section Order of work) that adds it.
 
 First review
 ------------

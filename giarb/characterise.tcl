@@ -1,10 +1,11 @@
 # Device characterisation
 
 package require Tcl 8.6
+package require giarb::physics
 package require giarb::ngspice
 
 namespace eval giarb::characterise {
-    namespace export plan run convert
+    namespace export plan run res_coefficients
 
     # MOS grid. Every finger is 4 um wide, inside one width bin of the lvt
     # models, and Giarb draws its devices from fingers of that width.
@@ -177,7 +178,7 @@ proc giarb::characterise::pnp_deck {kit process} {
     }
     lappend lines .control "set wr_singlescale" "set wr_vecnames"
 
-    # Integrate the noise of every unit at each temperature
+    # Measure the noise of every unit at each temperature
     set first [lindex $pnp_noise_freqs 0]
     set last [lindex $pnp_noise_freqs end]
     foreach temp $pnp_noise_temps {
@@ -263,7 +264,7 @@ proc giarb::characterise::res_deck {kit process passive} {
     }
     lappend lines .control "set wr_singlescale" "set wr_vecnames"
 
-    # Read the nominal head value, which the temperature sweep leaves unchanged
+    # Read the heads' nominal value, since @r[resistance] gives it at every temperature
     lappend lines op
     set heads {}
     for {set index 0} {$index < $sindex} {incr index} {
@@ -407,11 +408,10 @@ proc giarb::characterise::convert_mos {kit run folder} {
         {temp_c l_um vsb_v vds_v vgs_v id_w_a_per_um gm_id_per_v gm_gds cgg_w_f_per_um}]\n[join $rows \n]
 
     # Convert the noise points
-    set boltzmann 1.380649e-23
     set rows {}
     foreach temp $mos_temps {
         set t [lsearch $mos_temps $temp]
-        set kelvin [expr {$temp + 273.15}]
+        set kelvin [giarb::physics::kelvin $temp]
         for {set g 0} {$g < [llength $noise_vgs]} {incr g} {
             set op [giarb::ngspice::read_columns [file join $runfolder op_t${t}_g$g.txt]]
             set noise [giarb::ngspice::read_columns [file join $runfolder noise_t${t}_g$g.txt]]
@@ -433,7 +433,7 @@ proc giarb::characterise::convert_mos {kit run folder} {
                     lappend densities [expr {($current / $gm) ** 2 * $finger_um * $length}]
                 }
                 set white [lindex [dict get $noise rows] end $thermal]
-                set gamma [expr {$white ** 2 / (4 * $boltzmann * $kelvin * $gm)}]
+                set gamma [expr {$white ** 2 / (4 * $giarb::physics::boltzmann * $kelvin * $gm)}]
                 lappend rows [format "%g %g %.4f %.4f %.6e %.6e %.6e %.6e %.4f" \
                     $temp $length [expr {$sign * [lindex $opvalues [Column $op v(d)]]}] \
                     [expr {$sign * [lindex $opvalues [Column $op v(g)]]}] \
@@ -463,20 +463,19 @@ proc giarb::characterise::convert_pnp {kit run folder} {
         set u [lsearch $pnp_units $unit]
 
         # Tabulate VBE and beta
+        set places {}
+        for {set c 0} {$c < [llength $currents]} {incr c} {
+            lappend places [list [Column $dc v(eu${u}i$c)] [Column $dc i(vcu${u}i$c)] [Column $dc i(vbu${u}i$c)]]
+        }
         set rows {}
         foreach values [dict get $dc rows] {
-            set c 0
-            foreach current $currents {
-                set name u${u}i$c
-                set vbe [lindex $values [Column $dc v(e$name)]]
-                set collector [lindex $values [Column $dc i(vc$name)]]
-                set base [lindex $values [Column $dc i(vb$name)]]
+            foreach current $currents place $places {
+                lassign [lmap index $place {lindex $values $index}] vbe collector base
                 if {$collector <= 0 || $base <= 0} {
                     error "[dict get $run name]: $unit at $current A draws no collector or base current"
                 }
                 lappend rows [format "%g %.4e %.7f %.5f" [lindex $values $sweep] $current $vbe \
                     [expr {$collector / $base}]]
-                incr c
             }
         }
         Write [file join $folder vbe_${unit}_$process.tbl] \
@@ -529,7 +528,6 @@ proc giarb::characterise::convert_res {kit run folder} {
     set sindex 0
     foreach {cell width} $resistors {
         set rows {}
-        set head_ohms {}
         foreach length $res_lengths_um {
             set head [lindex [dict get $heads rows] 0 [Column $heads "@r.xs$sindex.x0.rend1\[resistance\]"]]
             set source [Column $table i(vs$sindex)]
@@ -556,13 +554,12 @@ proc giarb::characterise::convert_res {kit run folder} {
                     + 2 * $head * (1 + $coefficient(reshead,tc1) * $head_dt + $coefficient(reshead,tc2) * $head_dt ** 2)}]
                 lappend rows [format "%g %g %.6e %.6e" $temp $length $ohms $kit_ohms]
             }
-            lappend head_ohms $length $head
             incr sindex
         }
         set fields [list device $cell corner $process passive $passive width_um $width volts $res_volts \
             body_tc1 $coefficient(resbody,tc1) body_tc2 $coefficient(resbody,tc2) body_tnom $coefficient(resbody,tnom) \
             head_tc1 $coefficient(reshead,tc1) head_tc2 $coefficient(reshead,tc2) head_tnom $coefficient(reshead,tnom) \
-            head_ohm [dict get $head_ohms [lindex $res_lengths_um 0]]]
+            head_ohm $head]
         Write [file join $folder res_${cell}_${process}_$passive.tbl] \
             [Header $kit $fields {temp_c l_um r_sim_ohm r_kit_ohm}]\n[join $rows \n]
     }

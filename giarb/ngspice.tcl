@@ -1,6 +1,7 @@
 # ngspice runs
 
 package require Tcl 8.6
+package require giarb::physics
 
 namespace eval giarb::ngspice {
     namespace export kits library models prepare run_all read_columns
@@ -268,7 +269,7 @@ proc giarb::ngspice::read_columns {path} {
             error "$path:$number: [llength $values] values, expected $width"
         }
         foreach value $values {
-            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            if {![giarb::physics::decimal $value]} {
                 error "$path:$number: unreadable value \"$value\""
             }
         }

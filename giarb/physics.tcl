@@ -7,7 +7,7 @@ namespace eval giarb::physics {
     variable elementary_charge 1.602176634e-19
     variable zero_celsius 273.15
 
-    namespace export kelvin thermal_voltage delta_vbe ptat_resistor \
+    namespace export decimal kelvin thermal_voltage delta_vbe ptat_resistor \
         thermal_noise_vrms converter_lsb
 }
 
@@ -15,6 +15,11 @@ namespace eval giarb::physics {
 
 proc giarb::physics::Reject {caller name message} {
     return -code error -errorcode [list GIARB ARG $name] "$caller: $message"
+}
+
+# Tell plain decimal notation, without hex, inf or nan
+proc giarb::physics::decimal {value} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
 }
 
 # Accept plain decimal notation only, because expr reads 010 as octal 8
@@ -43,8 +48,7 @@ proc giarb::physics::Argument {name value rule} {
     }
 
     # Read a finite decimal number
-    set decimal {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-    if {![regexp $decimal $value]} {
+    if {![decimal $value]} {
         Reject $caller $name "$name must be a decimal number, got \"$value\""
     }
     scan $value %g number

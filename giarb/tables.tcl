@@ -1,6 +1,7 @@
 # Characterisation table reader
 
 package require Tcl 8.6
+package require giarb::physics
 package require giarb::ngspice
 package require giarb::characterise
 
@@ -111,10 +112,10 @@ proc giarb::tables::Load {file} {
     return $table
 }
 
-# Accept plain finite decimal numbers only, because expr reads 010 as octal
-# and also takes hex, inf and nan
+# Accept plain finite decimal numbers only. A leading zero is refused too,
+# because the reader's expr would read 010 as octal 8.
 proc giarb::tables::Decimal {value} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+    if {![giarb::physics::decimal $value]} {
         return 0
     }
     if {[regexp {^[-+]?0[0-9]} $value]} {
@@ -178,6 +179,15 @@ proc giarb::tables::Options {arguments defaults required {kinds {}}} {
         }
     }
     return $options
+}
+
+# Find a column of a table, which must have it
+proc giarb::tables::Column {table name} {
+    set index [lsearch -exact [dict get $table columns] $name]
+    if {$index < 0} {
+        error "[dict get $table path]: no column $name"
+    }
+    return $index
 }
 
 proc giarb::tables::Device {device names} {
@@ -406,7 +416,10 @@ proc giarb::tables::mos {device corner args} {
         [Bracket VSB [dict get $options vsb] $vsbs $path] \
         [Bracket VDS [dict get $options vds] $vdss $path]]
     set columns [dict get $table columns]
-    set column [lsearch -exact $columns $name]
+    foreach needed {vgs_v id_w_a_per_um gm_id_per_v gm_gds cgg_w_f_per_um} {
+        Column $table $needed
+    }
+    set column [Column $table $name]
     set result [Combine $brackets {
         set rows [dict get $groups $key]
         lassign [Along $rows $column $target $path $label] index weight
@@ -431,7 +444,10 @@ proc giarb::tables::flicker {device corner args} {
         [Bracket temperature [dict get $options temp] $temps $path] \
         [Bracket length [dict get $options l] $lengths $path log]]
     set columns [dict get $table columns]
-    set column [lsearch -exact $columns $name]
+    foreach needed {vgs_v vds_v gm_id_per_v svf_10hz_v2um2_per_hz svf_1khz_v2um2_per_hz gamma} {
+        Column $table $needed
+    }
+    set column [Column $table $name]
     set logs {id_w_a_per_um svf_10hz_v2um2_per_hz svf_1khz_v2um2_per_hz}
     set result [Combine $brackets {
         set rows [dict get $groups $key]
@@ -456,8 +472,8 @@ proc giarb::tables::Pnp {unit corner arguments} {
         [Smooth temperature [dict get $options temp] $temps $path] \
         [Smooth current [dict get $options ie] $currents $path log]]
     set columns [dict get $table columns]
-    set vbe [lsearch -exact $columns vbe_v]
-    set beta [lsearch -exact $columns beta]
+    set vbe [Column $table vbe_v]
+    set beta [Column $table beta]
     return [Combine $brackets {
         set row [lindex [dict get $groups $key] 0]
         dict create vbe [lindex $row $vbe] beta [lindex $row $beta]
@@ -634,7 +650,7 @@ proc giarb::tables::resistance {device corner passive args} {
     lassign $axes temps lengths
     set brackets [list [Bracket temperature [dict get $options temp] $temps $path] \
         [Bracket length [dict get $options l] $lengths $path]]
-    set column [lsearch -exact [dict get $table columns] r_[dict get $options model]_ohm]
+    set column [Column $table r_[dict get $options model]_ohm]
     return [dict get [Combine $brackets {
         dict create ohms [lindex [dict get $groups $key] 0 $column]
     }] ohms]

@@ -64,11 +64,6 @@ test runner-1.1 {a deck that prints an error fails the step and names the run} -
     run_deck printed_error "Deck that writes a missing vector\nr1 a 0 1k\ni1 0 a dc 1m\n.control\nop\nwrdata out.txt v(giarb_no_such_node)\necho $giarb::ngspice::marker\n.endc\n.end\n" {}
 } -returnCodes error -match glob -result {*printed_error: ngspice reported "Error: no such vector*}
 
-# ngspice only warns when print meets a missing vector, and goes on
-test runner-1.8 {a deck that prints a missing measure fails the step} -body {
-    run_deck missing_measure "Deck that prints a missing vector\nr1 a 0 1k\ni1 0 a dc 1m\n.control\nop\nprint v(giarb_no_such_node)\necho $giarb::ngspice::marker\n.endc\n.end\n" {}
-} -returnCodes error -match glob -result {*missing_measure: ngspice reported "Warning*is not available*}
-
 test runner-1.2 {a deck that ngspice cannot read fails the step and names the run} -body {
     run_deck unknown_cell "Deck with an unknown cell\nxbad a 0 giarb_no_such_cell\n.control\nop\necho $giarb::ngspice::marker\n.endc\n.end\n" {}
 } -returnCodes error -match glob -result {*unknown_cell: ngspice exited with status 1*}
@@ -93,6 +88,21 @@ test runner-1.6 {a deck that runs cleanly passes} -body {
 test runner-1.7 {jobs below one are refused} -body {
     giarb::ngspice::run_all {} 0
 } -returnCodes error -match glob -result {jobs must be a whole number above zero*}
+
+# ngspice only warns when print meets a missing vector, and goes on
+test runner-1.8 {a deck that prints a missing measure fails the step} -body {
+    run_deck missing_measure "Deck that prints a missing vector\nr1 a 0 1k\ni1 0 a dc 1m\n.control\nop\nprint v(giarb_no_such_node)\necho $giarb::ngspice::marker\n.endc\n.end\n" {}
+} -returnCodes error -match glob -result {*missing_measure: ngspice reported "Warning*is not available*}
+
+test runner-1.9 {an output with a garbled value or a short line is refused} -body {
+    set folder [file join $run_root garbled_output]
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $folder out.txt] w]
+    puts $channel " v-sweep v(a)\n 0.0e+00 0x10\n 1.0e-03"
+    close $channel
+    list [catch {giarb::ngspice::read_columns [file join $folder out.txt]} message] $message
+} -match glob -result {1 {*out.txt:2: unreadable value "0x10"}}
 
 # Kit sections
 

@@ -702,6 +702,13 @@ test refuse-2.22 {noise columns whose frequencies fall are refused} -body {
     use sky130A $cases
 } -returnCodes error -match glob -result "*/pnpnoise_${small}_tt.tbl: the frequency columns do not rise"
 
+test refuse-2.23 {a table without a column that the query reads is refused} -body {
+    case_tables refuse-2.23 $resistor_file [lreplace $resistor_lines 5 5 "# columns temp_c l_um r_sim_ohm r_body_ohm"]
+    ohms -temp 0 -l 50 -model kit
+} -cleanup {
+    use sky130A $cases
+} -returnCodes error -match glob -result "*/$resistor_file: no column r_kit_ohm"
+
 # Refuse unknown names
 
 foreach {name kind command} {

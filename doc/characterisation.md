@@ -34,7 +34,7 @@ Every table starts with a line that names its generator, then `# key value` line
 | `pnpnoise_UNIT_C.tbl` | T of -40, 27 and 125 C; IE as above | emitter noise current (A/rtHz) at 10 Hz, 100 Hz, 1 kHz, 10 kHz and 100 kHz |
 | `res_DEVICE_C_P.tbl` | T from -40 to 125 C in 1 C steps; L of 10, 20, 50, 100 and 200 um | R as ngspice simulates it, and R with the kit's stated coefficients (Ohm) |
 
-For PMOS devices the voltages are given as VSG, VSD and VBS, so that every column is positive. Each MOS point is one finger 4 um wide, with source and bulk tied unless VSB is set. Giarb draws every lvt device from fingers of this width, because the models are binned by width and a narrower or wider finger would fall into another bin. Cgg is the total gate capacitance with drain, source and bulk held, the model's intrinsic `cgg` plus both overlaps. The flicker density is the drain current's flicker noise divided by gm, squared and multiplied by the gate area, so you divide it by W L to get a device's own density. Gamma is the channel thermal noise current density over 4kT gm, as the model gives it.
+For PMOS devices the voltages are given as VSG, VSD and VBS, so that every column is positive. Each MOS point is one finger 4 um wide, with source and bulk tied unless VSB is set. The models are binned by width, and a narrower or wider finger would fall into another bin, so the sizer must draw every lvt device from fingers of this width. Cgg is the total gate capacitance with drain, source and bulk held, the model's intrinsic `cgg` plus both overlaps. The flicker density is the drain current's flicker noise divided by gm, squared and multiplied by the gate area, so you divide it by W L to get a device's own density. Gamma is the channel thermal noise current density over 4kT gm, as the model gives it.
 
 The emitter noise of a pnp is its short-circuit noise current with base and collector at ground, measured through a 1 F capacitor to a sensing source so that the unit stays biased by its own current. The pnp grid reaches down to 10 nA so that each unit of the eight-unit device, which carries an eighth of the branch current, stays inside the table.
 
