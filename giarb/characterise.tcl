@@ -5,6 +5,7 @@ package require giarb::physics
 package require giarb::ngspice
 
 namespace eval giarb::characterise {
+    namespace import ::giarb::ngspice::column
     namespace export plan run res_coefficients
 
     # MOS grid. Every finger is 4 um wide, inside one width bin of the lvt
@@ -349,14 +350,6 @@ proc giarb::characterise::Write {path text} {
     close $channel
 }
 
-proc giarb::characterise::Column {table name} {
-    set index [lsearch -exact [dict get $table names] $name]
-    if {$index < 0} {
-        error "column $name missing from the output"
-    }
-    return $index
-}
-
 # Turn the outputs of a MOS run into its gm/ID and noise tables
 proc giarb::characterise::convert_mos {kit run folder} {
     variable finger_um
@@ -378,13 +371,13 @@ proc giarb::characterise::convert_mos {kit run folder} {
         foreach vsb $vsb_values {
             set b [lsearch $vsb_values $vsb]
             set table [giarb::ngspice::read_columns [file join $runfolder dc_t${t}_b$b.txt]]
-            set gate [Column $table v(g)]
-            set drain [Column $table v(d)]
+            set gate [column $table v(g)]
+            set drain [column $table v(d)]
             set index 0
             foreach length $lengths_um {
                 set inner [Inner xl$index $device m]
                 foreach quantity {id gm gds cgg cgso cgdo} {
-                    set at($quantity) [Column $table "@$inner\[$quantity\]"]
+                    set at($quantity) [column $table "@$inner\[$quantity\]"]
                 }
                 foreach values [dict get $table rows] {
                     set id [expr {abs([lindex $values $at(id)])}]
@@ -416,14 +409,14 @@ proc giarb::characterise::convert_mos {kit run folder} {
             set op [giarb::ngspice::read_columns [file join $runfolder op_t${t}_g$g.txt]]
             set noise [giarb::ngspice::read_columns [file join $runfolder noise_t${t}_g$g.txt]]
             set opvalues [lindex [dict get $op rows] 0]
-            set freq [Column $noise frequency]
+            set freq [column $noise frequency]
             set index 0
             foreach length $lengths_um {
                 set inner [Inner xl$index $device m]
-                set id [expr {abs([lindex $opvalues [Column $op "@$inner\[id\]"]])}]
-                set gm [expr {abs([lindex $opvalues [Column $op "@$inner\[gm\]"]])}]
-                set flicker [Column $noise "onoise.$inner.1overf"]
-                set thermal [Column $noise "onoise.$inner.id"]
+                set id [expr {abs([lindex $opvalues [column $op "@$inner\[id\]"]])}]
+                set gm [expr {abs([lindex $opvalues [column $op "@$inner\[gm\]"]])}]
+                set flicker [column $noise "onoise.$inner.1overf"]
+                set thermal [column $noise "onoise.$inner.id"]
                 set densities {}
                 foreach values [dict get $noise rows] expected $noise_freqs {
                     if {abs([lindex $values $freq] / $expected - 1) > 1e-6} {
@@ -435,8 +428,8 @@ proc giarb::characterise::convert_mos {kit run folder} {
                 set white [lindex [dict get $noise rows] end $thermal]
                 set gamma [expr {$white ** 2 / (4 * $giarb::physics::boltzmann * $kelvin * $gm)}]
                 lappend rows [format "%g %g %.4f %.4f %.6e %.6e %.6e %.6e %.4f" \
-                    $temp $length [expr {$sign * [lindex $opvalues [Column $op v(d)]]}] \
-                    [expr {$sign * [lindex $opvalues [Column $op v(g)]]}] \
+                    $temp $length [expr {$sign * [lindex $opvalues [column $op v(d)]]}] \
+                    [expr {$sign * [lindex $opvalues [column $op v(g)]]}] \
                     [expr {$id / $finger_um}] [expr {$gm / $id}] \
                     [lindex $densities 0] [lindex $densities end] $gamma]
                 incr index
@@ -458,14 +451,14 @@ proc giarb::characterise::convert_pnp {kit run folder} {
     set process [dict get $run process]
     set currents [Currents]
     set dc [giarb::ngspice::read_columns [file join $runfolder vbe.txt]]
-    set sweep [Column $dc temp-sweep]
+    set sweep [column $dc temp-sweep]
     foreach unit $pnp_units {
         set u [lsearch $pnp_units $unit]
 
         # Tabulate VBE and beta
         set places {}
         for {set c 0} {$c < [llength $currents]} {incr c} {
-            lappend places [list [Column $dc v(eu${u}i$c)] [Column $dc i(vcu${u}i$c)] [Column $dc i(vbu${u}i$c)]]
+            lappend places [list [column $dc v(eu${u}i$c)] [column $dc i(vcu${u}i$c)] [column $dc i(vbu${u}i$c)]]
         }
         set rows {}
         foreach values [dict get $dc rows] {
@@ -488,7 +481,7 @@ proc giarb::characterise::convert_pnp {kit run folder} {
             set noise [giarb::ngspice::read_columns [file join $runfolder noise_t$t.txt]]
             set c 0
             foreach current $currents {
-                set column [Column $noise "onoise_[Inner xqu${u}i$c $unit q]"]
+                set column [column $noise "onoise_[Inner xqu${u}i$c $unit q]"]
                 set row [list $temp $current]
                 foreach values [dict get $noise rows] {
                     lappend row [format %.5e [lindex $values $column]]
@@ -517,11 +510,11 @@ proc giarb::characterise::convert_res {kit run folder} {
     set passive [dict get $run passive]
     set heads [giarb::ngspice::read_columns [file join $runfolder heads.txt]]
     set table [giarb::ngspice::read_columns [file join $runfolder res.txt]]
-    set sweep [Column $table temp-sweep]
+    set sweep [column $table temp-sweep]
     set first [lindex [dict get $table rows] 0]
     foreach model {resbody reshead} {
         foreach key {tc1 tc2 tnom} {
-            set coefficient($model,$key) [lindex $first [Column $table v(${model}_$key)]]
+            set coefficient($model,$key) [lindex $first [column $table v(${model}_$key)]]
         }
     }
 
@@ -529,8 +522,8 @@ proc giarb::characterise::convert_res {kit run folder} {
     foreach {cell width} $resistors {
         set rows {}
         foreach length $res_lengths_um {
-            set head [lindex [dict get $heads rows] 0 [Column $heads "@r.xs$sindex.x0.rend1\[resistance\]"]]
-            set source [Column $table i(vs$sindex)]
+            set head [lindex [dict get $heads rows] 0 [column $heads "@r.xs$sindex.x0.rend1\[resistance\]"]]
+            set source [column $table i(vs$sindex)]
             set samples {}
             set body ""
             foreach values [dict get $table rows] {

@@ -4,7 +4,7 @@ package require Tcl 8.6
 package require giarb::physics
 
 namespace eval giarb::ngspice {
-    namespace export kits library models prepare run_all read_columns
+    namespace export kits library models prepare run_all read_columns column
 
     # Kits that Giarb can characterise, each with its model library
     variable libraries {
@@ -275,7 +275,16 @@ proc giarb::ngspice::read_columns {path} {
         }
         lappend rows $values
     }
-    return [dict create names $names rows $rows]
+    return [dict create path $path columns $names rows $rows]
+}
+
+# Find a column of a table read here or by the table reader, which must have it
+proc giarb::ngspice::column {table name} {
+    set index [lsearch -exact [dict get $table columns] $name]
+    if {$index < 0} {
+        error "[dict get $table path]: no column $name"
+    }
+    return $index
 }
 
 package provide giarb::ngspice 0.1

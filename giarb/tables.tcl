@@ -6,6 +6,7 @@ package require giarb::ngspice
 package require giarb::characterise
 
 namespace eval giarb::tables {
+    namespace import ::giarb::ngspice::column
     namespace export use mos flicker vbe beta vbe_slope emitter_noise \
         emitter_noise_rms resistance kit_coefficients integrate
 
@@ -179,15 +180,6 @@ proc giarb::tables::Options {arguments defaults required {kinds {}}} {
         }
     }
     return $options
-}
-
-# Find a column of a table, which must have it
-proc giarb::tables::Column {table name} {
-    set index [lsearch -exact [dict get $table columns] $name]
-    if {$index < 0} {
-        error "[dict get $table path]: no column $name"
-    }
-    return $index
 }
 
 proc giarb::tables::Device {device names} {
@@ -417,9 +409,9 @@ proc giarb::tables::mos {device corner args} {
         [Bracket VDS [dict get $options vds] $vdss $path]]
     set columns [dict get $table columns]
     foreach needed {vgs_v id_w_a_per_um gm_id_per_v gm_gds cgg_w_f_per_um} {
-        Column $table $needed
+        column $table $needed
     }
-    set column [Column $table $name]
+    set column [column $table $name]
     set result [Combine $brackets {
         set rows [dict get $groups $key]
         lassign [Along $rows $column $target $path $label] index weight
@@ -445,9 +437,9 @@ proc giarb::tables::flicker {device corner args} {
         [Bracket length [dict get $options l] $lengths $path log]]
     set columns [dict get $table columns]
     foreach needed {vgs_v vds_v gm_id_per_v svf_10hz_v2um2_per_hz svf_1khz_v2um2_per_hz gamma} {
-        Column $table $needed
+        column $table $needed
     }
-    set column [Column $table $name]
+    set column [column $table $name]
     set logs {id_w_a_per_um svf_10hz_v2um2_per_hz svf_1khz_v2um2_per_hz}
     set result [Combine $brackets {
         set rows [dict get $groups $key]
@@ -472,8 +464,8 @@ proc giarb::tables::Pnp {unit corner arguments} {
         [Smooth temperature [dict get $options temp] $temps $path] \
         [Smooth current [dict get $options ie] $currents $path log]]
     set columns [dict get $table columns]
-    set vbe [Column $table vbe_v]
-    set beta [Column $table beta]
+    set vbe [column $table vbe_v]
+    set beta [column $table beta]
     return [Combine $brackets {
         set row [lindex [dict get $groups $key] 0]
         dict create vbe [lindex $row $vbe] beta [lindex $row $beta]
@@ -650,7 +642,7 @@ proc giarb::tables::resistance {device corner passive args} {
     lassign $axes temps lengths
     set brackets [list [Bracket temperature [dict get $options temp] $temps $path] \
         [Bracket length [dict get $options l] $lengths $path]]
-    set column [Column $table r_[dict get $options model]_ohm]
+    set column [column $table r_[dict get $options model]_ohm]
     return [dict get [Combine $brackets {
         dict create ohms [lindex [dict get $groups $key] 0 $column]
     }] ohms]

@@ -169,14 +169,14 @@ test op-1.1 {gm/gds, gm/ID, ID/W and the gate capacitance match a separate .op a
     set folder [run_deck op_check $deck {op.txt 1 ac.txt 1}]
     set op [giarb::ngspice::read_columns [file join $folder op.txt]]
     set ac [giarb::ngspice::read_columns [file join $folder ac.txt]]
-    set names [dict get $op names]
+    set names [dict get $op columns]
     set values [lindex [dict get $op rows] 0]
     set problems {}
     foreach {letter device} [list n $nfet p $pfet] {
         foreach quantity {gm gds id} {
             set $quantity [expr {abs([lindex $values [lsearch -exact $names "@m.x$letter.m$device\[$quantity\]"]])}]
         }
-        set capacitance [lindex [dict get $ac rows] 0 [lsearch [dict get $ac names] c$letter]]
+        set capacitance [lindex [dict get $ac rows] 0 [giarb::ngspice::column $ac c$letter]]
         set table [giarb::tables::mos $device tt -temp 27 -l 1 -vds 0.3 -vgs 0.5]
         puts [format "characterisation: %s gm/gds %.2f against %.2f, gm/ID %.3f against %.3f, Cgg %.3g against %.3g F" \
             $device [dict get $table gm_gds] [expr {$gm / $gds}] [dict get $table gm_id] [expr {$gm / $id}] \
@@ -204,7 +204,7 @@ test flicker-1.1 {the flicker density per unit area matches a .noise run on twic
         "setplot previous" "wrdata noise.txt inoise_spectrum" "echo $giarb::ngspice::marker" ".endc" ".end"] \n]
     set folder [run_deck flicker_check $deck {noise.txt 2}]
     set noise [giarb::ngspice::read_columns [file join $folder noise.txt]]
-    set density [lindex [dict get $noise rows] 0 [lsearch [dict get $noise names] inoise_spectrum]]
+    set density [lindex [dict get $noise rows] 0 [giarb::ngspice::column $noise inoise_spectrum]]
     set separate [expr {$density ** 2 * 2 * 4 * 4}]
     set table [dict get [giarb::tables::flicker $nfet tt -temp 27 -l 4 -vgs 0.45] svf_10hz]
     puts [format "characterisation: flicker per area %.4g against %.4g V2 um2/Hz" $table $separate]
