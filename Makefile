@@ -4,9 +4,9 @@ TCLSH ?= tclsh
 LEAVES = $(wildcard cells/*.mag)
 TABLES = build/tables/sky130A/runs.txt
 
-.PHONY: all tables pnp netlist layout test unit signoff update-netlist clean
+.PHONY: all tables pnp size netlist benches layout test unit signoff update-netlist clean
 
-all: tables pnp netlist layout
+all: tables pnp size netlist benches layout
 
 # Characterise the kit's devices, as many ngspice runs at a time as there are cores
 tables: $(TABLES)
@@ -20,8 +20,31 @@ pnp: build/bgr_0v6/pnp_unit.md
 build/bgr_0v6/pnp_unit.md: $(TABLES) targets/bgr_0v6.tcl giarb/pnp_unit.tcl giarb/tables.tcl giarb/target.tcl
 	$(TCLSH) giarb/giarb.tcl pnp bgr_0v6
 
+# Copy the limits to JSON for Giarb, which has no TOML reader
+LIMITS = build/bgr_0v6/limits.json
+
+$(LIMITS): signoff/bgr_0v6.limits.toml giarb/limits_json.py
+	python3 giarb/limits_json.py signoff/bgr_0v6.limits.toml $@
+
+# Size the reference from the tables and its target
+SIZING = build/bgr_0v6/sizing.tcl
+size: $(SIZING)
+
+$(SIZING): $(TABLES) $(LIMITS) targets/bgr_0v6.tcl giarb/core.tcl giarb/amp.tcl giarb/bgr.tcl giarb/tables.tcl giarb/target.tcl giarb/limits.tcl giarb/pnp_unit.tcl giarb/giarb.tcl
+	$(TCLSH) giarb/giarb.tcl size bgr_0v6
+
 # Emit the schematics into build/ for comparison with the committed copies
-netlist: build/netlist/giarb_pnp_array.spice
+netlist: build/netlist/giarb_pnp_array.spice build/netlist/bgr_0v6.spice
+
+build/netlist/bgr_0v6.spice: $(SIZING) giarb/bgr.tcl netlist/giarb_pnp_array.spice
+	$(TCLSH) giarb/giarb.tcl emit bgr_0v6 $@
+
+# Fill the bench templates from the limits
+BENCH_TEMPLATES = $(wildcard giarb/benches/*.sp)
+benches: build/benches/op.sp
+
+build/benches/op.sp: $(LIMITS) $(BENCH_TEMPLATES) giarb/benches.tcl
+	$(TCLSH) giarb/giarb.tcl benches bgr_0v6 build/benches
 
 build/netlist/giarb_pnp_array.spice: giarb/pnp_array.tcl giarb/giarb.tcl
 	$(TCLSH) giarb/giarb.tcl emit pnp_array $@
@@ -33,8 +56,10 @@ build/mag/giarb_pnp_array.mag: giarb/pnp_array.tcl giarb/layout/build.tcl giarb/
 	$(TCLSH) giarb/giarb.tcl layout
 
 # Copy freshly emitted schematics over the committed ones
-update-netlist: netlist
+update-netlist: netlist benches
 	cp build/netlist/giarb_pnp_array.spice netlist/giarb_pnp_array.spice
+	cp build/netlist/bgr_0v6.spice netlist/bgr_0v6.spice
+	cp build/benches/op.sp build/benches/tc.sp build/benches/line.sp build/benches/startup.sp benches/
 
 # Run the unit tests, then sign-off whole, and fail if either failed
 test: all

@@ -10,6 +10,9 @@ proc usage {} {
     puts stderr "       tclsh giarb/giarb.tcl layout"
     puts stderr "       tclsh giarb/giarb.tcl tables ?-kit KIT? ?-jobs N? ?-out FOLDER?"
     puts stderr "       tclsh giarb/giarb.tcl pnp TARGET"
+    puts stderr "       tclsh giarb/giarb.tcl size TARGET"
+    puts stderr "       tclsh giarb/giarb.tcl emit TARGET ?file?"
+    puts stderr "       tclsh giarb/giarb.tcl benches TARGET ?folder?"
     exit 2
 }
 
@@ -34,8 +37,22 @@ proc emit {what {path ""}} {
             write_file $path [giarb::pnparray::netlist "tclsh giarb/giarb.tcl emit pnp_array"]
         }
         default {
-            puts stderr "giarb: nothing to emit for '$what'"
-            exit 2
+            package require giarb::bgr
+            set sizing_path [file join $root build $what sizing.tcl]
+            if {[catch {
+                set sizing [giarb::bgr::read_sizing $sizing_path]
+                set channel [open [file join $root netlist giarb_pnp_array.spice] r]
+                set array [read $channel]
+                close $channel
+                set text [giarb::bgr::netlist $sizing "tclsh giarb/giarb.tcl emit $what" $array]
+            } message]} {
+                puts stderr "giarb: nothing to emit for '$what': $message"
+                exit 2
+            }
+            if {$path eq ""} {
+                set path [file join $root netlist $what.spice]
+            }
+            write_file $path $text
         }
     }
 }
@@ -122,6 +139,61 @@ proc pnp {name} {
     write_file [file join $root build $name pnp_unit.md] $text
 }
 
+# Read a target and its limits copy
+proc target_and_limits {name} {
+    global root
+    package require giarb::target
+    package require giarb::limits
+    set target [giarb::target::load $name]
+    set json [file join $root build $name limits.json]
+    set limits [giarb::limits::load $json]
+    return [list $target $limits]
+}
+
+# Size the block of a target and write the sizing and its report
+proc size {name} {
+    global root
+    package require giarb::bgr
+    if {[catch {
+        lassign [target_and_limits $name] target limits
+        giarb::tables::use [dict get $target kit]
+        puts "giarb: sizing $name"
+        set sizing [giarb::bgr::size $target $limits]
+        set checks [giarb::bgr::startup_check $sizing $limits [file join $root build $name startup] \
+            [dict get $target startup_corners]]
+        dict set sizing startup_checks $checks
+        foreach check $checks {
+            if {![dict get $check holds]} {
+                error [format "start-up at %s releases vg at %.3f V on vref, outside the dead-zone edge %.3f V and the start floor %.3f V" \
+                    [dict get $check corner] [dict get $check release] [dict get $check edge] [dict get $check floor]]
+            }
+        }
+        set report [giarb::bgr::report $sizing]
+    } message]} {
+        puts stderr "giarb: sizing failed: $message"
+        exit 1
+    }
+    write_file [file join $root build $name sizing.tcl] \
+        [giarb::bgr::sizing_text $sizing "tclsh giarb/giarb.tcl size $name"]
+    write_file [file join $root build $name report.md] $report
+}
+
+# Fill the bench templates from the limits
+proc benches {name {folder ""}} {
+    global root
+    package require giarb::benches
+    if {$folder eq ""} {
+        set folder [file join $root benches]
+    }
+    if {[catch {
+        lassign [target_and_limits $name] target limits
+        giarb::benches::emit $limits $folder "tclsh giarb/giarb.tcl benches $name"
+    } message]} {
+        puts stderr "giarb: benches failed: $message"
+        exit 1
+    }
+}
+
 # Run one subcommand
 switch -- [lindex $argv 0] {
     emit {
@@ -134,6 +206,14 @@ switch -- [lindex $argv 0] {
     }
     tables {
         tables [lrange $argv 1 end]
+    }
+    size {
+        if {[llength $argv] != 2} usage
+        size [lindex $argv 1]
+    }
+    benches {
+        if {[llength $argv] ni {2 3}} usage
+        benches {*}[lrange $argv 1 end]
     }
     pnp {
         if {[llength $argv] != 2} usage

@@ -5,10 +5,36 @@ set kit sky130A
 set limits signoff/bgr_0v6.limits.toml
 
 # Set the core. Q2 holds eight units around Q1, and each branch starts from
-# this PTAT current at 27 C, which the core solver replaces.
+# this PTAT current at 27 C. It sits below the first estimate of 0.5 uA so
+# that the supply current with the kit's resistor coefficient stays under
+# its limit at the fast, hot, high-supply corner.
 set emitter_ratio 8
-set ptat_current 0.5e-6
+set ptat_current 0.4e-6
 set pnp_units {sky130_fd_pr__pnp_05v5_W0p68L0p68 sky130_fd_pr__pnp_05v5_W3p40L3p40}
+
+# Draw every resistor from segments of one cell, none shorter than the tables go
+set resistor sky130_fd_pr__res_xhigh_po_0p69
+set segment_min_um 10
+set resistor_dummies 4
+
+# Size the current sources and the amplifier in 4 um fingers. Long mirrors
+# keep I3/I1 steady while VBE1 moves M1 and M2 over 0.3 V of drain voltage.
+set mirror {device sky130_fd_pr__pfet_01v8_lvt length 8 fingers 32 dummies 4}
+set mirror_choices {32 16}
+set load {device sky130_fd_pr__pfet_01v8_lvt length 8 dummies 2}
+set pair {device sky130_fd_pr__nfet_01v8_lvt length 1 dummies 2}
+set tail {device sky130_fd_pr__nfet_01v8_lvt length 4 fingers 1}
+
+# Hold every amplifier and core device this far above 4 VT of drain voltage
+set headroom_margin 0.01
+
+# Place the loop crossover at the typical corner, and draw Cc from square MIM units
+set crossover_hz 150e3
+set mim_unit_um 10
+
+# Draw the start-up: an inverter on vref and a pull-down on vg
+set startup {sense_p {w 0.42 l 20} sense_n {w 1 l 1} pull {w 0.42 l 4}}
+set startup_corners {ss_cold_low ff_hot_high}
 
 # Integrate noise over the band of the noise bench
 set noise_band {10 100e3}

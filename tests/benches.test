@@ -1,0 +1,358 @@
+# Plain benches
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+::tcltest::configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set run_root [file join $root build tests benches]
+set cases [file join $here cases benches]
+
+set auto_path [linsert $auto_path 0 [file join $root giarb]]
+package require giarb::physics
+package require giarb::ngspice
+package require giarb::limits
+package require giarb::benches
+
+# Stop a run that hangs
+set time_limit 60
+
+# Compare within an absolute tolerance
+customMatch within [list apply {{expected actual} {
+    lassign $expected value tolerance
+    expr {[string is double -strict $actual] && abs($actual - $value) <= $tolerance}
+}}]
+
+# Read the limits through a fresh JSON copy
+file delete -force $run_root
+file mkdir $run_root
+set limits_copy [file join $run_root limits.json]
+set limits_ready [expr {![catch {
+    exec python3 [file join $root giarb limits_json.py] \
+        [file join $root signoff bgr_0v6.limits.toml] $limits_copy
+    set limits [giarb::limits::load $limits_copy]
+    set values [giarb::benches::values $limits]
+    set cload [dict get [giarb::limits::spec $limits start] at cload]
+} limits_message]}]
+if {!$limits_ready} {
+    puts "benches: $limits_message"
+}
+proc limits {} {
+    global limits_ready limits_message
+    if {!$limits_ready} {
+        error $limits_message
+    }
+}
+
+proc template {bench} {
+    global root
+    set channel [open [file join $root giarb benches $bench.sp] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Build a run deck as signoff does, with a stand-in cell in place of the block
+proc bench_deck {bench cell temp vdd} {
+    global values cload cases
+    set lines [split [giarb::benches::fill [template $bench] $values] \n]
+    return [join [list \
+        "* $bench on $cell at $temp C and $vdd V" \
+        [giarb::ngspice::models sky130A tt] \
+        ".option seed=1" \
+        ".temp $temp" \
+        ".param vdd=$vdd cload=$cload" \
+        ".include [file join $cases $cell.spice]" \
+        {*}[lrange $lines 1 end]] \n]
+}
+
+# Run one deck in its own folder and keep its exit status and log
+proc run_bench {bench cell temp vdd} {
+    global run_root time_limit
+    limits
+    foreach tool {ngspice timeout} {
+        if {[auto_execok $tool] eq ""} {
+            error "$tool not found on PATH, so the $bench bench cannot be run"
+        }
+    }
+    set name ${bench}_${cell}_${temp}_$vdd
+    set folder [file join $run_root $name]
+    giarb::ngspice::prepare $folder [bench_deck $bench $cell $temp $vdd]
+    puts "benches: running $bench on $cell at $temp C and $vdd V in [file join build tests benches $name]"
+
+    set previous [pwd]
+    cd $folder
+    try {
+        set status [catch {
+            exec timeout -k 5 $time_limit ngspice -b deck.sp >& ngspice.log
+        } message options]
+        set channel [open ngspice.log r]
+        set log [read $channel]
+        close $channel
+    } finally {
+        cd $previous
+    }
+
+    # Sort out the exit status
+    set code 0
+    if {$status} {
+        set error [dict get $options -errorcode]
+        if {[lindex $error 0] ne "CHILDSTATUS"} {
+            error "ngspice failed on $name: $message"
+        }
+        set code [lindex $error 2]
+        if {$code == 124 || $code == 137} {
+            error "$name timed out after $time_limit s"
+        }
+    }
+    return [dict create name $name status $code log $log]
+}
+
+# Figures of a clean run, by name
+proc figures {run names} {
+    set name [dict get $run name]
+    if {[dict get $run status] != 0} {
+        error "ngspice exited with status [dict get $run status] on $name"
+    }
+    set found [dict create]
+    foreach line [split [dict get $run log] \n] {
+        if {[regexp -nocase {\m(error|aborted|fatal|singular|timestep too small)\M} $line]} {
+            error "ngspice reported \"[string trim $line]\" on $name"
+        }
+        if {[regexp {^(\w+) = (\S+)$} $line -> figure value]} {
+            dict set found $figure $value
+        }
+    }
+    set result {}
+    foreach figure $names {
+        if {![dict exists $found $figure]} {
+            error "$name printed no $figure"
+        }
+        set value [dict get $found $figure]
+        if {![giarb::physics::decimal $value]} {
+            error "$name printed $figure = $value, not a number"
+        }
+        puts "benches: $name printed $figure = $value"
+        lappend result $value
+    }
+    return $result
+}
+
+# Temperatures that the log says were simulated
+proc temperatures {run} {
+    set result {}
+    foreach {line celsius} [regexp -all -inline -line {^Doing analysis at TEMP = (\S+)} [dict get $run log]] {
+        lappend result [expr {double($celsius)}]
+    }
+    return $result
+}
+
+# Box figure by hand of a stand-in VREF = 0.6 + sign * coefficient * T^2
+proc box_tc {sign coefficient} {
+    global limits
+    lassign [giarb::limits::temperature_range $limits] low high
+    set points {}
+    for {set step 0} {$low + 5 * $step < $high} {incr step} {
+        lappend points [expr {$low + 5 * $step}]
+    }
+    lappend points $high
+    set vrefs {}
+    foreach celsius $points {
+        lappend vrefs [expr {0.6 + $sign * $coefficient * $celsius * $celsius}]
+    }
+    set sum 0.0
+    foreach vref $vrefs {
+        set sum [expr {$sum + $vref}]
+    }
+    set mean [expr {$sum / [llength $vrefs]}]
+    set sorted [lsort -real $vrefs]
+    set minimum [lindex $sorted 0]
+    set maximum [lindex $sorted end]
+    set tc [expr {($maximum - $minimum) / ($mean * ($high - $low)) * 1e6}]
+    return [list [llength $points] $tc $minimum $maximum]
+}
+
+# Placeholders
+
+test fill-1.1 {every placeholder takes its value} -body {
+    giarb::benches::fill "let low = @TEMP_LOW@\nlet high = @TEMP_HIGH@ * @TEMP_LOW@\n" {TEMP_LOW -5 TEMP_HIGH 70}
+} -result "let low = -5\nlet high = 70 * -5\n"
+
+test fill-1.2 {a placeholder without a value is refused} -body {
+    giarb::benches::fill "let load = @CLOAD_MAX@\nlet low = @TEMP_LOW@\n" {TEMP_LOW -5}
+} -returnCodes error -result {unknown placeholder @CLOAD_MAX@}
+
+test fill-1.3 {a placeholder left half written is refused} -body {
+    giarb::benches::fill "let low = @TEMP_LOW@\nlet supply = @VDD_LOW\n" {TEMP_LOW -5 VDD_LOW 1}
+} -returnCodes error -result {placeholder @VDD_LOW left after filling}
+
+test fill-1.4 {a device reference of ngspice passes untouched} -body {
+    giarb::benches::fill "let run_vdd = @vdd\[dc\]\n" {TEMP_LOW -5}
+} -result "let run_vdd = @vdd\[dc\]\n"
+
+test values-1.1 {values come from the corners and the start row} -setup limits -body {
+    set expected [dict create]
+    lassign [giarb::limits::temperature_range $limits] low high
+    dict set expected TEMP_LOW $low
+    dict set expected TEMP_HIGH $high
+    lassign [giarb::limits::supply_range $limits] low high
+    dict set expected VDD_LOW $low
+    dict set expected VDD_HIGH $high
+    dict set expected START_FLOOR [giarb::limits::bound $limits start min]
+    expr {[lsort -stride 2 $values] eq [lsort -stride 2 $expected]}
+} -result 1
+
+test values-1.2 {limits without the start row are refused} -setup limits -body {
+    set rows {}
+    foreach row [dict get $limits spec] {
+        if {[dict get $row name] ne "start"} {
+            lappend rows $row
+        }
+    }
+    giarb::benches::values [dict replace $limits spec $rows]
+} -returnCodes error -result {the limits hold no spec row "start"}
+
+test values-1.3 {a start row without its min is refused} -setup limits -body {
+    set rows {}
+    foreach row [dict get $limits spec] {
+        if {[dict get $row name] eq "start"} {
+            dict unset row min
+        }
+        lappend rows $row
+    }
+    giarb::benches::values [dict replace $limits spec $rows]
+} -returnCodes error -result {spec row start has no min}
+
+# Emitter
+
+test emit-1.1 {every bench is written with the title first and the generator second} -setup limits -body {
+    set folder [file join $run_root emitted]
+    set paths [giarb::benches::emit $limits $folder "tclsh tests/benches.test"]
+    set problems {}
+    foreach bench {op tc line startup} {
+        set path [file join $folder $bench.sp]
+        if {$path ni $paths} {
+            lappend problems "$bench.sp not written"
+            continue
+        }
+        set channel [open $path r]
+        set lines [split [read $channel] \n]
+        close $channel
+        set filled [split [giarb::benches::fill [template $bench] $values] \n]
+        if {[lindex $lines 0] ne [lindex $filled 0]} {
+            lappend problems "$bench.sp does not start with its title"
+        }
+        if {[lindex $lines 1] ne "* Generated by tclsh tests/benches.test from giarb/benches/$bench.sp; do not edit by hand."} {
+            lappend problems "$bench.sp has \"[lindex $lines 1]\" as its second line"
+        }
+        if {[lrange $lines 2 end] ne [lrange $filled 1 end]} {
+            lappend problems "$bench.sp differs from its filled template"
+        }
+    }
+    set problems
+} -output "*giarb: wrote [file join $run_root emitted op.sp]\n*" -match glob -result {}
+
+test emit-1.2 {the start-up bench runs no optran command, where the op bench does} -body {
+    set pattern {^\s*optran\M}
+    list [regexp -line -nocase $pattern [template startup]] [regexp -line -nocase $pattern [template op]]
+} -result {0 1}
+
+# Operating point
+
+test op-1.1 {op prints VREF and the supply current at 27 C and 1.2 V} -body {
+    figures [run_bench op op_known 27 1.2] {vref idd_ua}
+} -match glob -result {6.0*e-01 5.7*e+00}
+
+test op-1.2 {op follows the run's temperature and supply} -body {
+    lassign [figures [run_bench op op_known 125 1.32] {vref idd_ua}] vref idd
+    list [expr {abs($vref - (0.6 + 20e-6 * 98)) < 1e-7}] [expr {abs($idd - 5.82) < 1e-4}]
+} -result {1 1}
+
+# Temperature coefficient
+
+foreach {number cell sign coefficient side} {
+    1 tc_under_max_first -1 3.79e-7 under
+    2 tc_over_max_first -1 3.80e-7 over
+    3 tc_under_min_first 1 3.81e-7 under
+    4 tc_over_min_first 1 3.82e-7 over
+} {
+    test tc-1.$number "tc gives the box figure of $cell" -setup limits -body {
+        lassign [box_tc $sign $coefficient] count expected minimum maximum
+        set bound [giarb::limits::bound $limits tc max]
+        if {($side eq "under") != ($expected < $bound) || abs($expected / $bound - 1) > 0.01} {
+            error "the stand-in gives $expected ppm/C, not just $side $bound"
+        }
+        set run [run_bench tc $cell 27 1.2]
+        lassign [figures $run {tc_ppm vref_min vref_max}] tc vref_min vref_max
+        list [llength [temperatures $run]] [expr {abs($tc - $expected) < 1e-4 * $expected}] \
+            [expr {($tc < $bound) == ($side eq "under")}] \
+            [expr {abs($vref_min - $minimum) < 1e-7}] [expr {abs($vref_max - $maximum) < 1e-7}]
+    } -result {34 1 1 1 1}
+}
+
+test tc-2.1 {the sweep runs from the lowest to the highest corner temperature} -setup limits -body {
+    set simulated [temperatures [run_bench tc tc_under_max_first 27 1.2]]
+    lassign [giarb::limits::temperature_range $limits] low high
+    list [expr {[lindex $simulated 0] == $low}] [expr {[lindex $simulated end] == $high}]
+} -result {1 1}
+
+test tc-3.1 {a VREF just under the start floor at one temperature voids the run} -setup limits -body {
+    set floor [giarb::limits::bound $limits start min]
+    if {!(0.5699 < $floor && $floor - 0.5699 < 0.001)} {
+        error "the stand-in dips to 0.5699 V, not just under the $floor V floor"
+    }
+    set run [run_bench tc tc_under_floor 27 1.2]
+    list [dict get $run status] \
+        [regexp -line {^Error: VREF is 0.5699 V at 0 C, under the start floor} [dict get $run log]] \
+        [regexp -line {^tc_ppm = } [dict get $run log]]
+} -result {1 1 0}
+
+test tc-3.2 {a VREF just over the start floor passes} -setup limits -body {
+    set floor [giarb::limits::bound $limits start min]
+    if {!(0.5701 > $floor && 0.5701 - $floor < 0.001)} {
+        error "the stand-in dips to 0.5701 V, not just over the $floor V floor"
+    }
+    lindex [figures [run_bench tc tc_over_floor 27 1.2] {tc_ppm vref_min}] 1
+} -match within -result {0.5701 1e-7}
+
+# Line regulation
+
+test line-1.1 {line gives the spread of a known supply slope over the supply range} -setup limits -body {
+    lassign [giarb::limits::supply_range $limits] low high
+    set run [run_bench line line_slope 27 1.2]
+    lassign [figures $run {line_mv vref}] line vref
+    list [expr {abs($line - 5 * ($high - $low)) < 1e-6}] [expr {abs($vref - 0.6) < 1e-7}] \
+        [llength [temperatures $run]]
+} -result {1 1 7}
+
+test line-1.2 {line reads VREF at a supply off its grid and at the run's temperature} -setup limits -body {
+    lassign [giarb::limits::supply_range $limits] low high
+    set run [run_bench line line_slope 85 1.25]
+    lassign [figures $run {line_mv vref}] line vref
+    list [expr {abs($line - 5 * ($high - $low)) < 1e-6}] \
+        [expr {abs($vref - (0.6 + 5e-3 * 0.05 + 10e-6 * 58)) < 1e-7}] [llength [temperatures $run]]
+} -result {1 1 8}
+
+# Start-up
+
+test startup-1.1 {settling from above is timed from the end of the ramp} -body {
+    lassign [figures [run_bench startup startup_above 27 1.2] {vref_end settle_us}] vref settle
+    list [expr {abs($vref - 0.6) < 1e-7}] [expr {abs($settle - 5 * log(0.2 / 0.01)) <= 0.2}]
+} -result {1 1}
+
+test startup-1.2 {settling from below is timed from the end of the ramp} -body {
+    lassign [figures [run_bench startup startup_below 27 1.2] {vref_end settle_us}] vref settle
+    list [expr {abs($vref - 0.6) < 1e-7}] [expr {abs($settle - 4 * log(0.3 / 0.01)) <= 0.2}]
+} -result {1 1}
+
+test startup-1.3 {a VREF that is in its band when the ramp ends settles in no time} -body {
+    lindex [figures [run_bench startup startup_flat 27 1.2] {vref_end settle_us}] 1
+} -match within -result {0 1e-12}
+
+test startup-1.4 {the start-up run starts from zero without an operating point} -body {
+    set log [dict get [run_bench startup startup_flat 27 1.2] log]
+    list [string match "*Transient op*" $log] [string match "*Initial Transient Solution*" $log]
+} -result {0 0}
+
+cleanupTests

@@ -1,0 +1,416 @@
+# Command benches
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+::tcltest::configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set run_root [file join $root build tests command_bench]
+set cases [file join $here cases command_bench]
+set script [file join $root giarb command_bench.tcl]
+
+set auto_path [linsert $auto_path 0 [file join $root giarb]]
+package require giarb::ngspice
+package require giarb::netedit
+source $script
+
+set narrow sky130_fd_pr__res_xhigh_po_0p35
+set wide sky130_fd_pr__res_xhigh_po_0p69
+
+# Compare within a relative tolerance
+customMatch close [list apply {{expected actual} {
+    lassign $expected value tolerance
+    expr {abs($actual - $value) <= $tolerance * abs($value)}
+}}]
+
+# Write a header as signoff does, from one section of the kit
+proc header {name process passive temp} {
+    global run_root
+    set path [file join $run_root headers $name.spice]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [giarb::ngspice::models sky130A $process $passive]
+    puts $channel ".temp $temp"
+    close $channel
+    return $path
+}
+
+set headers_ready [expr {![catch {
+    set tt_header [header tt tt nom 27]
+    set ss_header [header ss_high ss high -40]
+} headers_message]}]
+if {!$headers_ready} {
+    puts "command_bench: $headers_message"
+}
+proc headers {} {
+    global headers_ready headers_message
+    if {!$headers_ready} {
+        error $headers_message
+    }
+}
+
+# Run the script with the variables that signoff sets
+proc run_bench {name command netlist header vdd temp {benches ""}} {
+    global env script run_root
+    set folder [file join $run_root $name]
+    file delete -force $folder
+    set saved [array get env SIGNOFF_*]
+    foreach variable [array names env SIGNOFF_*] {
+        unset env($variable)
+    }
+    array set env [list SIGNOFF_NETLIST $netlist SIGNOFF_HEADER $header SIGNOFF_DIR $folder \
+        SIGNOFF_CORNER $name SIGNOFF_PROCESS [lindex [split $name _] 0] SIGNOFF_VDD $vdd \
+        SIGNOFF_TEMP $temp SIGNOFF_SEED 1 SIGNOFF_CLOAD 1e-11]
+    set arguments [list $command]
+    if {$benches ne ""} {
+        lappend arguments -benches $benches
+    }
+    puts "command_bench: $command on [file tail $netlist] in [file join build tests command_bench $name]"
+    file mkdir $run_root
+    set out [file join $run_root $name.out]
+    set err [file join $run_root $name.err]
+    set status [catch {exec [info nameofexecutable] $script {*}$arguments > $out 2> $err}]
+    foreach variable [array names env SIGNOFF_*] {
+        unset env($variable)
+    }
+    array set env $saved
+
+    # Read what it printed
+    set result [dict create status $status figures {} folder $folder]
+    foreach stream {out err} {
+        set channel [open [set $stream] r]
+        dict set result $stream [string trim [read $channel]]
+        close $channel
+    }
+    foreach line [split [dict get $result out] \n] {
+        puts "command_bench:   $line"
+        if {[regexp {^(\w+) = (\S+)$} $line -> figure value]} {
+            dict set result figures $figure $value
+        }
+    }
+    if {[dict get $result err] ne ""} {
+        puts "command_bench:   stderr: [dict get $result err]"
+    }
+    return $result
+}
+
+proc cached_bench {name args} {
+    global cached
+    if {![info exists cached($name)]} {
+        set cached($name) [run_bench $name {*}$args]
+    }
+    return $cached($name)
+}
+
+proc figure {result name} {
+    if {[dict get $result status]} {
+        error "the bench failed: [dict get $result err]"
+    }
+    if {![dict exists $result figures $name]} {
+        error "the bench printed no $name"
+    }
+    return [dict get $result figures $name]
+}
+
+# Expect a failure with its message and no figure
+proc refused {result} {
+    if {![dict get $result status]} {
+        error "the bench passed and printed [dict get $result figures]"
+    }
+    if {[dict size [dict get $result figures]]} {
+        error "the bench printed [dict get $result figures] before failing"
+    }
+    return [dict get $result err]
+}
+
+# Read the plain resistors and model card of a replaced netlist
+proc replaced {result} {
+    set path [file join [dict get $result folder] kit_netlist.spice]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set plain [dict create]
+    foreach {-> name ohms} [regexp -all -inline -line {^(r\S+) \S+ \S+ rkit_xhigh_po r=(\S+)$} $text] {
+        dict set plain $name $ohms
+    }
+    set card [dict create]
+    foreach key {tc1 tc2 tnom} {
+        regexp -line [format {^\.model rkit_xhigh_po r .*\m%s=(\S+)} $key] $text -> value
+        dict set card $key $value
+    }
+    return [dict create text $text plain $plain card $card]
+}
+
+# Measure kit segments on their own at a corner, with 0.1 V across each
+proc kit_ohms {name header cells} {
+    global run_root
+    set lines [list "Kit segments on their own" ".include $header"]
+    set vectors {}
+    set index 0
+    foreach {cell length} $cells {
+        lappend lines "vs$index s$index 0 dc 0.1" "xs$index s$index 0 0 $cell l=$length"
+        lappend vectors i(vs$index)
+        incr index
+    }
+    lappend lines .control "set wr_singlescale" "set wr_vecnames" op "wrdata ohms.txt [join $vectors]" \
+        "echo $giarb::ngspice::marker" .endc .end
+    set folder [file join $run_root $name]
+    giarb::ngspice::prepare $folder [join $lines \n]\n
+    puts "command_bench: measuring kit segments in [file join build tests command_bench $name]"
+    giarb::ngspice::run_all [list [dict create name $name folder $folder outputs {ohms.txt 1}]] 1
+    set table [giarb::ngspice::read_columns [file join $folder ohms.txt]]
+    set row [lindex [dict get $table rows] 0]
+    return [lmap vector $vectors {expr {-0.1 / [lindex $row [giarb::ngspice::column $table $vector]]}}]
+}
+
+# Give the divider's output of the stand-in, with a 100 kOhm top resistor
+# over two wide segments and one narrow, each carrying the kit's body
+# coefficients at the high resistor corner
+proc divider_vref {vdd wide narrow temp} {
+    set tc1 [expr {-1.47e-3 - 5e-7 * 2300}]
+    set delta [expr {$temp - 25.0}]
+    set bottom [expr {(2 * $wide + $narrow) * (1 + $tc1 * $delta + 2.7e-6 * $delta ** 2)}]
+    return [expr {$vdd * $bottom / ($bottom + 100e3)}]
+}
+
+# Solve the stand-in loop gm1 r1 into 1 + s r1 c1, times 1 / (1 + s r2 c2)
+proc two_pole {gain r1 c1 r2 c2} {
+    set pi [expr {acos(-1)}]
+    set first [expr {1 / (2 * $pi * $r1 * $c1)}]
+    set second [expr {1 / (2 * $pi * $r2 * $c2)}]
+    set low 1.0
+    set high 1e9
+    for {set step 0} {$step < 200} {incr step} {
+        set frequency [expr {sqrt($low * $high)}]
+        if {$gain / sqrt((1 + ($frequency / $first) ** 2) * (1 + ($frequency / $second) ** 2)) > 1} {
+            set low $frequency
+        } else {
+            set high $frequency
+        }
+    }
+    set phase [expr {-(atan($frequency / $first) + atan($frequency / $second)) * 180 / $pi}]
+    return [dict create pm_deg [expr {180 + $phase}] fc_hz $frequency]
+}
+
+# Kit resistor replacement
+
+test command_bench-1.1 {each plain value is the kit segment's own at ss with res high, -40 C} -body {
+    headers
+    set result [cached_bench ss_high tc_kit [file join $cases divider.spice] $ss_header 1.08 -40 $cases]
+    set plain [dict get [replaced $result] plain]
+    lassign [kit_ohms ss_high_kit $ss_header [list $wide 20 $narrow 10]] wide_ohms narrow_ohms
+    set worst 0
+    foreach {name ohms} [list rxrbot_1 $wide_ohms rxr_1 $wide_ohms rxrbot_2 $narrow_ohms] {
+        set worst [expr {max($worst, abs([dict get $plain $name] / $ohms - 1))}]
+    }
+    expr {$worst < 1e-3 && [dict size $plain] == 3}
+} -result 1
+
+# The high corner puts the sheet resistance at 2300 Ohm/sq
+test command_bench-1.2 {the model card carries the kit's body coefficients at the corner} -body {
+    headers
+    set result [cached_bench ss_high tc_kit [file join $cases divider.spice] $ss_header 1.08 -40 $cases]
+    set card [dict get [replaced $result] card]
+    list [expr {abs([dict get $card tc1] - (-1.47e-3 - 5e-7 * 2300)) < 1e-9}] \
+        [dict get $card tc2] [dict get $card tnom]
+} -result {1 2.7e-06 25}
+
+test command_bench-1.3 {every kit segment is replaced and the dummy dropped} -body {
+    headers
+    set result [cached_bench ss_high tc_kit [file join $cases divider.spice] $ss_header 1.08 -40 $cases]
+    set text [dict get [replaced $result] text]
+    list [regexp {sky130_fd_pr__res_xhigh_po} $text] [regexp -line {^\* xrd dropped} $text] \
+        [regexp -line {^xleg tap vss giarb_leg$} $text]
+} -result {0 1 1}
+
+test command_bench-1.4 {tc_kit passes the bench's box figure through} -body {
+    headers
+    set result [cached_bench ss_high tc_kit [file join $cases divider.spice] $ss_header 1.08 -40 $cases]
+    lassign [kit_ohms ss_high_kit $ss_header [list $wide 20 $narrow 10]] wide_ohms narrow_ohms
+    set cold [divider_vref 1.08 $wide_ohms $narrow_ohms -40]
+    set hot [divider_vref 1.08 $wide_ohms $narrow_ohms 125]
+    set expected [expr {($cold - $hot) / (0.5 * ($cold + $hot) * 165) * 1e6}]
+    list [expr {abs([figure $result tc_ppm] / $expected - 1) < 1e-3}] \
+        [expr {abs([figure $result vref_max] / $cold - 1) < 1e-3}] \
+        [expr {abs([figure $result vref_min] / $hot - 1) < 1e-3}]
+} -result {1 1 1}
+
+test command_bench-1.5 {op_kit prints the divider's output and supply current at tt, 27 C} -body {
+    headers
+    set result [run_bench tt_op op_kit [file join $cases divider.spice] $tt_header 1.2 27 $cases]
+    set plain [dict get [replaced $result] plain]
+    set tc1 [dict get [replaced $result] card tc1]
+    set bottom [expr {([dict get $plain rxrbot_1] + [dict get $plain rxrbot_2] + [dict get $plain rxr_1]) \
+        * (1 + $tc1 * 2 + 2.7e-6 * 4)}]
+    list [expr {abs([figure $result vref] / (1.2 * $bottom / ($bottom + 100e3)) - 1) < 1e-3}] \
+        [expr {abs([figure $result idd_ua] / (1.2 / ($bottom + 100e3) * 1e6) - 1) < 1e-3}]
+} -result {1 1}
+
+# Refused inputs
+
+test command_bench-2.1 {netlist without a kit resistor fails} -body {
+    headers
+    refused [run_bench no_resistor tc_kit [file join $cases no_resistor.spice] $tt_header 1.2 27 $cases]
+} -match glob -result {*no_resistor.spice holds no kit resistor to replace}
+
+test command_bench-2.2 {kit resistor with a node missing fails} -body {
+    headers
+    refused [run_bench garbled tc_kit [file join $cases garbled.spice] $tt_header 1.2 27 $cases]
+} -match glob -result "*garbled.spice:4: xrbot has 2 nodes, $wide takes 3 (r0 r1 sub)"
+
+test command_bench-2.3 {kit resistor without its length fails} -body {
+    headers
+    refused [run_bench no_length op_kit [file join $cases no_length.spice] $tt_header 1.2 27 $cases]
+} -match glob -result {*no_length.spice:4: xrbot gives no l=}
+
+test command_bench-2.4 {missing netlist fails} -body {
+    headers
+    refused [run_bench missing_netlist tc_kit [file join $cases nokit_netlist.spice] $tt_header 1.2 27 $cases]
+} -match glob -result {*SIGNOFF_NETLIST names *nokit_netlist.spice, which is not there}
+
+test command_bench-2.5 {missing header fails} -body {
+    refused [run_bench missing_header op_kit [file join $cases divider.spice] \
+        [file join $cases nokit_header.spice] 1.2 27 $cases]
+} -match glob -result {*SIGNOFF_HEADER names *nokit_header.spice, which is not there}
+
+test command_bench-2.6 {header without the kit's resistor models fails} -body {
+    set path [file join $run_root headers no_models.spice]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel ".temp 27"
+    close $channel
+    refused [run_bench no_models tc_kit [file join $cases divider.spice] $path 1.2 27 $cases]
+} -match glob -result {*no file that *no_models.spice includes defines subcircuit sky130_fd_pr__res_xhigh_po}
+
+test command_bench-2.7 {length that the kit cannot simulate fails its measurement} -body {
+    headers
+    refused [run_bench bad_length op_kit [file join $cases bad_length.spice] $tt_header 1.2 27 $cases]
+} -match glob -result {*the kit resistors could not be measured: *kit_values: ngspice*}
+
+test command_bench-2.8 {missing bench body fails} -body {
+    headers
+    refused [run_bench no_body tc_kit [file join $cases divider.spice] $tt_header 1.2 27 [file join $cases nokit]]
+} -match glob -result {*tc_kit needs the bench *nokit*tc.sp, which is not there}
+
+# Loop probe
+
+test command_bench-3.1 {probe moves the drains, sources and output pairs on vg only} -body {
+    set path [file join $cases probe.spice]
+    lindex [giarb::netedit::probe [giarb::netedit::read $path] bgr_0v6 vg $path] 1
+} -result {xmp:d xmn:d xms:s gx:p fx:n ib:n}
+
+test command_bench-3.2 {probe keeps gates, controls and passive devices on vg and closes the loop inside the cell} -body {
+    set path [file join $cases probe.spice]
+    set text [giarb::netedit::text [lindex [giarb::netedit::probe [giarb::netedit::read $path] bgr_0v6 vg $path] 0]]
+    set found {}
+    foreach line {
+        {xmp vg_drive vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8}
+        {xms vdd vb vg_drive vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1}
+        {xmg vref vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8}
+        {gc ta 0 vg 0 1e-6}
+        {ex vref 0 vg 0 1}
+        {xcc vg vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10}
+        {rvg vg 0 1meg}
+        {xr vg ta vss sky130_fd_pr__res_xhigh_po_0p69 l=10}
+        "vi vg vg_drive dc 0 ac 0\nii 0 vg dc 0 ac 0\n.ends bgr_0v6"
+    } {
+        lappend found [expr {[string first $line $text] >= 0}]
+    }
+    set found
+} -result {1 1 1 1 1 1 1 1 1}
+
+test command_bench-3.3 {stb refuses a netlist without vg} -body {
+    headers
+    refused [run_bench no_vg stb [file join $cases no_vg.spice] $tt_header 1.2 27]
+} -match glob -result {*net vg does not appear in subcircuit bgr_0v6 of *no_vg.spice}
+
+test command_bench-3.4 {probe refuses a vg that nothing drives} -body {
+    set path [file join $cases undriven.spice]
+    giarb::netedit::probe [giarb::netedit::read $path] bgr_0v6 vg $path
+} -returnCodes error -match glob -result {nothing drives net vg in subcircuit bgr_0v6 of *undriven.spice}
+
+test command_bench-3.5 {probe refuses a netlist without bgr_0v6} -body {
+    set path [file join $cases no_cell.spice]
+    giarb::netedit::probe [giarb::netedit::read $path] bgr_0v6 vg $path
+} -returnCodes error -match glob -result {*no_cell.spice has no subcircuit bgr_0v6}
+
+test command_bench-3.6 {probe refuses a cell on vg that it cannot sort} -body {
+    set path [file join $cases unknown_driver.spice]
+    giarb::netedit::probe [giarb::netedit::read $path] bgr_0v6 vg $path
+} -returnCodes error -match glob -result {*unknown_driver.spice:3: cannot tell whether xq (giarb_pnp_array) drives vg}
+
+# Phase margin of known loops
+
+test command_bench-4.1 {phase margin of the two-pole loop near 50 degrees} -body {
+    headers
+    set result [cached_bench loop_pm50 stb [file join $cases loop_pm50.spice] $tt_header 1.2 27]
+    set expected [two_pole 1000 1e6 1.6e-9 1e3 1.8e-9]
+    puts [format "command_bench: by hand %.2f deg at %.4g Hz" [dict get $expected pm_deg] [dict get $expected fc_hz]]
+    expr {abs([figure $result pm_deg] - [dict get $expected pm_deg]) <= 1}
+} -result 1
+
+test command_bench-4.2 {crossover of the two-pole loop near 50 degrees} -body {
+    headers
+    set result [cached_bench loop_pm50 stb [file join $cases loop_pm50.spice] $tt_header 1.2 27]
+    figure $result fc_hz
+} -match close -result [list [dict get [two_pole 1000 1e6 1.6e-9 1e3 1.8e-9] fc_hz] 0.02]
+
+test command_bench-4.3 {phase margin of the two-pole loop near 75 degrees} -body {
+    headers
+    set result [cached_bench loop_pm75 stb [file join $cases loop_pm75.spice] $tt_header 1.2 27]
+    set expected [two_pole 1000 1e6 1.6e-9 1e3 0.45e-9]
+    puts [format "command_bench: by hand %.2f deg at %.4g Hz" [dict get $expected pm_deg] [dict get $expected fc_hz]]
+    expr {abs([figure $result pm_deg] - [dict get $expected pm_deg]) <= 1}
+} -result 1
+
+test command_bench-4.4 {crossover of the two-pole loop near 75 degrees} -body {
+    headers
+    set result [cached_bench loop_pm75 stb [file join $cases loop_pm75.spice] $tt_header 1.2 27]
+    figure $result fc_hz
+} -match close -result [list [dict get [two_pole 1000 1e6 1.6e-9 1e3 0.45e-9] fc_hz] 0.02]
+
+test command_bench-4.5 {stb prints the loop's DC gain and the output} -body {
+    headers
+    set result [cached_bench loop_pm50 stb [file join $cases loop_pm50.spice] $tt_header 1.2 27]
+    list [format %.2f [figure $result dc_gain_db]] [format %.4f [figure $result vref]]
+} -result {60.00 0.6000}
+
+test command_bench-4.6 {loop of the wrong sign never passes 60 degrees} -body {
+    headers
+    refused [run_bench loop_positive stb [file join $cases loop_positive.spice] $tt_header 1.2 27]
+} -match glob -result {*phase is 179.* deg at 1 Hz, so the loop is positive feedback and has no phase margin}
+
+# Margin from a loop gain
+
+test command_bench-5.1 {least margin counts when it comes at the last crossing} -body {
+    set margin [giarb::bench::margin {{1 20 0} {10 -10 -90} {100 10 -120} {1000 -10 -160}}]
+    list [format %.1f [dict get $margin pm_deg]] [format %.4g [dict get $margin fc_hz]]
+} -result {40.0 316.2}
+
+test command_bench-5.2 {least margin counts when it comes at the first crossing} -body {
+    set margin [giarb::bench::margin {{1 20 0} {3 10 -120} {10 -10 -140} {100 10 -60} {1000 -10 -80}}]
+    list [format %.1f [dict get $margin pm_deg]] [format %.4g [dict get $margin fc_hz]]
+} -result {50.0 5.477}
+
+test command_bench-5.3 {phase of 89 degrees at the first point is negative feedback} -body {
+    format %.1f [dict get [giarb::bench::margin {{1 20 -89} {10 -20 -179}}] pm_deg]
+} -result 46.0
+
+test command_bench-5.4 {phase of 91 degrees at the first point is positive feedback} -body {
+    giarb::bench::margin {{1 20 91} {10 -20 1}}
+} -returnCodes error -result {the loop gain's phase is 91.0 deg at 1 Hz, so the loop is positive feedback and has no phase margin}
+
+test command_bench-5.5 {phase of -91 degrees at the first point is positive feedback} -body {
+    giarb::bench::margin {{1 20 -91} {10 -20 -181}}
+} -returnCodes error -result {the loop gain's phase is -91.0 deg at 1 Hz, so the loop is positive feedback and has no phase margin}
+
+test command_bench-5.6 {loop gain above 0 dB to the end of the sweep has no margin} -body {
+    giarb::bench::margin {{1 40 0} {1e9 0.5 -170}}
+} -returnCodes error -result {the loop gain is still 0.5 dB at 1e+09 Hz, so there is no crossover in the sweep}
+
+test command_bench-5.7 {loop gain under 0 dB throughout has no margin} -body {
+    giarb::bench::margin {{1 -0.5 0} {1e9 -40 -170}}
+} -returnCodes error -result {the loop gain is -0.5 dB at 1 Hz and never reaches 0 dB}
+
+cleanupTests
