@@ -10,10 +10,11 @@ architecture) before any of it was built.
 
 Each row gives a case that breaks the plan as first written, its severity,
 what the plan now does about it, and the test or run that will catch it if it
-comes back. Only the project skeleton, the 3x3 pnp array and the
-characterisation tables exist so far. Where the covering test is not written
-yet, the row names the step of the plan's order of work (Giarb architecture,
-section Order of work) that adds it.
+comes back. The project skeleton, the 3x3 pnp array, the characterisation
+tables and the sized schematic with its DC, transient and loop benches exist
+so far. Where the covering test is not written yet, the row names the step of
+the plan's order of work (Giarb architecture, section Order of work) that
+adds it.
 
 First review
 ------------
@@ -64,8 +65,10 @@ reproduces.
      - The first cut now has R2 of about 1.09 MOhm and R3 of about 540 kOhm.
        The TC budget has lines for the ratio, the mirror ratio and the offset
        drift.
-     - Core solver test against a hand calculation at one point (step 3).
-       The ``tc`` row (step 3).
+     - ``solve-1.1`` to ``solve-1.5`` in ``tests/core.test`` (R1, R2/R1 and
+       R3/R1 against a hand calculation at tt and 27 C). The ``tc`` row, met
+       on the schematic at every corner (50.8 ppm/C at most, signoff run on
+       daff4da).
    * - 4
      - M1 and M2 sit at VDD - VBE1 and M3 at VDD - VREF. With L = 4 um the
        ratio I3/I1 moves 2.2 % over temperature at 1.08 V (about 130 ppm/C).
@@ -76,8 +79,12 @@ reproduces.
        prediction, and low-voltage cascodes go on all three where needed. The
        OTA load runs at the current density of M1 to M3. PSRR is predicted
        from both terms.
-     - The ``psrr`` and ``tc`` rows at every corner, and Giarb's PSRR
-       prediction (step 3).
+     - The ``tc`` row at every corner, with the mirror ratio term in the
+       solver's prediction (``giarb::core::Point``). The mirrors are long
+       (L = 8 um). No cascode was added in this step, and the corner spread
+       of about 40 ppm/C that stops ``tc_kit`` is listed as
+       ``bgr_0v6:spec:tc_kit/schematic``. The ``psrr`` row and Giarb's PSRR
+       prediction come with the noise issue.
    * - 5
      - At ss and sf, -40 C and 1.08 V the output-side input device of the
        amplifier has a VDS of 0.013 to 0.08 V. The 2 to 5 mV of offset that
@@ -87,8 +94,10 @@ reproduces.
        at every corner, temperature and supply that the rows run, with
        VSG(M1) at most about 0.70 V. A level shift or a second stage is the
        fallback.
-     - Headroom report tests with a case just past the margin (step 3). The
-       ``tc`` and ``start`` rows at the cold corners (step 3).
+     - ``headroom-1.1`` to ``headroom-1.5`` in ``tests/core.test``, with a
+       case just past the margin. The sizer takes its inputs from taps of R2A
+       and R2B at 0.79 and stops on a negative margin. The ``tc`` and
+       ``start`` rows at the cold corners, met on the schematic.
    * - 6
      - Cutting the input-pair area to an eighth may leave the noise row
        passing. A 100 um2 pair gives 23 uVrms of flicker, and the faulted
@@ -105,7 +114,9 @@ reproduces.
      - medium
      - The loop crossover stays above about 100 kHz at tt. A narrower loop is
        no longer used to lower noise.
-     - The ``settle`` row at -40 and 125 C, every corner (step 3).
+     - The ``settle`` row at -40 and 125 C, every corner: 30.7 us at most
+       on the schematic (sf_hot_low, -40 C). Cc is sized for a 150 kHz
+       crossover at tt.
    * - 8
      - The gates of M1 to M4 put 2.4 to 5 pF on ``vg``. With Cc of 2 pF the
        margin is about 59 degrees at tt and 46 at ss_cold_low. With Cc above
@@ -121,8 +132,10 @@ reproduces.
      - medium
      - The start-up senses ``vref``. Giarb checks its release point against
        the dead-zone edge at the cold and hot corners.
-     - The ``start`` row at -40 and 125 C, every corner (step 3). The
-       ``startup_removed`` fault (step 7).
+     - The ``start`` row at -40 and 125 C, every corner: 0.596 V at least on
+       the schematic. The start-up check of the sizing report (release at
+       0.400 and 0.390 V against dead-zone edges of 0.374 and 0.215 V at
+       ss_cold_low and ff_hot_high). The ``startup_removed`` fault (step 7).
    * - 10
      - The views step read sign-off figures before the sign-off run had
        written them. On a clean checkout the datasheet and the Verilog-A fit
@@ -198,8 +211,11 @@ correct physics.
        meet the specification's TC row.
      - ``tests/kit_resistor.test`` and ``res-1.2`` in
        ``tests/characterisation.test`` for the simulator's behaviour. The
-       ``tc_kit`` and ``idd_kit`` rows of the specification, listed in
-       ``signoff/pending`` until their benches exist (step 3).
+       ``tc_kit`` and ``op_kit`` command benches (``tests/command_bench.test``
+       holds the replacement against the kit device's own ``.op``). On the
+       schematic ``idd_kit`` is met (7.03 uA at most) and ``tc_kit`` is not
+       (76.0 ppm/C at ff_hot_high, signoff run on daff4da), so the case
+       stands as ``bgr_0v6:spec:tc_kit/schematic``.
    * - 2
      - ngspice turns the body of res_xhigh_po into a behavioural source
        (``b.xkit.x0.brbody``), which has no thermal noise.

@@ -2,7 +2,7 @@
 
 Giarb (gm/ID-Assisted Reference Builder) sizes a sub-1 V current-mode (Banba) bandgap reference on SKY130 for one chip's own specification, and proves the result on the block that it produces. It is written in Tcl and runs from tclsh, with its layout part in Magic 8.3 in batch. The first target is `bgr_0v6`, a 0.60 V reference for a supply of 1.08 to 1.32 V over -40 to 125 C. Its specification is `signoff/bgr_0v6.limits.toml`.
 
-The block is not complete yet. What exists is the first central tile, the 3x3 pnp array, from its hand-drawn leaf cells through DRC, LVS and extraction, Giarb's physical constants with the worked values of the design note, and the characterisation tables of the kit's devices that every sizing step reads (`doc/characterisation.md`). Every part that is not built yet, and every row of the specification that is not met yet, stands in `signoff/pending`.
+The block is not complete yet. What exists is the first central tile, the 3x3 pnp array, from its hand-drawn leaf cells through DRC, LVS and extraction, Giarb's physical constants with the worked values of the design note, the characterisation tables of the kit's devices that every sizing step reads (`doc/characterisation.md`), and the sized schematic of the whole block with its testbenches (`doc/sizing.md`). The block has no layout yet. Every part that is not built yet, and every row of the specification that is not met yet, stands in `signoff/pending`.
 
 ## Getting started
 
@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` characterises the kit's devices into `build/tables/`, chooses the pnp unit of `bgr_0v6`, emits the schematic of the pnp array into `build/netlist/` and tiles its layout in Magic into `build/mag/` and `build/gds/`. `make test` runs the unit tests and then `signoff run signoff/bgr_0v6.toml` on what was just built. `.ci/run` does the same on a fresh machine, after installing any Debian package that is missing, and ends with a line of the form `N passed, N failed`.
+`make` characterises the kit's devices into `build/tables/`, chooses the pnp unit of `bgr_0v6`, sizes the block into `build/bgr_0v6/`, emits the schematics of the block and the pnp array into `build/netlist/` and the benches into `build/benches/` and tiles its layout in Magic into `build/mag/` and `build/gds/`. `make test` runs the unit tests and then `signoff run signoff/bgr_0v6.toml` on what was just built. `.ci/run` does the same on a fresh machine, after installing any Debian package that is missing, and ends with a line of the form `N passed, N failed`.
 
 ## Tools
 
@@ -36,8 +36,12 @@ make test
 | `tclsh giarb/giarb.tcl layout` | `build/mag/giarb_pnp_array.mag` and `build/gds/giarb_pnp_array.gds`, tiled in Magic from `cells/` |
 | `tclsh giarb/giarb.tcl tables ?-jobs N?` | the gm/ID, noise, VBE and R(T) tables in `build/tables/sky130A/`, from ngspice runs in `build/tables/runs/` |
 | `tclsh giarb/giarb.tcl pnp bgr_0v6` | `build/bgr_0v6/pnp_unit.md`, the pnp unit chosen for the target's noise budget |
+| `tclsh giarb/giarb.tcl size bgr_0v6` | `build/bgr_0v6/sizing.tcl` and the sizing report `build/bgr_0v6/report.md` |
+| `tclsh giarb/giarb.tcl emit bgr_0v6 ?file?` | the schematic of the block, by default over `netlist/bgr_0v6.spice` |
+| `tclsh giarb/giarb.tcl benches bgr_0v6 ?folder?` | the benches `op`, `tc`, `line` and `startup`, filled from the limits, by default over `benches/` |
+| `tclsh giarb/command_bench.tcl tc_kit\|op_kit\|stb` | run by `signoff` as command benches, from the netlist that it hands over |
 
-The committed schematic in `netlist/` must equal the one that `make` emits, which `signoff` checks. After you change the tiling in `giarb/pnp_array.tcl`, run `make update-netlist` and commit the result.
+The committed schematics in `netlist/` and the generated benches in `benches/` must equal the ones that `make` emits, which `signoff` checks. After you change the tiling, the target or the sizer, run `make update-netlist` and commit the result. `benches/stb.sp` is written by hand.
 
 ## The pnp array
 
@@ -69,6 +73,9 @@ The leaf cells in `cells/` were written by hand as Magic `.mag` files from the k
 | `tests/kit_resistor.test` | what ngspice does with res_xhigh_po: a flat R(T) and no thermal noise from the body, so that a change of the kit or the simulator is noticed |
 | `tests/characterisation.test` | the ngspice runner's refusals, the kit's sections and model cards, and one point of each kind of table figure against a second simulation or a hand value, on the tables that `make` built |
 | `tests/tables.test` | the table reader on small tables in `tests/cases/tables/`, whose round values give every expected answer in closed form, with its edges and its refusals |
+| `tests/core.test` | the core solver against a hand calculation of R1, R2/R1 and R3/R1 at tt and 27 C, the box TC, the segment strings, and the headroom margins with a case just past the margin and a missing table |
+| `tests/benches.test` | the `op`, `tc`, `line` and `startup` benches on stand-in cells in `tests/cases/benches/` with known answers, and the template filling |
+| `tests/command_bench.test` | the kit-resistor replacement against the kit device's own `.op`, its refusals, the probe insertion, and the phase margin of known two-pole loops in `tests/cases/command_bench/` |
 
 ## Files
 
@@ -78,7 +85,7 @@ The leaf cells in `cells/` were written by hand as Magic `.mag` files from the k
 | `cells/` | hand-drawn leaf cells |
 | `netlist/` | emitted schematics, committed with their generator |
 | `targets/` | one target file for each reference (`bgr_0v6.tcl`) |
-| `benches/` | ngspice benches (none yet) |
+| `benches/` | ngspice benches, generated from `giarb/benches/` except `stb.sp` |
 | `signoff/` | the sign-off configuration, the copied specification and the open list |
 | `tests/` | tcltest unit tests, with `tests/cases/` for inputs written here, `tests/fixtures/` for files from elsewhere and `tests/faults/` for planted faults |
-| `doc/` | the design review table, the CI timings and the guide to the characterisation tables |
+| `doc/` | the design review table, the CI timings, the guide to the characterisation tables and the sizing guide |

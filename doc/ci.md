@@ -4,19 +4,20 @@ CI runs `.ci/run` on every landing. It installs any Debian package that a fresh 
 
 ## Step times
 
-Both runs were made with `bash .ci/run` on a clean clone of commit 5a74966, the first with all 8 cores of this machine and the second with `taskset -c 0,1` on the script, which every process that it starts inherits (`nproc` then reports 2, so the table step runs two ngspice runs at a time). The times are whole seconds as `.ci/run` printed them. Both runs ended with `435 passed, 0 failed` and `SIGNOFF OPEN`.
+The last timed run was `bash .ci/run` on a clean clone of commit 2dc5e7c (the sized schematic with its benches) with all 8 cores of this machine. It ended with `515 passed, 0 failed` and `SIGNOFF OPEN`. The times are whole seconds as `.ci/run` printed them. Scratch `signoff sim` runs of this session shared the machine during its first minutes.
 
-| step | 8 cores (s) | 2 cores (s) |
-|---|---|---|
-| install (nothing was missing) | 1 | 1 |
-| tables (`make tables`: 30 ngspice runs, then the conversion into tables) | 38 | 44 |
-| of which the ngspice runs | 15 | 20 |
-| build (`make`: pnp choice, netlist and Magic tiling) | 1 | 1 |
-| unit tests (434 tests, with 14 ngspice runs and 2 Magic tilings) | 25 | 21 |
-| `signoff run` (DRC, LVS, extraction, rebuilt view) | 6 | 6 |
-| whole run, by `time` | 71 | 73 |
+| step | 8 cores (s) |
+|---|---|
+| install (nothing was missing) | 0 |
+| tables (`make tables`: 30 ngspice runs, then the conversion into tables) | 29 |
+| build (`make`: pnp choice, sizing with its two start-up runs, netlist, benches and Magic tiling) | 41 |
+| unit tests (514 tests) | 63 |
+| `signoff run` (DRC, LVS, extraction, rebuilt views, and the benches at 7 corners on the schematic with 30 Monte Carlo samples of `op`) | 324 |
+| whole run | about 460 |
 
-The table step is mostly the conversion of the raw vectors into tables, which runs in one tclsh and takes about 23 s on either machine. The full grid takes well under its share of 10 minutes on two cores, so CI rebuilds every table from the kit on each landing and no table is committed. An install on a machine that does lack packages adds the time of `apt-get`, which was not measured here.
+The sign-off step is now most of the run. The `tc` and `tc_kit` benches take about 2 minutes of one core for each corner, because every one of their 34 temperatures finds its point by a 200 us transient, and `signoff` runs the 7 corners of a bench side by side.
+
+The two-core run was not repeated for this change, so there is no measured two-core figure for it. An estimate from the bench times seen here (about 2 minutes of one core for each corner of `tc` and of `tc_kit`, about 1 minute for each corner of `line`, and seconds for the rest, some 35 minutes of one core in all) puts the sign-off step at about 18 minutes on two cores, which leaves about 40 minutes of the 60 for the later steps. The earlier two-core run on commit 5a74966 took 73 s for a tree without the sized block.
 
 ## Budget for later steps
 
@@ -25,7 +26,7 @@ Almost all of the 60 minutes is still free. The later steps of the plan must fit
 | later step | budget on 2 cores (min) |
 |---|---|
 | characterisation tables (measured above at under 1 minute) | 10 |
-| sizing, emitted netlist and benches, layout tiling of the whole block, symbol and LEF | 5 |
+| sizing (about 40 s here), emitted netlist and benches, layout tiling of the whole block, symbol and LEF | 5 |
 | unit tests, with the predictions against ngspice `.op` and `.noise` | 5 |
 | `signoff run` on the extracted block: 7 corners, 30 Monte Carlo samples, all benches | 20 |
 | the six planted faults, each with its own rebuild inside `signoff run` | 12 |
