@@ -7,7 +7,7 @@ package require giarb::core
 package require giarb::limits
 
 namespace eval giarb::amp {
-    namespace export points margins choose compensation mim_density
+    namespace export points margins choose compensation mim_density load_fingers
     variable finger_um 4.0
     variable pair_fingers {16 32 64}
 }
@@ -23,6 +23,11 @@ proc giarb::amp::points {core limits} {
         }
     }
     return $result
+}
+
+# Fingers of each load, at the current density of the mirror with half its current
+proc giarb::amp::load_fingers {mirror} {
+    return [expr {[dict get $mirror fingers] / 2}]
 }
 
 # Round a bias to 10 mV, so that repeated lookups hit the cache
@@ -48,7 +53,7 @@ proc giarb::amp::Voltages {target point tap fingers} {
     set itail $branch
     set diode [giarb::core::vgs_at [dict get $tail device] $process \
         [expr {$itail / ($finger_um * [dict get $tail fingers])}] -temp $temp -l [dict get $tail length] -vds 0.5]
-    set load_fingers [expr {[dict get $mirror fingers] / 2}]
+    set load_fingers [load_fingers $mirror]
     set vsg_load [giarb::core::vgs_at [dict get $load device] $process \
         [expr {$itail / 2.0 / ($finger_um * $load_fingers)}] -temp $temp -l [dict get $load length] \
         -vds [giarb::core::Clamp $vsg1 0.1 0.9]]
@@ -107,8 +112,9 @@ proc giarb::amp::Least {rows} {
 
 # Choose the mirror and pair sizes and the tap fraction. The first mirror
 # of the target's list and the smallest pair whose least margin is not
-# negative win; failing that, the largest least margin is returned. Returns the mirror fingers, the tap, the pair fingers, the
-# row that sets the least margin and the points of that mirror.
+# negative win; failing that, the largest least margin is returned. Returns
+# the mirror fingers, the tap, the pair fingers, the row that sets the least
+# margin and the points of that mirror.
 proc giarb::amp::choose {target core limits} {
     variable pair_fingers
     set best ""
@@ -205,7 +211,7 @@ proc giarb::amp::compensation {target core typical tap fingers kit} {
 
     # Gate capacitance on vg: M1 to M4 and the two loads
     set mirror_width [expr {$finger_um * [dict get $mirror fingers]}]
-    set load_width [expr {$finger_um * [dict get $mirror fingers] / 2}]
+    set load_width [expr {$finger_um * [load_fingers $mirror]}]
     set gates [expr {4 * $mirror_width * [dict get $m1 cgg_w] + 2 * $load_width * [dict get $loadop cgg_w]}]
 
     # Set the total on vg for the crossover, then Cc in whole units

@@ -30,14 +30,15 @@ proc giarb::bgr::segments {resistor r1 minimum} {
             break
         }
     }
+    if {$count < 1} {
+        error "R1 of [format %.0f $r1] ohm is shorter than one segment of $minimum um"
+    }
     set length [expr {round($length * 100) / 100.0}]
     return [dict create units $count length_um $length unit_ohm [expr {$offset + $slope * $length}]]
 }
 
 # Size the whole block of a target
 proc giarb::bgr::size {target limits} {
-    variable finger_um
-
     # Choose the pnp unit
     set choice [giarb::pnpunit::choose $target]
     set unit [dict get $choice chosen]
@@ -50,8 +51,10 @@ proc giarb::bgr::size {target limits} {
         error [format "headroom: %s has %.3f V at %s, %s C, %s V, under the %.3f V it needs (margin %.3f V); no mirror, pair and tap of the target hold every device" \
             $device $vds $corner $temp $vdd $need $margin]
     }
-    dict set target mirror fingers $mirror_fingers
-    set core [giarb::core::solve $target $limits $unit]
+    if {$mirror_fingers != [dict get $target mirror fingers]} {
+        dict set target mirror fingers $mirror_fingers
+        set core [giarb::core::solve $target $limits $unit]
+    }
 
     # Build the resistors from segments
     set r1 [dict get $core r1_ohm]
@@ -78,12 +81,15 @@ proc giarb::bgr::size {target limits} {
 
     # Size Cc on the typical point
     set margins [giarb::amp::margins $target $points $tap $pair_fingers]
-    set typical [lindex $points 0]
+    set nominal [giarb::core::Nominal $limits]
+    set typical ""
     foreach point $points {
-        if {[dict get $point corner name] eq [dict get [giarb::core::Nominal $limits] name] \
-                && [dict get $point temp] == [dict get [giarb::core::Nominal $limits] temp]} {
+        if {[dict get $point corner name] eq [dict get $nominal name] && [dict get $point temp] == [dict get $nominal temp]} {
             set typical $point
         }
+    }
+    if {$typical eq ""} {
+        error "no headroom point sits at the typical corner [dict get $nominal name]"
     }
     set loop [giarb::amp::compensation $target $core $typical $tap $pair_fingers [dict get $target kit]]
 
@@ -94,7 +100,7 @@ proc giarb::bgr::size {target limits} {
         pnp_choice [dict remove $choice units] core [dict remove $core sweeps] \
         segment $segment resistors $resistors tap $built_tap tap_wanted $tap \
         r2_over_r1 [expr {$built_r2 / $n1}] r3_over_r1 [expr {$r3 / $n1}] vref_predicted $vref_built \
-        mirror [dict get $target mirror] load [dict merge [dict get $target load] [dict create fingers [expr {$mirror_fingers / 2}]]] \
+        mirror [dict get $target mirror] load [dict merge [dict get $target load] [dict create fingers [giarb::amp::load_fingers [dict get $target mirror]]]] \
         pair [dict merge [dict get $target pair] [dict create fingers $pair_fingers]] tail [dict get $target tail] \
         resistor [dict get $target resistor] resistor_dummies [dict get $target resistor_dummies] \
         cc [dict create units [dict get $loop units] side_um [dict get $target mim_unit_um] farads [dict get $loop cc]] \

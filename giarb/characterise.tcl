@@ -199,39 +199,11 @@ proc giarb::characterise::pnp_deck {kit process} {
 # Read the kit's temperature coefficients of a resistor model from the
 # files that the section includes, as written in the model card
 proc giarb::characterise::res_coefficients {kit process cell model} {
-    foreach file [giarb::ngspice::included $kit $process] {
-        set channel [open $file r]
-        set text [read $channel]
-        close $channel
-
-        # Find the model card inside the subcircuit
-        set inside 0
-        set settings ""
-        foreach line [split $text \n] {
-            if {[regexp [format {^\.subckt\s+%s\s} $cell] $line]} {
-                set inside 1
-            } elseif {$inside && [regexp {^\.ends} $line]} {
-                break
-            } elseif {$inside && [regexp [format {^\.model\s+%s\s+r\s+(.*)$} $model] $line -> settings]} {
-                break
-            }
-        }
-        if {!$inside} {
-            continue
-        }
-        if {$settings eq ""} {
-            error "$file: subcircuit $cell has no .model $model card"
-        }
-        set result {}
-        foreach key {tc1 tc2 tnom} {
-            if {![regexp [format {\m%s\s*=\s*(\{[^\}]*\}|\S+)} $key] $settings -> value]} {
-                error "$file: .model $model gives no $key"
-            }
-            dict set result $key [string trim $value "{}"]
-        }
-        return $result
+    set result [giarb::ngspice::model_card [giarb::ngspice::included $kit $process] $cell $model]
+    if {$result eq ""} {
+        error "no file of section $process defines subcircuit $cell"
     }
-    error "no file of section $process defines subcircuit $cell"
+    return $result
 }
 
 # Build the deck of the resistor segments at one process and passive corner

@@ -78,9 +78,9 @@ proc giarb::core::DeltaVbe {unit corner temp current ratio} {
         - [giarb::tables::vbe $unit $corner -temp $temp -ie [expr {$current / $ratio}]]}]
 }
 
-# Core quantities of one corner over temperature: VBE1, the VBE difference
-# and the mirror ratio I3/I1, both with the simulator's flat resistors and
-# with the kit's coefficient on plain ones
+# Core quantities of one corner at one temperature, with flat resistors or
+# with the kit's coefficient: the temperature, VBE1, the VBE difference, the
+# mirror ratio I3/I1, the PTAT current, VSG of M1 and the branch current
 proc giarb::core::Point {core corner temp way} {
     set unit [dict get $core unit]
     set ratio [dict get $core emitter_ratio]
@@ -96,12 +96,7 @@ proc giarb::core::Point {core corner temp way} {
         set factor [KitFactor $coefficients $temp]
     }
 
-    # Solve the PTAT current, which depends weakly on itself through the VBE difference
-    set current [dict get $core ptat_current]
-    for {set pass 0} {$pass < 4} {incr pass} {
-        set delta [DeltaVbe $unit $process $temp $current $ratio]
-        set current [expr {$delta / ($r1 * $factor)}]
-    }
+    lassign [Ptat $unit $process $temp [expr {$r1 * $factor}] $ratio [dict get $core ptat_current]] current delta
     set vbe1 [giarb::tables::vbe $unit $process -temp $temp -ie $current]
 
     # Compare M3 with M1 at the same gate voltage
@@ -113,6 +108,17 @@ proc giarb::core::Point {core corner temp way} {
     set i1 [dict get [giarb::tables::mos $device $process -temp $temp -l [dict get $mirror length] -vds $vsd1 -vgs $vsg] id_w]
     set i3 [dict get [giarb::tables::mos $device $process -temp $temp -l [dict get $mirror length] -vds $vsd3 -vgs $vsg] id_w]
     return [list $temp $vbe1 $delta [expr {$i3 / $i1}] $current $vsg $branch]
+}
+
+# Solve the PTAT current through R1, which depends weakly on itself through
+# the VBE difference. Returns the current and the VBE difference.
+proc giarb::core::Ptat {unit corner temp r1 ratio start} {
+    set current $start
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set delta [DeltaVbe $unit $corner $temp $current $ratio]
+        set current [expr {$delta / $r1}]
+    }
+    return [list $current $delta]
 }
 
 # Core quantities of one corner over temperature: VBE1, the VBE difference
@@ -196,17 +202,18 @@ proc giarb::core::solve {target limits unit} {
     set resistor [dict get $target resistor]
     set nominal [Nominal $limits]
     set temp0 [dict get $nominal temp]
+    set process [dict get $nominal process]
     set vref [expr {([giarb::limits::bound $limits vref min] + [giarb::limits::bound $limits vref max]) / 2.0}]
 
     # Set R1 from the VBE difference at the PTAT current
-    set delta [DeltaVbe $unit tt $temp0 $current $ratio]
+    set delta [DeltaVbe $unit $process $temp0 $current $ratio]
     set r1 [expr {$delta / $current}]
 
     # Take the VBE slope along the PTAT current that R1 sets
-    set slope [giarb::tables::vbe_slope $unit tt -temp $temp0 \
-        -current [list giarb::core::PtatCurrent $unit $ratio $r1]]
-    set low [DeltaVbe $unit tt [expr {$temp0 - 1}] [PtatCurrent $unit $ratio $r1 [expr {$temp0 - 1}]] $ratio]
-    set high [DeltaVbe $unit tt [expr {$temp0 + 1}] [PtatCurrent $unit $ratio $r1 [expr {$temp0 + 1}]] $ratio]
+    set ptat [list giarb::core::PtatCurrent $unit $process $ratio $r1 $current]
+    set slope [giarb::tables::vbe_slope $unit $process -temp $temp0 -current $ptat]
+    set low [lindex [Ptat $unit $process [expr {$temp0 - 1}] $r1 $ratio $current] 1]
+    set high [lindex [Ptat $unit $process [expr {$temp0 + 1}] $r1 $ratio $current] 1]
     set delta_slope [expr {($high - $low) / 2.0}]
     set first_ratio [expr {-$slope / $delta_slope}]
 
@@ -252,12 +259,8 @@ proc giarb::core::solve {target limits unit} {
 }
 
 # PTAT current at a temperature with flat resistors
-proc giarb::core::PtatCurrent {unit ratio r1 temp} {
-    set current [expr {[DeltaVbe $unit tt $temp 0.5e-6 $ratio] / $r1}]
-    for {set pass 0} {$pass < 3} {incr pass} {
-        set current [expr {[DeltaVbe $unit tt $temp $current $ratio] / $r1}]
-    }
-    return $current
+proc giarb::core::PtatCurrent {unit corner ratio r1 start temp} {
+    return [lindex [Ptat $unit $corner $temp $r1 $ratio $start] 0]
 }
 
 # The corner that the vref row names

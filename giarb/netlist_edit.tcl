@@ -1,6 +1,7 @@
 # Netlist editing
 
 package require Tcl 8.6
+package require giarb::ngspice
 
 namespace eval giarb::netedit {
     namespace export read tokens instance text kit_resistors card replace probe
@@ -249,40 +250,11 @@ proc giarb::netedit::card {header cell model} {
             lappend files [file join $folder $file]
         }
     }
-    foreach file $files {
-        if {![file isfile $file]} {
-            error "$header includes $file, which is not there"
-        }
-        set channel [open $file r]
-        set text [::read $channel]
-        close $channel
-        if {![regexp -nocase [format {\n\.subckt\s+%s\s} $cell] \n$text]} {
-            continue
-        }
-        foreach record [read $file] {
-            if {[dict get $record scope] ne $cell || [dict get $record kind] ne "statement"} {
-                continue
-            }
-            set words [tokens [dict get $record text]]
-            if {[string tolower [lindex $words 0]] ne ".model" || [string tolower [lindex $words 1]] ne $model} {
-                continue
-            }
-            set result [dict create]
-            foreach word [lrange $words 3 end] {
-                if {[regexp {^(\w+)=(.+)$} $word -> key value]} {
-                    dict set result [string tolower $key] [string trim $value "{}'"]
-                }
-            }
-            foreach key {tc1 tc2 tnom} {
-                if {![dict exists $result $key]} {
-                    error "$file: .model $model of $cell gives no $key"
-                }
-            }
-            return [dict create tc1 [dict get $result tc1] tc2 [dict get $result tc2] tnom [dict get $result tnom]]
-        }
-        error "$file: subcircuit $cell has no .model $model card"
+    set result [giarb::ngspice::model_card $files $cell $model]
+    if {$result eq ""} {
+        error "no file that $header includes defines subcircuit $cell"
     }
-    error "no file that $header includes defines subcircuit $cell"
+    return $result
 }
 
 # Replace each kit resistor by a plain resistor of its measured value, with

@@ -117,6 +117,48 @@ proc giarb::ngspice::included {kit process} {
     return $files
 }
 
+# Read tc1, tc2 and tnom of a model card inside a kit subcircuit, as
+# written, from the first of the files that defines the subcircuit. Returns
+# nothing when none does.
+proc giarb::ngspice::model_card {files cell model} {
+    foreach file $files {
+        if {![file isfile $file]} {
+            error "model file $file is not there"
+        }
+        set channel [open $file r]
+        set text [read $channel]
+        close $channel
+
+        # Find the card inside the subcircuit
+        set inside 0
+        set settings ""
+        foreach line [split $text \n] {
+            if {[regexp -nocase [format {^\.subckt\s+%s\s} $cell] $line]} {
+                set inside 1
+            } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
+                break
+            } elseif {$inside && [regexp -nocase [format {^\.model\s+%s\s+r\s+(.*)$} $model] $line -> settings]} {
+                break
+            }
+        }
+        if {!$inside} {
+            continue
+        }
+        if {$settings eq ""} {
+            error "$file: subcircuit $cell has no .model $model card"
+        }
+        set result {}
+        foreach key {tc1 tc2 tnom} {
+            if {![regexp [format {\m%s\s*=\s*(\{[^\}]*\}|\S+)} $key] $settings -> value]} {
+                error "$file: .model $model of $cell gives no $key"
+            }
+            dict set result $key [string trim $value "{}"]
+        }
+        return $result
+    }
+    return ""
+}
+
 # Make an empty run folder with its start-up file
 proc giarb::ngspice::prepare {folder deck} {
     file delete -force $folder
