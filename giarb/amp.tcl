@@ -7,7 +7,7 @@ package require giarb::core
 package require giarb::limits
 
 namespace eval giarb::amp {
-    namespace export points margins choose compensation mim_density load_fingers
+    namespace export points margins choose compensation mim_density load_fingers phase_margin psrr
     variable finger_um 4.0
     variable pair_fingers {16 32 64}
 }
@@ -25,14 +25,24 @@ proc giarb::amp::points {core limits} {
     return $result
 }
 
-# Fingers of each load, at the current density of the mirror with half its current
-proc giarb::amp::load_fingers {mirror} {
-    return [expr {[dict get $mirror fingers] / 2}]
+# Fingers of each load, at the current density of the mirror with half the tail's current
+proc giarb::amp::load_fingers {mirror ratio} {
+    return [expr {[dict get $mirror fingers] * $ratio / 2}]
 }
 
 # Round a bias to 10 mV, so that repeated lookups hit the cache
 proc giarb::amp::Grid {value} {
     return [format %.2f $value]
+}
+
+# Gate voltage of the NMOS bias diode that M4 feeds
+proc giarb::amp::Diode {target point} {
+    variable finger_um
+    set tail [dict get $target tail]
+    set branch [lindex [dict get $point core] 6]
+    return [giarb::core::vgs_at [dict get $tail device] [dict get $point corner process] \
+        [expr {$branch / ($finger_um * [dict get $tail fingers])}] -temp [dict get $point temp] \
+        -l [dict get $tail length] -vds 0.5]
 }
 
 # Device voltages of the core and amplifier at one point, for a tap fraction
@@ -49,11 +59,11 @@ proc giarb::amp::Voltages {target point tap fingers} {
     set load [dict get $target load]
     set mirror [dict get $target mirror]
 
-    # Bias the amplifier from M4, a copy of M1, through the NMOS diode
-    set itail $branch
-    set diode [giarb::core::vgs_at [dict get $tail device] $process \
-        [expr {$itail / ($finger_um * [dict get $tail fingers])}] -temp $temp -l [dict get $tail length] -vds 0.5]
-    set load_fingers [load_fingers $mirror]
+    # Bias the amplifier from M4, a copy of M1, through the NMOS diode, with
+    # the tail repeated ratio times
+    set itail [expr {$branch * [dict get $tail ratio]}]
+    set diode [Diode $target $point]
+    set load_fingers [load_fingers $mirror [dict get $tail ratio]]
     set vsg_load [giarb::core::vgs_at [dict get $load device] $process \
         [expr {$itail / 2.0 / ($finger_um * $load_fingers)}] -temp $temp -l [dict get $load length] \
         -vds [giarb::core::Clamp $vsg1 0.1 0.9]]
@@ -69,17 +79,20 @@ proc giarb::amp::Voltages {target point tap fingers} {
         set vtail [expr {$vcm - $vgs}]
     }
     set mir [expr {$vdd - $vsg_load}]
-    return [dict create vg $vg mir $mir tail $vtail vgs_pair $vgs vsg1 $vsg1 vsg_load $vsg_load \
-        diode $diode vcm $vcm vbe1 $vbe1 branch $branch \
-        devices [list \
-            M1,M2 [expr {$vdd - $vbe1}] \
-            M3 [expr {$vdd - [dict get $point vref]}] \
-            M4 [expr {$vdd - $diode}] \
-            "pair, output side" [expr {$vg - $vtail}] \
-            "pair, mirror side" [expr {$mir - $vtail}] \
-            tail $vtail \
-            "load, output side" $vsg1 \
-            "load, diode" $vsg_load]]
+    set devices [list \
+        M1,M2 [expr {$vdd - $vbe1}] \
+        M3 [expr {$vdd - [dict get $point vref]}] \
+        M4 [expr {$vdd - $diode}] \
+        "pair, output side" [expr {$vg - $vtail}] \
+        "pair, mirror side" [expr {$mir - $vtail}] \
+        tail $vtail \
+        "load, output side" $vsg1 \
+        "load, diode" $vsg_load]
+    set result [dict create vg $vg mir $mir tail $vtail vgs_pair $vgs vsg1 $vsg1 vsg_load $vsg_load \
+        diode $diode vcm $vcm vbe1 $vbe1 branch $branch itail $itail]
+
+    dict set result devices $devices
+    return $result
 }
 
 # Margins over 4 VT plus the target's margin, one row a point and device
@@ -94,6 +107,11 @@ proc giarb::amp::margins {target points tap fingers} {
         }
     }
     return $rows
+}
+
+# Rows of the devices whose drain voltage depends on the tap
+proc giarb::amp::TapRows {rows} {
+    return [lsearch -all -inline -regexp -index 3 $rows {^(pair|tail)}]
 }
 
 # Least margin of a set of rows, with the row that sets it
@@ -126,15 +144,17 @@ proc giarb::amp::choose {target core limits} {
         foreach fingers $pair_fingers {
 
             # Search the tap by golden section, since the tail gains room
-            # and the output side loses it as the tap rises
+            # and the output side loses it as the tap rises. Only the rows
+            # of the pair and tail move with the tap, and a row that does
+            # not would leave the search on a plateau.
             set low 0.70
             set high 1.0
             set ratio [expr {(sqrt(5.0) - 1) / 2}]
             while {$high - $low > 0.004} {
                 set a [expr {$high - $ratio * ($high - $low)}]
                 set b [expr {$low + $ratio * ($high - $low)}]
-                if {[lindex [Least [margins $trial_target $points $a $fingers]] 6] \
-                        < [lindex [Least [margins $trial_target $points $b $fingers]] 6]} {
+                if {[lindex [Least [TapRows [margins $trial_target $points $a $fingers]]] 6] \
+                        < [lindex [Least [TapRows [margins $trial_target $points $b $fingers]]] 6]} {
                     set low $a
                 } else {
                     set high $b
@@ -197,7 +217,7 @@ proc giarb::amp::compensation {target core typical tap fingers kit} {
     set pairop [giarb::tables::mos [dict get $pair device] $process -temp $temp -l [dict get $pair length] \
         -vds [giarb::core::Clamp [expr {[dict get $voltages vg] - [dict get $voltages tail]}] 0.1 0.9] \
         -vsb [giarb::core::Clamp [dict get $voltages tail] 0 0.4] -vgs [dict get $voltages vgs_pair]]
-    set gm_pair [expr {[dict get $pairop gm_id] * $branch / 2.0}]
+    set gm_pair [expr {[dict get $pairop gm_id] * [dict get $voltages itail] / 2.0}]
     set loadop [giarb::tables::mos [dict get $load device] $process -temp $temp -l [dict get $load length] \
         -vds [giarb::core::Clamp $vsg1 0.1 0.9] -vgs [dict get $voltages vsg_load]]
 
@@ -211,7 +231,7 @@ proc giarb::amp::compensation {target core typical tap fingers kit} {
 
     # Gate capacitance on vg: M1 to M4 and the two loads
     set mirror_width [expr {$finger_um * [dict get $mirror fingers]}]
-    set load_width [expr {$finger_um * [load_fingers $mirror]}]
+    set load_width [expr {$finger_um * [load_fingers $mirror [dict get $target tail ratio]]}]
     set gates [expr {4 * $mirror_width * [dict get $m1 cgg_w] + 2 * $load_width * [dict get $loadop cgg_w]}]
 
     # Set the total on vg for the crossover, then Cc in whole units
@@ -223,8 +243,56 @@ proc giarb::amp::compensation {target core typical tap fingers kit} {
     set units [expr {max(1, int(round(($total - $gates) / $unit)))}]
     set cc [expr {$units * $unit}]
     set predicted [expr {$gain_bandwidth / (2 * acos(-1) * ($cc + $gates))}]
+    set gm_load [expr {[dict get $loadop gm_id] * [dict get $voltages itail] / 2.0}]
     return [dict create gm_mirror $gm_mirror gm_pair $gm_pair za $za zb $zb gates $gates \
-        total $total units $units unit_f $unit cc $cc crossover_hz $predicted gain_bandwidth $gain_bandwidth]
+        total $total units $units unit_f $unit cc $cc crossover_hz $predicted gain_bandwidth $gain_bandwidth \
+        gm_load $gm_load mirror_node [expr {2 * $load_width * [dict get $loadop cgg_w]}]]
+}
+
+# Phase margin with Cc scaled: the dominant pole on vg and the mirror's pole
+# with its zero at twice the pole. The poles at va and vb are left out.
+proc giarb::amp::phase_margin {sizing scale} {
+    set loop [dict get $sizing loop]
+    set pi [expr {acos(-1)}]
+    set crossover [expr {[dict get $loop gain_bandwidth] / (2 * $pi * ($scale * [dict get $loop cc] + [dict get $loop gates]))}]
+    set pole [expr {[dict get $loop gm_load] / (2 * $pi * [dict get $loop mirror_node])}]
+    set degrees [expr {180 / $pi}]
+    return [expr {90 - $degrees * atan($crossover / $pole) + $degrees * atan($crossover / (2 * $pole))}]
+}
+
+# Supply rejection at low frequency at every corner, from R3 and the output
+# conductances of M3 and of M1 and M2. The loop holds I1 and I2, so vg moves
+# to cancel the change in M1 and M2, and M3 passes on the difference.
+proc giarb::amp::psrr {sizing limits} {
+    variable finger_um
+    set core [dict get $sizing core]
+    set segment [dict get $sizing segment]
+    set resistor [dict get $sizing resistor]
+    set mirror [dict get $sizing mirror]
+    set device [dict get $mirror device]
+    set r3_units [expr {[dict get $sizing r3_over_r1] * [dict get $segment units]}]
+    set rows {}
+    foreach corner [giarb::limits::corners $limits] {
+        set process [dict get $corner process]
+        set vdd [dict get $corner vdd]
+        set temp [dict get $corner temp]
+        lassign [giarb::core::Point $core $corner $temp flat] - vbe1 - - - vsg1 branch
+        set r3 [expr {$r3_units * [giarb::tables::resistance $resistor $process [dict get $corner passive] \
+            -temp $temp -l [dict get $segment length_um]]}]
+
+        # Find each output conductance at its drain voltage
+        set conductances {}
+        foreach vsd [list [expr {$vdd - $vbe1}] [expr {$vdd - [dict get $core vref]}]] {
+            set op [giarb::tables::mos $device $process -temp $temp -l [dict get $mirror length] \
+                -vds [giarb::core::Clamp $vsd 0.1 0.9] -vgs $vsg1]
+            lappend conductances [expr {[dict get $op gm_id] * $branch / [dict get $op gm_gds]}]
+        }
+        lassign $conductances g12 g3
+        set gain [expr {$r3 * abs($g3 - $g12)}]
+        lappend rows [dict create corner [dict get $corner name] temp $temp vdd $vdd r3 $r3 gds12 $g12 gds3 $g3 \
+            psrr_db [expr {-20 * log10(max($gain, 1e-12))}]]
+    }
+    return $rows
 }
 
 package provide giarb::amp 0.1

@@ -8,6 +8,7 @@ package require giarb::limits
 package require giarb::core
 package require giarb::amp
 package require giarb::pnpunit
+package require giarb::noise
 
 namespace eval giarb::bgr {
     namespace export size segments netlist report startup_check
@@ -43,7 +44,9 @@ proc giarb::bgr::size {target limits} {
     set choice [giarb::pnpunit::choose $target]
     set unit [dict get $choice chosen]
 
-    # Solve the core with the first mirror, then size the amplifier and solve again
+    # Solve the core with the first mirror, then size the amplifier and solve
+    # again. The tail starts at the first of its ratios.
+    dict set target tail ratio [lindex [dict get $target tail_ratios] 0]
     set core [giarb::core::solve $target $limits $unit]
     lassign [giarb::amp::choose $target $core $limits] mirror_fingers tap pair_fingers least points
     if {[lindex $least 6] < 0} {
@@ -79,8 +82,7 @@ proc giarb::bgr::size {target limits} {
     set typical_row [dict get $core typical]
     set vref_built [lindex [giarb::core::vref_curve [list $typical_row] [expr {$built_r2 / $n1}] [expr {$r3 / $n1}]] 0]
 
-    # Size Cc on the typical point
-    set margins [giarb::amp::margins $target $points $tap $pair_fingers]
+    # Find the typical point
     set nominal [giarb::core::Nominal $limits]
     set typical ""
     foreach point $points {
@@ -91,28 +93,157 @@ proc giarb::bgr::size {target limits} {
     if {$typical eq ""} {
         error "no headroom point sits at the typical corner [dict get $nominal name]"
     }
-    set loop [giarb::amp::compensation $target $core $typical $tap $pair_fingers [dict get $target kit]]
 
-    # Estimate the supply current at the highest supply both ways
-    set currents [SupplyCurrents $core $limits]
-
-    return [dict create target [dict get $target name] kit [dict get $target kit] unit $unit \
+    # Size Cc on the typical point and collect the block as first sized
+    set sizing [dict create target [dict get $target name] kit [dict get $target kit] unit $unit \
         pnp_choice [dict remove $choice units] core [dict remove $core sweeps] \
         segment $segment resistors $resistors tap $built_tap tap_wanted $tap \
         r2_over_r1 [expr {$built_r2 / $n1}] r3_over_r1 [expr {$r3 / $n1}] vref_predicted $vref_built \
-        mirror [dict get $target mirror] load [dict merge [dict get $target load] [dict create fingers [giarb::amp::load_fingers [dict get $target mirror]]]] \
-        pair [dict merge [dict get $target pair] [dict create fingers $pair_fingers]] tail [dict get $target tail] \
+        mirror [dict get $target mirror] load [dict get $target load] \
+        pair [dict merge [dict get $target pair] [dict create fingers $pair_fingers]] \
         resistor [dict get $target resistor] resistor_dummies [dict get $target resistor_dummies] \
-        cc [dict create units [dict get $loop units] side_um [dict get $target mim_unit_um] farads [dict get $loop cc]] \
-        loop $loop startup [dict get $target startup] predictions $predictions margins $margins least $least \
-        currents $currents headroom_margin [dict get $target headroom_margin]]
+        startup [dict get $target startup] predictions $predictions headroom_margin [dict get $target headroom_margin] \
+        cout [dict create units 0 side_um [dict get $target mim_unit_um] farads 0.0]]
+    set sizing [Amplifier $sizing $target $core $typical $points $tap $pair_fingers]
+
+    # Apply the noise levers in turn, each with the budget after it
+    set levers {}
+    lappend levers [list "as first sized" "" [Budget $sizing $target $limits]]
+
+    set sizing [OutputCapacitor $sizing $target $limits]
+    set current [Budget $sizing $target $limits]
+    lappend levers [list "MIM at vref" [format "%d units, %s, to R3 C of %s at the highest R3" \
+        [dict get $sizing cout units] [Si [dict get $sizing cout farads] F] [Si [dict get $sizing cout tau] s]] \
+        $current]
+
+    set larger [Budget $sizing $target $limits -pair_scale [expr {1.0 / sqrt(2.0)}]]
+    lappend levers [list "input pair area doubled (not applied)" \
+        "W and L each times 1.41, which buys only the pair's flicker noise" $larger]
+
+    foreach candidate [lrange [dict get $target tail_ratios] 1 end] {
+        set share [AmplifierShare $current $limits]
+        if {$share <= [dict get $target amp_noise_share]} {
+            break
+        }
+
+        # Widen the pair with its current, so that its VGS and the tail's
+        # headroom stay where the tap was chosen
+        set trial_target $target
+        dict set trial_target tail ratio $candidate
+        set fingers [expr {$pair_fingers * $candidate / [lindex [dict get $target tail_ratios] 0]}]
+        set trial [Amplifier $sizing $trial_target $core $typical $points $tap $fingers]
+        set least [dict get $trial least]
+        set supply [Supply $core $limits $candidate]
+        if {$supply > [dict get $target idd_share]} {
+            lappend levers [list "amplifier tail at $candidate times M4 (not applied)" \
+                [format "the supply current would reach %.0f %% of its limit" [expr {100 * $supply}]] \
+                [Budget $trial $target $limits]]
+            break
+        }
+        if {[lindex $least 6] < 0} {
+            lappend levers [list "amplifier tail at $candidate times M4 (not applied)" \
+                [format "%s would keep %.0f mV under its need at %s, %s C, with the pair taking %.1f %% of the limit" \
+                    [lindex $least 3] [expr {-1e3 * [lindex $least 6]}] [lindex $least 0] [lindex $least 1] [expr {100 * $share}]] \
+                [Budget $trial $target $limits]]
+            break
+        }
+        set sizing $trial
+        set current [Budget $sizing $target $limits]
+        lappend levers [list "amplifier tail at $candidate times M4" \
+            [format "pair of %d fingers at %s a side" $fingers [Si [expr {$candidate * [lindex [dict get $typical core] 6] / 2.0}] A]] \
+            $current]
+    }
+    dict set sizing levers [lmap lever $levers {
+        lassign $lever name detail budget
+        list $name $detail [dict get $budget with_bodies total] [dict get $budget without_bodies total]
+    }]
+    dict set sizing noise $current
+
+    # Predict the faults that the noise and loop rows must reveal
+    dict set sizing faults [dict create \
+        pair_area_eighth [dict get [Budget $sizing $target $limits -pair_scale [expr {sqrt(8.0)}]] without_bodies total] \
+        ccomp_quarter [giarb::amp::phase_margin $sizing 0.25] phase_margin [giarb::amp::phase_margin $sizing 1.0]]
+
+    # Predict PSRR and the supply current at every corner
+    dict set sizing psrr [giarb::amp::psrr $sizing $limits]
+    dict set sizing limits [dict create noise [giarb::limits::bound $limits noise max] \
+        pm [giarb::limits::bound $limits pm min]]
+    dict set sizing currents [SupplyCurrents $core $limits [dict get $sizing tail ratio]]
+    return $sizing
+}
+
+# Size the amplifier's tail, headroom and Cc for the target's tail ratio
+proc giarb::bgr::Amplifier {sizing target core typical points tap pair_fingers} {
+    set margins [giarb::amp::margins $target $points $tap $pair_fingers]
+    set loop [giarb::amp::compensation $target $core $typical $tap $pair_fingers [dict get $target kit]]
+    dict set sizing tail [dict get $target tail]
+    dict set sizing pair fingers $pair_fingers
+    dict set sizing load fingers [giarb::amp::load_fingers [dict get $target mirror] [dict get $target tail ratio]]
+    dict set sizing margins $margins
+    dict set sizing least [giarb::amp::Least $margins]
+    dict set sizing loop $loop
+    dict set sizing cc [dict create units [dict get $loop units] side_um [dict get $target mim_unit_um] farads [dict get $loop cc]]
+    return $sizing
+}
+
+# Highest predicted supply current over both rows, as a share of its limit
+proc giarb::bgr::Supply {core limits ratio} {
+    set highest 0.0
+    foreach row [SupplyCurrents $core $limits $ratio] {
+        set limit [giarb::limits::bound $limits [expr {[lindex $row 2] eq "kit" ? "idd_kit" : "idd"}] max]
+        set highest [expr {max($highest, [lindex $row 3] * 1e6 / $limit)}]
+    }
+    return $highest
+}
+
+# Budget of the sized block
+proc giarb::bgr::Budget {sizing target limits args} {
+    return [giarb::noise::budget $sizing $target $limits {*}$args]
+}
+
+# Share of the noise limit, in power, that the amplifier takes
+proc giarb::bgr::AmplifierShare {budget limits} {
+    set limit [expr {[giarb::limits::bound $limits noise max] * 1e-6}]
+    set power 0.0
+    foreach row [dict get $budget rows] {
+        if {[dict get $row group] eq "amplifier"} {
+            set power [expr {$power + [dict get $row rms] ** 2}]
+        }
+    }
+    return [expr {$power / $limit ** 2}]
+}
+
+# Add MIM units at vref while R3 times the whole capacitance there stays
+# under the target's bound at the highest R3 of any corner and temperature
+proc giarb::bgr::OutputCapacitor {sizing target limits} {
+    set resistor [dict get $sizing resistor]
+    set length [dict get $sizing segment length_um]
+    set units [expr {[dict get $sizing r3_over_r1] * [dict get $sizing segment units]}]
+    set highest 0.0
+    foreach corner [giarb::limits::corners $limits] {
+        foreach temp [giarb::limits::temperature_range $limits] {
+            set ohms [giarb::tables::resistance $resistor [dict get $corner process] [dict get $corner passive] \
+                -temp $temp -l $length]
+            set highest [expr {max($highest, $units * $ohms)}]
+        }
+    }
+    set row [giarb::limits::spec $limits noise]
+    set cload [dict get $row at cload]
+    lassign [giarb::amp::mim_density [dict get $target kit]] density trim
+    set side [dict get $target mim_unit_um]
+    set unit [expr {$density * ($side + $trim) ** 2}]
+    set count [expr {max(0, int(floor(([dict get $target vref_tau] / $highest - $cload) / $unit)))}]
+    set farads [expr {$count * $unit}]
+    dict set sizing cout [dict create units $count side_um $side farads $farads \
+        tau [expr {$highest * ($cload + $farads)}] r3_highest $highest]
+    return $sizing
 }
 
 
 # Supply current at the highest supply and the idd row's temperatures, with
 # flat resistors and with the kit's coefficient: three branches, M4 and the
-# amplifier tail that M4 sets
-proc giarb::bgr::SupplyCurrents {core limits} {
+# amplifier tail, ratio times M4
+proc giarb::bgr::SupplyCurrents {core limits ratio} {
     set row [giarb::limits::spec $limits idd]
     set vdd [dict get $row at vdd]
     set result {}
@@ -122,7 +253,7 @@ proc giarb::bgr::SupplyCurrents {core limits} {
             foreach way {flat kit} {
                 set point [giarb::core::Point $core $corner $temp $way]
                 set branch [lindex $point 6]
-                lappend result [list [dict get $corner name] $temp $way [expr {5 * $branch}]]
+                lappend result [list [dict get $corner name] $temp $way [expr {(4 + $ratio) * $branch}]]
             }
         }
     }
@@ -285,11 +416,14 @@ proc giarb::bgr::report {sizing} {
 
     # Devices
     lappend lines "## Devices" "" "| device | cell | W (um) | L (um) | fingers or units |" "|---|---|---|---|---|"
-    foreach {label key} {"M1, M2, M3, M4" mirror "amplifier loads (each side)" load "input pair (each side)" pair "tail and bias diode (each)" tail} {
+    foreach {label key} {"M1, M2, M3, M4" mirror "amplifier loads (each side)" load "input pair (each side)" pair "bias diode" tail} {
         set device [dict get $sizing $key]
         set fingers [dict get $device fingers]
         lappend lines "| $label | [dict get $device device] | [expr {4 * $fingers}] | [dict get $device length] | $fingers |"
     }
+    set tail [dict get $sizing tail]
+    set fingers [expr {[dict get $tail fingers] * [dict get $tail ratio]}]
+    lappend lines "| amplifier tail | [dict get $tail device] | [expr {4 * $fingers}] | [dict get $tail length] | $fingers |"
     foreach {key label} {sense_p "start-up sense PMOS" sense_n "start-up sense NMOS" pull "start-up pull-down"} {
         set device [dict get $sizing startup $key]
         lappend lines "| $label | | [dict get $device w] | [dict get $device l] | 1 |"
@@ -299,6 +433,8 @@ proc giarb::bgr::report {sizing} {
     }
     set cc [dict get $sizing cc]
     lappend lines "| Cc | sky130_fd_pr__cap_mim_m3_1 | [dict get $cc side_um] | [dict get $cc side_um] | [dict get $cc units] units, [Si [dict get $cc farads] F] |"
+    set cout [dict get $sizing cout]
+    lappend lines "| output capacitor at vref | sky130_fd_pr__cap_mim_m3_1 | [dict get $cout side_um] | [dict get $cout side_um] | [dict get $cout units] units, [Si [dict get $cout farads] F] |"
     lappend lines "" "A resistor group of k is k segments in parallel, and the groups of a string are in series." ""
 
     # Loop
@@ -344,7 +480,7 @@ proc giarb::bgr::report {sizing} {
 
     # Supply current
     lappend lines "## Supply current at the idd row's supply" "" \
-        "Five branch currents (M1 to M4 and the amplifier's tail through its loads), without the start-up's sense current." "" \
+        [format "The branches of M1 to M4 and the amplifier's tail at %s times M4, without the start-up's sense current." [dict get $sizing tail ratio]] "" \
         "| corner | temp (C) | flat (uA) | kit coefficient (uA) |" "|---|---|---|---|"
     set pairs [dict create]
     foreach row [dict get $sizing currents] {
@@ -355,7 +491,51 @@ proc giarb::bgr::report {sizing} {
         lassign $key corner temp
         lappend lines [format "| %s | %s | %.2f | %.2f |" $corner $temp [expr {1e6 * [dict get $ways flat]}] [expr {1e6 * [dict get $ways kit]}]]
     }
+    lappend lines ""
+
+    # Noise
+    set noise [dict get $sizing noise]
+    lassign [dict get $noise band] low high
+    lappend lines "## Noise at [dict get $noise corner], [dict get $noise temp] C" "" \
+        [format "Each source passes through its own transfer to vref: through the closed loop (a pole at the crossover) when it sits inside the loop, then through the pole of R3 with %s at vref. The densities come from the tables and 4kTR, and each source is integrated from %g to %g Hz and summed in power. The share is of the noise limit, in power. The kit netlist gives the resistor bodies no noise, so the noise bench should read the second total and the noise_body bench the first." \
+            [Si [dict get $noise op cout] F] $low $high] "" \
+        [giarb::noise::table $noise [Limit $sizing noise]] "" \
+        "M4, the tail and the bias diode move both sides of the amplifier alike, so their lines are left out. The start-up devices are off in operation." ""
+
+    # Levers
+    lappend lines "## Noise levers, in the order applied" "" \
+        "| lever | detail | with resistor bodies (uV) | as ngspice sees the kit netlist (uV) |" "|---|---|---|---|"
+    foreach lever [dict get $sizing levers] {
+        lassign $lever name detail with without
+        lappend lines [format "| %s | %s | %.1f | %.1f |" $name $detail [expr {1e6 * $with}] [expr {1e6 * $without}]]
+    }
+    lappend lines "" "The core current is not raised, because the weak-inversion sources of the core integrate to about q VREF / (2 C) whatever the current, and more current buys only through more capacitance, which the settling bound holds. M1 to M3 are not degenerated, because M1 and M2 keep only about 0.25 V of drain voltage at 1.08 V and -40 C." ""
+
+    # Supply rejection
+    lappend lines "## Supply rejection at 100 Hz, predicted" "" \
+        "From R3 and the output conductances of M3 against M1 and M2. The loop holds I1 and I2, so vg cancels the change in M1 and M2 and M3 passes on the difference. The amplifier's own supply term is left out, because its mirror side and output side move with vdd together." "" \
+        "| corner | temp (C) | VDD (V) | R3 (kOhm) | gds of M1, M2 (nS) | gds of M3 (nS) | PSRR (dB) |" "|---|---|---|---|---|---|---|"
+    foreach row [dict get $sizing psrr] {
+        lappend lines [format "| %s | %s | %s | %.1f | %.2f | %.2f | %.1f |" [dict get $row corner] [dict get $row temp] \
+            [dict get $row vdd] [expr {1e-3 * [dict get $row r3]}] [expr {1e9 * [dict get $row gds12]}] \
+            [expr {1e9 * [dict get $row gds3]}] [dict get $row psrr_db]]
+    }
+    lappend lines ""
+
+    # Faults
+    set faults [dict get $sizing faults]
+    lappend lines "## Predicted faults" "" "| fault | figure | predicted | limit |" "|---|---|---|---|"
+    lappend lines [format "| input pair W and L each divided by the square root of 8 | noise, kit netlist | %.1f uV | at most %s uV |" \
+        [expr {1e6 * [dict get $faults pair_area_eighth]}] [Limit $sizing noise]]
+    lappend lines [format "| none | phase margin | %.1f deg | at least %s deg |" [dict get $faults phase_margin] [Limit $sizing pm]]
+    lappend lines [format "| Cc cut to a quarter | phase margin | %.1f deg | at least %s deg |" [dict get $faults ccomp_quarter] [Limit $sizing pm]]
+    lappend lines "" "The phase margin counts the dominant pole on vg and the mirror's pole with its zero. It leaves out the poles at va, vb and the taps, so it reads high, and the stb bench gives the figure." ""
     return [join $lines \n]\n
+}
+
+# A limit of the specification, as the sizing carries it
+proc giarb::bgr::Limit {sizing row} {
+    return [dict get $sizing limits $row]
 }
 
 # Lines of one device drawn as fingers of 4 um
@@ -423,7 +603,7 @@ proc giarb::bgr::netlist {sizing generator pnp_array} {
     lappend lines {*}[Fingers mpa "mir tb tail vss" $ndev [dict get $pair length] [dict get $pair fingers]]
     lappend lines {*}[Fingers mpb "vg ta tail vss" $ndev [dict get $pair length] [dict get $pair fingers]]
     lappend lines {*}[Fingers mnd "vss vss vss vss" $ndev [dict get $pair length] [dict get $pair dummies]]
-    lappend lines {*}[Fingers mt "tail nb vss vss" $tdev [dict get $tail length] [dict get $tail fingers]]
+    lappend lines {*}[Fingers mt "tail nb vss vss" $tdev [dict get $tail length] [expr {[dict get $tail fingers] * [dict get $tail ratio]}]]
     lappend lines {*}[Fingers mb "nb nb vss vss" $tdev [dict get $tail length] [dict get $tail fingers]]
 
     # Start-up
@@ -452,6 +632,13 @@ proc giarb::bgr::netlist {sizing generator pnp_array} {
     set side [dict get $sizing cc side_um]
     for {set index 1} {$index <= [dict get $sizing cc units]} {incr index} {
         lappend lines "xcc_$index vg vdd sky130_fd_pr__cap_mim_m3_1 w=$side l=$side"
+    }
+    set side [dict get $sizing cout side_um]
+    if {[dict get $sizing cout units]} {
+        lappend lines "* output capacitance from vref to vss, MIM units"
+    }
+    for {set index 1} {$index <= [dict get $sizing cout units]} {incr index} {
+        lappend lines "xco_$index vref vss sky130_fd_pr__cap_mim_m3_1 w=$side l=$side"
     }
     lappend lines "* Q1 at the centre of the 3x3 array, Q2 the eight around it" "xq va vb1 vss giarb_pnp_array"
     lappend lines ".ends [dict get $sizing target]" ""

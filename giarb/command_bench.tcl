@@ -4,12 +4,14 @@ package require Tcl 8.6
 
 namespace eval giarb::bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable usage "usage: tclsh giarb/command_bench.tcl tc_kit|op_kit|stb ?-benches FOLDER?"
+    variable usage "usage: tclsh giarb/command_bench.tcl tc_kit|op_kit|noise_body|stb ?-benches FOLDER?"
 
-    # Bodies and the figures that each must print
+    # Bodies, the figures that each must print, and the temperature
+    # coefficients that the plain resistors take
     variable benches {
-        tc_kit {deck tc.sp header 2 figures {tc_ppm vref_min vref_max}}
-        op_kit {deck op.sp header 2 figures {vref idd_ua}}
+        tc_kit {deck tc.sp header 2 figures {tc_ppm vref_min vref_max} coefficients kit}
+        op_kit {deck op.sp header 2 figures {vref idd_ua} coefficients kit}
+        noise_body {deck noise.sp header 1 figures {vn_uvrms vref} coefficients none}
         stb {deck stb.sp header 1 figures {vref}}
     }
 
@@ -248,7 +250,7 @@ proc giarb::bench::Measure {command settings resistors} {
     return [list $values $coefficients]
 }
 
-# Replace the kit resistors and run an emitted bench on the result
+# Replace the kit resistors and run a bench on the result
 proc giarb::bench::kit {command folder} {
     variable benches
     set settings [Settings]
@@ -262,13 +264,25 @@ proc giarb::bench::kit {command folder} {
     Say $command "[llength $resistors] kit resistor instances in $netlist"
     lassign [Measure $command $settings $resistors] values coefficients
 
+    # Zero the coefficients for a bench that runs at one temperature. Each
+    # plain resistor then keeps exactly the value measured at the run's
+    # temperature, and only its thermal noise is new.
+    set title "$netlist with each kit resistor as a plain resistor at [dict get $settings corner]"
+    if {[dict get $benches $command coefficients] eq "none"} {
+        foreach family [dict keys $coefficients] {
+            dict set coefficients $family tc1 0
+            dict set coefficients $family tc2 0
+        }
+        append title ", flat in temperature"
+        Say $command "plain resistors carry no temperature coefficient"
+    }
+
     # Write the replaced netlist. The plain resistor's value at tnom is the
     # kit's simulated value, which ngspice keeps flat in temperature. The
     # heads, about 0.5 % of a 10 um segment, carry the body's coefficient here.
     set dir [dict get $settings dir]
     set replaced [file join $dir kit_netlist.spice]
-    set records [giarb::netedit::replace $records $resistors $values $coefficients \
-        "$netlist with each kit resistor as a plain resistor at [dict get $settings corner]"]
+    set records [giarb::netedit::replace $records $resistors $values $coefficients $title]
     set channel [open $replaced w]
     puts -nonewline $channel [giarb::netedit::text $records]
     close $channel

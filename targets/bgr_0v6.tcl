@@ -25,6 +25,16 @@ set load {device sky130_fd_pr__pfet_01v8_lvt length 8 dummies 2}
 set pair {device sky130_fd_pr__nfet_01v8_lvt length 1 dummies 2}
 set tail {device sky130_fd_pr__nfet_01v8_lvt length 4 fingers 1}
 
+# Repeat the tail up to this many times M4's current, while the pair's
+# noise takes more than this share of the noise limit in power
+set tail_ratios {1 2 3}
+set amp_noise_share 0.12
+
+# Keep the predicted supply current under this share of its limit, because
+# the prediction leaves out the start-up inverter and the low resistor
+# corner, and read 12 to 16 % under the op and op_kit benches
+set idd_share 0.85
+
 # Hold every amplifier and core device this far above 4 VT of drain voltage
 set headroom_margin 0.01
 
@@ -40,3 +50,8 @@ set startup_corners {ss_cold_low ff_hot_high}
 set noise_band {10 100e3}
 set noise_corner tt
 set noise_temp 27
+
+# Add MIM capacitance at vref while R3 times all of it there stays under
+# this time constant at the highest R3. At 11 us the settle row read 45.6 us
+# of its 50 at ss_cold_low and 125 C, and at 8.9 us it read 36.6 us.
+set vref_tau 11e-6

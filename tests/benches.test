@@ -53,16 +53,43 @@ proc template {bench} {
     return $text
 }
 
+# Benches written by hand in benches/, which have no template
+set hand_written {noise psrr}
+
+# Read a bench as signoff gets it, filled from its template or as written
+proc bench_text {bench} {
+    global root values hand_written
+    if {$bench ni $hand_written} {
+        return [giarb::benches::fill [template $bench] $values]
+    }
+    set channel [open [file join $root benches $bench.sp] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Find the load of the first row that reads a figure of the bench, or else
+# the load of the start row
+proc bench_cload {bench} {
+    global limits cload
+    foreach row [dict get $limits spec] {
+        if {[string match $bench.* [dict get $row figure]] && [dict exists $row at cload]} {
+            return [dict get $row at cload]
+        }
+    }
+    return $cload
+}
+
 # Build a run deck as signoff does, with a stand-in cell in place of the block
 proc bench_deck {bench cell temp vdd} {
-    global values cload cases
-    set lines [split [giarb::benches::fill [template $bench] $values] \n]
+    global cases
+    set lines [split [bench_text $bench] \n]
     return [join [list \
         "* $bench on $cell at $temp C and $vdd V" \
         [giarb::ngspice::models sky130A tt] \
         ".option seed=1" \
         ".temp $temp" \
-        ".param vdd=$vdd cload=$cload" \
+        ".param vdd=$vdd cload=[bench_cload $bench]" \
         ".include [file join $cases $cell.spice]" \
         {*}[lrange $lines 1 end]] \n]
 }
@@ -137,6 +164,17 @@ proc figures {run names} {
         lappend result $value
     }
     return $result
+}
+
+# Give the rms noise in uV of 4kTR through the pole of R and C, from 10 Hz
+# to 100 kHz
+proc rc_noise {ohms farads celsius} {
+    set pi [expr {acos(-1)}]
+    set kelvin [expr {$celsius + 273.15}]
+    set tau [expr {$ohms * $farads}]
+    set square [expr {2 * 1.380649e-23 * $kelvin / ($pi * $farads) \
+        * (atan(2 * $pi * 100e3 * $tau) - atan(2 * $pi * 10 * $tau))}]
+    return [expr {sqrt($square) * 1e6}]
 }
 
 # Temperatures that the log says were simulated
@@ -354,5 +392,61 @@ test startup-1.4 {the start-up run starts from zero without an operating point} 
     set log [dict get [run_bench startup startup_flat 27 1.2] log]
     list [string match "*Transient op*" $log] [string match "*Initial Transient Solution*" $log]
 } -result {0 0}
+
+# Output noise
+
+# The plain stand-in is 60 kOhm with 10 pF at vref, fed 4 uA
+test noise-1.1 {noise gives the thermal noise of the plain stand-in through its output pole} -setup limits -body {
+    lassign [figures [run_bench noise noise_rc 27 1.2] {vn_uvrms vref}] noise vref
+    set expected [rc_noise 60e3 [expr {[bench_cload noise] + 10e-12}] 27]
+    puts [format "benches: by hand %.4f uV" $expected]
+    list [expr {abs($noise / $expected - 1) < 0.03}] [expr {abs($vref - 0.24) < 1e-6}]
+} -result {1 1}
+
+test noise-1.2 {noise follows the run's temperature} -setup limits -body {
+    set noise [lindex [figures [run_bench noise noise_rc 125 1.2] {vn_uvrms vref}] 0]
+    set expected [rc_noise 60e3 [expr {[bench_cload noise] + 10e-12}] 125]
+    puts [format "benches: by hand %.4f uV" $expected]
+    expr {abs($noise / $expected - 1) < 0.03}
+} -result 1
+
+# Each stand-in amplifies the noise of 100 kOhm with 1 pF
+foreach {number cell gain current side} {
+    1 noise_under 11.54 0.52e-6 under
+    2 noise_over 11.78 0.51e-6 over
+} {
+    test noise-2.$number "noise of $cell is read on its side of the bound" -setup limits -body {
+        set bound [giarb::limits::bound $limits noise max]
+        set expected [expr {$gain * [rc_noise 100e3 1e-12 27]}]
+        if {($side eq "under") != ($expected < $bound) || abs($expected / $bound - 1) > 0.015} {
+            error "the stand-in gives $expected uV, not just $side $bound"
+        }
+        lassign [figures [run_bench noise $cell 27 1.2] {vn_uvrms vref}] noise vref
+        list [expr {abs($noise / $expected - 1) < 2e-3}] [expr {($noise < $bound) == ($side eq "under")}] \
+            [expr {abs($vref - $gain * $current * 100e3) < 1e-6}]
+    } -result {1 1 1}
+}
+
+# Supply rejection
+
+foreach {number cell top side} {
+    1 psrr_under 978.55e3 under
+    2 psrr_over 1001.6e3 over
+} {
+    test psrr-1.$number "psrr of $cell is the divider's inverse ratio, on its side of the bound" -setup limits -body {
+        set bound [giarb::limits::bound $limits psrr min]
+        set expected [expr {20 * log10(($top + 10e3) / 10e3)}]
+        if {($side eq "under") != ($expected < $bound) || abs($expected - $bound) > 0.2} {
+            error "the stand-in gives $expected dB, not just $side $bound"
+        }
+        lassign [figures [run_bench psrr $cell 27 1.2] {psrr_db vref}] psrr vref
+        list [expr {abs($psrr - $expected) < 0.1}] [expr {($psrr < $bound) == ($side eq "under")}] \
+            [expr {abs($vref - 1.2 * 10e3 / ($top + 10e3)) < 1e-6}]
+    } -result {1 1 1}
+}
+
+test psrr-2.1 {an output that the supply cannot reach voids the run} -setup limits -body {
+    figures [run_bench psrr psrr_isolated 27 1.2] {psrr_db vref}
+} -returnCodes error -match glob -result {*argument out of range for db* on psrr_psrr_isolated_27_1.2}
 
 cleanupTests

@@ -193,6 +193,54 @@ proc two_pole {gain r1 c1 r2 c2} {
     return [dict create pm_deg [expr {180 + $phase}] fc_hz $frequency]
 }
 
+# Give the rms noise in uV of 4kTR through the pole of R and C, from 10 Hz
+# to 100 kHz
+proc rc_noise {ohms farads celsius} {
+    set pi [expr {acos(-1)}]
+    set kelvin [expr {$celsius + 273.15}]
+    set tau [expr {$ohms * $farads}]
+    set square [expr {2 * 1.380649e-23 * $kelvin / ($pi * $farads) \
+        * (atan(2 * $pi * 100e3 * $tau) - atan(2 * $pi * 10 * $tau))}]
+    return [expr {sqrt($square) * 1e6}]
+}
+
+# Read the load that a noise_body run gave its deck
+proc run_cload {result} {
+    set path [file join [dict get $result folder] noise_body deck.sp]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^\.param cload=(\S+)$} $text -> farads]} {
+        error "$path sets no cload"
+    }
+    return $farads
+}
+
+# Give the stand-in's resistance at vref from its plain values, two
+# segments in series beside a third
+proc stand_in_ohms {plain} {
+    set series [expr {[dict get $plain rxr_1] + [dict get $plain rxr_2]}]
+    set third [dict get $plain rxr_3]
+    return [expr {$series * $third / ($series + $third)}]
+}
+
+# Run noise.sp as signoff runs a plain deck, on the netlist as it is
+proc plain_noise {name netlist header cload} {
+    global env root run_root
+    set body [giarb::bench::Body [file join $root benches] noise_body]
+    set env(SIGNOFF_CLOAD) $cload
+    try {
+        set deck [giarb::bench::Deck noise [dict create header $header vdd 1.2] $netlist $body]
+    } finally {
+        unset env(SIGNOFF_CLOAD)
+    }
+    puts "command_bench: noise.sp on [file tail $netlist] in [file join build tests command_bench $name]"
+    set log [giarb::bench::Run noise [file join $run_root $name] $deck]
+    set figures [giarb::bench::Figures $log noise {vn_uvrms vref}]
+    puts "command_bench:   vn_uvrms = [dict get $figures vn_uvrms]"
+    return $figures
+}
+
 # Kit resistor replacement
 
 test command_bench-1.1 {each plain value is the kit segment's own at ss with res high, -40 C} -body {
@@ -412,5 +460,64 @@ test command_bench-5.6 {loop gain above 0 dB to the end of the sweep has no marg
 test command_bench-5.7 {loop gain under 0 dB throughout has no margin} -body {
     giarb::bench::margin {{1 -0.5 0} {1e9 -40 -170}}
 } -returnCodes error -result {the loop gain is -0.5 dB at 1 Hz and never reaches 0 dB}
+
+# Body noise
+
+# The stand-in feeds 4 uA into two 20 um segments in series beside one of
+# 40 um, with 10 pF at vref beside the bench's load
+test command_bench-6.1 {noise_body gives the thermal noise of the plain values through the output pole} -body {
+    headers
+    set result [cached_bench noise_tt noise_body [file join $cases noise_rc.spice] $tt_header 1.2 27]
+    set ohms [stand_in_ohms [dict get [replaced $result] plain]]
+    set expected [rc_noise $ohms [expr {[run_cload $result] + 10e-12}] 27]
+    puts [format "command_bench: by hand %.4f uV from %.6g Ohm" $expected $ohms]
+    list [expr {abs([figure $result vn_uvrms] / $expected - 1) < 0.03}] \
+        [expr {abs([figure $result vref] / (4e-6 * $ohms) - 1) < 1e-3}]
+} -result {1 1}
+
+test command_bench-6.2 {noise_body writes the plain resistors without a temperature coefficient} -body {
+    headers
+    set result [cached_bench noise_tt noise_body [file join $cases noise_rc.spice] $tt_header 1.2 27]
+    set card [dict get [replaced $result] card]
+    list [dict get $card tc1] [dict get $card tc2] [dict size [dict get [replaced $result] plain]]
+} -result {0 0 3}
+
+test command_bench-6.3 {noise_body takes each plain value and the noise at the run's corner and temperature} -body {
+    headers
+    set result [run_bench noise_ss noise_body [file join $cases noise_rc.spice] $ss_header 1.08 -40]
+    set plain [dict get [replaced $result] plain]
+    lassign [kit_ohms noise_ss_kit $ss_header [list $wide 20 $wide 40]] short_ohms long_ohms
+    set worst 0
+    foreach {name ohms} [list rxr_1 $short_ohms rxr_2 $short_ohms rxr_3 $long_ohms] {
+        set worst [expr {max($worst, abs([dict get $plain $name] / $ohms - 1))}]
+    }
+    set expected [rc_noise [stand_in_ohms $plain] [expr {[run_cload $result] + 10e-12}] -40]
+    puts [format "command_bench: by hand %.4f uV" $expected]
+    list [expr {$worst < 1e-3}] [expr {abs([figure $result vn_uvrms] / $expected - 1) < 0.03}]
+} -result {1 1}
+
+# ngspice gives the kit body no noise, only its heads
+test command_bench-6.4 {the same stand-in through the plain noise.sp on the kit netlist reads far lower} -body {
+    headers
+    set result [cached_bench noise_tt noise_body [file join $cases noise_rc.spice] $tt_header 1.2 27]
+    set kit [plain_noise noise_tt_plain [file join $cases noise_rc.spice] $tt_header [run_cload $result]]
+    expr {[dict get $kit vn_uvrms] < 0.25 * [figure $result vn_uvrms]}
+} -result 1
+
+test command_bench-6.5 {noise_body on a netlist without a kit resistor fails} -body {
+    headers
+    refused [run_bench noise_no_resistor noise_body [file join $cases no_resistor.spice] $tt_header 1.2 27]
+} -match glob -result {*no_resistor.spice holds no kit resistor to replace}
+
+test command_bench-6.6 {noise_body on a missing netlist fails} -body {
+    headers
+    refused [run_bench noise_missing noise_body [file join $cases nokit_noise.spice] $tt_header 1.2 27]
+} -match glob -result {*SIGNOFF_NETLIST names *nokit_noise.spice, which is not there}
+
+test command_bench-6.7 {noise_body fails when the body prints no vn_uvrms} -body {
+    headers
+    refused [run_bench noise_no_figure noise_body [file join $cases noise_rc.spice] $tt_header 1.2 27 \
+        [file join $cases no_figure]]
+} -match glob -result {*noise_body printed no vn_uvrms}
 
 cleanupTests

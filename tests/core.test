@@ -35,6 +35,7 @@ if {![file exists $sizing_path]} {
 }
 set sizing [giarb::bgr::read_sizing $sizing_path]
 dict set target mirror fingers [dict get $sizing mirror fingers]
+dict set target tail [dict get $sizing tail]
 set tap [dict get $sizing tap_wanted]
 set pair_fingers [dict get $sizing pair fingers]
 

@@ -1,0 +1,25 @@
+bgr_0v6 output noise
+xdut vdd vref 0 bgr_0v6
+vdd vdd 0 dc {vdd} ac 1
+cl vref 0 {cload}
+
+.control
+* Find the operating point by a 300 us transient from power-on, through the
+* start-up. Newton, gmin and source stepping can settle at hundreds of volts
+* on a kit resistor node, where the voltage coefficient of res_xhigh_po makes
+* its body resistance negative.
+optran 0 0 0 0.1u 300u 0
+
+* Integrate the output noise over the band
+noise v(vref) vdd dec 50 10 100k
+let vn_uvrms = noise2.onoise_total * 1e6
+print vn_uvrms
+
+* Read the output at the end of a short run from that point, because the op
+* that optran leaves still carries the capacitor currents of its last step
+tran 0.2u 100u
+let vref = v(vref)[length(v(vref))-1]
+print vref
+.endc
+
+.end

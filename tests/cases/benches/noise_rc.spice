@@ -1,0 +1,9 @@
+* Plain resistors and a capacitor at vref standing in for bgr_0v6, biased by
+* a noiseless current source
+.subckt bgr_0v6 vdd vref vss
+ibias vdd vref dc 4u
+r_1 vref mid 60k
+r_2 mid vss 60k
+r_3 vref vss 120k
+cv vref vss 10p
+.ends bgr_0v6

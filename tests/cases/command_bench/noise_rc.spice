@@ -1,0 +1,9 @@
+* Kit resistors and a capacitor at vref standing in for bgr_0v6, biased by a
+* noiseless current source
+.subckt bgr_0v6 vdd vref vss
+ibias vdd vref dc 4u
+xr_1 vref mid vss sky130_fd_pr__res_xhigh_po_0p69 l=20
+xr_2 mid vss vss sky130_fd_pr__res_xhigh_po_0p69 l=20
+xr_3 vref vss vss sky130_fd_pr__res_xhigh_po_0p69 l=40
+cv vref vss 10p
+.ends bgr_0v6

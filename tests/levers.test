@@ -1,0 +1,103 @@
+# Noise levers, supply rejection and predicted faults
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+::tcltest::configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set auto_path [linsert $auto_path 0 [file join $root giarb]]
+package require giarb::target
+package require giarb::limits
+package require giarb::bgr
+
+# Read the built tables, the limits copy, the target and the sizing
+set tables [file join $root build tables]
+set limits_path [file join $root build bgr_0v6 limits.json]
+set sizing_path [file join $root build bgr_0v6 sizing.tcl]
+foreach needed [list [file join $tables sky130A runs.txt] $limits_path $sizing_path] {
+    if {![file exists $needed]} {
+        puts "levers: $needed is missing, run make tables size first"
+        exit 1
+    }
+}
+giarb::tables::use sky130A $tables
+set limits [giarb::limits::load $limits_path]
+set target [giarb::target::load bgr_0v6]
+set sizing [giarb::bgr::read_sizing $sizing_path]
+
+# Output capacitor
+
+test cout-1.1 {the capacitor at vref stays under the bound, and one unit more passes it} -body {
+    set sized [giarb::bgr::OutputCapacitor $sizing $target $limits]
+    set cout [dict get $sized cout]
+    set unit [expr {[dict get $sized cout farads] / [dict get $cout units]}]
+    set cload [dict get [giarb::limits::spec $limits noise] at cload]
+    set bound [dict get $target vref_tau]
+    set more [expr {[dict get $cout r3_highest] * ($cload + [dict get $cout farads] + $unit)}]
+    puts "levers: R3 C [format %.3g [dict get $cout tau]] s, one unit more [format %.3g $more] s, bound $bound s"
+    list [expr {[dict get $cout tau] <= $bound}] [expr {$more > $bound}]
+} -result {1 1}
+
+test cout-1.2 {a bound under R3 times the load alone adds no capacitor} -body {
+    dict get [giarb::bgr::OutputCapacitor $sizing [dict replace $target vref_tau 1e-6] $limits] cout units
+} -result 0
+
+test cout-1.3 {the highest R3 is no lower than R3 at the typical corner} -body {
+    set sized [giarb::bgr::OutputCapacitor $sizing $target $limits]
+    expr {[dict get $sized cout r3_highest] >= [dict get $sizing noise op r3]}
+} -result 1
+
+# Supply current share
+
+test supply-1.1 {a third tail reaches more of the limit than a second} -body {
+    set core [dict get $sizing core]
+    set two [giarb::bgr::Supply $core $limits 2]
+    set three [giarb::bgr::Supply $core $limits 3]
+    puts "levers: supply share [format %.3f $two] with two tails, [format %.3f $three] with three"
+    list [expr {$three > $two}] [expr {$two <= [dict get $target idd_share]}]
+} -result {1 1}
+
+test supply-1.2 {the chosen tail ratio keeps the share, and the next would pass it} -body {
+    set core [dict get $sizing core]
+    set ratio [dict get $sizing tail ratio]
+    set ratios [dict get $target tail_ratios]
+    set next [lindex $ratios [expr {[lsearch $ratios $ratio] + 1}]]
+    list [expr {[giarb::bgr::Supply $core $limits $ratio] <= [dict get $target idd_share]}] \
+        [expr {$next eq "" || [giarb::bgr::Supply $core $limits $next] > [dict get $target idd_share]}]
+} -result {1 1}
+
+# Phase margin prediction
+
+test margin-1.1 {one pole and the mirror doublet, against the hand figure} -body {
+    set loop [dict create gain_bandwidth [expr {2 * acos(-1) * 1e5 * 10e-12}] cc 10e-12 gates 0.0 \
+        gm_load [expr {2 * acos(-1) * 1e6 * 1e-12}] mirror_node 1e-12]
+    set hand [expr {90 - atan(0.1) * 180 / acos(-1) + atan(0.05) * 180 / acos(-1)}]
+    format %.3f [expr {[giarb::amp::phase_margin [dict create loop $loop] 1.0] - $hand}]
+} -result 0.000
+
+test margin-1.2 {a quarter of Cc moves the crossover up and the margin down} -body {
+    set full [giarb::amp::phase_margin $sizing 1.0]
+    set quarter [giarb::amp::phase_margin $sizing 0.25]
+    expr {$quarter < $full}
+} -result 1
+
+# Supply rejection
+
+set psrr [giarb::amp::psrr $sizing $limits]
+
+test psrr-1.1 {one row for each corner of the limits} -body {
+    expr {[llength $psrr] == [llength [giarb::limits::corners $limits]]}
+} -result 1
+
+test psrr-1.2 {the figure follows R3 times the difference of the conductances} -body {
+    set row [lindex $psrr 0]
+    set hand [expr {-20 * log10([dict get $row r3] * abs([dict get $row gds3] - [dict get $row gds12]))}]
+    format %.6f [expr {[dict get $row psrr_db] - $hand}]
+} -result 0.000000
+
+test psrr-2.1 {a resistor that the tables lack fails} -body {
+    giarb::amp::psrr [dict replace $sizing resistor nokit_resistor] $limits
+} -returnCodes error -match glob -result {*nokit_resistor*}
+
+cleanupTests
