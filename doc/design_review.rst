@@ -11,7 +11,8 @@ architecture) before any of it was built.
 Each row gives a case that breaks the plan as first written, its severity,
 what the plan now does about it, and the test or run that will catch it if it
 comes back. The project skeleton, the 3x3 pnp array, the characterisation
-tables and the sized schematic with its DC, transient and loop benches exist
+tables and the sized schematic with its DC, transient, loop, noise and PSRR
+benches exist
 so far. Where the covering test is not written yet, the row names the step of
 the plan's order of work (Giarb architecture, section Order of work) that
 adds it.
@@ -44,8 +45,12 @@ reproduces.
        one by noise. The small unit has about 14 times less noise current at
        10 Hz.
      - The pnp choice, ``choice-1.1`` in ``tests/characterisation.test``,
-       which picks the small unit for ``bgr_0v6``. Per-source noise
-       prediction against ``.noise`` (step 4). The ``noise`` row (step 3).
+       which picks the small unit for ``bgr_0v6``. Giarb's noise budget
+       carries Q1 and Q2 (21.7 and 18.8 uVrms in the sizing report of
+       d8b92f7), and ``tests/noise.test`` checks its integration and sum.
+       The ``noise`` row, met on the schematic at 101.7 uVrms (CI run of
+       d8b92f7), against 97.3 from the budget. The per-source comparison
+       with ``.noise`` comes with step 4.
    * - 2
      - ngspice drops the temperature coefficient of res_xhigh_po. A
        0.69 x 100 um segment reads 315.4 kOhm at -40, 27 and 125 C, so the
@@ -56,7 +61,9 @@ reproduces.
        plain resistors. The datasheet states this.
      - ``tests/kit_resistor.test``. The R(T) tables, held flat against the
        kit's coefficient by ``res-1.2`` in ``tests/characterisation.test``.
-       Current estimate in the sizing report (step 3).
+       The sizing report's current estimate with the kit's coefficient
+       (7.40 uA at most) and the ``idd_kit`` row, met on the schematic at
+       8.38 uA (CI run of d8b92f7).
    * - 3
      - The first-cut R2 was 7.7 % high, because the VBE slope at the PTAT
        current is about -1.81 mV/K and not -1.95. R2/R1 of 10.88 gives 110 to
@@ -81,10 +88,14 @@ reproduces.
        from both terms.
      - The ``tc`` row at every corner, with the mirror ratio term in the
        solver's prediction (``giarb::core::Point``). The mirrors are long
-       (L = 8 um). No cascode was added in this step, and the corner spread
-       of about 40 ppm/C that stops ``tc_kit`` is listed as
-       ``bgr_0v6:spec:tc_kit/schematic``. The ``psrr`` row and Giarb's PSRR
-       prediction come with the noise issue.
+       (L = 8 um). The corner spread that stops ``tc_kit`` is listed as
+       ``bgr_0v6:spec:tc_kit/schematic``. Giarb's PSRR prediction from
+       R3 |gds3 - gds12| (``psrr-1.2`` in ``tests/levers.test``) gives 27.5
+       dB at fs_cold_low, and the ``psrr`` row measures 27.5 dB there (CI run
+       of d8b92f7), missed. Cascodes on all three were sized and run in a
+       scratch copy and gave 25.3 dB, because M1 and its cascode share
+       0.244 V at 1.08 V and -40 C, so they were not kept. The three attempts
+       stand in ``bgr_0v6:spec:psrr/schematic`` and ``doc/sizing.md``.
    * - 5
      - At ss and sf, -40 C and 1.08 V the output-side input device of the
        amplifier has a VDS of 0.013 to 0.08 V. The 2 to 5 mV of offset that
@@ -106,7 +117,11 @@ reproduces.
      - Giarb predicts the faulted noise, and the fault gets a second entry on
        Giarb's per-source check. It stays listed if the honest design does not
        reveal it.
-     - ``pair_area_eighth`` fault entries (step 7).
+     - The sizing report predicts the faulted noise (101.5 uVrms on the kit
+       netlist at d8b92f7), and a scratch ``signoff sim`` of the faulted
+       netlist read 105.8 uVrms, under 150, so the ``noise`` row does not
+       reveal it. The ``pair_area_eighth`` entries, with the per-source
+       check, come with step 7 (``giarb:build:fault_pair``).
    * - 7
      - At -40 C with high resistors R3 CL is about 7.4 us, which takes 34 us
        to reach 1 %. With a 20 kHz loop the total is 51 to 60 us before
@@ -124,7 +139,13 @@ reproduces.
      - medium
      - The phase margin is computed with the gate capacitance at the worst
        corner and predicted with Cc cut to a quarter.
-     - The ``pm`` row (step 3). The ``ccomp_quarter`` fault (step 7).
+     - The ``pm`` row, met on the schematic at 62.8 deg (ss_cold_high, CI
+       run of d8b92f7) with Cc of 28.0 pF against 8.5 pF of gates. A
+       scratch ``signoff sim`` of the ``stb`` bench with Cc cut to a
+       quarter read 33.3 deg at fs_cold_low and under 60 at six corners,
+       so the row reveals the fault. Giarb's own model reads high (84.8
+       deg at tt against 69.4), listed as ``giarb:predict:pm``. The
+       ``ccomp_quarter`` entry comes with step 7.
    * - 9
      - A start-up that senses ``va`` releases inside the dead zone. At ss and
        -40 C, with the pnps off, Za equals Zb and the error signal is 4.5 uV at
@@ -174,8 +195,13 @@ reproduces.
      - high
      - Capacitance at ``vref`` comes first, bounded by settling (R3 C under
        about 8 us), then degeneration of M1 to M3, then current.
-     - The ``noise``, ``settle`` and ``start`` rows (step 3). Giarb's noise
-       prediction (step 4).
+     - Giarb's budget and levers in the sizing report, with
+       ``tests/noise.test`` and ``tests/levers.test``: 23 MIM units at
+       ``vref`` to an R3 C of 10.9 us and the tail at twice M4's current
+       take the budget from 174.2 to 140.0 uVrms with the resistor bodies.
+       The ``noise_body`` row, met on the schematic at 143.6 uVrms, the
+       ``settle`` row at 45.6 us and the ``start`` row at 0.596 V (CI run of
+       d8b92f7).
 
 Second review
 -------------
@@ -229,8 +255,10 @@ correct physics.
      - A check that runs ``.noise`` with each kit resistor replaced by a
        plain resistor of equal value, held to the specification's noise row.
      - ``tests/kit_resistor.test`` for the simulator's behaviour. The
-       ``noise_body`` row of the specification, listed in
-       ``signoff/pending`` until its bench exists (step 3).
+       ``noise_body`` command bench, which ``tests/command_bench.test``
+       holds to 4kTR through one pole, measures 143.6 uVrms at tt on the
+       schematic (CI run of d8b92f7), met, so ``giarb:miss:noise_resistor_body``
+       is closed. The row stays open for the extracted block.
 
 The figures of case 1 follow from the kit's own coefficients for the
 res_xhigh_po body at the tt sheet resistance of 2000 Ohm, tc1 = -2.47e-3 and

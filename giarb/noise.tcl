@@ -117,7 +117,6 @@ proc giarb::noise::EmitterResistance {unit process temp current} {
 
 # Small-signal quantities of the sized block at one corner and temperature
 proc giarb::noise::operating_point {sizing target corner temp cload} {
-    variable finger_um
     set core [dict get $sizing core]
     set process [dict get $corner process]
     set vdd [dict get $corner vdd]
@@ -172,7 +171,19 @@ proc giarb::noise::operating_point {sizing target corner temp cload} {
 proc giarb::noise::budget {sizing target limits args} {
     variable finger_um
     variable per_decade
-    set options [dict merge [dict create -pair_scale 1.0] $args]
+    if {[llength $args] % 2} {
+        error "budget: options come in pairs, got \"$args\""
+    }
+    set options [dict create -pair_scale 1.0]
+    foreach {option value} $args {
+        if {![dict exists $options $option]} {
+            error "budget: unknown option \"$option\", expected -pair_scale"
+        }
+        if {![giarb::physics::decimal $value] || $value <= 0} {
+            error "budget: $option must be a number above zero, got \"$value\""
+        }
+        dict set options $option $value
+    }
     lassign [dict get $target noise_band] low high
     set row [giarb::limits::spec $limits noise]
     if {![dict exists $row at cload]} {

@@ -185,6 +185,10 @@ test budget-2.3 {a loop without crossover leaves no closed-loop transfer} -body 
     giarb::noise::budget $broken $target $limits
 } -returnCodes error -match glob -result {*closed-loop transfers cannot be formed*}
 
+test budget-2.5 {an unknown option is refused} -body {
+    giarb::noise::budget $sizing $target $limits -pairscale 2
+} -returnCodes error -match glob -result {*unknown option "-pairscale"*}
+
 test budget-2.4 {a noise corner that the limits lack fails} -body {
     giarb::noise::budget $sizing [dict replace $target noise_corner nocorner] $limits
 } -returnCodes error -match glob -result {*no corner nocorner*}

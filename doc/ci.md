@@ -4,24 +4,22 @@ CI runs `.ci/run` on every landing. It installs any Debian package that a fresh 
 
 ## Step times
 
-The last timed run was `bash .ci/run` on a clean clone of commit 2dc5e7c (the sized schematic with its benches) with all 8 cores of this machine. It ended with `515 passed, 0 failed` and `SIGNOFF OPEN`. The times are whole seconds as `.ci/run` printed them. Scratch `signoff sim` runs of this session shared the machine during its first minutes.
+The last timed runs were two runs of `bash .ci/run` on clean clones of commit d8b92f7 (the noise budget, the amplifier at twice M4's current, the capacitor at `vref`, and the `noise`, `psrr` and `noise_body` benches), started side by side: one pinned to six cores with `taskset -c 2-7`, the other to two cores with `taskset -c 0,1`. Both ended with `561 passed, 0 failed` and `SIGNOFF OPEN`. A design-review helper ran two ngspice processes on any core during both runs, so the figures are slightly high. The times are whole seconds as `.ci/run` printed them.
 
-| step | 8 cores (s) |
-|---|---|
-| install (nothing was missing) | 0 |
-| tables (`make tables`: 30 ngspice runs, then the conversion into tables) | 29 |
-| build (`make`: pnp choice, sizing with its two start-up runs, netlist, benches and Magic tiling) | 41 |
-| unit tests (514 tests) | 63 |
-| `signoff run` (DRC, LVS, extraction, rebuilt views, and the benches at 7 corners on the schematic with 30 Monte Carlo samples of `op`) | 324 |
-| whole run | about 460 |
+| step | 6 cores (s) | 2 cores (s) |
+|---|---|---|
+| install (nothing was missing) | 0 | 0 |
+| tables (`make tables`: 30 ngspice runs, then the conversion into tables) | 34 | 41 |
+| build (`make`: pnp choice, sizing with its two start-up runs, netlist, benches and Magic tiling) | 55 | 45 |
+| unit tests (560 tests) | 98 | 85 |
+| `signoff run` (DRC, LVS, extraction, rebuilt views, and the benches at 7 corners on the schematic with 30 Monte Carlo samples of `op`) | 998 | 2206 |
+| whole run | about 1190 | about 2380 |
 
-The sign-off step is now most of the run. The `tc` and `tc_kit` benches take about 2 minutes of one core for each corner, because every one of their 34 temperatures finds its point by a 200 us transient, and `signoff` runs the 7 corners of a bench side by side.
-
-The two-core run was not repeated for this change, so there is no measured two-core figure for it. An estimate from the bench times seen here (about 2 minutes of one core for each corner of `tc` and of `tc_kit`, about 1 minute for each corner of `line`, and seconds for the rest, some 35 minutes of one core in all) puts the sign-off step at about 18 minutes on two cores, which leaves about 40 minutes of the 60 for the later steps. The earlier two-core run on commit 5a74966 took 73 s for a tree without the sized block.
+The two-core run takes about 40 of the 60 minutes. The sign-off step is almost all of it. Its benches took about twice as long as at commit dc42492 (452 s on six cores, 1186 s on two), because the block has about 150 more instances (the wider pair and loads, and the MIM units of Cc and of the capacitor at `vref`) and every operating point comes from a transient. The `tc` bench takes about 4.5 minutes of one core for each corner, because every one of its 34 temperatures finds its point by a 200 us transient, and the `line` bench and the 52 runs of `op` about 2.5 and 3.5 minutes for each corner.
 
 ## Budget for later steps
 
-Almost all of the 60 minutes is still free. The later steps of the plan must fit in it on two cores, with their planted faults, so they are given these shares. The figures are budgets to design to, not measurements. Each issue that adds a step times it on two cores and updates the table.
+The sign-off of the schematic alone now takes about 37 minutes on two cores, which already exceeds the 20 minutes given below to the sign-off of the extracted block. The later steps of the plan must fit in the 60 minutes on two cores, with their planted faults, so the benches must get shorter before the layout and the faults come in, for example fewer temperatures in `tc` and `tc_kit` or a shorter transient to the working point. The later steps are given these shares. The figures are budgets to design to, not measurements. Each issue that adds a step times it on two cores and updates the table.
 
 | later step | budget on 2 cores (min) |
 |---|---|
