@@ -31,10 +31,12 @@ set wr_vecnames
 wrdata loop.txt gain_db phase_deg
 
 * Read the output at the end of a short run from that point, because the op
-* that optran leaves still carries the capacitor currents of its last step
+* that optran leaves still carries the capacitor currents of its last step.
+* Keep the run, so that a loop that still swings cannot pass as settled.
 tran 0.2u 100u
 let vref = v(vref)[length(v(vref))-1]
 print vref
+wrdata settle.txt v(vref)
 .endc
 
 .end

@@ -278,3 +278,122 @@ the flat-resistor sizing takes silicon past the limit.
 
 The same run confirmed that ngspice applies tc1 and tc2 to a plain resistor
 (0.784 and 1.178 of its 27 C value), so the fix for case 1 can be simulated.
+
+Review of the noise issue's change
+----------------------------------
+
+The amplifier sizing against the noise budget first added low-voltage
+cascodes on M1 to M3 (biased from a PMOS diode fed by a sink from ``nb``),
+the tail at twice M4's current with a 64-finger pair and 16-finger loads, Cc
+of 143 MIM units and 12 MIM units at ``vref``. A review helper that had no
+part in the design was given the requirements and that change, and worked
+cases at the worst corners with ngspice, each deck in its own folder. Its
+netlist carried an emitter bug that the review found (row 10), so its figures
+for supply current and TC are of that netlist. The cascodes were then dropped
+and the pair returned to 32 fingers, which is the design that landed. The
+last column says what covers each row in the landed design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 34 7 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ``idd`` of 10.19 uA at ff_hot_high, 27 C, 1.32 V, and 10.01 to 10.11
+       at ss_cold_high, against 10.
+     - high
+     - Most of it came from row 10. The cascode bias and the doubled tail
+       add the rest. The landed design has no cascode bias.
+     - The ``idd`` and ``idd_kit`` rows, met on the schematic at 6.64 and
+       8.38 uA (CI run of d8b92f7). The sizer holds its predicted current
+       under a share of the limit (``supply-1.1`` and ``supply-1.2`` in
+       ``tests/levers.test``).
+   * - 2
+     - ``pm`` of 45.9 deg at ss_cold_high and 48.2 at fs_cold_low. The
+       64-finger pair's gate capacitance on the taps (about 170 kOhm) costs
+       most of it, and the cascodes about 5 deg.
+     - high
+     - The landed pair has 32 fingers a side, and the cascodes are gone.
+     - The ``pm`` row, met at 62.8 deg at ss_cold_high (CI run of d8b92f7).
+       The margin is thin, and Giarb's model leaves out the taps' pole
+       (``giarb:predict:pm``).
+   * - 3
+     - ``psrr`` of 25.3 dB at fs_cold_low with the cascodes. The cascode of
+       M1 kept 96 mV against a VDSAT of 87 mV, and M1's drain voltage grew by
+       126 mV per volt of supply against 14 mV on M3. Resizing the bias gave
+       25.5 to 28.3 dB. 40 dB needs about 60 mV more between VDD and ``va``
+       at -40 C.
+     - high
+     - A change of topology, not a resize: more room between VDD and
+       ``va`` at -40 C, or a loop that makes M3's drain follow M1's.
+     - ``bgr_0v6:spec:psrr/schematic``, with the attempts in
+       ``doc/sizing.md``. The same cascodes with the emitter bug mended gave
+       31.8 dB at fs_cold_low and 38.1 at ss_cold_low (scratch
+       ``signoff sim``).
+   * - 4
+     - ``noise_body`` of 150.5 uVrms at tt.
+     - high
+     - The capacitor at ``vref`` is bounded at 11 us instead of 8.9 us.
+     - The ``noise_body`` row, met at 143.6 uVrms (CI run of d8b92f7).
+   * - 5
+     - The cascode split missed its own margin at fs, low resistors, 1.08 V
+       and -40 C (89.7 mV against 90.4).
+     - medium
+     - No cascode in the landed design.
+     - None needed.
+   * - 6
+     - At ss_cold_low and -40 C the start-up fired twice. After the first
+       release the core fell to ``va`` of 0.60 V with the tail at 0.056 V,
+       the pair under its common-mode range, and with the second kick
+       disabled the block stayed at ``vref`` of 0.163 V.
+     - medium
+     - Not needed for the landed design, checked below. A start-up that
+       releases on the OTA's input range, or a floor current in the tail,
+       is the fix if it comes back.
+     - The ``start`` and ``settle`` rows at -40 and 125 C. A start-up run of
+       the landed netlist at ss_cold_low and at sf_hot_low, -40 C, saving
+       ``su`` and ``tail``, showed one pulse of the start-up each and the
+       tail at 0.19 V or more after 15 us. Mismatch was not run on the
+       start-up.
+   * - 7
+     - With Cc cut to a quarter the ``stb`` bench printed 90.9 deg at tt at a
+       point where ``vref`` was 0.49 V, so a block away from its working
+       point could pass.
+     - medium
+     - ``stb`` now fails when ``vref`` is under the ``start`` row's floor at
+       the point that it linearises, or when ``vref`` swings by more than
+       1 mV over the second half of the run after that point.
+     - ``command_bench-4.7`` and ``4.8`` (an output just over and just
+       under the floor) and ``command_bench-7.1`` to ``7.5`` (a swing just
+       under and just over 1 mV, rising and falling) in
+       ``tests/command_bench.test``.
+   * - 8
+     - ``vref`` overshot to 0.991 V at sf_hot_low, -40 C, during start-up.
+     - low
+     - None in this issue.
+     - The landed netlist peaks at 0.738 V there (the start-up run above).
+       No row bounds the overshoot.
+   * - 9
+     - The tail sits at its VDSAT at 125 C and 1.08 V, and the output-side
+       input device keeps 79 to 84 mV at sf, 1.08 V, -40 C, under the
+       90 mV of 4 VT plus 10 mV, without a row failing.
+     - low
+     - None in this issue. The headroom report predicts these two devices
+       at their limit (margins of 0.2 and 1.9 mV), so the prediction reads
+       up to about 10 mV high.
+     - The headroom report, and a comparison with the operating point that
+       comes with the predictions (``giarb:build:prediction_check``).
+   * - 10
+     - Every resistor segment of the reviewed netlist was 8 um instead of
+       the sizing's 11.13 um, so every branch carried about 1.4 times its
+       current.
+     - high
+     - The cascode block of the emitter reused the variable that held the
+       segment length for the bias diode's length. The block was removed
+       with the cascodes.
+     - ``netlist-1.1`` in ``tests/levers.test``, which holds every resistor
+       segment of the emitted netlist to the sizing's length.

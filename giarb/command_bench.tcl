@@ -24,12 +24,19 @@ namespace eval giarb::bench {
     # Loop probe
     variable probe_cell bgr_0v6
     variable probe_net vg
+
+    # Widest swing of vref over the second half of the short run after the
+    # working point that a loop may show and still count as settled. A
+    # settled block swings by microvolts, and an oscillating one by tenths of
+    # a volt.
+    variable settle_volts 1e-3
 }
 
 set auto_path [linsert $auto_path 0 [file join $giarb::bench::root giarb]]
 package require giarb::physics
 package require giarb::ngspice
 package require giarb::netedit
+package require giarb::limits
 
 proc giarb::bench::Say {command message} {
     puts "$command: $message"
@@ -337,10 +344,50 @@ proc giarb::bench::margin {rows} {
     return [dict merge $result $best]
 }
 
+# Check that vref holds still over the second half of a run given as rows of
+# time and voltage, so that the loop is linearised at a settled point
+proc giarb::bench::settled {rows limit} {
+    if {[llength $rows] < 4} {
+        error "the run after the working point has [llength $rows] points"
+    }
+    set end [lindex $rows end 0]
+    set start [expr {[lindex $rows 0 0] + ($end - [lindex $rows 0 0]) / 2.0}]
+    set low ""
+    set high ""
+    foreach row $rows {
+        lassign $row time volts
+        if {$time < $start} {
+            continue
+        }
+        if {$low eq "" || $volts < $low} {
+            set low $volts
+        }
+        if {$high eq "" || $volts > $high} {
+            set high $volts
+        }
+    }
+    set swing [expr {$high - $low}]
+    if {$swing > $limit} {
+        error [format "vref swings by %.4g V over the second half of the run after the working point, more than %.4g V, so the loop is not at a settled point and has no phase margin" $swing $limit]
+    }
+    return $swing
+}
+
+# Read the start row's floor, under which vref is not at the working point
+proc giarb::bench::Floor {} {
+    variable root
+    set path [file join $root build bgr_0v6 limits.json]
+    if {![file isfile $path]} {
+        error "stb needs $path for the start row's floor (run make first)"
+    }
+    return [giarb::limits::bound [giarb::limits::load $path] start min]
+}
+
 # Probe the loop at vg and measure its gain
 proc giarb::bench::stb {folder} {
     variable probe_cell
     variable probe_net
+    variable settle_volts
     set settings [Settings]
     set body [Body $folder stb]
     set netlist [dict get $settings netlist]
@@ -358,6 +405,12 @@ proc giarb::bench::stb {folder} {
     set log [Run stb $run [Deck stb $settings $probed $body]]
     set figures [Figures $log stb {vref}]
 
+    # Refuse a point under the start row's floor, where the loop is not the working one
+    set floor [Floor]
+    if {[dict get $figures vref] < $floor} {
+        error [format "vref is %.4f V at the point that stb linearises, under the start row's floor of %s V, so the block is not at its working point" [dict get $figures vref] $floor]
+    }
+
     # Read the loop gain
     set path [file join $run loop.txt]
     if {![file isfile $path]} {
@@ -368,9 +421,19 @@ proc giarb::bench::stb {folder} {
     set rows [lmap row [dict get $table rows] {lmap column $columns {lindex $row $column}}]
     set loop [margin $rows]
 
+    # Refuse a point that is not settled
+    set path [file join $run settle.txt]
+    if {![file isfile $path]} {
+        error "stb.sp wrote no settle.txt"
+    }
+    set table [giarb::ngspice::read_columns $path]
+    set columns [lmap name {time v(vref)} {giarb::ngspice::column $table $name}]
+    set swing [settled [lmap row [dict get $table rows] {lmap column $columns {lindex $row $column}}] $settle_volts]
+
     foreach name {pm_deg fc_hz dc_gain_db dc_phase_deg} {
         puts [format "%s = %.6g" $name [dict get $loop $name]]
     }
+    puts [format "vref_swing_uv = %.4g" [expr {$swing * 1e6}]]
     puts "vref = [dict get $figures vref]"
 }
 

@@ -424,6 +424,17 @@ test command_bench-4.5 {stb prints the loop's DC gain and the output} -body {
     list [format %.2f [figure $result dc_gain_db]] [format %.4f [figure $result vref]]
 } -result {60.00 0.6000}
 
+test command_bench-4.7 {an output just over the start row's floor is linearised} -body {
+    headers
+    set result [run_bench loop_above_floor stb [file join $cases loop_above_floor.spice] $tt_header 1.2 27]
+    format %.4f [figure $result vref]
+} -result 0.5712
+
+test command_bench-4.8 {an output just under the start row's floor is not a working point} -body {
+    headers
+    refused [run_bench loop_under_floor stb [file join $cases loop_under_floor.spice] $tt_header 1.2 27]
+} -match glob -result {*vref is 0.5688* under the start row's floor*}
+
 test command_bench-4.6 {loop of the wrong sign never passes 60 degrees} -body {
     headers
     refused [run_bench loop_positive stb [file join $cases loop_positive.spice] $tt_header 1.2 27]
@@ -460,6 +471,44 @@ test command_bench-5.6 {loop gain above 0 dB to the end of the sweep has no marg
 test command_bench-5.7 {loop gain under 0 dB throughout has no margin} -body {
     giarb::bench::margin {{1 -0.5 0} {1e9 -40 -170}}
 } -returnCodes error -result {the loop gain is -0.5 dB at 1 Hz and never reaches 0 dB}
+
+# Settled point of the loop
+
+# Build a run of 100 points whose second half swings by the given volts, in
+# the given sense, after a first half that swings far more
+proc swinging {swing sense} {
+    set rows {}
+    for {set index 0} {$index <= 100} {incr index} {
+        set time [expr {$index * 1e-6}]
+        if {$index < 50} {
+            set volts [expr {0.3 + 0.006 * $index}]
+        } else {
+            set volts [expr {0.6 + $sense * $swing * ($index - 50) / 50.0}]
+        }
+        lappend rows [list $time $volts]
+    }
+    return $rows
+}
+
+test command_bench-7.1 {a rising swing just under the limit counts as settled} -body {
+    format %.4g [giarb::bench::settled [swinging 0.99e-3 1] 1e-3]
+} -result 0.00099
+
+test command_bench-7.2 {a falling swing just under the limit counts as settled} -body {
+    format %.4g [giarb::bench::settled [swinging 0.99e-3 -1] 1e-3]
+} -result 0.00099
+
+test command_bench-7.3 {a rising swing just over the limit fails} -body {
+    giarb::bench::settled [swinging 1.01e-3 1] 1e-3
+} -returnCodes error -match glob -result {vref swings by 0.00101 V*not at a settled point*}
+
+test command_bench-7.4 {a falling swing just over the limit fails} -body {
+    giarb::bench::settled [swinging 1.01e-3 -1] 1e-3
+} -returnCodes error -match glob -result {vref swings by 0.00101 V*}
+
+test command_bench-7.5 {a run of too few points fails} -body {
+    giarb::bench::settled {{0 0.6} {1e-6 0.6}} 1e-3
+} -returnCodes error -result {the run after the working point has 2 points}
 
 # Body noise
 

@@ -100,4 +100,22 @@ test psrr-2.1 {a resistor that the tables lack fails} -body {
     giarb::amp::psrr [dict replace $sizing resistor nokit_resistor] $limits
 } -returnCodes error -match glob -result {*nokit_resistor*}
 
+# Emitted netlist
+
+test netlist-1.1 {every resistor segment and the capacitor at vref follow the sizing} -body {
+    set text [giarb::bgr::netlist $sizing "tests/levers.test" ""]
+    set length [dict get $sizing segment length_um]
+    set lengths {}
+    set capacitors 0
+    foreach line [split $text \n] {
+        if {[regexp {res_xhigh_po_0p69 l=(\S+)} $line -> found]} {
+            dict incr lengths $found
+        }
+        if {[string match "xco_* vref vss *" $line]} {
+            incr capacitors
+        }
+    }
+    list [dict keys $lengths] [expr {$capacitors == [dict get $sizing cout units]}]
+} -result [list [dict get $sizing segment length_um] 1]
+
 cleanupTests

@@ -75,9 +75,9 @@ The leaf cells in `cells/` were written by hand as Magic `.mag` files from the k
 | `tests/tables.test` | the table reader on small tables in `tests/cases/tables/`, whose round values give every expected answer in closed form, with its edges and its refusals |
 | `tests/core.test` | the core solver against a hand calculation of R1, R2/R1 and R3/R1 at tt and 27 C, the box TC, the segment strings, and the headroom margins with a case just past the margin and a missing table |
 | `tests/benches.test` | the `op`, `tc`, `line`, `startup`, `noise` and `psrr` benches on stand-in cells in `tests/cases/benches/` with known answers, and the template filling |
-| `tests/command_bench.test` | the kit-resistor replacement against the kit device's own `.op`, the body noise of `noise_body` against 4kTR through one pole, the refusals, the probe insertion, and the phase margin of known two-pole loops in `tests/cases/command_bench/` |
+| `tests/command_bench.test` | the kit-resistor replacement against the kit device's own `.op`, the body noise of `noise_body` against 4kTR through one pole, the refusals, the probe insertion, the phase margin of known two-pole loops in `tests/cases/command_bench/`, and the refusal of a loop point under the `start` row's floor or still swinging |
 | `tests/noise.test` | the noise integration against the closed form of a white floor with a 1/f corner through one pole, the sum in power in both orders, the budget's R3 line against 2kT/(pi C), and a missing table or a transfer that cannot be formed |
-| `tests/levers.test` | the capacitor at `vref` just under its settling bound, the supply-current share of the tail ratios, the phase-margin model against a hand figure, and the PSRR prediction |
+| `tests/levers.test` | the capacitor at `vref` just under its settling bound, the supply-current share of the tail ratios, the phase-margin model against a hand figure, the PSRR prediction, and the segment length of the emitted resistors |
 
 ## Files
 

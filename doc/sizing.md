@@ -69,12 +69,12 @@ Giarb does not raise the core current, because the weak-inversion sources of the
 | `line` | deck, 7 supplies from 1.08 to 1.32 V | `line_mv`, `vref` |
 | `startup` | deck, 10 us supply ramp from 0 V, all nodes at 0 V | `settle_us` (to within 1 % for good), `vref_end` |
 | `tc_kit`, `op_kit` | command, `tclsh giarb/command_bench.tcl` | as `tc` and `op`, with each kit resistor replaced by a plain resistor of its simulated value that carries the kit's body tc1 and tc2 |
-| `stb` | command | `pm_deg`, `fc_hz`, `dc_gain_db`, `dc_phase_deg`, `vref`, by Tian's probe at `vg` |
+| `stb` | command | `pm_deg`, `fc_hz`, `dc_gain_db`, `dc_phase_deg`, `vref_swing_uv`, `vref`, by Tian's probe at `vg` |
 | `noise` | deck, `.noise` at `vref` with the 10 pF load | `vn_uvrms` from 10 Hz to 100 kHz, `vref` |
 | `psrr` | deck, `.ac` at 100 Hz from `vdd` to `vref` | `psrr_db`, `vref` |
 | `noise_body` | command | as `noise`, with each kit resistor replaced by a plain resistor of its simulated value and no temperature coefficient, so that its body adds thermal noise |
 
-Every bench except `startup` finds its operating point by a 300 us transient from power-on through the start-up (`optran`). Newton, gmin and source stepping can land on a solution at hundreds of volts on a kit resistor node, where the body resistance of res_xhigh_po turns negative, and a `.dc temp` sweep does the same between points. signoff notes that these operating points came from ngspice's transient fallback. The `tc` bench voids its run when VREF falls under the `start` row's floor at any temperature. The `stb` bench fails when the loop's low-frequency phase shows positive feedback or when the loop gain has no crossover.
+Every bench except `startup` finds its operating point by a 300 us transient from power-on through the start-up (`optran`). Newton, gmin and source stepping can land on a solution at hundreds of volts on a kit resistor node, where the body resistance of res_xhigh_po turns negative, and a `.dc temp` sweep does the same between points. signoff notes that these operating points came from ngspice's transient fallback. The `tc` bench voids its run when VREF falls under the `start` row's floor at any temperature. The `stb` bench fails when the loop's low-frequency phase shows positive feedback, when the loop gain has no crossover, when `vref` is under the `start` row's floor at the point that it linearises, or when `vref` swings by more than 1 mV over the second half of the 100 us run after that point.
 
 ## Results on the schematic
 
@@ -128,9 +128,11 @@ Three levers were tried, and none holds 40 dB:
 
 | attempt | result |
 |---|---|
-| low-voltage cascodes on M1 to M3 (L 8, biased from a PMOS diode fed from the amplifier's bias), sized by Giarb and run by a scratch `signoff run` | 25.3 dB at fs_cold_low. M1 and its cascode share 0.244 V, and the cascode sat at 0.096 V against a VDSAT of 0.087 V, with a gain of about 5. The phase margin fell to 45.9 deg (ss_cold_high) and `tc_kit` rose to 93.7 ppm/C, so the cascodes were removed. |
-| the same cascodes at L 2 | 32.7 dB predicted at fs_cold_low, not simulated, since the prediction of the L 8 case read 35.6 dB against the bench's 25.3 |
+| low-voltage cascodes on M1 to M3 (L 8, biased from a PMOS diode fed by a sink from the amplifier's bias), sized by Giarb with the tail at twice M4's current and a 64-finger pair, run by scratch `signoff sim` | 31.8 dB at fs_cold_low and 38.1 dB at ss_cold_low. M1 and its cascode share about 0.24 V there, and the cascode of M1 sits at the edge of saturation (96 mV against a VDSAT of 87 mV in the design review's run). The phase margin fell to 46.3 deg at ss_cold_high, so the cascodes were not kept. |
+| the same cascodes at L 2 | 32.7 dB predicted at fs_cold_low. Not simulated, since the prediction of the L 8 case read 35.6 dB against the bench's 31.8 |
 | M1 to M3 at L 16 | the sizer stops, because the pair's output side keeps 0.084 V against the 0.090 V it needs at sf_hot_low, -40 C |
+
+The design review of this change found that 40 dB needs about 60 mV more between VDD and `va` at -40 C than the 0.24 V there, or a loop that makes the drain of M3 follow that of M1 (`doc/design_review.rst`, review of the noise issue's change, row 3). A first run of the cascoded variant read 25.3 dB, but its emitter had drawn every resistor segment 8 um long instead of 11.13 um (row 10 of the same review), so its figures are not used here.
 
 The row stands as `bgr_0v6:spec:psrr/schematic` with its best figure.
 
@@ -147,7 +149,9 @@ The faulted pair is not revealed by the `noise` row, because the amplifier takes
 
 ### TC with the kit's coefficient
 
-The `tc_kit` row is not met. With R2/R1 lowered from 9.583 to 9.500 (run by `signoff sim` at tt, ss_cold_low and ff_hot_high in a scratch copy, issue 7), `tc_kit` fell to 64.3 ppm/C at ff_hot_high and `tc` rose to 62.6 ppm/C at ss_cold_low. The cascoded variant above, whose sizer chose R2/R1 of 9.000, gave 36.7 ppm/C flat and 93.7 with the kit. The TC spreads by 30 to 40 ppm/C over the corners, which the sizer's prediction (pnp, resistors and mirror ratio, without the amplifier) does not reproduce.
+The `tc_kit` row is not met. With R2/R1 lowered from 9.583 to 9.500 (run by `signoff sim` at tt, ss_cold_low and ff_hot_high in a scratch copy, issue 7), `tc_kit` fell to 64.3 ppm/C at ff_hot_high and `tc` rose to 62.6 ppm/C at ss_cold_low. The TC spreads by 30 to 40 ppm/C over the corners, which the sizer's prediction (pnp, resistors and mirror ratio, without the amplifier) does not reproduce.
+
+The cascoded variant of the PSRR attempts holds M1 to M3 at one drain voltage, so its sizer takes the mirror ratio as one and chose R2/R1 of 9.000. Its `tc_kit` read 33.9 to 47.8 ppm/C over the seven corners (scratch `signoff sim`), every corner met, and its `tc` read 43.1 to 56.0 ppm/C, also met. Cascodes are therefore the lever for `tc_kit`, once the phase margin (46.3 deg with that variant's 64-finger pair) and the headroom at 1.08 V and -40 C allow them.
 
 ## Limits of the prediction
 
