@@ -7,7 +7,7 @@ package require giarb::core
 package require giarb::limits
 
 namespace eval giarb::amp {
-    namespace export points margins choose compensation mim_density load_fingers phase_margin psrr
+    namespace export points margins choose compensation mim_density mim_unit load_fingers phase_margin psrr
     variable finger_um 4.0
     variable pair_fingers {16 32 64}
 }
@@ -35,16 +35,6 @@ proc giarb::amp::Grid {value} {
     return [format %.2f $value]
 }
 
-# Gate voltage of the NMOS bias diode that M4 feeds
-proc giarb::amp::Diode {target point} {
-    variable finger_um
-    set tail [dict get $target tail]
-    set branch [lindex [dict get $point core] 6]
-    return [giarb::core::vgs_at [dict get $tail device] [dict get $point corner process] \
-        [expr {$branch / ($finger_um * [dict get $tail fingers])}] -temp [dict get $point temp] \
-        -l [dict get $tail length] -vds 0.5]
-}
-
 # Device voltages of the core and amplifier at one point, for a tap fraction
 # and a pair of so many fingers a side
 proc giarb::amp::Voltages {target point tap fingers} {
@@ -62,7 +52,8 @@ proc giarb::amp::Voltages {target point tap fingers} {
     # Bias the amplifier from M4, a copy of M1, through the NMOS diode, with
     # the tail repeated ratio times
     set itail [expr {$branch * [dict get $tail ratio]}]
-    set diode [Diode $target $point]
+    set diode [giarb::core::vgs_at [dict get $tail device] $process \
+        [expr {$branch / ($finger_um * [dict get $tail fingers])}] -temp $temp -l [dict get $tail length] -vds 0.5]
     set load_fingers [load_fingers $mirror [dict get $tail ratio]]
     set vsg_load [giarb::core::vgs_at [dict get $load device] $process \
         [expr {$itail / 2.0 / ($finger_um * $load_fingers)}] -temp $temp -l [dict get $load length] \
@@ -79,20 +70,17 @@ proc giarb::amp::Voltages {target point tap fingers} {
         set vtail [expr {$vcm - $vgs}]
     }
     set mir [expr {$vdd - $vsg_load}]
-    set devices [list \
-        M1,M2 [expr {$vdd - $vbe1}] \
-        M3 [expr {$vdd - [dict get $point vref]}] \
-        M4 [expr {$vdd - $diode}] \
-        "pair, output side" [expr {$vg - $vtail}] \
-        "pair, mirror side" [expr {$mir - $vtail}] \
-        tail $vtail \
-        "load, output side" $vsg1 \
-        "load, diode" $vsg_load]
-    set result [dict create vg $vg mir $mir tail $vtail vgs_pair $vgs vsg1 $vsg1 vsg_load $vsg_load \
-        diode $diode vcm $vcm vbe1 $vbe1 branch $branch itail $itail]
-
-    dict set result devices $devices
-    return $result
+    return [dict create vg $vg mir $mir tail $vtail vgs_pair $vgs vsg1 $vsg1 vsg_load $vsg_load \
+        diode $diode vcm $vcm vbe1 $vbe1 branch $branch itail $itail \
+        devices [list \
+            M1,M2 [expr {$vdd - $vbe1}] \
+            M3 [expr {$vdd - [dict get $point vref]}] \
+            M4 [expr {$vdd - $diode}] \
+            "pair, output side" [expr {$vg - $vtail}] \
+            "pair, mirror side" [expr {$mir - $vtail}] \
+            tail $vtail \
+            "load, output side" $vsg1 \
+            "load, diode" $vsg_load]]
 }
 
 # Margins over 4 VT plus the target's margin, one row a point and device
@@ -196,6 +184,12 @@ proc giarb::amp::mim_density {kit} {
     return [list $value(sw_cap_mim_ca) [expr {$value(sw_cap_mim_dw) * 1e6}]]
 }
 
+# Capacitance of one square MIM unit of a side in um, with the kit's edge trim
+proc giarb::amp::mim_unit {kit side} {
+    lassign [mim_density $kit] density trim
+    return [expr {$density * ($side + $trim) ** 2}]
+}
+
 # Size Cc for the target crossover at the typical point, with the gate
 # capacitance on vg counted
 proc giarb::amp::compensation {target core typical tap fingers kit} {
@@ -237,9 +231,7 @@ proc giarb::amp::compensation {target core typical tap fingers kit} {
     # Set the total on vg for the crossover, then Cc in whole units
     set gain_bandwidth [expr {$gm_pair * $tap * $gm_mirror * ($zb - $za)}]
     set total [expr {$gain_bandwidth / (2 * acos(-1) * [dict get $target crossover_hz])}]
-    lassign [mim_density $kit] density trim
-    set side [dict get $target mim_unit_um]
-    set unit [expr {$density * ($side + $trim) * ($side + $trim)}]
+    set unit [mim_unit $kit [dict get $target mim_unit_um]]
     set units [expr {max(1, int(round(($total - $gates) / $unit)))}]
     set cc [expr {$units * $unit}]
     set predicted [expr {$gain_bandwidth / (2 * acos(-1) * ($cc + $gates))}]

@@ -108,15 +108,15 @@ proc giarb::bgr::size {target limits} {
 
     # Apply the noise levers in turn, each with the budget after it
     set levers {}
-    lappend levers [list "as first sized" "" [Budget $sizing $target $limits]]
+    lappend levers [list "as first sized" "" [giarb::noise::budget $sizing $target $limits]]
 
     set sizing [OutputCapacitor $sizing $target $limits]
-    set current [Budget $sizing $target $limits]
+    set current [giarb::noise::budget $sizing $target $limits]
     lappend levers [list "MIM at vref" [format "%d units, %s, to R3 C of %s at the highest R3" \
         [dict get $sizing cout units] [Si [dict get $sizing cout farads] F] [Si [dict get $sizing cout tau] s]] \
         $current]
 
-    set larger [Budget $sizing $target $limits -pair_scale [expr {1.0 / sqrt(2.0)}]]
+    set larger [giarb::noise::budget $sizing $target $limits -pair_scale [expr {1.0 / sqrt(2.0)}]]
     lappend levers [list "input pair area doubled (not applied)" \
         "W and L each times 1.41, which buys only the pair's flicker noise" $larger]
 
@@ -137,18 +137,18 @@ proc giarb::bgr::size {target limits} {
         if {$supply > [dict get $target idd_share]} {
             lappend levers [list "amplifier tail at $candidate times M4 (not applied)" \
                 [format "the supply current would reach %.0f %% of its limit" [expr {100 * $supply}]] \
-                [Budget $trial $target $limits]]
+                [giarb::noise::budget $trial $target $limits]]
             break
         }
         if {[lindex $least 6] < 0} {
             lappend levers [list "amplifier tail at $candidate times M4 (not applied)" \
                 [format "%s would keep %.0f mV under its need at %s, %s C, with the pair taking %.1f %% of the limit" \
                     [lindex $least 3] [expr {-1e3 * [lindex $least 6]}] [lindex $least 0] [lindex $least 1] [expr {100 * $share}]] \
-                [Budget $trial $target $limits]]
+                [giarb::noise::budget $trial $target $limits]]
             break
         }
         set sizing $trial
-        set current [Budget $sizing $target $limits]
+        set current [giarb::noise::budget $sizing $target $limits]
         lappend levers [list "amplifier tail at $candidate times M4" \
             [format "pair of %d fingers at %s a side" $fingers [Si [expr {$candidate * [lindex [dict get $typical core] 6] / 2.0}] A]] \
             $current]
@@ -161,7 +161,7 @@ proc giarb::bgr::size {target limits} {
 
     # Predict the faults that the noise and loop rows must reveal
     dict set sizing faults [dict create \
-        pair_area_eighth [dict get [Budget $sizing $target $limits -pair_scale [expr {sqrt(8.0)}]] without_bodies total] \
+        pair_area_eighth [dict get [giarb::noise::budget $sizing $target $limits -pair_scale [expr {sqrt(8.0)}]] without_bodies total] \
         ccomp_quarter [giarb::amp::phase_margin $sizing 0.25] phase_margin [giarb::amp::phase_margin $sizing 1.0]]
 
     # Predict PSRR and the supply current at every corner
@@ -196,11 +196,6 @@ proc giarb::bgr::Supply {core limits ratio} {
     return $highest
 }
 
-# Budget of the sized block
-proc giarb::bgr::Budget {sizing target limits args} {
-    return [giarb::noise::budget $sizing $target $limits {*}$args]
-}
-
 # Share of the noise limit, in power, that the amplifier takes
 proc giarb::bgr::AmplifierShare {budget limits} {
     set limit [expr {[giarb::limits::bound $limits noise max] * 1e-6}]
@@ -229,9 +224,8 @@ proc giarb::bgr::OutputCapacitor {sizing target limits} {
     }
     set row [giarb::limits::spec $limits noise]
     set cload [dict get $row at cload]
-    lassign [giarb::amp::mim_density [dict get $target kit]] density trim
     set side [dict get $target mim_unit_um]
-    set unit [expr {$density * ($side + $trim) ** 2}]
+    set unit [giarb::amp::mim_unit [dict get $target kit] $side]
     set count [expr {max(0, int(floor(([dict get $target vref_tau] / $highest - $cload) / $unit)))}]
     set farads [expr {$count * $unit}]
     dict set sizing cout [dict create units $count side_um $side farads $farads \
@@ -300,15 +294,8 @@ proc giarb::bgr::startup_check {sizing limits folder corners} {
     set vref [dict get $sizing core vref]
     set runs {}
     set steps 140
-    set known [dict create]
-    foreach candidate [giarb::limits::corners $limits] {
-        dict set known [dict get $candidate name] $candidate
-    }
     foreach name $corners {
-        if {![dict exists $known $name]} {
-            error "the limits hold no corner $name for the start-up check"
-        }
-        set corner [dict get $known $name]
+        set corner [giarb::limits::corner $limits $name "the start-up check"]
         set vdd [dict get $corner vdd]
         set sense_p [dict get $startup sense_p]
         set sense_n [dict get $startup sense_n]
@@ -366,7 +353,7 @@ proc giarb::bgr::startup_check {sizing limits folder corners} {
         }
 
         # Take the dead-zone edge where Q1 carries a tenth of the PTAT current
-        set corner [dict get $known $name]
+        set corner [giarb::limits::corner $limits $name "the start-up check"]
         set va_edge [giarb::tables::vbe [dict get $sizing unit] [dict get $corner process] \
             -temp [dict get $corner temp] -ie [expr {0.1 * [dict get $sizing core ptat_current]}]]
         set edge [expr {$va_edge * [dict get $sizing r3_over_r1] / [dict get $sizing r2_over_r1]}]

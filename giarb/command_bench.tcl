@@ -373,6 +373,17 @@ proc giarb::bench::settled {rows limit} {
     return $swing
 }
 
+# Read the named columns of a file that stb.sp wrote, as rows
+proc giarb::bench::Columns {run file names} {
+    set path [file join $run $file]
+    if {![file isfile $path]} {
+        error "stb.sp wrote no $file"
+    }
+    set table [giarb::ngspice::read_columns $path]
+    set columns [lmap name $names {giarb::ngspice::column $table $name}]
+    return [lmap row [dict get $table rows] {lmap column $columns {lindex $row $column}}]
+}
+
 # Read the start row's floor, under which vref is not at the working point
 proc giarb::bench::Floor {} {
     variable root
@@ -411,24 +422,9 @@ proc giarb::bench::stb {folder} {
         error [format "vref is %.4f V at the point that stb linearises, under the start row's floor of %s V, so the block is not at its working point" [dict get $figures vref] $floor]
     }
 
-    # Read the loop gain
-    set path [file join $run loop.txt]
-    if {![file isfile $path]} {
-        error "stb.sp wrote no loop.txt"
-    }
-    set table [giarb::ngspice::read_columns $path]
-    set columns [lmap name {frequency gain_db phase_deg} {giarb::ngspice::column $table $name}]
-    set rows [lmap row [dict get $table rows] {lmap column $columns {lindex $row $column}}]
-    set loop [margin $rows]
-
-    # Refuse a point that is not settled
-    set path [file join $run settle.txt]
-    if {![file isfile $path]} {
-        error "stb.sp wrote no settle.txt"
-    }
-    set table [giarb::ngspice::read_columns $path]
-    set columns [lmap name {time v(vref)} {giarb::ngspice::column $table $name}]
-    set swing [settled [lmap row [dict get $table rows] {lmap column $columns {lindex $row $column}}] $settle_volts]
+    # Read the loop gain, then refuse a point that is not settled
+    set loop [margin [Columns $run loop.txt {frequency gain_db phase_deg}]]
+    set swing [settled [Columns $run settle.txt {time v(vref)}] $settle_volts]
 
     foreach name {pm_deg fc_hz dc_gain_db dc_phase_deg} {
         puts [format "%s = %.6g" $name [dict get $loop $name]]

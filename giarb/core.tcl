@@ -269,13 +269,7 @@ proc giarb::core::Nominal {limits} {
     if {![dict exists $row corners] || [llength [dict get $row corners]] != 1} {
         error "the vref row names no single corner"
     }
-    set name [lindex [dict get $row corners] 0]
-    foreach corner [giarb::limits::corners $limits] {
-        if {[dict get $corner name] eq $name} {
-            return $corner
-        }
-    }
-    error "the vref row names corner $name, which the limits do not hold"
+    return [giarb::limits::corner $limits [lindex [dict get $row corners] 0] "the vref row"]
 }
 
 package provide giarb::core 0.1

@@ -4,7 +4,7 @@ package require Tcl 8.6
 package require json
 
 namespace eval giarb::limits {
-    namespace export load corners spec bound temperature_range supply_range
+    namespace export load corners corner spec bound temperature_range supply_range
 }
 
 # Read the JSON copy of a limits file
@@ -50,6 +50,16 @@ proc giarb::limits::corners {limits} {
         lappend result $corner
     }
     return $result
+}
+
+# One corner by name, with its passive corner, for a caller that names its use
+proc giarb::limits::corner {limits name use} {
+    foreach corner [corners $limits] {
+        if {[dict get $corner name] eq $name} {
+            return $corner
+        }
+    }
+    error "the limits hold no corner $name for $use"
 }
 
 # One spec row by name

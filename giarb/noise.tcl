@@ -190,15 +190,7 @@ proc giarb::noise::budget {sizing target limits args} {
         error "the noise row gives no load capacitance"
     }
     set cload [dict get $row at cload]
-    set corner ""
-    foreach candidate [giarb::limits::corners $limits] {
-        if {[dict get $candidate name] eq [dict get $target noise_corner]} {
-            set corner $candidate
-        }
-    }
-    if {$corner eq ""} {
-        error "the limits hold no corner [dict get $target noise_corner] for the noise budget"
-    }
+    set corner [giarb::limits::corner $limits [dict get $target noise_corner] "the noise budget"]
     set temp [dict get $target noise_temp]
     set op [operating_point $sizing $target $corner $temp $cload]
     foreach key {vdd r1 r2 r3 tap vbe1 ptat branch vsg1 re1 re2 za zb cout crossover voltages} {
@@ -306,13 +298,11 @@ proc giarb::noise::budget {sizing target limits args} {
         }
     }
     return [dict create corner [dict get $corner name] temp $temp band [list $low $high] cload $cload \
-        op [dict remove $op voltages] gm_pair $gm_pair rows $rows with_bodies [sum $all] without_bodies [sum $kit] \
-        common_mode [list M4 tail "bias diode"] off [list "start-up sense" "start-up pull-down"]]
+        op [dict remove $op voltages] rows $rows with_bodies [sum $all] without_bodies [sum $kit]]
 }
 
 # Print a budget as a table against the noise limit
 proc giarb::noise::table {budget limit} {
-    set total [dict get $budget with_bodies total]
     set lines [list "| source | group | gain to vref | density at 10 Hz (nV/rtHz) | rms (uV) | share of $limit uV (power) |" \
         "|---|---|---|---|---|---|"]
     foreach row [dict get $budget rows] {
