@@ -397,3 +397,158 @@ last column says what covers each row in the landed design.
        with the cascodes.
      - ``netlist-1.1`` in ``tests/levers.test``, which holds every resistor
        segment of the emitted netlist to the sizing's length.
+
+Review of the drain equaliser
+-----------------------------
+
+The drain equaliser holds the drain of M3 (``d3``) at ``va`` with a PMOS
+series device between M3 and ``vref`` (8 fingers of W 4 and L 0.5 um, in its
+own n-well on ``d3``) and an auxiliary amplifier on its gate (``sg``). The
+amplifier's NMOS pair drains its ``d3`` side to ``vdd`` and folds its ``va``
+side through a PMOS cascode into an NMOS diode, which an output device on
+``sg`` mirrors against a pull-up. Its reference, fold source and pull-up are
+copies of M1 on ``vg``. Five MIM units loaded ``sg`` in the reviewed netlist
+(four since finding 4), and the start-up also
+pulls ``sg`` to ground while ``vref`` is low. With the equaliser the core was
+solved again, which lowered R2/R1 from 9.58 to 9.04 and raised the branch
+current, so the sizer took a pair of 64 fingers a side at twice M4's current.
+
+A review helper that had no part in the design was given the requirements,
+the plan, the emitted netlist and the sizing report of that design, and
+worked the cases of the issue with ngspice, three runs at a time in a scratch
+folder. It found five faults. The first was also measured by the project's
+own ``signoff run`` of the same netlist (51.2 deg at ss_cold_high), and its
+fix changes the architecture: capacitors across R2A and R2B above the taps.
+The helper simulated its own version of that fix (22 MIM units a side) at
+the three cold corners and at tt, and the project's version (Giarb's matched
+value, 14 units a side) was run through ``signoff run`` whole. No second
+review was made of the capacitors alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 34 7 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 1
+     - The main loop's phase margin was 51.2 deg at ss_cold_high, 55.4 at
+       fs_cold_low and 57.2 at ss_cold_low (all -40 C, 10 pF). The 64-finger
+       pair puts about 1.5 pF on each tap, about 0.27 MOhm, a pole near the
+       crossover. Without the equaliser the same core read 54.0 deg, so the
+       equaliser itself cost 2.8 deg.
+     - high
+     - A capacitor above each tap (``va`` to ``ta``, ``vb`` to ``tb``) makes
+       the divider flat in frequency: Giarb sizes it to the pair's gate
+       capacitance times tap / (1 - tap), 14 MIM units a side. Cc alone was
+       tried first: 200 units gave 59.5 deg (scratch run).
+     - The ``pm`` row, met at 64.7 deg at ss_cold_high (signoff run of the
+       schematic with the equaliser). ``lead-1.1`` and ``lead-1.3`` in
+       ``tests/levers.test`` hold the capacitor to the hand formula and to
+       the netlist.
+   * - 2
+     - PSRR at 100 Hz read 39.96 dB at sf, -40 C, 1.08 V with typical
+       passives, a point that is not one of the specification's corners.
+       The main amplifier's output-side input device keeps 0.100 V there
+       against the 0.090 V it needs, so ``va`` moves by 0.81 mV/V. The
+       equaliser adds about 0.3 mV/V.
+     - medium
+     - None in this change. More room for that device (wider M1 to M3, a
+       lower tap) fails other corners today (``doc/sizing.md``).
+     - Listed as ``giarb:miss:psrr_sf_cold`` in ``signoff/pending``, for the
+       crossing study (``giarb:build:crossings``).
+   * - 3
+     - The series device has about zero margin over 4 VT at 27 C (-1.4 mV at
+       fs_cold_low, 1.08 V), and the sizing report left it out of its
+       headroom table.
+     - low
+     - The device need not saturate: the amplifier holds ``d3`` at ``va``
+       while it conducts. The report now prints its drain voltage at -40,
+       27 and 125 C at every corner in a table of its own, and says why it
+       is not held to 4 VT.
+     - The sizing report's section on the series device's drain voltage,
+       and ``series-1.1`` and ``simulated-1.1`` in
+       ``tests/equaliser.test``.
+   * - 4
+     - The report's predictions read high: the equaliser's DC gain 35.8 dB
+       against 33.5 dB and its crossover 269 kHz against 209 kHz at tt,
+       because ``d3`` follows ``sg`` with a gain of 0.84, not one. The supply
+       current with the kit's coefficient read 7.82 uA against 9.18 uA at
+       ff_hot_high, 125 C, 1.32 V, which leaves 0.8 uA to the limit, not the
+       1.6 uA of the plan. PSRR read 58.5 dB against 52.1 dB at ss_cold_low.
+     - low
+     - The loop gain and crossover now carry the follower's gain from the
+       series device's and M3's table figures, which took the MIM units on
+       ``sg`` from five to four (the ``pm_aux`` row then read 72.0 deg at
+       ff_hot_high, -40 C in a scratch run). The predicted DC loop gain
+       and crossover at tt now read 47.8 and 269 kHz against 47.3 and
+       258 kHz from a probe run. The PSRR prediction carries
+       the equaliser's systematic offset, which leaves a mirror term at the
+       cold corners (49.8 dB predicted at ss_cold_low). The supply-current
+       prediction is unchanged and stays 12 to 16 % under the benches.
+     - ``simulated-1.4`` and ``1.6`` (DC loop gain and crossover against a
+       probe run, within 40 %) and ``simulated-1.7`` (the follower by hand)
+       in ``tests/equaliser.test``. The comparison of every prediction with
+       ngspice is ``giarb:build:prediction_check``.
+   * - 5
+     - A ``.dc temp`` sweep at tt, 1.08 V read VREF 0.6228 V at 80 C, where a
+       transient start gives 0.5998 V.
+     - low
+     - None needed: ``tc`` and ``tc_kit`` already find each temperature by
+       the transient operating point and void a run under the ``start``
+       floor.
+     - The ``tc`` and ``tc_kit`` rows.
+
+The helper also ran, with no fault: the headroom of every other equaliser
+device (78 mV or more at the worst point), the hand-over from 80 to 110 C at
+1.08 and 1.32 V (I3/I1 of 0.9989 or more, no dip or step, the equaliser loop
+at 104 deg at 90 C), start-up at ss -40 C, sf 125 C and ff 125 C (44.1, 39.7
+and 27.1 us), the same with ``sg`` forced high at the start (``xs4`` pulls it
+down before the core starts), the equaliser loop at 75.5 deg with 10 pF and
+the same with 20 pF, the supply current, the noise (the equaliser adds
+1.7 uVrms to 98.7), the settling (47.1 us at ss_cold_low, 125 C), and the
+offset of ``d3`` against ``va`` (4.4 mV at most, moving VREF by 0.29 mV). It
+did not run Monte Carlo, the ``tc``, ``tc_kit``, ``noise_body`` and ``line``
+rows, other supply ramps or PSRR away from 100 Hz.
+
+The five findings of the plan's third review that this change answers are
+covered as follows, with the figures of the same signoff run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Finding
+     - What the design does
+     - Covering test or run
+   * - 16
+     - The drain equaliser replaces the cascodes on M1 to M3.
+     - The ``psrr`` row at every corner (52.1 dB at ss_cold_low, 54.6 at
+       fs_cold_low) and the project's ``pm_aux`` row of the equaliser's loop
+       (75.5 deg at ff_hot_high, -40 C).
+   * - 17
+     - Giarb solves R2/R1 again with the mirror ratio at one below the
+       hand-over.
+     - The ``tc`` and ``tc_kit`` rows at every corner (59.1 ppm/C at
+       ss_cold_low and 58.6 ppm/C at sf_hot_low).
+   * - 18
+     - The amplifier has two stages (the folded pair and the common-source
+       NMOS output), and the series device sits in its own n-well on ``d3``.
+       Every device of the equaliser is in the headroom table at -40, 27 and
+       125 C at every corner.
+     - ``headroom-2.1`` to ``2.5`` in ``tests/equaliser.test``; the ``psrr``,
+       ``start`` and ``settle`` rows.
+   * - 19
+     - The TC prediction carries the ratio in two pieces, from the tables,
+       at 1.08 and 1.32 V.
+     - ``ratio-1.1`` to ``1.4`` in ``tests/equaliser.test`` (both orders of
+       VBE1 against VREF); the ``tc`` and ``tc_kit`` rows.
+   * - 20
+     - The amplifier takes a sixteenth to an eighth of a branch a leg and
+       is counted in the supply-current prediction.
+     - ``fingers-1.2`` and ``1.3`` (half a branch a leg, and one finger
+       more) in ``tests/equaliser.test``; the ``idd`` and ``idd_kit`` rows
+       (7.28 and 9.19 uA at ff_hot_high, 125 C, 1.32 V) and ``settle``
+       (46.2 us at ss_cold_low, 125 C).

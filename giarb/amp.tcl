@@ -5,19 +5,23 @@ package require giarb::physics
 package require giarb::tables
 package require giarb::core
 package require giarb::limits
+package require giarb::equaliser
 
 namespace eval giarb::amp {
     namespace export points margins choose compensation mim_density mim_unit load_fingers phase_margin psrr
     variable finger_um 4.0
     variable pair_fingers {16 32 64}
+    variable psrr_hz 100.0
 }
 
-# Every corner at its supply, at the lowest, its own and the highest temperature
+# Every corner at its supply, at the lowest, the typical, its own and the
+# highest temperature
 proc giarb::amp::points {core limits} {
     lassign [giarb::limits::temperature_range $limits] low high
+    set typical [dict get [giarb::core::Nominal $limits] temp]
     set result {}
     foreach corner [giarb::limits::corners $limits] {
-        foreach temp [lsort -unique -real [list $low [dict get $corner temp] $high]] {
+        foreach temp [lsort -unique -real [list $low $typical [dict get $corner temp] $high]] {
             set point [giarb::core::Point $core $corner $temp flat]
             lappend result [dict create corner $corner temp $temp core $point vref [dict get $core vref]]
         }
@@ -236,9 +240,18 @@ proc giarb::amp::compensation {target core typical tap fingers kit} {
     set cc [expr {$units * $unit}]
     set predicted [expr {$gain_bandwidth / (2 * acos(-1) * ($cc + $gates))}]
     set gm_load [expr {[dict get $loadop gm_id] * [dict get $voltages itail] / 2.0}]
+
+    # Match each tap string with a capacitive divider, so that the pair's
+    # gate capacitance on the tap adds no pole to the loop: the capacitor
+    # above the tap times the resistance above it equals the pair's gate
+    # capacitance times the resistance below
+    set pair_gates [expr {$finger_um * $fingers * [dict get $pairop cgg_w]}]
+    set lead [expr {$pair_gates * $tap / (1.0 - $tap)}]
+    set lead_units [expr {int(round($lead / $unit))}]
     return [dict create gm_mirror $gm_mirror gm_pair $gm_pair za $za zb $zb gates $gates \
         total $total units $units unit_f $unit cc $cc crossover_hz $predicted gain_bandwidth $gain_bandwidth \
-        gm_load $gm_load mirror_node [expr {2 * $load_width * [dict get $loadop cgg_w]}]]
+        gm_load $gm_load mirror_node [expr {2 * $load_width * [dict get $loadop cgg_w]}] \
+        pair_gates $pair_gates lead $lead lead_units $lead_units]
 }
 
 # Phase margin with Cc scaled: the dominant pole on vg and the mirror's pole
@@ -252,39 +265,101 @@ proc giarb::amp::phase_margin {sizing scale} {
     return [expr {90 - $degrees * atan($crossover / $pole) + $degrees * atan($crossover / (2 * $pole))}]
 }
 
-# Supply rejection at low frequency at every corner, from R3 and the output
-# conductances of M3 and of M1 and M2. The loop holds I1 and I2, so vg moves
-# to cancel the change in M1 and M2, and M3 passes on the difference.
+# Supply rejection at 100 Hz at every corner, as three terms summed in
+# magnitude. The loop holds I1 and I2, so vg moves to cancel the change in
+# M1 and M2, and M3 passes on the difference of the output conductances,
+# which the equaliser removes while VBE1 is above VREF. The equaliser's own
+# error moves d3 against va, which M3 turns into current through its
+# conductance. The main amplifier needs an input error to move vg against
+# the supply, which reaches vref as the pair's input does.
 proc giarb::amp::psrr {sizing limits} {
     variable finger_um
+    variable psrr_hz
     set core [dict get $sizing core]
     set segment [dict get $sizing segment]
     set resistor [dict get $sizing resistor]
     set mirror [dict get $sizing mirror]
     set device [dict get $mirror device]
-    set r3_units [expr {[dict get $sizing r3_over_r1] * [dict get $segment units]}]
+    set length [dict get $mirror length]
+    set units [dict get $segment units]
+    set tap [dict get $sizing tap]
+    set pi [expr {acos(-1)}]
+    set amp_target [dict create mirror $mirror pair [dict get $sizing pair] load [dict get $sizing load] \
+        tail [dict get $sizing tail]]
     set rows {}
     foreach corner [giarb::limits::corners $limits] {
         set process [dict get $corner process]
         set vdd [dict get $corner vdd]
         set temp [dict get $corner temp]
-        lassign [giarb::core::Point $core $corner $temp flat] - vbe1 - - - vsg1 branch
-        set r3 [expr {$r3_units * [giarb::tables::resistance $resistor $process [dict get $corner passive] \
-            -temp $temp -l [dict get $segment length_um]]}]
+        set point [giarb::core::Point $core $corner $temp flat]
+        lassign $point - vbe1 - - ptat vsg1 branch
+        set ohms [giarb::tables::resistance $resistor $process [dict get $corner passive] \
+            -temp $temp -l [dict get $segment length_um]]
+        set r1 [expr {$units * $ohms}]
+        set r2 [expr {[dict get $sizing r2_over_r1] * $r1}]
+        set r3 [expr {[dict get $sizing r3_over_r1] * $r1}]
 
-        # Find each output conductance at its drain voltage
+        # Find the output conductances of M1 and M3 at their drain voltages.
+        # The equaliser holds M3 at the drain voltage of M1 less its own
+        # systematic offset, which counts where the conductance is steep.
+        set equalising [expr {[dict exists $sizing equaliser] && $vbe1 > [dict get $core vref]}]
+        set vsd1 [expr {$vdd - $vbe1}]
+        set eq_point [dict create corner $corner temp $temp core $point vref [dict get $core vref]]
+        set offset 0.0
+        if {$equalising} {
+            set offset [dict get [giarb::equaliser::voltages [dict get $sizing equaliser] $eq_point] offset]
+        }
+        set vsd3 [expr {$equalising ? $vsd1 - $offset : $vdd - [dict get $core vref]}]
         set conductances {}
-        foreach vsd [list [expr {$vdd - $vbe1}] [expr {$vdd - [dict get $core vref]}]] {
-            set op [giarb::tables::mos $device $process -temp $temp -l [dict get $mirror length] \
+        foreach vsd [list $vsd1 $vsd3] {
+            set op [giarb::tables::mos $device $process -temp $temp -l $length \
                 -vds [giarb::core::Clamp $vsd 0.1 0.9] -vgs $vsg1]
             lappend conductances [expr {[dict get $op gm_id] * $branch / [dict get $op gm_gds]}]
         }
         lassign $conductances g12 g3
-        set gain [expr {$r3 * abs($g3 - $g12)}]
+        set gm1 [expr {[dict get $op gm_id] * $branch}]
+        set mirror_term [expr {$r3 * abs($g3 - $g12)}]
+
+        # Add the equaliser's error while it equalises
+        set error 0.0
+        if {$equalising} {
+            set figures [giarb::equaliser::gain [dict get $sizing equaliser] $eq_point]
+            set error [giarb::equaliser::psrr_term $figures]
+        }
+        set equaliser_term [expr {$r3 * $g3 * $error}]
+
+        # Add the main amplifier's input error for the move of vg
+        set amp_point [dict create corner $corner temp $temp core $point vref [dict get $core vref]]
+        set voltages [Voltages $amp_target $amp_point $tap [dict get $sizing pair fingers]]
+        set pair [dict get $sizing pair]
+        set pairop [giarb::tables::mos [dict get $pair device] $process -temp $temp -l [dict get $pair length] \
+            -vds [giarb::core::Clamp [expr {[dict get $voltages vg] - [dict get $voltages tail]}] 0.1 0.9] \
+            -vsb [giarb::core::Clamp [dict get $voltages tail] 0 0.4] -vgs [dict get $voltages vgs_pair]]
+        set half [expr {[dict get $voltages itail] / 2.0}]
+        set load [dict get $sizing load]
+        set loadop [giarb::tables::mos [dict get $load device] $process -temp $temp -l [dict get $load length] \
+            -vds [giarb::core::Clamp $vsg1 0.1 0.9] -vgs [dict get $voltages vsg_load]]
+        set gm_pair [expr {[dict get $pairop gm_id] * $half}]
+        set g_vg [expr {$gm_pair / [dict get $pairop gm_gds] + [dict get $loadop gm_id] * $half / [dict get $loadop gm_gds]}]
+        set capacitance [expr {[dict get $sizing loop cc] + [dict get $sizing loop gates]}]
+        set amp_gain [expr {($gm_pair / $g_vg) / sqrt(1.0 + (2 * $pi * $psrr_hz * $capacitance / $g_vg) ** 2)}]
+        set vt [giarb::physics::thermal_voltage $temp]
+        set re [expr {$vt / $ptat}]
+        set za [expr {1.0 / (1.0 / $r2 + 1.0 / $re)}]
+        set zb [expr {1.0 / (1.0 / $r2 + 1.0 / ($r1 + $re))}]
+        set amp_term [expr {$r3 / ($tap * ($zb - $za)) * ($g12 / $gm1) / $amp_gain}]
+
+        set gain [expr {$mirror_term + $equaliser_term + $amp_term}]
         lappend rows [dict create corner [dict get $corner name] temp $temp vdd $vdd r3 $r3 gds12 $g12 gds3 $g3 \
-            psrr_db [expr {-20 * log10(max($gain, 1e-12))}]]
+            equalising $equalising offset_mv [expr {1e3 * $offset}] mirror_db [Decibels $mirror_term] equaliser_db [Decibels $equaliser_term] \
+            amp_db [Decibels $amp_term] error_mv_per_v [expr {1e3 * $error}] psrr_db [Decibels $gain]]
     }
     return $rows
+}
+
+# Rejection in dB of a gain from the supply, floored so that a zero term prints
+proc giarb::amp::Decibels {gain} {
+    return [expr {-20 * log10(max($gain, 1e-12))}]
 }
 
 package provide giarb::amp 0.1

@@ -9,6 +9,7 @@ package require giarb::core
 package require giarb::amp
 package require giarb::pnpunit
 package require giarb::noise
+package require giarb::equaliser
 
 namespace eval giarb::bgr {
     namespace export size segments netlist report startup_check
@@ -59,29 +60,6 @@ proc giarb::bgr::size {target limits} {
         set core [giarb::core::solve $target $limits $unit]
     }
 
-    # Build the resistors from segments
-    set r1 [dict get $core r1_ohm]
-    set segment [segments [dict get $target resistor] $r1 [dict get $target segment_min_um]]
-    set n1 [dict get $segment units]
-    set r2_units [expr {[dict get $core r2_over_r1] * $n1}]
-    lassign [giarb::core::quantize [expr {$tap * $r2_units}]] bottom bottom_groups
-    lassign [giarb::core::quantize [expr {$r2_units - $bottom}]] top top_groups
-    lassign [giarb::core::quantize [expr {[dict get $core r3_over_r1] * $n1}]] r3 r3_groups
-    set resistors [dict create r1 [lrepeat $n1 1] r2_top $top_groups r2_bottom $bottom_groups r3 $r3_groups]
-    set built_r2 [expr {$top + $bottom}]
-    set built_tap [expr {$bottom / $built_r2}]
-
-    # Predict TC both ways with the built ratios
-    set predictions [dict create]
-    dict for {name sweep} [dict get $core sweeps] {
-        foreach way {flat kit} {
-            dict set predictions $name $way [giarb::core::tc_box \
-                [giarb::core::vref_curve [dict get $sweep $way] [expr {$built_r2 / $n1}] 1.0] [dict get $core span]]
-        }
-    }
-    set typical_row [dict get $core typical]
-    set vref_built [lindex [giarb::core::vref_curve [list $typical_row] [expr {$built_r2 / $n1}] [expr {$r3 / $n1}]] 0]
-
     # Find the typical point
     set nominal [giarb::core::Nominal $limits]
     set typical ""
@@ -94,6 +72,50 @@ proc giarb::bgr::size {target limits} {
         error "no headroom point sits at the typical corner [dict get $nominal name]"
     }
 
+    # Size the drain equaliser: the series device for the output's
+    # headroom, then the pair by its gm/ID at the typical point
+    set equaliser [giarb::equaliser::fingers $target]
+    lassign [giarb::equaliser::choose_series $equaliser $points [dict get $target headroom_margin]] series_fingers series_least
+    if {[lindex $series_least 6] < 0} {
+        lassign $series_least corner temp vdd device vds need margin
+        error [format "headroom: %s has %.3f V at %s, %s C, %s V, under the %.3f V it needs, with every series device of the target" \
+            $device $vds $corner $temp $vdd $need]
+    }
+    dict set equaliser series fingers $series_fingers
+    lassign [giarb::equaliser::choose_pair $equaliser $typical [dict get $equaliser pair_gmid]] equaliser_pair pair_gmid
+    dict set equaliser pair fingers $equaliser_pair
+    dict set equaliser pair_gmid_reached $pair_gmid
+    set unit_farads [giarb::amp::mim_unit [dict get $target kit] [dict get $target mim_unit_um]]
+    dict set equaliser compensation [giarb::equaliser::compensation $equaliser $typical $unit_farads]
+    dict set equaliser compensation side_um [dict get $target mim_unit_um]
+
+    # Build the resistors from segments
+    set r1 [dict get $core r1_ohm]
+    set segment [segments [dict get $target resistor] $r1 [dict get $target segment_min_um]]
+    set n1 [dict get $segment units]
+    set r2_units [expr {[dict get $core r2_over_r1] * $n1}]
+    lassign [giarb::core::quantize [expr {$tap * $r2_units}]] bottom bottom_groups
+    lassign [giarb::core::quantize [expr {$r2_units - $bottom}]] top top_groups
+    lassign [giarb::core::quantize [expr {[dict get $core r3_over_r1] * $n1}]] r3 r3_groups
+    set resistors [dict create r1 [lrepeat $n1 1] r2_top $top_groups r2_bottom $bottom_groups r3 $r3_groups]
+    set built_r2 [expr {$top + $bottom}]
+    set built_tap [expr {$bottom / $built_r2}]
+
+    # Predict TC both ways at both supplies with the built ratios, beside
+    # the least mirror ratio over temperature
+    set predictions [dict create]
+    dict for {name supplies} [dict get $core sweeps] {
+        dict for {vdd sweep} $supplies {
+            foreach way {flat kit} {
+                dict set predictions $name $vdd $way [giarb::core::tc_box \
+                    [giarb::core::vref_curve [dict get $sweep $way] [expr {$built_r2 / $n1}] 1.0] [dict get $core span]]
+            }
+            dict set predictions $name $vdd ratio [tcl::mathfunc::min {*}[lmap row [dict get $sweep flat] {lindex $row 3}]]
+        }
+    }
+    set typical_row [dict get $core typical]
+    set vref_built [lindex [giarb::core::vref_curve [list $typical_row] [expr {$built_r2 / $n1}] [expr {$r3 / $n1}]] 0]
+
     # Size Cc on the typical point and collect the block as first sized
     set sizing [dict create target [dict get $target name] kit [dict get $target kit] unit $unit \
         pnp_choice [dict remove $choice units] core [dict remove $core sweeps] \
@@ -103,7 +125,7 @@ proc giarb::bgr::size {target limits} {
         pair [dict merge [dict get $target pair] [dict create fingers $pair_fingers]] \
         resistor [dict get $target resistor] resistor_dummies [dict get $target resistor_dummies] \
         startup [dict get $target startup] predictions $predictions headroom_margin [dict get $target headroom_margin] \
-        cout [dict create units 0 side_um [dict get $target mim_unit_um] farads 0.0]]
+        cout [dict create units 0 side_um [dict get $target mim_unit_um] farads 0.0] equaliser $equaliser]
     set sizing [Amplifier $sizing $target $core $typical $points $tap $pair_fingers]
 
     # Apply the noise levers in turn, each with the budget after it
@@ -133,7 +155,7 @@ proc giarb::bgr::size {target limits} {
         set fingers [expr {$pair_fingers * $candidate / [lindex [dict get $target tail_ratios] 0]}]
         set trial [Amplifier $sizing $trial_target $core $typical $points $tap $fingers]
         set least [dict get $trial least]
-        set supply [Supply $core $limits $candidate]
+        set supply [Supply $core $limits $candidate [dict get $sizing equaliser]]
         if {$supply > [dict get $target idd_share]} {
             lappend levers [list "amplifier tail at $candidate times M4 (not applied)" \
                 [format "the supply current would reach %.0f %% of its limit" [expr {100 * $supply}]] \
@@ -164,18 +186,65 @@ proc giarb::bgr::size {target limits} {
         pair_area_eighth [dict get [giarb::noise::budget $sizing $target $limits -pair_scale [expr {sqrt(8.0)}]] without_bodies total] \
         ccomp_quarter [giarb::amp::phase_margin $sizing 0.25] phase_margin [giarb::amp::phase_margin $sizing 1.0]]
 
-    # Predict PSRR and the supply current at every corner
+    # Predict PSRR and the supply current at every corner, and the hand-over
     dict set sizing psrr [giarb::amp::psrr $sizing $limits]
     dict set sizing limits [dict create noise [giarb::limits::bound $limits noise max] \
         pm [giarb::limits::bound $limits pm min]]
-    dict set sizing currents [SupplyCurrents $core $limits [dict get $sizing tail ratio]]
+    dict set sizing currents [SupplyCurrents $core $limits [dict get $sizing tail ratio] [dict get $sizing equaliser]]
+    dict set sizing handover [HandOver $core $limits]
+    dict set sizing series_vsd [SeriesDrain $core $limits]
+    dict set sizing equaliser_figures [giarb::equaliser::gain [dict get $sizing equaliser] $typical]
     return $sizing
 }
 
-# Size the amplifier's tail, headroom and Cc for the target's tail ratio
+# Drain voltage of the series device, VBE1 - VREF, at each corner at the
+# lowest, the typical and the highest temperature
+proc giarb::bgr::SeriesDrain {core limits} {
+    lassign [dict get $core temps] low high
+    set typical [dict get [giarb::core::Nominal $limits] temp]
+    set rows {}
+    foreach corner [giarb::limits::corners $limits] {
+        set row [list [dict get $corner name] [dict get $corner vdd]]
+        foreach temp [list $low $typical $high] {
+            lappend row [expr {[lindex [giarb::core::Point $core $corner $temp flat] 1] - [dict get $core vref]}]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# Temperature at which VBE1 falls to VREF at each corner, where the
+# equaliser hands M3 over to VDD - VREF
+proc giarb::bgr::HandOver {core limits} {
+    set vref [dict get $core vref]
+    lassign [dict get $core temps] low high
+    set rows {}
+    foreach corner [giarb::limits::corners $limits] {
+        set previous ""
+        set crossing ""
+        for {set temp $low} {$temp <= $high} {incr temp} {
+            set vbe1 [lindex [giarb::core::Point $core $corner $temp flat] 1]
+            if {$previous ne "" && $crossing eq "" && [lindex $previous 1] > $vref && $vbe1 <= $vref} {
+                set crossing [expr {[lindex $previous 0] + ([lindex $previous 1] - $vref) / ([lindex $previous 1] - $vbe1)}]
+            }
+            set previous [list $temp $vbe1]
+        }
+        lappend rows [dict create corner [dict get $corner name] temp $crossing]
+    }
+    return $rows
+}
+
+# Size the amplifier's tail, headroom and Cc for the target's tail ratio,
+# with the equaliser's devices in the headroom table
 proc giarb::bgr::Amplifier {sizing target core typical points tap pair_fingers} {
     set margins [giarb::amp::margins $target $points $tap $pair_fingers]
+    lappend margins {*}[giarb::equaliser::margins [dict get $sizing equaliser] $points [dict get $target headroom_margin]]
     set loop [giarb::amp::compensation $target $core $typical $tap $pair_fingers [dict get $target kit]]
+
+    # Match the capacitors above the taps to the taps as built
+    set built [dict get $sizing tap]
+    dict set loop lead [expr {[dict get $loop pair_gates] * $built / (1.0 - $built)}]
+    dict set loop lead_units [expr {int(round([dict get $loop lead] / [dict get $loop unit_f]))}]
     dict set sizing tail [dict get $target tail]
     dict set sizing pair fingers $pair_fingers
     dict set sizing load fingers [giarb::amp::load_fingers [dict get $target mirror] [dict get $target tail ratio]]
@@ -187,9 +256,9 @@ proc giarb::bgr::Amplifier {sizing target core typical points tap pair_fingers} 
 }
 
 # Highest predicted supply current over both rows, as a share of its limit
-proc giarb::bgr::Supply {core limits ratio} {
+proc giarb::bgr::Supply {core limits ratio equaliser} {
     set highest 0.0
-    foreach row [SupplyCurrents $core $limits $ratio] {
+    foreach row [SupplyCurrents $core $limits $ratio $equaliser] {
         set limit [giarb::limits::bound $limits [expr {[lindex $row 2] eq "kit" ? "idd_kit" : "idd"}] max]
         set highest [expr {max($highest, [lindex $row 3] * 1e6 / $limit)}]
     }
@@ -235,9 +304,9 @@ proc giarb::bgr::OutputCapacitor {sizing target limits} {
 
 
 # Supply current at the highest supply and the idd row's temperatures, with
-# flat resistors and with the kit's coefficient: three branches, M4 and the
-# amplifier tail, ratio times M4
-proc giarb::bgr::SupplyCurrents {core limits ratio} {
+# flat resistors and with the kit's coefficient: three branches, M4, the
+# amplifier tail at ratio times M4, and the equaliser
+proc giarb::bgr::SupplyCurrents {core limits ratio equaliser} {
     set row [giarb::limits::spec $limits idd]
     set vdd [dict get $row at vdd]
     set result {}
@@ -247,7 +316,9 @@ proc giarb::bgr::SupplyCurrents {core limits ratio} {
             foreach way {flat kit} {
                 set point [giarb::core::Point $core $corner $temp $way]
                 set branch [lindex $point 6]
-                lappend result [list [dict get $corner name] $temp $way [expr {(4 + $ratio) * $branch}]]
+                set extra [giarb::equaliser::supply $equaliser \
+                    [dict create corner $corner temp $temp core $point vref [dict get $core vref]]]
+                lappend result [list [dict get $corner name] $temp $way [expr {(4 + $ratio) * $branch + $extra}] $extra]
             }
         }
     }
@@ -307,9 +378,11 @@ proc giarb::bgr::startup_check {sizing limits folder corners} {
             "xs1 su vref vdd vdd $pdev w=[dict get $sense_p w] l=[dict get $sense_p l]" \
             "xs2 su vref 0 0 $ndev w=[dict get $sense_n w] l=[dict get $sense_n l]" \
             "xs3 vg su 0 0 $ndev w=[dict get $pull w] l=[dict get $pull l]" \
+            "vsg sg 0 0.3" \
+            "xs4 sg su 0 0 $ndev w=[dict get $startup pull_series w] l=[dict get $startup pull_series l]" \
             ".control" "set wr_singlescale" "set wr_vecnames" \
-            "dc vref 0 0.7 [expr {0.7 / $steps}]" "let pull = -i(vg)" "let sense = -i(vdd)" \
-            "wrdata sweep.txt v(vref) pull sense" "echo $giarb::ngspice::marker" ".endc" ".end"] \n]
+            "dc vref 0 0.7 [expr {0.7 / $steps}]" "let pull = -i(vg)" "let sense = -i(vdd)" "let series = -i(vsg)" \
+            "wrdata sweep.txt v(vref) pull sense series" "echo $giarb::ngspice::marker" ".endc" ".end"] \n]
         set run_folder [file join $folder startup_$name]
         giarb::ngspice::prepare $run_folder $deck\n
         lappend runs [dict create name startup_$name folder $run_folder outputs [list sweep.txt [expr {$steps + 1}]]]
@@ -324,10 +397,15 @@ proc giarb::bgr::startup_check {sizing limits folder corners} {
         set vcol [giarb::ngspice::column $table v(vref)]
         set pcol [giarb::ngspice::column $table pull]
         set scol [giarb::ngspice::column $table sense]
+        set gcol [giarb::ngspice::column $table series]
         set rows [dict get $table rows]
         set start [lindex $rows 0 $pcol]
         if {$start <= 0} {
             error "the start-up pulls no current from vg at $name with vref at 0 V"
+        }
+        set series_start [lindex $rows 0 $gcol]
+        if {$series_start <= 0} {
+            error "the start-up pulls no current from the series gate at $name with vref at 0 V"
         }
         set release ""
         foreach row $rows {
@@ -342,6 +420,7 @@ proc giarb::bgr::startup_check {sizing limits folder corners} {
         # Interpolate the current left at the nominal VREF
         set left ""
         set sense_left ""
+        set series_left ""
         for {set index 1} {$index < [llength $rows]} {incr index} {
             set a [lindex $rows [expr {$index - 1}]]
             set b [lindex $rows $index]
@@ -349,6 +428,7 @@ proc giarb::bgr::startup_check {sizing limits folder corners} {
                 set weight [expr {($vref - [lindex $a $vcol]) / ([lindex $b $vcol] - [lindex $a $vcol])}]
                 set left [expr {[lindex $a $pcol] + $weight * ([lindex $b $pcol] - [lindex $a $pcol])}]
                 set sense_left [expr {[lindex $a $scol] + $weight * ([lindex $b $scol] - [lindex $a $scol])}]
+                set series_left [expr {[lindex $a $gcol] + $weight * ([lindex $b $gcol] - [lindex $a $gcol])}]
             }
         }
 
@@ -358,7 +438,7 @@ proc giarb::bgr::startup_check {sizing limits folder corners} {
             -temp [dict get $corner temp] -ie [expr {0.1 * [dict get $sizing core ptat_current]}]]
         set edge [expr {$va_edge * [dict get $sizing r3_over_r1] / [dict get $sizing r2_over_r1]}]
         lappend result [dict create corner $name pull_start $start release $release edge $edge \
-            floor $floor left $left sense $sense_left \
+            floor $floor left $left sense $sense_left series_start $series_start series_left $series_left \
             holds [expr {$release > $edge && $release < $floor}]]
     }
     return $result
@@ -411,7 +491,17 @@ proc giarb::bgr::report {sizing} {
     set tail [dict get $sizing tail]
     set fingers [expr {[dict get $tail fingers] * [dict get $tail ratio]}]
     lappend lines "| amplifier tail | [dict get $tail device] | [expr {4 * $fingers}] | [dict get $tail length] | $fingers |"
-    foreach {key label} {sense_p "start-up sense PMOS" sense_n "start-up sense NMOS" pull "start-up pull-down"} {
+    set equaliser [dict get $sizing equaliser]
+    foreach {key label} {series "series device (own n-well on d3)" reference "equaliser reference" \
+            reference_diode "equaliser reference diode" tail "equaliser tail" pair "equaliser pair (each side)" \
+            source "equaliser fold source" cascode "equaliser cascode" diode "equaliser diode" \
+            output "equaliser output" pullup "equaliser pull-up"} {
+        set device [dict get $equaliser $key]
+        set fingers [dict get $device fingers]
+        lappend lines "| $label | [dict get $device device] | [expr {4 * $fingers}] | [dict get $device length] | $fingers |"
+    }
+    foreach {key label} {sense_p "start-up sense PMOS" sense_n "start-up sense NMOS" pull "start-up pull-down on vg" \
+            pull_series "start-up pull-down on the series gate"} {
         set device [dict get $sizing startup $key]
         lappend lines "| $label | | [dict get $device w] | [dict get $device l] | 1 |"
     }
@@ -422,29 +512,76 @@ proc giarb::bgr::report {sizing} {
     lappend lines "| Cc | sky130_fd_pr__cap_mim_m3_1 | [dict get $cc side_um] | [dict get $cc side_um] | [dict get $cc units] units, [Si [dict get $cc farads] F] |"
     set cout [dict get $sizing cout]
     lappend lines "| output capacitor at vref | sky130_fd_pr__cap_mim_m3_1 | [dict get $cout side_um] | [dict get $cout side_um] | [dict get $cout units] units, [Si [dict get $cout farads] F] |"
+    set loop [dict get $sizing loop]
+    lappend lines "| capacitors across R2A and R2B above the taps (each) | sky130_fd_pr__cap_mim_m3_1 | [dict get $cc side_um] | [dict get $cc side_um] | [dict get $loop lead_units] units, [Si [expr {[dict get $loop lead_units] * [dict get $loop unit_f]}] F] |"
+    set compensation [dict get $equaliser compensation]
+    lappend lines "| capacitor on the series gate | sky130_fd_pr__cap_mim_m3_1 | [dict get $compensation side_um] | [dict get $compensation side_um] | [dict get $compensation units] units, [Si [dict get $compensation farads] F] |"
     lappend lines "" "A resistor group of k is k segments in parallel, and the groups of a string are in series." ""
 
     # Loop
-    set loop [dict get $sizing loop]
     lappend lines "## Loop at the typical corner" "" "| quantity | value |" "|---|---|"
     lappend lines "| gm of M2 | [Si [dict get $loop gm_mirror] S] |" "| gm of each pair side | [Si [dict get $loop gm_pair] S] |"
     lappend lines "| Za, Zb | [Si [dict get $loop za] Ohm], [Si [dict get $loop zb] Ohm] |"
     lappend lines "| gate capacitance on vg | [Si [dict get $loop gates] F] |"
     lappend lines "| Cc | [Si [dict get $loop cc] F] |"
+    lappend lines "| pair's gate capacitance on each tap, capacitor above the tap for a flat divider | [Si [dict get $loop pair_gates] F], [Si [dict get $loop lead] F] |"
     lappend lines "| crossover, predicted | [Si [dict get $loop crossover_hz] Hz] |" ""
+
+    # Equaliser
+    set figures [dict get $sizing equaliser_figures]
+    lappend lines "## Drain equaliser at the typical corner" "" \
+        "A PMOS series device between M3 and vref holds the drain of M3 (d3) at va, so that M3 sees the drain voltage of M1 at any supply. An auxiliary amplifier drives its gate (sg). Its NMOS pair compares d3 with va, the d3 side drains to vdd, and the va side folds through a PMOS cascode (gate on vg) into an NMOS diode that an output device on sg mirrors, against a pull-up copied from M1. The reference, fold source and pull-up are copies of M1 on vg, so the amplifier's currents follow the branch. Above the hand-over, where VBE1 falls below VREF, the amplifier pulls sg to ground and the series device is fully on." "" \
+        "| quantity | value |" "|---|---|"
+    set voltages [dict get $figures voltages]
+    lappend lines "| d3, sg | [format %.3f [dict get $voltages d3]] V, [format %.3f [dict get $voltages gate]] V |"
+    lappend lines "| VSG of the series device | [format %.3f [dict get $voltages vsg_series]] V |"
+    lappend lines "| VSD of the series device (VBE1 - VREF) | [format %.3f [dict get $voltages series_vsd]] V |"
+    lappend lines "| tail, each pair side | [Si [dict get $voltages tail] A], [Si [dict get $voltages pair_b] A] |"
+    lappend lines "| pair gm/ID, reached against the target's | [format %.1f [dict get $equaliser pair_gmid_reached]] /V, [dict get $equaliser pair_gmid] /V |"
+    lappend lines "| gm of each pair side | [Si [dict get $figures gm_pair] S] |"
+    lappend lines "| transconductance onto sg (output ratio [format %g [dict get $figures output_ratio]] times half the pair's gm) | [Si [dict get $figures transconductance] S] |"
+    lappend lines "| resistance on sg | [Si [dict get $figures resistance] Ohm] |"
+    lappend lines "| DC gain of the amplifier | [format %.1f [dict get $figures dc_gain]] ([format %.1f [expr {20 * log10([dict get $figures dc_gain])}]] dB) |"
+    lappend lines "| gain from sg to d3 | [format %.3f [dict get $figures follower]] |"
+    lappend lines "| DC loop gain | [format %.1f [dict get $figures loop_gain]] ([format %.1f [expr {20 * log10([dict get $figures loop_gain])}]] dB) |"
+    lappend lines "| systematic offset of d3 against va | [format %.2f [expr {1e3 * [dict get $voltages offset]}]] mV |"
+    lappend lines "| capacitor on sg, crossover predicted | [Si [dict get $compensation farads] F], [Si [dict get $compensation crossover_hz] Hz] |" ""
+    lappend lines "The crossover counts only the MIM units on sg, because the series device's gate follows d3 and carries little charge of its own. The gain from sg to d3 is gm over gm plus the conductances of the series device and M3. The stb_aux bench measures the loop." ""
+
+    # Series device
+    lappend lines "## Series device drain voltage" "" \
+        "The series device is not held to 4 VT, because the amplifier keeps d3 at va as long as the device conducts, in saturation or not. Its drain voltage is VBE1 - VREF, which falls to zero at the hand-over, and the equaliser holds the ratio at one while it is above zero." "" \
+        "| corner | VDD (V) | -40 C (mV) | 27 C (mV) | 125 C (mV) |" "|---|---|---|---|---|"
+    foreach row [dict get $sizing series_vsd] {
+        lassign $row corner vdd cold typical hot
+        lappend lines [format "| %s | %s | %.1f | %.1f | %.1f |" $corner $vdd [expr {1e3 * $cold}] [expr {1e3 * $typical}] [expr {1e3 * $hot}]]
+    }
+    lappend lines ""
+
+    # Hand-over
+    lappend lines "## Hand-over of the equaliser" "" \
+        "Where VBE1 falls to VREF, the series device is fully on, and M3 sits at VDD - VREF while M1 sits at VDD - VBE1." "" \
+        "| corner | hand-over (C) |" "|---|---|"
+    foreach row [dict get $sizing handover] {
+        set temp [dict get $row temp]
+        lappend lines "| [dict get $row corner] | [expr {$temp eq "" ? "none in range" : [format %.1f $temp]}] |"
+    }
+    lappend lines ""
 
     # TC both ways
     lappend lines "## Temperature coefficient, predicted" "" \
-        "With flat resistors, as ngspice simulates the kit device, and with plain resistors that carry the kit's coefficient. The prediction holds the pnp, the resistors and the mirror ratio I3/I1, not the amplifier's offset." "" \
-        "| corner | flat (ppm/C) | kit coefficient (ppm/C) |" "|---|---|---|"
-    dict for {corner figures} [dict get $sizing predictions] {
-        lappend lines [format "| %s | %.1f | %.1f |" $corner [dict get $figures flat] [dict get $figures kit]]
+        "With flat resistors, as ngspice simulates the kit device, and with plain resistors that carry the kit's coefficient, at both ends of the supply range. The prediction holds the pnp, the resistors and the mirror ratio I3/I1, not the amplifier's offset. The ratio is one while the equaliser holds d3 at va, and above the hand-over it is the ratio of the table's currents at VDD - VREF and VDD - VBE1. The last column gives its least value over temperature." "" \
+        "| corner | VDD (V) | flat (ppm/C) | kit coefficient (ppm/C) | least I3/I1 |" "|---|---|---|---|---|"
+    dict for {corner supplies} [dict get $sizing predictions] {
+        dict for {vdd figures} $supplies {
+            lappend lines [format "| %s | %s | %.1f | %.1f | %.5f |" $corner $vdd [dict get $figures flat] [dict get $figures kit] [dict get $figures ratio]]
+        }
     }
     lappend lines ""
 
     # Headroom
     lappend lines "## Headroom" "" \
-        "Each device must have 4 VT plus [format %.0f [expr {1e3 * [dict get $sizing headroom_margin]}]] mV of drain voltage at every corner, at its supply, and at the lowest, its own and the highest temperature. The inputs come from the taps of R2A and R2B, because an NMOS pair on va and vb leaves its output side in triode at 1.08 V and -40 C. A PMOS pair on va and vb would need VCM + VSG + tail, about 1.55 V, which exceeds the supply; on the taps its NMOS load puts the output near ground, far below vg, so it would need a second stage. The table lists every device under 30 mV of margin, and the least margin." "" \
+        "Each device must have 4 VT plus [format %.0f [expr {1e3 * [dict get $sizing headroom_margin]}]] mV of drain voltage at every corner, at its supply, and at the lowest, its own and the highest temperature. The inputs come from the taps of R2A and R2B, because an NMOS pair on va and vb leaves its output side in triode at 1.08 V and -40 C. A PMOS pair on va and vb would need VCM + VSG + tail, about 1.55 V, which exceeds the supply; on the taps its NMOS load puts the output near ground, far below vg, so it would need a second stage. The equaliser's devices are held to the same need. Above the hand-over its va side is off and its output at ground by design, so those two rows are left out there. The table lists every device under 30 mV of margin, and the least margin." "" \
         "| corner | temp (C) | VDD (V) | device | VDS (V) | needs (V) | margin (mV) |" "|---|---|---|---|---|---|---|"
     foreach row [lsort -real -index 6 [dict get $sizing margins]] {
         lassign $row corner temp vdd device vds need margin
@@ -456,27 +593,30 @@ proc giarb::bgr::report {sizing} {
 
     # Start-up
     lappend lines "## Start-up" "" \
-        "An lvt inverter senses vref and drives an lvt pull-down on vg. The native nfet_03v3_nvt is not used, because the lvt devices pull vg down with vref at 0 V and release it above the dead zone at both corners below." "" \
-        "| corner | pull-down at vref = 0 | release point | dead-zone edge | start floor | left at VREF nominal | sense current at VREF nominal | holds |" "|---|---|---|---|---|---|---|---|"
+        "An lvt inverter senses vref and drives lvt pull-downs on vg and on the series gate, so that the series device conducts while vref is low. The native nfet_03v3_nvt is not used, because the lvt devices pull vg down with vref at 0 V and release it above the dead zone at both corners below." "" \
+        "| corner | pull-down at vref = 0 | on the series gate | release point | dead-zone edge | start floor | left at VREF nominal | left on the series gate | sense current at VREF nominal | holds |" "|---|---|---|---|---|---|---|---|---|---|"
     foreach check [dict get $sizing startup_checks] {
-        lappend lines [format "| %s | %s | %.3f V | %.3f V | %.3f V | %s | %s | %s |" [dict get $check corner] \
-            [Si [dict get $check pull_start] A] [dict get $check release] [dict get $check edge] [dict get $check floor] \
-            [Si [dict get $check left] A] [Si [dict get $check sense] A] [expr {[dict get $check holds] ? "yes" : "no"}]]
+        lappend lines [format "| %s | %s | %s | %.3f V | %.3f V | %.3f V | %s | %s | %s | %s |" [dict get $check corner] \
+            [Si [dict get $check pull_start] A] [Si [dict get $check series_start] A] [dict get $check release] \
+            [dict get $check edge] [dict get $check floor] [Si [dict get $check left] A] [Si [dict get $check series_left] A] \
+            [Si [dict get $check sense] A] [expr {[dict get $check holds] ? "yes" : "no"}]]
     }
     lappend lines "" "The release point is the vref at which the pull-down falls to 1 % of its current at 0 V. The dead-zone edge is the vref that R3/R2 gives when va is the VBE of Q1 at a tenth of the PTAT current, below which the loop has almost no error signal." ""
 
     # Supply current
     lappend lines "## Supply current at the idd row's supply" "" \
-        [format "The branches of M1 to M4 and the amplifier's tail at %s times M4, without the start-up's sense current." [dict get $sizing tail ratio]] "" \
-        "| corner | temp (C) | flat (uA) | kit coefficient (uA) |" "|---|---|---|---|"
+        [format "The branches of M1 to M4, the amplifier's tail at %s times M4 and the equaliser, without the start-up's sense current. The equaliser's share is given with the kit's coefficient." [dict get $sizing tail ratio]] "" \
+        "| corner | temp (C) | flat (uA) | kit coefficient (uA) | of which the equaliser (uA) |" "|---|---|---|---|---|"
     set pairs [dict create]
     foreach row [dict get $sizing currents] {
-        lassign $row corner temp way amperes
+        lassign $row corner temp way amperes extra
         dict set pairs "$corner $temp" $way $amperes
+        dict set pairs "$corner $temp" ${way}_equaliser $extra
     }
     dict for {key ways} $pairs {
         lassign $key corner temp
-        lappend lines [format "| %s | %s | %.2f | %.2f |" $corner $temp [expr {1e6 * [dict get $ways flat]}] [expr {1e6 * [dict get $ways kit]}]]
+        lappend lines [format "| %s | %s | %.2f | %.2f | %.2f |" $corner $temp [expr {1e6 * [dict get $ways flat]}] \
+            [expr {1e6 * [dict get $ways kit]}] [expr {1e6 * [dict get $ways kit_equaliser]}]]
     }
     lappend lines ""
 
@@ -500,12 +640,13 @@ proc giarb::bgr::report {sizing} {
 
     # Supply rejection
     lappend lines "## Supply rejection at 100 Hz, predicted" "" \
-        "From R3 and the output conductances of M3 against M1 and M2. The loop holds I1 and I2, so vg cancels the change in M1 and M2 and M3 passes on the difference. The amplifier's own supply term is left out, because its mirror side and output side move with vdd together." "" \
-        "| corner | temp (C) | VDD (V) | R3 (kOhm) | gds of M1, M2 (nS) | gds of M3 (nS) | PSRR (dB) |" "|---|---|---|---|---|---|---|"
+        "Three terms, summed in magnitude. The loop holds I1 and I2, so vg cancels the change in M1 and M2, and M3 passes on the difference of the output conductances, R3 |gds3 - gds12|. While the equaliser holds M3 at the drain voltage of M1, that difference comes only from the equaliser's systematic offset (d3 against va), which counts because the conductance is steep at the cold corners. The equaliser's own error (d3 against va, for a volt on the supply, from the pull-up's and the reference's own conductance over one plus its gain) reaches vref as R3 gds3 times that error. The main amplifier needs an input error to move vg against the supply, its gain at 100 Hz into Cc and the gates, which reaches vref as the pair's input does, R3 / (k (Zb - Za))." "" \
+        "| corner | temp (C) | VDD (V) | equalising | offset of d3 (mV) | R3 (kOhm) | gds of M1, M2 (nS) | gds of M3 (nS) | mirror term (dB) | equaliser error (mV/V) | equaliser term (dB) | amplifier term (dB) | PSRR (dB) |" "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach row [dict get $sizing psrr] {
-        lappend lines [format "| %s | %s | %s | %.1f | %.2f | %.2f | %.1f |" [dict get $row corner] [dict get $row temp] \
-            [dict get $row vdd] [expr {1e-3 * [dict get $row r3]}] [expr {1e9 * [dict get $row gds12]}] \
-            [expr {1e9 * [dict get $row gds3]}] [dict get $row psrr_db]]
+        lappend lines [format "| %s | %s | %s | %s | %.2f | %.1f | %.2f | %.2f | %.1f | %.3f | %.1f | %.1f | %.1f |" [dict get $row corner] [dict get $row temp] \
+            [dict get $row vdd] [expr {[dict get $row equalising] ? "yes" : "no"}] [dict get $row offset_mv] [expr {1e-3 * [dict get $row r3]}] \
+            [expr {1e9 * [dict get $row gds12]}] [expr {1e9 * [dict get $row gds3]}] [dict get $row mirror_db] \
+            [dict get $row error_mv_per_v] [dict get $row equaliser_db] [dict get $row amp_db] [dict get $row psrr_db]]
     }
     lappend lines ""
 
@@ -557,6 +698,53 @@ proc giarb::bgr::String {name from to groups cell length} {
     return $lines
 }
 
+# Lines of the drain equaliser: the series device in its own n-well tied to
+# d3, the reference and tail, the pair with its d3 side drained to vdd, the
+# fold source and cascode into the diode, the output stage on the series
+# gate, its MIM units, and dummies of each device and length
+proc giarb::bgr::Equaliser {equaliser} {
+    set lines [list "* drain equaliser: the series device holds the drain of M3 at va, driven by the auxiliary amplifier"]
+    foreach {key name nodes} {
+        series ms "vref sg d3 d3"
+        reference mer "en vg vdd vdd"
+        reference_diode men "en en vss vss"
+        tail met "et en vss vss"
+        pair mea "vdd d3 et vss"
+        pair meb "ef va et vss"
+        source mef "ef vg vdd vdd"
+        cascode mec "ek vg ef vdd"
+        diode mek "ek ek vss vss"
+        output meo "sg ek vss vss"
+        pullup meu "sg vg vdd vdd"
+    } {
+        set group [dict get $equaliser $key]
+        set device [string map {sky130_fd_pr__ ""} [dict get $group device]]
+        lappend lines {*}[Fingers $name $nodes $device [dict get $group length] [dict get $group fingers]]
+    }
+
+    # Draw dummies of each device and length
+    set drawn {}
+    foreach key {series reference reference_diode tail pair source cascode diode output pullup} {
+        set group [dict get $equaliser $key]
+        set device [string map {sky130_fd_pr__ ""} [dict get $group device]]
+        set kind [list $device [dict get $group length]]
+        if {$kind in $drawn} {
+            continue
+        }
+        lappend drawn $kind
+        set rail [expr {[string match *pfet* $device] ? "vdd" : "vss"}]
+        set name med[llength $drawn]
+        lappend lines {*}[Fingers $name "$rail $rail $rail $rail" $device [dict get $group length] [dict get $equaliser dummies]]
+    }
+
+    set compensation [dict get $equaliser compensation]
+    set side [dict get $compensation side_um]
+    for {set index 1} {$index <= [dict get $compensation units]} {incr index} {
+        lappend lines "xce_$index sg vss sky130_fd_pr__cap_mim_m3_1 w=$side l=$side"
+    }
+    return $lines
+}
+
 # Netlist of the block, with the pnp array subcircuit
 proc giarb::bgr::netlist {sizing generator pnp_array} {
     set mirror [dict get $sizing mirror]
@@ -577,7 +765,8 @@ proc giarb::bgr::netlist {sizing generator pnp_array} {
 
     # Current sources, their copy for the amplifier bias, and dummies
     lappend lines "* current sources M1 to M3 and the bias copy M4"
-    foreach {name drain} {m1 va m2 vb m3 vref m4 nb} {
+    set m3_drain [expr {[dict exists $sizing equaliser] ? "d3" : "vref"}]
+    foreach {name drain} [list m1 va m2 vb m3 $m3_drain m4 nb] {
         lappend lines {*}[Fingers $name "$drain vg vdd vdd" $pdev [dict get $mirror length] [dict get $mirror fingers]]
     }
     lappend lines {*}[Fingers mdp "vdd vdd vdd vdd" $pdev [dict get $mirror length] [dict get $mirror dummies]]
@@ -593,14 +782,23 @@ proc giarb::bgr::netlist {sizing generator pnp_array} {
     lappend lines {*}[Fingers mt "tail nb vss vss" $tdev [dict get $tail length] [expr {[dict get $tail fingers] * [dict get $tail ratio]}]]
     lappend lines {*}[Fingers mb "nb nb vss vss" $tdev [dict get $tail length] [dict get $tail fingers]]
 
+    # Drain equaliser
+    if {[dict exists $sizing equaliser]} {
+        lappend lines {*}[Equaliser [dict get $sizing equaliser]]
+    }
+
     # Start-up
-    lappend lines "* start-up: an inverter on vref pulls vg down while vref is low"
+    lappend lines "* start-up: an inverter on vref pulls vg and the series gate down while vref is low"
     set sense_p [dict get $startup sense_p]
     set sense_n [dict get $startup sense_n]
     set pull [dict get $startup pull]
     lappend lines "xs1 su vref vdd vdd sky130_fd_pr__$pdev w=[dict get $sense_p w] l=[dict get $sense_p l]"
     lappend lines "xs2 su vref vss vss sky130_fd_pr__$ndev w=[dict get $sense_n w] l=[dict get $sense_n l]"
     lappend lines "xs3 vg su vss vss sky130_fd_pr__$ndev w=[dict get $pull w] l=[dict get $pull l]"
+    if {[dict exists $sizing equaliser]} {
+        set pull_series [dict get $startup pull_series]
+        lappend lines "xs4 sg su vss vss sky130_fd_pr__$ndev w=[dict get $pull_series w] l=[dict get $pull_series l]"
+    }
 
     # Resistors
     lappend lines "* R1, R2A, R2B and R3 from segments of $length um, a group of k being k segments in parallel, with dummies"
@@ -617,6 +815,13 @@ proc giarb::bgr::netlist {sizing generator pnp_array} {
     # Compensation and the pnp array
     lappend lines "* compensation from vg to vdd, MIM units"
     set side [dict get $sizing cc side_um]
+    if {[dict exists $sizing loop lead_units] && [dict get $sizing loop lead_units]} {
+        lappend lines "* capacitors across R2A and R2B above the taps, matched to the pair's gate capacitance"
+        for {set index 1} {$index <= [dict get $sizing loop lead_units]} {incr index} {
+            lappend lines "xcla_$index va ta sky130_fd_pr__cap_mim_m3_1 w=$side l=$side"
+            lappend lines "xclb_$index vb tb sky130_fd_pr__cap_mim_m3_1 w=$side l=$side"
+        }
+    }
     for {set index 1} {$index <= [dict get $sizing cc units]} {incr index} {
         lappend lines "xcc_$index vg vdd sky130_fd_pr__cap_mim_m3_1 w=$side l=$side"
     }

@@ -4,15 +4,17 @@ package require Tcl 8.6
 
 namespace eval giarb::bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable usage "usage: tclsh giarb/command_bench.tcl tc_kit|op_kit|noise_body|stb ?-benches FOLDER?"
+    variable usage "usage: tclsh giarb/command_bench.tcl tc_kit|op_kit|noise_body|stb|stb_aux ?-benches FOLDER?"
 
-    # Bodies, the figures that each must print, and the temperature
-    # coefficients that the plain resistors take
+    # Bodies, the figures that each must print, the temperature
+    # coefficients that the plain resistors take, and the net at which a
+    # loop bench breaks its loop
     variable benches {
         tc_kit {deck tc.sp header 2 figures {tc_ppm vref_min vref_max} coefficients kit}
         op_kit {deck op.sp header 2 figures {vref idd_ua} coefficients kit}
         noise_body {deck noise.sp header 1 figures {vn_uvrms vref} coefficients none}
-        stb {deck stb.sp header 1 figures {vref}}
+        stb {deck stb.sp header 1 figures {vref} probe vg}
+        stb_aux {deck stb_aux.sp header 1 figures {vref} probe sg}
     }
 
     # Variables that signoff sets for every command, which are no deck parameters
@@ -21,9 +23,8 @@ namespace eval giarb::bench {
     # Bias of each kit resistor while its value is measured
     variable measure_volts 0.05
 
-    # Loop probe
+    # Cell that holds the probed loops
     variable probe_cell bgr_0v6
-    variable probe_net vg
 
     # Widest swing of vref over the second half of the short run after the
     # working point that a loop may show and still count as settled. A
@@ -373,11 +374,11 @@ proc giarb::bench::settled {rows limit} {
     return $swing
 }
 
-# Read the named columns of a file that stb.sp wrote, as rows
-proc giarb::bench::Columns {run file names} {
+# Read the named columns of a file that a loop bench wrote, as rows
+proc giarb::bench::Columns {deck run file names} {
     set path [file join $run $file]
     if {![file isfile $path]} {
-        error "stb.sp wrote no $file"
+        error "$deck wrote no $file"
     }
     set table [giarb::ngspice::read_columns $path]
     set columns [lmap name $names {giarb::ngspice::column $table $name}]
@@ -385,25 +386,27 @@ proc giarb::bench::Columns {run file names} {
 }
 
 # Read the start row's floor, under which vref is not at the working point
-proc giarb::bench::Floor {} {
+proc giarb::bench::Floor {command} {
     variable root
     set path [file join $root build bgr_0v6 limits.json]
     if {![file isfile $path]} {
-        error "stb needs $path for the start row's floor (run make first)"
+        error "$command needs $path for the start row's floor (run make first)"
     }
     return [giarb::limits::bound [giarb::limits::load $path] start min]
 }
 
-# Probe the loop at vg and measure its gain
-proc giarb::bench::stb {folder} {
+# Probe a loop at its own net and measure its gain
+proc giarb::bench::loop {command folder} {
+    variable benches
     variable probe_cell
-    variable probe_net
     variable settle_volts
     set settings [Settings]
-    set body [Body $folder stb]
+    set body [Body $folder $command]
+    set deck [dict get $benches $command deck]
+    set net [dict get $benches $command probe]
     set netlist [dict get $settings netlist]
-    lassign [giarb::netedit::probe [giarb::netedit::read $netlist] $probe_cell $probe_net $netlist] records moved
-    Say stb "probe at $probe_net, moved onto ${probe_net}_drive: [join $moved {, }]"
+    lassign [giarb::netedit::probe [giarb::netedit::read $netlist] $probe_cell $net $netlist] records moved
+    Say $command "probe at $net, moved onto ${net}_drive: [join $moved {, }]"
 
     set dir [dict get $settings dir]
     set probed [file join $dir probed_netlist.spice]
@@ -411,20 +414,20 @@ proc giarb::bench::stb {folder} {
     puts -nonewline $channel [giarb::netedit::text $records]
     close $channel
 
-    set run [file join $dir stb]
-    Say stb "running stb.sp in $run"
-    set log [Run stb $run [Deck stb $settings $probed $body]]
-    set figures [Figures $log stb {vref}]
+    set run [file join $dir $command]
+    Say $command "running $deck in $run"
+    set log [Run $command $run [Deck $command $settings $probed $body]]
+    set figures [Figures $log $command {vref}]
 
     # Refuse a point under the start row's floor, where the loop is not the working one
-    set floor [Floor]
+    set floor [Floor $command]
     if {[dict get $figures vref] < $floor} {
-        error [format "vref is %.4f V at the point that stb linearises, under the start row's floor of %s V, so the block is not at its working point" [dict get $figures vref] $floor]
+        error [format "vref is %.4f V at the point that %s linearises, under the start row's floor of %s V, so the block is not at its working point" [dict get $figures vref] $command $floor]
     }
 
     # Read the loop gain, then refuse a point that is not settled
-    set loop [margin [Columns $run loop.txt {frequency gain_db phase_deg}]]
-    set swing [settled [Columns $run settle.txt {time v(vref)}] $settle_volts]
+    set loop [margin [Columns $deck $run loop.txt {frequency gain_db phase_deg}]]
+    set swing [settled [Columns $deck $run settle.txt {time v(vref)}] $settle_volts]
 
     foreach name {pm_deg fc_hz dc_gain_db dc_phase_deg} {
         puts [format "%s = %.6g" $name [dict get $loop $name]]
@@ -448,8 +451,8 @@ proc giarb::bench::main {arguments} {
         }
         set folder [file normalize $value]
     }
-    if {$command eq "stb"} {
-        stb $folder
+    if {[dict exists $benches $command probe]} {
+        loop $command $folder
     } else {
         kit $command $folder
     }

@@ -102,12 +102,29 @@ proc giarb::core::Point {core corner temp way} {
     # Compare M3 with M1 at the same gate voltage
     set branch [expr {$current + $vbe1 / ([dict get $core r2_ohm] * $factor)}]
     set vsd1 [Clamp [expr {$vdd - $vbe1}] 0.1 0.9]
-    set vsd3 [Clamp [expr {$vdd - [dict get $core vref]}] 0.1 0.9]
     set vsg [vgs_at $device $process [expr {$branch / $width}] \
         -temp $temp -l [dict get $mirror length] -vds $vsd1]
-    set i1 [dict get [giarb::tables::mos $device $process -temp $temp -l [dict get $mirror length] -vds $vsd1 -vgs $vsg] id_w]
-    set i3 [dict get [giarb::tables::mos $device $process -temp $temp -l [dict get $mirror length] -vds $vsd3 -vgs $vsg] id_w]
-    return [list $temp $vbe1 $delta [expr {$i3 / $i1}] $current $vsg $branch]
+    set ratio [MirrorRatio $core $process $temp $vdd $vbe1 $vsg]
+    return [list $temp $vbe1 $delta $ratio $current $vsg $branch]
+}
+
+# Mirror ratio I3/I1. The drain equaliser holds M3 at the drain voltage of M1
+# while VBE1 is above VREF, so the ratio is one there. Below, the series
+# device is fully on, M3 sits at VDD - VREF and M1 at VDD - VBE1, and the
+# ratio is that of the table's currents at the two drain voltages.
+proc giarb::core::MirrorRatio {core process temp vdd vbe1 vsg} {
+    set vref [dict get $core vref]
+    if {[dict exists $core equalised] && [dict get $core equalised] && $vbe1 > $vref} {
+        return 1.0
+    }
+    set mirror [dict get $core mirror]
+    set device [dict get $mirror device]
+    set length [dict get $mirror length]
+    set vsd1 [Clamp [expr {$vdd - $vbe1}] 0.1 0.9]
+    set vsd3 [Clamp [expr {$vdd - $vref}] 0.1 0.9]
+    set i1 [dict get [giarb::tables::mos $device $process -temp $temp -l $length -vds $vsd1 -vgs $vsg] id_w]
+    set i3 [dict get [giarb::tables::mos $device $process -temp $temp -l $length -vds $vsd3 -vgs $vsg] id_w]
+    return [expr {$i3 / $i1}]
 }
 
 # Solve the PTAT current through R1, which depends weakly on itself through
@@ -148,13 +165,15 @@ proc giarb::core::vref_curve {rows r2_over_r1 r3_over_r1} {
     return $values
 }
 
-# Worst box TC over the corners, both ways, for one R2/R1
+# Worst box TC over the corners and supplies, both ways, for one R2/R1
 proc giarb::core::Worst {sweeps ratio span} {
     set worst 0.0
-    dict for {name sweep} $sweeps {
-        foreach way {flat kit} {
-            set tc [tc_box [vref_curve [dict get $sweep $way] $ratio 1.0] $span]
-            set worst [expr {max($worst, $tc)}]
+    dict for {name supplies} $sweeps {
+        dict for {vdd sweep} $supplies {
+            foreach way {flat kit} {
+                set tc [tc_box [vref_curve [dict get $sweep $way] $ratio 1.0] $span]
+                set worst [expr {max($worst, $tc)}]
+            }
         }
     }
     return $worst
@@ -220,12 +239,18 @@ proc giarb::core::solve {target limits unit} {
     # Sweep every corner
     set core [dict create unit $unit emitter_ratio $ratio r1_ohm $r1 r2_ohm [expr {$first_ratio * $r1}] \
         resistor $resistor ptat_current $current vref $vref mirror [dict get $target mirror] \
-        temps [giarb::limits::temperature_range $limits]]
+        temps [giarb::limits::temperature_range $limits] equalised [dict exists $target equaliser]]
     lassign [dict get $core temps] tlow thigh
     set span [expr {$thigh - $tlow}]
+
+    # Sweep every corner at both ends of the supply range, because the
+    # mirror ratio above the hand-over follows the supply
     set sweeps [dict create]
     foreach corner [giarb::limits::corners $limits] {
-        dict set sweeps [dict get $corner name] [Sweep $core $corner]
+        foreach vdd [lsort -unique -real [giarb::limits::supply_range $limits]] {
+            dict set corner vdd $vdd
+            dict set sweeps [dict get $corner name] $vdd [Sweep $core $corner]
+        }
     }
 
     # Choose R2/R1 for the least worst TC of both ways

@@ -6,6 +6,7 @@ package require giarb::tables
 package require giarb::core
 package require giarb::amp
 package require giarb::limits
+package require giarb::equaliser
 
 namespace eval giarb::noise {
     namespace export frequencies integrate sum budget operating_point table
@@ -146,7 +147,7 @@ proc giarb::noise::operating_point {sizing target corner temp cload} {
     }
 
     # Amplifier voltages
-    set point [dict create corner $corner temp $temp core [list $temp $vbe1 - $ratio $ptat $vsg1 $branch] \
+    set point [dict create corner $corner temp $temp core [list $temp $vbe1 - - $ptat $vsg1 $branch] \
         vref [dict get $core vref]]
     set amp_target [dict merge $target [dict create mirror [dict get $sizing mirror] \
         pair [dict get $sizing pair] load [dict get $sizing load] tail [dict get $sizing tail]]]
@@ -223,6 +224,10 @@ proc giarb::noise::budget {sizing target limits args} {
     set length [dict get $mirror length]
     set vsd1 [expr {$vdd - $vbe1}]
     set vsd3 [expr {$vdd - [dict get $sizing core vref]}]
+    set equalising [expr {[dict exists $sizing equaliser] && $vbe1 > [dict get $sizing core vref]}]
+    if {$equalising} {
+        set vsd3 $vsd1
+    }
     set m1 [Drain [dict get $mirror device] $process $temp $length $width $branch $vsg1 $vsd1 $freqs]
     set m3 [Drain [dict get $mirror device] $process $temp $length $width $branch $vsg1 $vsd3 $freqs]
     lappend sources [list M1 mirror 0 $into_va 1 [dict get $m1 densities]]
@@ -270,6 +275,44 @@ proc giarb::noise::budget {sizing target limits args} {
     }
     foreach name {"load, diode" "load, output side"} {
         lappend sources [list $name amplifier 0 [expr {$at_input / $gm_pair}] 1 [dict get $mirror_load densities]]
+    }
+
+    # Add the equaliser. Its input error moves d3, and M3 turns that into
+    # current through its output conductance, so each source is referred to
+    # the input and scaled by R3 gds3. The series device is M3's cascode and
+    # passes its own noise on divided by its gm over gds3.
+    if {$equalising} {
+        set equaliser [dict get $sizing equaliser]
+        set point [dict create corner $corner temp $temp core [list $temp $vbe1 - - $ptat $vsg1 $branch] \
+            vref [dict get $sizing core vref]]
+        set figures [giarb::equaliser::gain $equaliser $point]
+        set eq [dict get $figures voltages]
+        set g3 [dict get $m3 gds]
+        set into_d3 [expr {$r3 * $g3}]
+        set gm_eq [dict get $figures gm_pair]
+        set fold_gain [expr {$into_d3 / ($gm_eq / 2.0)}]
+        set out_gain [expr {$into_d3 / [dict get $figures transconductance]}]
+        set node [dict get $eq tail_node]
+        foreach {name key current vgs vds gain} [list \
+                "equaliser pair, d3 side" pair [dict get $eq pair_a] [dict get $eq vgs_pair] [expr {$vdd - $node}] [expr {$into_d3 / $gm_eq}] \
+                "equaliser pair, va side" pair [dict get $eq pair_b] [dict get $eq vgs_b] [expr {[dict get $eq fold] - $node}] [expr {$into_d3 / $gm_eq}] \
+                "equaliser tail" tail [dict get $eq tail] [dict get $eq bias] $node [expr {$into_d3 / $gm_eq}] \
+                "equaliser reference" reference [dict get $eq reference] $vsg1 [expr {$vdd - [dict get $eq bias]}] \
+                    [expr {$into_d3 * [dict get $figures tail_ratio] / $gm_eq}] \
+                "equaliser fold source" source [dict get $eq supplied] $vsg1 [expr {$vdd - [dict get $eq fold]}] $fold_gain \
+                "equaliser diode" diode [dict get $eq folded] [dict get $eq diode] [dict get $eq diode] $fold_gain \
+                "equaliser output" output [expr {[dict get $figures output_ratio] * [dict get $eq folded]}] \
+                    [dict get $eq diode] [dict get $eq gate] $out_gain \
+                "equaliser pull-up" pullup [dict get $eq pullup] $vsg1 [expr {$vdd - [dict get $eq gate]}] $out_gain] {
+            set group [dict get $equaliser $key]
+            set spectrum [Drain [dict get $group device] $process $temp [dict get $group length] \
+                [expr {$finger_um * [dict get $group fingers]}] $current $vgs $vds $freqs]
+            lappend sources [list $name equaliser 0 $gain 0 [dict get $spectrum densities]]
+        }
+        set series [dict get $equaliser series]
+        set spectrum [Drain [dict get $series device] $process $temp [dict get $series length] \
+            [expr {$finger_um * [dict get $series fingers]}] $branch [dict get $eq vsg_series] [expr {$vbe1 - [dict get $sizing core vref]}] $freqs]
+        lappend sources [list "series device" equaliser 0 [expr {$into_d3 / [dict get $spectrum gm]}] 0 [dict get $spectrum densities]]
     }
 
     # Integrate each source through its path

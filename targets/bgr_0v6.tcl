@@ -42,8 +42,21 @@ set headroom_margin 0.01
 set crossover_hz 150e3
 set mim_unit_um 10
 
-# Draw the start-up: an inverter on vref and a pull-down on vg
-set startup {sense_p {w 0.42 l 20} sense_n {w 1 l 1} pull {w 0.42 l 4}}
+# Hold the drain of M3 at va with a series device under M3 and an
+# auxiliary amplifier. Each share is of a branch, drawn as copies of the
+# mirror on vg. The series device is the smallest of the list that leaves
+# the amplifier's output its headroom, because its gate swings during
+# start-up and couples into vref through the device's own capacitance.
+set equaliser {
+    pfet sky130_fd_pr__pfet_01v8_lvt nfet sky130_fd_pr__nfet_01v8_lvt
+    reference_share 0.0625 tail_share 0.125 source_share 0.125 pullup_share 0.125
+    diode_fingers 1 bias_length 4 diode_length 4 pair_length 1 pair_choices {2 4 8} pair_gmid 24 cascode_length 0.5
+    series_length 0.5 series_choices {8 16 32} dummies 2 crossover_hz 250e3
+}
+
+# Draw the start-up: an inverter on vref, with pull-downs on vg and on the
+# series gate, so that the series device conducts until vref is up
+set startup {sense_p {w 0.42 l 20} sense_n {w 1 l 1} pull {w 0.42 l 4} pull_series {w 0.42 l 4}}
 set startup_corners {ss_cold_low ff_hot_high}
 
 # Integrate noise over the band of the noise bench

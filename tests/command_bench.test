@@ -440,6 +440,73 @@ test command_bench-4.6 {loop of the wrong sign never passes 60 degrees} -body {
     refused [run_bench loop_positive stb [file join $cases loop_positive.spice] $tt_header 1.2 27]
 } -match glob -result {*phase is 179.* deg at 1 Hz, so the loop is positive feedback and has no phase margin}
 
+test command_bench-4.9 {stb still probes vg and gives the old figures on the two-pole loop near 50 degrees} -body {
+    headers
+    set result [cached_bench loop_pm50 stb [file join $cases loop_pm50.spice] $tt_header 1.2 27]
+    list [lindex [split [dict get $result out] \n] 0] [figure $result pm_deg] [figure $result fc_hz]
+} -result {{stb: probe at vg, moved onto vg_drive: g1:p} 49.5437 75600.9}
+
+# Auxiliary loop at sg
+
+# The stand-ins carry the main loop of loop_pm75.spice at vg beside the
+# auxiliary loop, so a probe on the wrong net reads near 75 degrees
+test command_bench-8.1 {stb_aux reads the auxiliary loop just under 60 degrees under 60} -body {
+    headers
+    set result [cached_bench aux_pm58 stb_aux [file join $cases loop_aux_pm58.spice] $tt_header 1.2 27]
+    set expected [two_pole 100 100e3 1.6e-9 1e3 1.2e-9]
+    puts [format "command_bench: by hand %.2f deg at %.4g Hz" [dict get $expected pm_deg] [dict get $expected fc_hz]]
+    list [expr {[figure $result pm_deg] < 60}] \
+        [expr {abs([figure $result pm_deg] - [dict get $expected pm_deg]) <= 1}]
+} -result {1 1}
+
+test command_bench-8.2 {crossover of the auxiliary loop just under 60 degrees} -body {
+    headers
+    set result [cached_bench aux_pm58 stb_aux [file join $cases loop_aux_pm58.spice] $tt_header 1.2 27]
+    figure $result fc_hz
+} -match close -result [list [dict get [two_pole 100 100e3 1.6e-9 1e3 1.2e-9] fc_hz] 0.02]
+
+test command_bench-8.3 {stb_aux reads the auxiliary loop just over 60 degrees over 60} -body {
+    headers
+    set result [cached_bench aux_pm62 stb_aux [file join $cases loop_aux_pm62.spice] $tt_header 1.2 27]
+    set expected [two_pole 100 100e3 1.6e-9 1e3 1e-9]
+    puts [format "command_bench: by hand %.2f deg at %.4g Hz" [dict get $expected pm_deg] [dict get $expected fc_hz]]
+    list [expr {[figure $result pm_deg] > 60}] \
+        [expr {abs([figure $result pm_deg] - [dict get $expected pm_deg]) <= 1}]
+} -result {1 1}
+
+test command_bench-8.4 {stb_aux probes sg only and prints every figure of stb} -body {
+    headers
+    set result [cached_bench aux_pm58 stb_aux [file join $cases loop_aux_pm58.spice] $tt_header 1.2 27]
+    list [lindex [split [dict get $result out] \n] 0] [lsort [dict keys [dict get $result figures]]] \
+        [format %.2f [figure $result dc_gain_db]] [format %.4f [figure $result vref]]
+} -result {{stb_aux: probe at sg, moved onto sg_drive: gaux:p} {dc_gain_db dc_phase_deg fc_hz pm_deg vref vref_swing_uv} 40.00 0.6000}
+
+test command_bench-8.5 {stb on the same stand-in reads the main loop at vg} -body {
+    headers
+    set result [run_bench aux_pm58_main stb [file join $cases loop_aux_pm58.spice] $tt_header 1.2 27]
+    expr {abs([figure $result pm_deg] - [dict get [two_pole 1000 1e6 1.6e-9 1e3 0.45e-9] pm_deg]) <= 1}
+} -result 1
+
+test command_bench-8.6 {auxiliary loop of the wrong sign is refused} -body {
+    headers
+    refused [run_bench aux_positive stb_aux [file join $cases loop_aux_positive.spice] $tt_header 1.2 27]
+} -match glob -result {*phase is 179.* deg at 1 Hz, so the loop is positive feedback and has no phase margin}
+
+test command_bench-8.7 {stb_aux on a missing netlist fails} -body {
+    headers
+    refused [run_bench aux_missing stb_aux [file join $cases nokit_aux.spice] $tt_header 1.2 27]
+} -match glob -result {*SIGNOFF_NETLIST names *nokit_aux.spice, which is not there}
+
+test command_bench-8.8 {stb_aux refuses a series device on sg with a node missing} -body {
+    headers
+    refused [run_bench aux_garbled stb_aux [file join $cases garbled_sg.spice] $tt_header 1.2 27]
+} -match glob -result {*garbled_sg.spice:8: xmser has 3 nodes, sky130_fd_pr__pfet_01v8_lvt takes d g s b}
+
+test command_bench-8.9 {stb_aux refuses a netlist without sg} -body {
+    headers
+    refused [run_bench no_sg stb_aux [file join $cases no_sg.spice] $tt_header 1.2 27]
+} -match glob -result {*net sg does not appear in subcircuit bgr_0v6 of *no_sg.spice}
+
 # Margin from a loop gain
 
 test command_bench-5.1 {least margin counts when it comes at the last crossing} -body {

@@ -52,8 +52,9 @@ test cout-1.3 {the highest R3 is no lower than R3 at the typical corner} -body {
 
 test supply-1.1 {a third tail reaches more of the limit than a second} -body {
     set core [dict get $sizing core]
-    set two [giarb::bgr::Supply $core $limits 2]
-    set three [giarb::bgr::Supply $core $limits 3]
+    set equaliser [dict get $sizing equaliser]
+    set two [giarb::bgr::Supply $core $limits 2 $equaliser]
+    set three [giarb::bgr::Supply $core $limits 3 $equaliser]
     puts "levers: supply share [format %.3f $two] with two tails, [format %.3f $three] with three"
     list [expr {$three > $two}] [expr {$two <= [dict get $target idd_share]}]
 } -result {1 1}
@@ -63,8 +64,9 @@ test supply-1.2 {the chosen tail ratio keeps the share, and the next would pass 
     set ratio [dict get $sizing tail ratio]
     set ratios [dict get $target tail_ratios]
     set next [lindex $ratios [expr {[lsearch $ratios $ratio] + 1}]]
-    list [expr {[giarb::bgr::Supply $core $limits $ratio] <= [dict get $target idd_share]}] \
-        [expr {$next eq "" || [giarb::bgr::Supply $core $limits $next] > [dict get $target idd_share]}]
+    set equaliser [dict get $sizing equaliser]
+    list [expr {[giarb::bgr::Supply $core $limits $ratio $equaliser] <= [dict get $target idd_share]}] \
+        [expr {$next eq "" || [giarb::bgr::Supply $core $limits $next $equaliser] > [dict get $target idd_share]}]
 } -result {1 1}
 
 # Phase margin prediction
@@ -90,15 +92,41 @@ test psrr-1.1 {one row for each corner of the limits} -body {
     expr {[llength $psrr] == [llength [giarb::limits::corners $limits]]}
 } -result 1
 
-test psrr-1.2 {the figure follows R3 times the difference of the conductances} -body {
-    set row [lindex $psrr 0]
-    set hand [expr {-20 * log10([dict get $row r3] * abs([dict get $row gds3] - [dict get $row gds12]))}]
+test psrr-1.2 {above the hand-over the figure follows R3 times the difference of the conductances and the amplifier's term} -body {
+    set row [lindex $psrr [lsearch -exact [lmap row $psrr {dict get $row equalising}] 0]]
+    set hand [expr {-20 * log10([dict get $row r3] * abs([dict get $row gds3] - [dict get $row gds12]) \
+        + 10 ** (-[dict get $row amp_db] / 20.0))}]
     format %.6f [expr {[dict get $row psrr_db] - $hand}]
 } -result 0.000000
 
 test psrr-2.1 {a resistor that the tables lack fails} -body {
     giarb::amp::psrr [dict replace $sizing resistor nokit_resistor] $limits
 } -returnCodes error -match glob -result {*nokit_resistor*}
+
+# Capacitors above the taps
+
+test lead-1.1 {the capacitor above each tap matches the pair's gate capacitance through the tap ratio} -body {
+    set loop [dict get $sizing loop]
+    set tap [dict get $sizing tap]
+    set hand [expr {[dict get $loop pair_gates] * $tap / (1.0 - $tap)}]
+    puts [format "levers: capacitor above the tap %.3g F, by hand %.3g F, %d units" [dict get $loop lead] $hand \
+        [dict get $loop lead_units]]
+    list [format %.4f [expr {[dict get $loop lead] / $hand}]] \
+        [expr {abs([dict get $loop lead_units] * [dict get $loop unit_f] - $hand) <= [dict get $loop unit_f] / 2.0}]
+} -result {1.0000 1}
+
+test lead-1.2 {the pair's gate capacitance per um of width lies between 1 and 10 fF} -body {
+    set loop [dict get $sizing loop]
+    set per_um [expr {[dict get $loop pair_gates] / (4.0 * [dict get $sizing pair fingers])}]
+    list [expr {$per_um > 1e-15 && $per_um < 1e-14}]
+} -result 1
+
+test lead-1.3 {every capacitor above a tap joins va to ta or vb to tb} -body {
+    set text [giarb::bgr::netlist $sizing "tests/levers.test" ""]
+    set a [regexp -all -line {^xcla_\d+ va ta sky130_fd_pr__cap_mim_m3_1 } $text]
+    set b [regexp -all -line {^xclb_\d+ vb tb sky130_fd_pr__cap_mim_m3_1 } $text]
+    list [expr {$a == [dict get $sizing loop lead_units]}] [expr {$b == $a}]
+} -result {1 1}
 
 # Emitted netlist
 

@@ -39,9 +39,9 @@ make test
 | `tclsh giarb/giarb.tcl size bgr_0v6` | `build/bgr_0v6/sizing.tcl` and the sizing report `build/bgr_0v6/report.md` |
 | `tclsh giarb/giarb.tcl emit bgr_0v6 ?file?` | the schematic of the block, by default over `netlist/bgr_0v6.spice` |
 | `tclsh giarb/giarb.tcl benches bgr_0v6 ?folder?` | the benches `op`, `tc`, `line` and `startup`, filled from the limits, by default over `benches/` |
-| `tclsh giarb/command_bench.tcl tc_kit\|op_kit\|noise_body\|stb` | run by `signoff` as command benches, from the netlist that it hands over |
+| `tclsh giarb/command_bench.tcl tc_kit\|op_kit\|noise_body\|stb\|stb_aux` | run by `signoff` as command benches, from the netlist that it hands over |
 
-The committed schematics in `netlist/` and the generated benches in `benches/` must equal the ones that `make` emits, which `signoff` checks. After you change the tiling, the target or the sizer, run `make update-netlist` and commit the result. `benches/stb.sp`, `benches/noise.sp` and `benches/psrr.sp` are written by hand.
+The committed schematics in `netlist/` and the generated benches in `benches/` must equal the ones that `make` emits, which `signoff` checks. After you change the tiling, the target or the sizer, run `make update-netlist` and commit the result. `benches/stb.sp`, `benches/stb_aux.sp`, `benches/noise.sp` and `benches/psrr.sp` are written by hand.
 
 ## The pnp array
 
@@ -75,8 +75,9 @@ The leaf cells in `cells/` were written by hand as Magic `.mag` files from the k
 | `tests/tables.test` | the table reader on small tables in `tests/cases/tables/`, whose round values give every expected answer in closed form, with its edges and its refusals |
 | `tests/core.test` | the core solver against a hand calculation of R1, R2/R1 and R3/R1 at tt and 27 C, the box TC, the segment strings, and the headroom margins with a case just past the margin and a missing table |
 | `tests/benches.test` | the `op`, `tc`, `line`, `startup`, `noise` and `psrr` benches on stand-in cells in `tests/cases/benches/` with known answers, and the template filling |
-| `tests/command_bench.test` | the kit-resistor replacement against the kit device's own `.op`, the body noise of `noise_body` against 4kTR through one pole, the refusals, the probe insertion, the phase margin of known two-pole loops in `tests/cases/command_bench/`, and the refusal of a loop point under the `start` row's floor or still swinging |
+| `tests/command_bench.test` | the kit-resistor replacement against the kit device's own `.op`, the body noise of `noise_body` against 4kTR through one pole, the refusals, the probe insertion, the phase margin of known two-pole loops in `tests/cases/command_bench/` at `vg` and at `sg` (the equaliser's loop, just under and just over 60 deg, reversed, and without `sg`), and the refusal of a loop point under the `start` row's floor or still swinging |
 | `tests/noise.test` | the noise integration against the closed form of a white floor with a 1/f corner through one pole, the sum in power in both orders, the budget's R3 line against 2kT/(pi C), and a missing table or a transfer that cannot be formed |
+| `tests/equaliser.test` | the drain equaliser: its fingers from the target's shares and the refusal of a leg over half a branch, the mirror ratio of the TC prediction in both orders of VBE1 against VREF, the series device's drain voltage at tt, -40 C and 1.2 V by hand, the headroom rows with a margin just past the least one and a missing table, the PSRR terms against hand figures, and the series gate, the offset, the DC gain and the crossover against ngspice runs of the emitted netlist |
 | `tests/levers.test` | the capacitor at `vref` just under its settling bound, the supply-current share of the tail ratios, the phase-margin model against a hand figure, the PSRR prediction, and the segment length of the emitted resistors |
 
 ## Files

@@ -1,6 +1,32 @@
 # Sizing the 0.6 V reference
 
-`bgr_0v6` is a current-mode (Banba) bandgap reference. Three lvt PMOS current sources (M1, M2, M3) share the gate line `vg`. M1 feeds Q1 (one pnp unit) in parallel with R2A, M2 feeds R1 and Q2 (eight units) in parallel with R2B, and M3 feeds R3, which sets VREF. A five-transistor OTA holds the taps of R2A and R2B equal and drives `vg`, with a MIM capacitor from `vg` to `vdd` as the dominant pole. M4, a copy of M1, biases the OTA tail through an NMOS diode, and the tail is repeated so that the OTA runs at twice M4's current. MIM units from `vref` to `vss` add to the load to narrow the noise band. A start-up inverter senses `vref` and pulls `vg` down while `vref` is low.
+`bgr_0v6` is a current-mode (Banba) bandgap reference. Three lvt PMOS current sources (M1, M2, M3) share the gate line `vg`. M1 feeds Q1 (one pnp unit) in parallel with R2A, M2 feeds R1 and Q2 (eight units) in parallel with R2B, and M3 feeds R3, which sets VREF. A five-transistor OTA holds the taps of R2A and R2B equal and drives `vg`, with a MIM capacitor from `vg` to `vdd` as the dominant pole. M4, a copy of M1, biases the OTA tail through an NMOS diode, and the tail is repeated so that the OTA runs at twice M4's current. MIM units from `vref` to `vss` add to the load to narrow the noise band. A drain equaliser holds M3 at the drain voltage of M1 (below). A start-up inverter senses `vref` and pulls `vg` and the series gate down while `vref` is low.
+
+## Drain equaliser
+
+M1 and M2 sit at VDD - VBE1, about 0.25 V at 1.08 V and -40 C, where the output conductance of a weak-inversion device still falls steeply with its drain voltage. M3 without help sits at VDD - VREF. The loop holds I1, so M3 passed the difference of the two conductances to `vref`, and PSRR was 27.5 dB at fs_cold_low. The equaliser removes that difference. A PMOS series device sits between the drain of M3 (`d3`) and `vref`, in its own n-well tied to `d3`, and an auxiliary amplifier drives its gate (`sg`) so that `d3` follows `va`. M3 then sees exactly the drain voltage of M1 at any supply, and I3/I1 is one.
+
+| device | nodes | role |
+|---|---|---|
+| series device (`xms`) | `d3`, `sg`, `vref`, body `d3` | cascode of M3, held by the amplifier |
+| reference (`xmer`) and its diode (`xmen`) | `vg` to `en` | a copy of M1 that biases the tail |
+| tail (`xmet`) | `et` | twice the reference |
+| pair, `d3` side (`xmea`) | gate `d3`, drain `vdd` | no fold, so its side costs no current |
+| pair, `va` side (`xmeb`) | gate `va`, drain `ef` | folds into the cascode |
+| fold source (`xmef`) | `vg` to `ef` | a copy of M1 near VDD, so the pair keeps its drain voltage at -40 C |
+| cascode (`xmec`) | gate `vg`, `ef` to `ek` | separates the fold node from the diode |
+| diode (`xmek`) and output (`xmeo`) | `ek`, output on `sg` | the common-source NMOS output, which reaches about 0.05 V |
+| pull-up (`xmeu`) | `vg` to `sg` | a copy of M1 |
+| MIM units (`xce`) | `sg` to `vss` | the dominant pole of the auxiliary loop |
+| start-up pull-down (`xs4`) | `sg`, gate `su` | keeps the series device on while `vref` is low |
+
+The reference, fold source and pull-up are copies of M1 on `vg`, so every current of the amplifier follows the branch and the amplifier needs no bias of its own. The target gives each as a share of a branch (a sixteenth for the reference, an eighth for the tail, the fold source and the pull-up), and Giarb refuses a leg of more than half a branch and a fold source that does not exceed half the tail. The amplifier draws about 0.55 uA at 125 C and 1.32 V with the kit's coefficient.
+
+The series device's gate follows `d3`, so it carries little charge of its own, and the MIM units on `sg` set the crossover of the auxiliary loop. Its gate does swing during start-up at 125 C, from about 0.45 V down to ground, and its capacitance to `vref` then takes charge from the output. Giarb therefore takes the smallest series device of the target's list (8, 16 or 32 fingers of L 0.5 um) that leaves the output device its headroom at every point below the hand-over.
+
+Above about 93 C, where VBE1 of the small pnp unit falls below VREF, `d3` cannot reach `va`. The amplifier then holds `sg` at ground, the series device is fully on, and M3 sits at VDD - VREF while M1 sits at VDD - VBE1. The mirror ratio falls about 0.2 % below one at 125 C there. Giarb's TC prediction carries the ratio in two pieces (one below the hand-over, the ratio of the table's currents above it) at both ends of the supply range, and chooses R2/R1 with it.
+
+The amplifier's systematic offset (`d3` against `va`, 2.6 mV at ss_cold_low in simulation) matters more than its gain. At the cold corners the conductance of M1 and M3 falls steeply with the drain voltage, so a few millivolts between their drains leave a mirror term in PSRR. Giarb predicts the offset from the balance of the output stage and carries it into the PSRR prediction.
 
 ## Ports
 
@@ -27,15 +53,16 @@ The target file holds the design choices of this reference: the PTAT current, th
 
 1. It picks the pnp unit by integrated emitter noise (the small 0.68 um unit).
 2. It sets R1 from the VBE difference of one unit against eight at the PTAT current, and R2/R1 from the VBE slope along that current over the slope of the VBE difference.
-3. It predicts VREF(T) at every corner from the tables, with the mirror ratio I3/I1 that the drain voltages of M1 (VDD - VBE1) and M3 (VDD - VREF) give, once with flat resistors and once with the kit's tc1 and tc2, and moves R2/R1 to the least worst box TC of both.
-4. It chooses the mirror width, the pair width and the tap fraction so that every device of the core and the amplifier keeps 4 VT plus the target's margin of drain voltage at every corner, at its supply and at -40 C, its own temperature and 125 C. A negative least margin stops the sizing and names the device.
-5. It draws R1, R2A, R2B and R3 from one res_xhigh_po segment, so that the layout can interdigitate them. A value between whole segments takes one or two groups of two to four segments in parallel.
-6. It sizes Cc for the target crossover at the typical corner, counting the gate capacitance of M1 to M4 and the loads on `vg`.
-7. It builds the noise budget at tt and 27 C and applies the levers in the order below, with the budget after each.
-8. It predicts PSRR at 100 Hz at every corner, and the noise and phase margin of two planted faults.
-9. It checks the start-up at ss_cold_low and ff_hot_high: the release point must lie above the dead-zone edge of the core and below the `start` row's floor.
+3. It predicts VREF(T) at every corner and at both ends of the supply range from the tables, with the mirror ratio I3/I1 (one below the hand-over, and above it the ratio that the drain voltages of M1, VDD - VBE1, and M3, VDD - VREF, give), once with flat resistors and once with the kit's tc1 and tc2, and moves R2/R1 to the least worst box TC of both.
+4. It chooses the mirror width, the pair width and the tap fraction so that every device of the core and the amplifier keeps 4 VT plus the target's margin of drain voltage at every corner, at its supply and at -40 C, 27 C, its own temperature and 125 C. A negative least margin stops the sizing and names the device.
+5. It sizes the drain equaliser: the fingers from the target's shares of a branch, the smallest series device that keeps the output device's headroom, the fewest pair fingers that reach the target's gm/ID, and the MIM units on `sg` for the target's crossover of the auxiliary loop. Every device of the equaliser joins the headroom table.
+6. It draws R1, R2A, R2B and R3 from one res_xhigh_po segment, so that the layout can interdigitate them. A value between whole segments takes one or two groups of two to four segments in parallel.
+7. It sizes Cc for the target crossover at the typical corner, counting the gate capacitance of M1 to M4 and the loads on `vg`.
+8. It builds the noise budget at tt and 27 C and applies the levers in the order below, with the budget after each.
+9. It predicts PSRR at 100 Hz at every corner, and the noise and phase margin of two planted faults.
+10. It checks the start-up at ss_cold_low and ff_hot_high: the release point must lie above the dead-zone edge of the core and below the `start` row's floor, and the pull-downs on `vg` and on the series gate must conduct with `vref` at 0 V.
 
-The report lists the operating point, every W, L, R and C, both TC predictions, the headroom table, the start-up check, the supply current at 1.32 V both ways, the noise budget with its levers, the PSRR prediction and the predicted faults.
+The report lists the operating point, every W, L, R and C, the equaliser's gain and crossover, the hand-over temperature of each corner, both TC predictions at both supplies beside the least mirror ratio, the headroom table, the start-up check, the supply current at 1.32 V both ways with the equaliser's share, the noise budget with its levers, the PSRR prediction term by term and the predicted faults.
 
 ## Noise budget
 
@@ -70,6 +97,7 @@ Giarb does not raise the core current, because the weak-inversion sources of the
 | `startup` | deck, 10 us supply ramp from 0 V, all nodes at 0 V | `settle_us` (to within 1 % for good), `vref_end` |
 | `tc_kit`, `op_kit` | command, `tclsh giarb/command_bench.tcl` | as `tc` and `op`, with each kit resistor replaced by a plain resistor of its simulated value that carries the kit's body tc1 and tc2 |
 | `stb` | command | `pm_deg`, `fc_hz`, `dc_gain_db`, `dc_phase_deg`, `vref_swing_uv`, `vref`, by Tian's probe at `vg` |
+| `stb_aux` | command | the same figures for the equaliser's loop, by Tian's probe at `sg` |
 | `noise` | deck, `.noise` at `vref` with the 10 pF load | `vn_uvrms` from 10 Hz to 100 kHz, `vref` |
 | `psrr` | deck, `.ac` at 100 Hz from `vdd` to `vref` | `psrr_db`, `vref` |
 | `noise_body` | command | as `noise`, with each kit resistor replaced by a plain resistor of its simulated value and no temperature coefficient, so that its body adds thermal noise |
@@ -78,81 +106,88 @@ Every bench except `startup` finds its operating point by a 300 us transient fro
 
 ## Results on the schematic
 
-These figures are from the `signoff run` inside `.ci/run` on a clean clone of commit d8b92f7, at all seven corners of the specification. The block has no layout yet, so every row stands open for the extracted netlist.
+These figures are from a `signoff run` of the schematic with the drain equaliser and the capacitors above the taps, before the commit that brought them, at all seven corners of the specification. The block has no layout yet, so every row stands open for the extracted netlist.
 
 | row | limit | worst on the schematic | where |
 |---|---|---|---|
-| `vref` | 0.594 to 0.606 V | 0.6002 V | tt |
-| `tc` | at most 60 ppm/C | 50.7 ppm/C | ss_cold_low |
-| `tc_kit` | at most 60 ppm/C | 75.2 ppm/C, missed | ff_hot_high |
-| `idd` | at most 10 uA | 6.64 uA | ff_hot_high, 125 C, 1.32 V |
-| `idd_kit` | at most 10 uA | 8.38 uA | ff_hot_high, 125 C, 1.32 V |
-| `noise` | at most 150 uV | 101.7 uV | tt |
-| `noise_body` | at most 150 uV | 143.6 uV | tt |
-| `psrr` | at least 40 dB | 27.5 dB, missed | fs_cold_low |
-| `pm` | at least 60 deg | 62.8 deg | ss_cold_high |
-| `settle` | at most 50 us | 45.6 us | ss_cold_low, 125 C |
-| `start` | at least 0.57 V | 0.596 V | sf_hot_low, 125 C |
-| `line` (stretch) | at most 2 mV | 3.21 mV, missed | fs_cold_low |
-| `noise_low` (stretch) | at most 60 uV | 143.6 uV, missed | tt |
-| `vref_3sigma` (stretch) | 0.588 to 0.612 V | 0.635 V, missed | tt, 30 samples |
+| `vref` | 0.594 to 0.606 V | 0.6011 V | tt |
+| `tc` | at most 60 ppm/C | 59.1 ppm/C | ss_cold_low |
+| `tc_kit` | at most 60 ppm/C | 58.6 ppm/C | sf_hot_low |
+| `idd` | at most 10 uA | 7.28 uA | ff_hot_high, 125 C, 1.32 V |
+| `idd_kit` | at most 10 uA | 9.19 uA | ff_hot_high, 125 C, 1.32 V |
+| `noise` | at most 150 uV | 97.9 uV | tt |
+| `noise_body` | at most 150 uV | 144.1 uV | tt |
+| `psrr` | at least 40 dB | 52.1 dB | ss_cold_low |
+| `pm` | at least 60 deg | 64.7 deg | ss_cold_high |
+| `settle` | at most 50 us | 46.2 us | ss_cold_low, 125 C |
+| `start` | at least 0.57 V | 0.595 V | sf_hot_low, 125 C |
+| `pm_aux` (the project's own) | at least 60 deg | 75.5 deg | ff_hot_high, -40 C |
+| `line` (stretch) | at most 2 mV | 0.32 mV | ff_hot_high |
+| `noise_low` (stretch) | at most 60 uV | 144.1 uV, missed | tt |
+| `vref_3sigma` (stretch) | 0.588 to 0.612 V | 0.644 V, missed | tt, 30 samples |
+
+Every binding row is met on the schematic. `tc` and `tc_kit` hold with about 1 ppm/C to spare, so the R2/R1 that Giarb chose between the two optima leaves little room for the extracted netlist. The equaliser also brought `line` from 3.21 mV to 0.32 mV.
 
 ### Noise and the levers
 
-The sizing report of the same commit gives the budget after each lever, with the resistor bodies and without them:
+The sizing report of the same netlist gives the budget after each lever, with the resistor bodies and without them:
 
 | lever | with bodies (uV) | kit netlist (uV) |
 |---|---|---|
-| as first sized (tail at M4's current, 10 pF at `vref`) | 174.2 | 128.2 |
-| 23 MIM units (4.74 pF) at `vref`, R3 C of 10.9 us at the highest R3 | 149.3 | 110.3 |
-| input pair area doubled (not applied) | 148.5 | 109.2 |
-| tail at twice M4's current, pair of 32 fingers a side | 140.0 | 97.3 |
+| as first sized (tail at M4's current, 10 pF at `vref`) | 178.3 | 127.5 |
+| 25 MIM units (5.15 pF) at `vref`, R3 C of 10.9 us at the highest R3 | 150.9 | 108.3 |
+| input pair area doubled (not applied) | 150.3 | 107.5 |
+| tail at twice M4's current, pair of 64 fingers a side | 142.2 | 95.9 |
 
-The budget's totals lie 4.3 % under the `noise` bench (97.3 against 101.7 uV) and 2.5 % under the `noise_body` bench (140.0 against 143.6 uV). Before the levers, a scratch `.noise` run of the first half's netlist gave 132.4 uV on the kit netlist and 179.9 uV with plain resistors, against 128.2 and 174.2 from the budget, and its per-device lines agreed with the budget's within 3 % for every MOS and resistor. The largest sources are M2 through Zb and the resistors above the taps, which reach the pair's input directly. A capacitor bound of 8.9 us gave 36.6 us of settling and 155.9 uV with bodies (scratch `signoff run` of the same design at that bound), so the bound of 11 us trades 9 us of the `settle` row for about 12 uV.
+The budget's totals lie 2.0 % under the `noise` bench (95.9 against 97.9 uV) and 1.3 % under the `noise_body` bench (142.2 against 144.1 uV). The equaliser's lines sum to about 1.5 uV in power, which moves the total by under 0.1 uV, because its input error reaches `vref` only through R3 times the output conductance of M3. The largest sources are M2 through Zb and the resistors above the taps, which reach the pair's input directly. A capacitor bound of 8.9 us gave 36.6 us of settling and 155.9 uV with bodies (scratch `signoff run` of the design before the equaliser), so the bound of 11 us trades about 9 us of the `settle` row for about 12 uV.
+
+### Attempts on the way
+
+The equaliser took these attempts, each run in a scratch folder outside the project (ngspice on a copy of the emitted netlist) unless the row says otherwise.
+
+| attempt | figure | outcome |
+|---|---|---|
+| the amplifier without MIM units on `sg` (series device of 32 fingers of L 1) | auxiliary loop at -19 deg at ss_cold_low, `d3` swinging from 0.72 to 0.95 V | the gate of the series device follows `d3`, so it adds no capacitance of its own; MIM units on `sg` set the dominant pole |
+| 4 MIM units on `sg`, series device of 32 fingers of L 1 | auxiliary loop 71 to 78 deg, PSRR 51 dB or more, but `settle` 50.0 us at ff_hot_low, 125 C | the gate swings from about 0.45 V to ground after the start-up releases at 125 C, and the device's capacitance to `vref` takes charge from the output |
+| series device of 16 fingers of L 0.5 um or 8 fingers of L 1 um | `settle` 44.2 and 43.2 us at ff_hot_low, 125 C, 46.8 and 46.3 us at ss_cold_low, 125 C | a quarter of the gate area; Giarb now takes the smallest device of its list that keeps the output's headroom (8 fingers of L 0.5 um) |
+| the core solved again, with the pair at 64 fingers a side (signoff run) | `pm` 51.2 deg at ss_cold_high | the lower R2/R1 raised the branch current, the 32-finger pair missed its headroom by 1.3 mV at fs_cold_low, 125 C, and the wider pair put a pole on the taps |
+| Cc raised from 142 to 200 MIM units | `pm` 59.5 deg at ss_cold_high | not enough, and the tt crossover falls to 107 kHz |
+| 10 MIM units above each tap | `pm` 63.0 deg at ss_cold_high | the divider made flat in frequency; Giarb sizes the capacitor to the pair's gate capacitance (14 units) |
+| Giarb's capacitors above the taps (signoff run) | `pm` 64.7 deg at ss_cold_high | kept |
 
 ### Supply rejection
 
-PSRR is missed at the two cold, low-supply corners. At 1.08 V and -40 C, M1 and M2 keep about 0.25 V of drain voltage against 0.48 V on M3. The loop holds I1 and I2, so `vg` moves to cancel the change in M1 and M2, and M3 passes on the difference, R3 |gds3 - gds12|. Giarb predicts each corner from the tables:
+The equaliser holds M3 at the drain voltage of M1 while VBE1 is above VREF, so the difference of their output conductances no longer reaches `vref`. What is left at the cold corners is the equaliser's systematic offset: `d3` sits 2.6 mV above `va` at ss_cold_low, and the conductance of M1 and M3 falls steeply with the drain voltage there. Giarb predicts each corner from the tables with the three terms of the report (mirror, equaliser, main amplifier):
 
 | corner | predicted (dB) | `psrr` bench (dB) |
 |---|---|---|
-| tt | 50.2 | 52.2 |
-| ss_cold_low | 27.2 | 29.2 |
-| ff_hot_high | 69.6 | 62.8 |
-| sf_hot_low | 53.8 | 53.2 |
-| fs_cold_low | 27.5 | 27.5 |
-| ff_hot_low | 52.0 | 52.8 |
-| ss_cold_high | 50.4 | 50.6 |
+| tt | 67.2 | 71.6 |
+| ss_cold_low | 49.8 | 52.1 |
+| ff_hot_high | 64.0 | 62.9 |
+| sf_hot_low | 52.5 | 52.9 |
+| fs_cold_low | 51.6 | 54.6 |
+| ff_hot_low | 50.8 | 52.9 |
+| ss_cold_high | 64.9 | 66.5 |
 
-Three levers were tried, and none holds 40 dB:
+At the three hot corners the equaliser has handed over, and the figure is the mirror term of M3 at VDD - VREF against M1 at VDD - VBE1, as before. The design review found 40.0 dB at sf, -40 C, 1.08 V, a point that is not one of the specification's corners, where the main amplifier's output-side input device is short of room. It stands as `giarb:miss:psrr_sf_cold` until the crossing study.
 
-| attempt | result |
-|---|---|
-| low-voltage cascodes on M1 to M3 (L 8, biased from a PMOS diode fed by a sink from the amplifier's bias), sized by Giarb with the tail at twice M4's current and a 64-finger pair, run by scratch `signoff sim` | 31.8 dB at fs_cold_low and 38.1 dB at ss_cold_low. M1 and its cascode share about 0.24 V there, and the cascode of M1 sits at the edge of saturation (96 mV against a VDSAT of 87 mV in the design review's run). The phase margin fell to 46.3 deg at ss_cold_high, so the cascodes were not kept. |
-| the same cascodes at L 2 | 32.7 dB predicted at fs_cold_low. Not simulated, since the prediction of the L 8 case read 35.6 dB against the bench's 31.8 |
-| M1 to M3 at L 16 | the sizer stops, because the pair's output side keeps 0.084 V against the 0.090 V it needs at sf_hot_low, -40 C |
+### Phase margins and the planted faults
 
-The design review of this change found that 40 dB needs about 60 mV more between VDD and `va` at -40 C than the 0.24 V there, or a loop that makes the drain of M3 follow that of M1 (`doc/design_review.rst`, review of the noise issue's change, row 3). A first run of the cascoded variant read 25.3 dB, but its emitter had drawn every resistor segment 8 um long instead of 11.13 um (row 10 of the same review), so its figures are not used here.
+Cc is 142 MIM units (29.3 pF) for a 150 kHz crossover at tt with the pair at twice the first current. The capacitors above the taps (14 units a side) cancel the pole of the pair's gate capacitance on the taps. The stb bench reads 71.1 deg at tt and 64.7 deg at ss_cold_high. Giarb's model, with the pole on `vg` and the mirror's doublet only, gives 84.9 deg and reads high, which stands as `giarb:predict:pm`.
 
-The row stands as `bgr_0v6:spec:psrr/schematic` with its best figure.
+The equaliser's loop is probed at `sg` by `stb_aux` at every corner at -40 and 27 C, because above the hand-over the amplifier holds `sg` at ground and its loop is open by design. Its worst margin is 75.5 deg (ff_hot_high, -40 C). The design review found the same margin with 20 pF at `vref`.
 
-### Phase margin and the planted faults
+| fault | Giarb's prediction | row |
+|---|---|---|
+| input pair W and L each divided by the square root of 8 | 98.6 uV (kit netlist), against 95.9 uV as sized | `noise`, at most 150 uV: not revealed |
+| Cc cut to a quarter | 78.8 deg at tt | `pm`, at least 60 deg |
 
-Cc is 136 MIM units (28.0 pF) for a 150 kHz crossover at tt with the pair at twice the first current. The stb bench reads 69.4 deg at tt. Giarb's model, with the pole on `vg` and the mirror's doublet only, gives 84.8 deg and reads high, which stands as `giarb:predict:pm`.
-
-| fault | Giarb's prediction | scratch `signoff sim` of the faulted netlist | row |
-|---|---|---|---|
-| input pair W and L each divided by the square root of 8 | 101.5 uV (kit netlist) | 105.8 uV at tt | `noise`, at most 150 uV: not revealed |
-| Cc cut to a quarter (34 of 136 units) | 78.7 deg at tt | 33.3 deg at fs_cold_low, under 60 at six of the seven corners | `pm`, at least 60 deg: revealed |
-
-The faulted pair is not revealed by the `noise` row, because the amplifier takes about 12 % of the noise limit in power and its flicker noise only part of that. Its fault entry therefore needs the per-source check of the plan, and it stays open as `giarb:build:fault_pair`.
+The faulted pair is not revealed by the `noise` row, because the amplifier takes a small share of the noise limit. Its fault entry needs the per-source check of the plan, and it stays open as `giarb:build:fault_pair`. The faulted Cc was not simulated again with this design.
 
 ### TC with the kit's coefficient
 
-The `tc_kit` row is not met. With R2/R1 lowered from 9.583 to 9.500 (run by `signoff sim` at tt, ss_cold_low and ff_hot_high in a scratch copy, issue 7), `tc_kit` fell to 64.3 ppm/C at ff_hot_high and `tc` rose to 62.6 ppm/C at ss_cold_low. The TC spreads by 30 to 40 ppm/C over the corners, which the sizer's prediction (pnp, resistors and mirror ratio, without the amplifier) does not reproduce.
-
-The cascoded variant of the PSRR attempts holds M1 to M3 at one drain voltage, so its sizer takes the mirror ratio as one and chose R2/R1 of 9.000. Its `tc_kit` read 33.9 to 47.8 ppm/C over the seven corners (scratch `signoff sim`), every corner met, and its `tc` read 43.1 to 56.0 ppm/C, also met. Cascodes are therefore the lever for `tc_kit`, once the phase margin (46.3 deg with that variant's 64-finger pair) and the headroom at 1.08 V and -40 C allow them.
+With the mirror ratio at one below the hand-over, Giarb chose R2/R1 of 9.04 (9.58 before), and both rows hold at every corner: `tc` reads 46.4 to 59.1 ppm/C and `tc_kit` 47.9 to 58.6 ppm/C. The prediction gives 52.7 to 56.4 and 46.9 to 55.0 ppm/C over the corners at both supplies, so it still misses the spread of the corners by up to about 8 ppm/C.
 
 ## Limits of the prediction
 
-The TC prediction leaves out the amplifier's offset and finite gain. The supply-current estimate uses the nominal resistor value at every corner and leaves out the start-up inverter, so it reads 12 to 16 % under the `op` and `op_kit` benches. The PSRR prediction leaves out the amplifier's own supply term. The phase-margin model leaves out the poles at `va`, `vb` and the taps. The MOS tables hold -40, 27 and 125 C only, so the sizer interpolates in between.
+The TC prediction leaves out the amplifier's offset and finite gain, and the series device's own drain voltage above the hand-over. The supply-current estimate uses the nominal resistor value at every corner and leaves out the start-up inverter, so it reads 12 to 16 % under the `op` and `op_kit` benches (7.82 against 9.19 uA at ff_hot_high with the kit's coefficient). The PSRR prediction sums its three terms in magnitude and reads 2 to 4 dB low at the cold corners. The phase-margin model leaves out the poles at `va`, `vb` and the mirror node beyond the doublet. The equaliser's DC loop gain and crossover carry the gain from `sg` to `d3` (0.84 at tt) and lie within 5 % of a probe run at tt (47.8 against 47.3, and 269 against 258 kHz, `tests/equaliser.test`). The MOS tables hold -40, 27 and 125 C only, so the sizer interpolates in between.
