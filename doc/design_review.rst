@@ -444,8 +444,8 @@ review was made of the capacitors alone.
        the divider flat in frequency: Giarb sizes it to the pair's gate
        capacitance times tap / (1 - tap), 14 MIM units a side. Cc alone was
        tried first: 200 units gave 59.5 deg (scratch run).
-     - The ``pm`` row, met at 64.7 deg at ss_cold_high (signoff run of the
-       schematic with the equaliser). ``lead-1.1`` and ``lead-1.3`` in
+     - The ``pm`` row, met at 64.7 deg at ss_cold_high (CI run of
+       9c78b33). ``lead-1.1`` and ``lead-1.3`` in
        ``tests/levers.test`` hold the capacitor to the hand formula and to
        the netlist.
    * - 2
@@ -482,7 +482,7 @@ review was made of the capacitors alone.
      - The loop gain and crossover now carry the follower's gain from the
        series device's and M3's table figures, which took the MIM units on
        ``sg`` from five to four (the ``pm_aux`` row then read 72.0 deg at
-       ff_hot_high, -40 C in a scratch run). The predicted DC loop gain
+       ff_hot_high, -40 C in the CI run of 9c78b33). The predicted DC loop gain
        and crossover at tt now read 47.8 and 269 kHz against 47.3 and
        258 kHz from a probe run. The PSRR prediction carries
        the equaliser's systematic offset, which leaves a mirror term at the
@@ -514,7 +514,8 @@ did not run Monte Carlo, the ``tc``, ``tc_kit``, ``noise_body`` and ``line``
 rows, other supply ramps or PSRR away from 100 Hz.
 
 The five findings of the plan's third review that this change answers are
-covered as follows, with the figures of the same signoff run.
+covered as follows, with the figures of the ``signoff run`` inside
+``.ci/run`` on a clean clone of commit 9c78b33.
 
 .. list-table::
    :header-rows: 1
@@ -527,7 +528,7 @@ covered as follows, with the figures of the same signoff run.
      - The drain equaliser replaces the cascodes on M1 to M3.
      - The ``psrr`` row at every corner (52.1 dB at ss_cold_low, 54.6 at
        fs_cold_low) and the project's ``pm_aux`` row of the equaliser's loop
-       (75.5 deg at ff_hot_high, -40 C).
+       (72.0 deg at ff_hot_high, -40 C).
    * - 17
      - Giarb solves R2/R1 again with the mirror ratio at one below the
        hand-over.

@@ -236,7 +236,7 @@ proc giarb::core::solve {target limits unit} {
     set delta_slope [expr {($high - $low) / 2.0}]
     set first_ratio [expr {-$slope / $delta_slope}]
 
-    # Sweep every corner
+    # Collect the core
     set core [dict create unit $unit emitter_ratio $ratio r1_ohm $r1 r2_ohm [expr {$first_ratio * $r1}] \
         resistor $resistor ptat_current $current vref $vref mirror [dict get $target mirror] \
         temps [giarb::limits::temperature_range $limits] equalised [dict exists $target equaliser]]

@@ -4,22 +4,24 @@ CI runs `.ci/run` on every landing. It installs any Debian package that a fresh 
 
 ## Step times
 
-The last timed runs were two runs of `bash .ci/run` on clean clones of commit d8b92f7 (the noise budget, the amplifier at twice M4's current, the capacitor at `vref`, and the `noise`, `psrr` and `noise_body` benches), started side by side: one pinned to six cores with `taskset -c 2-7`, the other to two cores with `taskset -c 0,1`. Both ended with `561 passed, 0 failed` and `SIGNOFF OPEN`. A design-review helper ran two ngspice processes on any core during both runs, so the figures are slightly high. The times are whole seconds as `.ci/run` printed them.
+The last timed run was `bash .ci/run` on a clean clone of commit 9c78b33 (the drain equaliser, the core solved again, the capacitors above the taps and the `stb_aux` bench) on 8 cores, with nothing else running. It ended with `611 passed, 0 failed` and `SIGNOFF OPEN`. The times are whole seconds as `.ci/run` printed them.
 
-| step | 6 cores (s) | 2 cores (s) |
-|---|---|---|
-| install (nothing was missing) | 0 | 0 |
-| tables (`make tables`: 30 ngspice runs, then the conversion into tables) | 34 | 41 |
-| build (`make`: pnp choice, sizing with its two start-up runs, netlist, benches and Magic tiling) | 55 | 45 |
-| unit tests (560 tests) | 98 | 85 |
-| `signoff run` (DRC, LVS, extraction, rebuilt views, and the benches at 7 corners on the schematic with 30 Monte Carlo samples of `op`) | 998 | 2206 |
-| whole run | about 1190 | about 2380 |
+| step | 8 cores (s) |
+|---|---|
+| install (nothing was missing) | 0 |
+| tables (`make tables`: 30 ngspice runs, then the conversion into tables) | 43 |
+| build (`make`: pnp choice, sizing with its two start-up runs, netlist, benches and Magic tiling) | 148 |
+| unit tests (610 tests, with two ngspice runs of the emitted netlist in `tests/equaliser.test`) | 297 |
+| `signoff run` (DRC, LVS, extraction, rebuilt views, and the benches at 7 corners on the schematic with 30 Monte Carlo samples of `op`) | 1696 |
+| whole run | about 2184 |
 
-The two-core run takes about 40 of the 60 minutes. The sign-off step is almost all of it. Its benches took about twice as long as at commit dc42492 (452 s on six cores, 1186 s on two), because the block has about 150 more instances (the wider pair and loads, and the MIM units of Cc and of the capacitor at `vref`) and every operating point comes from a transient. The `tc` bench takes about 4.5 minutes of one core for each corner, because every one of its 34 temperatures finds its point by a 200 us transient, and the `line` bench and the 52 runs of `op` about 2.5 and 3.5 minutes for each corner.
+The run takes about 36 of the 60 minutes on 8 cores, which leaves about 24. The sign-off step took about three times as long as the 535 s measured at commit d93e48c in an earlier session. Only part of that is the design: the `tc` bench at tt, run alone through `signoff sim` on this machine, took 315 s with the netlist of d93e48c and 360 s with that of 9c78b33, because the block has about 150 more instances (the equaliser, the 64-finger pair, the capacitors above the taps). The rest came from eight runs sharing the machine, which made each `tc` corner take 480 to 550 s, and from a machine slower than the earlier one. Each run's wall time, summed from the run folders, gives about 13,000 core-seconds for the sign-off step: `tc` 3,400, `op` with its samples 2,400, `line` 2,300, `stb_aux` 1,700, `tc_kit` about 1,100 and the rest under 1,000 each.
+
+No two-core run of 9c78b33 was made. From those sums the sign-off step alone would take well over an hour on two cores, so the benches must get shorter (fewer temperatures in `tc` and `tc_kit`, fewer supplies in `line`, a shorter transient to the working point) before CI can run on a machine of two cores.
 
 ## Budget for later steps
 
-The sign-off of the schematic alone now takes about 37 minutes on two cores, which already exceeds the 20 minutes given below to the sign-off of the extracted block. The later steps of the plan must fit in the 60 minutes on two cores, with their planted faults, so the benches must get shorter before the layout and the faults come in, for example fewer temperatures in `tc` and `tc_kit` or a shorter transient to the working point. The later steps are given these shares. The figures are budgets to design to, not measurements. Each issue that adds a step times it on two cores and updates the table.
+The sign-off of the schematic alone now takes about 28 minutes on 8 cores, which already exceeds the 20 minutes given below (for two cores) to the sign-off of the extracted block. The later steps of the plan must fit in the 60 minutes on two cores, with their planted faults, so the benches must get shorter before the layout and the faults come in, for example fewer temperatures in `tc` and `tc_kit` or a shorter transient to the working point. The later steps are given these shares. The figures are budgets to design to, not measurements. Each issue that adds a step times it on two cores and updates the table.
 
 | later step | budget on 2 cores (min) |
 |---|---|

@@ -15,7 +15,7 @@ M1 and M2 sit at VDD - VBE1, about 0.25 V at 1.08 V and -40 C, where the output 
 | pair, `va` side (`xmeb`) | gate `va`, drain `ef` | folds into the cascode |
 | fold source (`xmef`) | `vg` to `ef` | a copy of M1 near VDD, so the pair keeps its drain voltage at -40 C |
 | cascode (`xmec`) | gate `vg`, `ef` to `ek` | separates the fold node from the diode |
-| diode (`xmek`) and output (`xmeo`) | `ek`, output on `sg` | the common-source NMOS output, which reaches about 0.05 V |
+| diode (`xmek`) and output (`xmeo`) | `ek`, output on `sg` | the common-source NMOS output, which pulls `sg` to about 0.04 V |
 | pull-up (`xmeu`) | `vg` to `sg` | a copy of M1 |
 | MIM units (`xce`) | `sg` to `vss` | the dominant pole of the auxiliary loop |
 | start-up pull-down (`xs4`) | `sg`, gate `su` | keeps the series device on while `vref` is low |
@@ -106,7 +106,7 @@ Every bench except `startup` finds its operating point by a 300 us transient fro
 
 ## Results on the schematic
 
-These figures are from a `signoff run` of the schematic with the drain equaliser and the capacitors above the taps, before the commit that brought them, at all seven corners of the specification. The block has no layout yet, so every row stands open for the extracted netlist.
+These figures are from the `signoff run` inside `.ci/run` on a clean clone of commit 9c78b33 (the drain equaliser and the capacitors above the taps), at all seven corners of the specification. The block has no layout yet, so every row stands open for the extracted netlist.
 
 | row | limit | worst on the schematic | where |
 |---|---|---|---|
@@ -121,10 +121,10 @@ These figures are from a `signoff run` of the schematic with the drain equaliser
 | `pm` | at least 60 deg | 64.7 deg | ss_cold_high |
 | `settle` | at most 50 us | 46.2 us | ss_cold_low, 125 C |
 | `start` | at least 0.57 V | 0.595 V | sf_hot_low, 125 C |
-| `pm_aux` (the project's own) | at least 60 deg | 75.5 deg | ff_hot_high, -40 C |
+| `pm_aux` (the project's own) | at least 60 deg | 72.0 deg | ff_hot_high, -40 C |
 | `line` (stretch) | at most 2 mV | 0.32 mV | ff_hot_high |
 | `noise_low` (stretch) | at most 60 uV | 144.1 uV, missed | tt |
-| `vref_3sigma` (stretch) | 0.588 to 0.612 V | 0.644 V, missed | tt, 30 samples |
+| `vref_3sigma` (stretch) | 0.588 to 0.612 V | 0.647 V, missed | tt, 30 samples |
 
 Every binding row is met on the schematic. `tc` and `tc_kit` hold with about 1 ppm/C to spare, so the R2/R1 that Giarb chose between the two optima leaves little room for the extracted netlist. The equaliser also brought `line` from 3.21 mV to 0.32 mV.
 
@@ -150,10 +150,10 @@ The equaliser took these attempts, each run in a scratch folder outside the proj
 | the amplifier without MIM units on `sg` (series device of 32 fingers of L 1) | auxiliary loop at -19 deg at ss_cold_low, `d3` swinging from 0.72 to 0.95 V | the gate of the series device follows `d3`, so it adds no capacitance of its own; MIM units on `sg` set the dominant pole |
 | 4 MIM units on `sg`, series device of 32 fingers of L 1 | auxiliary loop 71 to 78 deg, PSRR 51 dB or more, but `settle` 50.0 us at ff_hot_low, 125 C | the gate swings from about 0.45 V to ground after the start-up releases at 125 C, and the device's capacitance to `vref` takes charge from the output |
 | series device of 16 fingers of L 0.5 um or 8 fingers of L 1 um | `settle` 44.2 and 43.2 us at ff_hot_low, 125 C, 46.8 and 46.3 us at ss_cold_low, 125 C | a quarter of the gate area; Giarb now takes the smallest device of its list that keeps the output's headroom (8 fingers of L 0.5 um) |
-| the core solved again, with the pair at 64 fingers a side (signoff run) | `pm` 51.2 deg at ss_cold_high | the lower R2/R1 raised the branch current, the 32-finger pair missed its headroom by 1.3 mV at fs_cold_low, 125 C, and the wider pair put a pole on the taps |
+| the core solved again, with the pair at 64 fingers a side (`signoff run` before the commit) | `pm` 51.2 deg at ss_cold_high | the lower R2/R1 raised the branch current, the 32-finger pair missed its headroom by 1.3 mV at fs_cold_low, 125 C, and the wider pair put a pole on the taps |
 | Cc raised from 142 to 200 MIM units | `pm` 59.5 deg at ss_cold_high | not enough, and the tt crossover falls to 107 kHz |
 | 10 MIM units above each tap | `pm` 63.0 deg at ss_cold_high | the divider made flat in frequency; Giarb sizes the capacitor to the pair's gate capacitance (14 units) |
-| Giarb's capacitors above the taps (signoff run) | `pm` 64.7 deg at ss_cold_high | kept |
+| Giarb's capacitors above the taps (CI run of 9c78b33) | `pm` 64.7 deg at ss_cold_high | kept |
 
 ### Supply rejection
 
@@ -175,7 +175,7 @@ At the three hot corners the equaliser has handed over, and the figure is the mi
 
 Cc is 142 MIM units (29.3 pF) for a 150 kHz crossover at tt with the pair at twice the first current. The capacitors above the taps (14 units a side) cancel the pole of the pair's gate capacitance on the taps. The stb bench reads 71.1 deg at tt and 64.7 deg at ss_cold_high. Giarb's model, with the pole on `vg` and the mirror's doublet only, gives 84.9 deg and reads high, which stands as `giarb:predict:pm`.
 
-The equaliser's loop is probed at `sg` by `stb_aux` at every corner at -40 and 27 C, because above the hand-over the amplifier holds `sg` at ground and its loop is open by design. Its worst margin is 75.5 deg (ff_hot_high, -40 C). The design review found the same margin with 20 pF at `vref`.
+The equaliser's loop is probed at `sg` by `stb_aux` at every corner at -40 and 27 C, because above the hand-over the amplifier holds `sg` at ground and its loop is open by design. Its worst margin is 72.0 deg (ff_hot_high, -40 C). The row is the project's own in `signoff/bgr_0v6.toml`. It is measured as a stretch row and held to 60 deg by a goal on its worst figure on the schematic, because the open list may not name a row of the project's own while the block has no layout. The design review found the same margin with 20 pF at `vref` as with 10 pF, on the netlist with five MIM units on `sg` (75.5 deg).
 
 | fault | Giarb's prediction | row |
 |---|---|---|
