@@ -240,18 +240,10 @@ proc giarb::amp::compensation {target core typical tap fingers kit} {
     set cc [expr {$units * $unit}]
     set predicted [expr {$gain_bandwidth / (2 * acos(-1) * ($cc + $gates))}]
     set gm_load [expr {[dict get $loadop gm_id] * [dict get $voltages itail] / 2.0}]
-
-    # Match each tap string with a capacitive divider, so that the pair's
-    # gate capacitance on the tap adds no pole to the loop: the capacitor
-    # above the tap times the resistance above it equals the pair's gate
-    # capacitance times the resistance below
-    set pair_gates [expr {$finger_um * $fingers * [dict get $pairop cgg_w]}]
-    set lead [expr {$pair_gates * $tap / (1.0 - $tap)}]
-    set lead_units [expr {int(round($lead / $unit))}]
     return [dict create gm_mirror $gm_mirror gm_pair $gm_pair za $za zb $zb gates $gates \
         total $total units $units unit_f $unit cc $cc crossover_hz $predicted gain_bandwidth $gain_bandwidth \
         gm_load $gm_load mirror_node [expr {2 * $load_width * [dict get $loadop cgg_w]}] \
-        pair_gates $pair_gates lead $lead lead_units $lead_units]
+        pair_gates [expr {$finger_um * $fingers * [dict get $pairop cgg_w]}]]
 }
 
 # Phase margin with Cc scaled: the dominant pole on vg and the mirror's pole
@@ -302,35 +294,29 @@ proc giarb::amp::psrr {sizing limits} {
         # Find the output conductances of M1 and M3 at their drain voltages.
         # The equaliser holds M3 at the drain voltage of M1 less its own
         # systematic offset, which counts where the conductance is steep.
-        set equalising [expr {[dict exists $sizing equaliser] && $vbe1 > [dict get $core vref]}]
+        set equalising [expr {$vbe1 > [dict get $core vref]}]
         set vsd1 [expr {$vdd - $vbe1}]
-        set eq_point [dict create corner $corner temp $temp core $point vref [dict get $core vref]]
+        set at [dict create corner $corner temp $temp core $point vref [dict get $core vref]]
         set offset 0.0
+        set error 0.0
         if {$equalising} {
-            set offset [dict get [giarb::equaliser::voltages [dict get $sizing equaliser] $eq_point] offset]
+            set figures [giarb::equaliser::gain [dict get $sizing equaliser] $at]
+            set offset [dict get $figures voltages offset]
+            set error [giarb::equaliser::psrr_term $figures]
         }
         set vsd3 [expr {$equalising ? $vsd1 - $offset : $vdd - [dict get $core vref]}]
-        set conductances {}
-        foreach vsd [list $vsd1 $vsd3] {
-            set op [giarb::tables::mos $device $process -temp $temp -l $length \
-                -vds [giarb::core::Clamp $vsd 0.1 0.9] -vgs $vsg1]
-            lappend conductances [expr {[dict get $op gm_id] * $branch / [dict get $op gm_gds]}]
-        }
-        lassign $conductances g12 g3
-        set gm1 [expr {[dict get $op gm_id] * $branch}]
+        set m1 [giarb::tables::mos $device $process -temp $temp -l $length -vds [giarb::core::Clamp $vsd1 0.1 0.9] -vgs $vsg1]
+        set m3 [giarb::tables::mos $device $process -temp $temp -l $length -vds [giarb::core::Clamp $vsd3 0.1 0.9] -vgs $vsg1]
+        set g12 [giarb::core::conductance $m1 $branch]
+        set g3 [giarb::core::conductance $m3 $branch]
+        set gm1 [expr {[dict get $m1 gm_id] * $branch}]
         set mirror_term [expr {$r3 * abs($g3 - $g12)}]
 
         # Add the equaliser's error while it equalises
-        set error 0.0
-        if {$equalising} {
-            set figures [giarb::equaliser::gain [dict get $sizing equaliser] $eq_point]
-            set error [giarb::equaliser::psrr_term $figures]
-        }
         set equaliser_term [expr {$r3 * $g3 * $error}]
 
         # Add the main amplifier's input error for the move of vg
-        set amp_point [dict create corner $corner temp $temp core $point vref [dict get $core vref]]
-        set voltages [Voltages $amp_target $amp_point $tap [dict get $sizing pair fingers]]
+        set voltages [Voltages $amp_target $at $tap [dict get $sizing pair fingers]]
         set pair [dict get $sizing pair]
         set pairop [giarb::tables::mos [dict get $pair device] $process -temp $temp -l [dict get $pair length] \
             -vds [giarb::core::Clamp [expr {[dict get $voltages vg] - [dict get $voltages tail]}] 0.1 0.9] \
@@ -340,7 +326,7 @@ proc giarb::amp::psrr {sizing limits} {
         set loadop [giarb::tables::mos [dict get $load device] $process -temp $temp -l [dict get $load length] \
             -vds [giarb::core::Clamp $vsg1 0.1 0.9] -vgs [dict get $voltages vsg_load]]
         set gm_pair [expr {[dict get $pairop gm_id] * $half}]
-        set g_vg [expr {$gm_pair / [dict get $pairop gm_gds] + [dict get $loadop gm_id] * $half / [dict get $loadop gm_gds]}]
+        set g_vg [expr {[giarb::core::conductance $pairop $half] + [giarb::core::conductance $loadop $half]}]
         set capacitance [expr {[dict get $sizing loop cc] + [dict get $sizing loop gates]}]
         set amp_gain [expr {($gm_pair / $g_vg) / sqrt(1.0 + (2 * $pi * $psrr_hz * $capacitance / $g_vg) ** 2)}]
         set vt [giarb::physics::thermal_voltage $temp]

@@ -241,7 +241,10 @@ proc giarb::bgr::Amplifier {sizing target core typical points tap pair_fingers} 
     lappend margins {*}[giarb::equaliser::margins [dict get $sizing equaliser] $points [dict get $target headroom_margin]]
     set loop [giarb::amp::compensation $target $core $typical $tap $pair_fingers [dict get $target kit]]
 
-    # Match the capacitors above the taps to the taps as built
+    # Match each tap string with a capacitive divider, so that the pair's
+    # gate capacitance on the tap adds no pole to the loop: the capacitor
+    # above the tap times the resistance above it equals the pair's gate
+    # capacitance times the resistance below, with the taps as built
     set built [dict get $sizing tap]
     dict set loop lead [expr {[dict get $loop pair_gates] * $built / (1.0 - $built)}]
     dict set loop lead_units [expr {int(round([dict get $loop lead] / [dict get $loop unit_f]))}]
@@ -765,8 +768,7 @@ proc giarb::bgr::netlist {sizing generator pnp_array} {
 
     # Current sources, their copy for the amplifier bias, and dummies
     lappend lines "* current sources M1 to M3 and the bias copy M4"
-    set m3_drain [expr {[dict exists $sizing equaliser] ? "d3" : "vref"}]
-    foreach {name drain} [list m1 va m2 vb m3 $m3_drain m4 nb] {
+    foreach {name drain} {m1 va m2 vb m3 d3 m4 nb} {
         lappend lines {*}[Fingers $name "$drain vg vdd vdd" $pdev [dict get $mirror length] [dict get $mirror fingers]]
     }
     lappend lines {*}[Fingers mdp "vdd vdd vdd vdd" $pdev [dict get $mirror length] [dict get $mirror dummies]]
@@ -783,9 +785,7 @@ proc giarb::bgr::netlist {sizing generator pnp_array} {
     lappend lines {*}[Fingers mb "nb nb vss vss" $tdev [dict get $tail length] [dict get $tail fingers]]
 
     # Drain equaliser
-    if {[dict exists $sizing equaliser]} {
-        lappend lines {*}[Equaliser [dict get $sizing equaliser]]
-    }
+    lappend lines {*}[Equaliser [dict get $sizing equaliser]]
 
     # Start-up
     lappend lines "* start-up: an inverter on vref pulls vg and the series gate down while vref is low"
@@ -795,10 +795,8 @@ proc giarb::bgr::netlist {sizing generator pnp_array} {
     lappend lines "xs1 su vref vdd vdd sky130_fd_pr__$pdev w=[dict get $sense_p w] l=[dict get $sense_p l]"
     lappend lines "xs2 su vref vss vss sky130_fd_pr__$ndev w=[dict get $sense_n w] l=[dict get $sense_n l]"
     lappend lines "xs3 vg su vss vss sky130_fd_pr__$ndev w=[dict get $pull w] l=[dict get $pull l]"
-    if {[dict exists $sizing equaliser]} {
-        set pull_series [dict get $startup pull_series]
-        lappend lines "xs4 sg su vss vss sky130_fd_pr__$ndev w=[dict get $pull_series w] l=[dict get $pull_series l]"
-    }
+    set pull_series [dict get $startup pull_series]
+    lappend lines "xs4 sg su vss vss sky130_fd_pr__$ndev w=[dict get $pull_series w] l=[dict get $pull_series l]"
 
     # Resistors
     lappend lines "* R1, R2A, R2B and R3 from segments of $length um, a group of k being k segments in parallel, with dummies"
@@ -815,12 +813,10 @@ proc giarb::bgr::netlist {sizing generator pnp_array} {
     # Compensation and the pnp array
     lappend lines "* compensation from vg to vdd, MIM units"
     set side [dict get $sizing cc side_um]
-    if {[dict exists $sizing loop lead_units] && [dict get $sizing loop lead_units]} {
-        lappend lines "* capacitors across R2A and R2B above the taps, matched to the pair's gate capacitance"
-        for {set index 1} {$index <= [dict get $sizing loop lead_units]} {incr index} {
-            lappend lines "xcla_$index va ta sky130_fd_pr__cap_mim_m3_1 w=$side l=$side"
-            lappend lines "xclb_$index vb tb sky130_fd_pr__cap_mim_m3_1 w=$side l=$side"
-        }
+    lappend lines "* capacitors across R2A and R2B above the taps, matched to the pair's gate capacitance"
+    for {set index 1} {$index <= [dict get $sizing loop lead_units]} {incr index} {
+        lappend lines "xcla_$index va ta sky130_fd_pr__cap_mim_m3_1 w=$side l=$side"
+        lappend lines "xclb_$index vb tb sky130_fd_pr__cap_mim_m3_1 w=$side l=$side"
     }
     for {set index 1} {$index <= [dict get $sizing cc units]} {incr index} {
         lappend lines "xcc_$index vg vdd sky130_fd_pr__cap_mim_m3_1 w=$side l=$side"

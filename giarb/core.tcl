@@ -6,7 +6,7 @@ package require giarb::tables
 package require giarb::limits
 
 namespace eval giarb::core {
-    namespace export solve vgs_at tc_box quantize vref_curve
+    namespace export solve vgs_at tc_box quantize vref_curve conductance
     variable temp_step 5
     variable vgs_cache
     array set vgs_cache {}
@@ -36,6 +36,11 @@ proc giarb::core::vgs_at {device corner density args} {
     }
     set vgs_cache($key) [expr {($low + $high) / 2.0}]
     return $vgs_cache($key)
+}
+
+# Output conductance of a device that carries a current, from its table figures
+proc giarb::core::conductance {op current} {
+    return [expr {[dict get $op gm_id] * $current / [dict get $op gm_gds]}]
 }
 
 # Clamp a bias onto the table's axis

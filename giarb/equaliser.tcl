@@ -7,15 +7,12 @@ package require giarb::core
 package require giarb::limits
 
 namespace eval giarb::equaliser {
-    namespace export fingers voltages margins choose_series gain compensation supply psrr_term noise_sources
+    namespace export fingers voltages margins choose_series choose_pair gain compensation supply psrr_term
     variable finger_um 4.0
 }
 
 # Whole fingers of a share of a branch, drawn as copies of the mirror
 proc giarb::equaliser::Copies {name share mirror_fingers} {
-    if {![giarb::physics::decimal $share] || $share <= 0} {
-        error "equaliser: the $name share \"$share\" is not a number above zero"
-    }
     set fingers [expr {$share * $mirror_fingers}]
     if {abs($fingers - round($fingers)) > 1e-9 || round($fingers) < 1} {
         error "equaliser: the $name share $share of a branch is not a whole number of the mirror's $mirror_fingers fingers"
@@ -32,9 +29,12 @@ proc giarb::equaliser::fingers {target} {
     set shares [dict create]
     foreach key {reference source pullup tail} {
         set share [dict get $settings ${key}_share]
+        if {![giarb::physics::decimal $share] || $share <= 0} {
+            error "equaliser: the $key share \"$share\" is not a number above zero"
+        }
         set leg [expr {$key eq "tail" ? $share / 2.0 : $share}]
-        if {![giarb::physics::decimal $share] || $leg > 0.5} {
-            error "equaliser: the $key leg carries $share of a branch, more than half a branch"
+        if {$leg > 0.5} {
+            error "equaliser: the $key leg carries $leg of a branch, more than half a branch"
         }
         dict set shares $key $share
     }
@@ -283,14 +283,13 @@ proc giarb::equaliser::gain {equaliser point} {
     set ratio [expr {[dict get $output fingers] / double([dict get $equaliser diode fingers])}]
     set outop [giarb::tables::mos [dict get $output device] $process -temp $temp -l [dict get $output length] \
         -vds [giarb::core::Clamp [dict get $voltages gate] 0.1 0.9] -vgs [dict get $voltages diode]]
-    set current [expr {$ratio * [dict get $voltages folded]}]
-    set g_output [expr {[dict get $outop gm_id] * $current / [dict get $outop gm_gds]}]
+    set g_output [giarb::core::conductance $outop [expr {$ratio * [dict get $voltages folded]}]]
     set pullop [giarb::tables::mos [dict get $equaliser pfet] $process -temp $temp -l [dict get $equaliser mirror_length] \
         -vds [giarb::core::Clamp [expr {$vdd - [dict get $voltages gate]}] 0.1 0.9] -vgs $vsg1]
-    set g_pullup [expr {[dict get $pullop gm_id] * [dict get $voltages pullup] / [dict get $pullop gm_gds]}]
+    set g_pullup [giarb::core::conductance $pullop [dict get $voltages pullup]]
     set refop [giarb::tables::mos [dict get $equaliser pfet] $process -temp $temp -l [dict get $equaliser mirror_length] \
         -vds [giarb::core::Clamp [expr {$vdd - [dict get $voltages bias]}] 0.1 0.9] -vgs $vsg1]
-    set g_reference [expr {[dict get $refop gm_id] * [dict get $voltages reference] / [dict get $refop gm_gds]}]
+    set g_reference [giarb::core::conductance $refop [dict get $voltages reference]]
 
     # Follow the series gate into d3. The series device's own conductance
     # and M3's share its gm, so d3 follows sg with a gain under one.
@@ -299,11 +298,10 @@ proc giarb::equaliser::gain {equaliser point} {
         -vds [giarb::core::Clamp [dict get $voltages series_vsd] 0.1 0.9] -vgs [dict get $voltages vsg_series]]
     lassign [dict get $point core] - - - - - - branch
     set gm_series [expr {[dict get $seriesop gm_id] * $branch}]
-    set mirror_device [dict get $equaliser pfet]
-    set m3op [giarb::tables::mos $mirror_device $process -temp $temp -l [dict get $equaliser mirror_length] \
+    set m3op [giarb::tables::mos [dict get $equaliser pfet] $process -temp $temp -l [dict get $equaliser mirror_length] \
         -vds [giarb::core::Clamp [expr {$vdd - [dict get $voltages d3]}] 0.1 0.9] -vgs $vsg1]
-    set g3 [expr {[dict get $m3op gm_id] * $branch / [dict get $m3op gm_gds]}]
-    set follower [expr {$gm_series / ($gm_series + $gm_series / [dict get $seriesop gm_gds] + $g3)}]
+    set g3 [giarb::core::conductance $m3op $branch]
+    set follower [expr {$gm_series / ($gm_series + [giarb::core::conductance $seriesop $branch] + $g3)}]
 
     # Half the pair's signal current reaches the fold, and the output
     # mirror multiplies it
@@ -323,13 +321,9 @@ proc giarb::equaliser::gain {equaliser point} {
 # follower's gain.
 proc giarb::equaliser::compensation {equaliser point unit} {
     set figures [gain $equaliser $point]
-    return [Compensation $figures [dict get $equaliser crossover_hz] $unit]
-}
-
-proc giarb::equaliser::Compensation {figures crossover unit} {
     set pi [expr {acos(-1)}]
     set loop [expr {[dict get $figures transconductance] * [dict get $figures follower]}]
-    set total [expr {$loop / (2 * $pi * $crossover)}]
+    set total [expr {$loop / (2 * $pi * [dict get $equaliser crossover_hz])}]
     set units [expr {max(1, int(round($total / $unit)))}]
     set farads [expr {$units * $unit}]
     return [dict create units $units farads $farads crossover_hz [expr {$loop / (2 * $pi * $farads)}] \

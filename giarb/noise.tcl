@@ -224,7 +224,7 @@ proc giarb::noise::budget {sizing target limits args} {
     set length [dict get $mirror length]
     set vsd1 [expr {$vdd - $vbe1}]
     set vsd3 [expr {$vdd - [dict get $sizing core vref]}]
-    set equalising [expr {[dict exists $sizing equaliser] && $vbe1 > [dict get $sizing core vref]}]
+    set equalising [expr {$vbe1 > [dict get $sizing core vref]}]
     if {$equalising} {
         set vsd3 $vsd1
     }
