@@ -4,7 +4,7 @@ TCLSH ?= tclsh
 LEAVES = $(wildcard cells/*.mag)
 TABLES = build/tables/sky130A/runs.txt
 
-.PHONY: all tables pnp size netlist benches layout test unit signoff update-netlist clean
+.PHONY: all tables pnp size netlist benches layout check test unit signoff update-netlist update-predictions clean
 
 all: tables pnp size netlist benches layout
 
@@ -61,11 +61,22 @@ update-netlist: netlist benches
 	cp build/netlist/bgr_0v6.spice netlist/bgr_0v6.spice
 	cp build/benches/op.sp build/benches/tc.sp build/benches/line.sp build/benches/startup.sp benches/
 
-# Run the unit tests, then sign-off whole, and fail if either failed
+# Compare Giarb's predictions with ngspice .op and .noise and the loop probes
+check: all
+	$(TCLSH) giarb/giarb.tcl check bgr_0v6
+
+# Run the check again and copy its report over the committed one
+update-predictions: all
+	-$(TCLSH) giarb/giarb.tcl check bgr_0v6
+	cp build/bgr_0v6/predictions.md doc/predictions.md
+
+# Run the unit tests, the prediction check, then sign-off whole, and fail if any failed
 test: all
 	@status=0; start=$$(date +%s); \
 	$(TCLSH) tests/all.tcl || status=1; \
 	echo "step unit_tests $$(( $$(date +%s) - start )) s"; start=$$(date +%s); \
+	$(TCLSH) giarb/giarb.tcl check bgr_0v6 || status=1; \
+	echo "step check $$(( $$(date +%s) - start )) s"; start=$$(date +%s); \
 	signoff run -v signoff/bgr_0v6.toml || status=1; \
 	echo "step signoff $$(( $$(date +%s) - start )) s"; \
 	exit $$status

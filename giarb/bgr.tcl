@@ -627,7 +627,7 @@ proc giarb::bgr::report {sizing} {
     set noise [dict get $sizing noise]
     lassign [dict get $noise band] low high
     lappend lines "## Noise at [dict get $noise corner], [dict get $noise temp] C" "" \
-        [format "Each source passes through its own transfer to vref: through the closed loop (a pole at the crossover) when it sits inside the loop, then through the pole of R3 with %s at vref. The densities come from the tables and 4kTR, and each source is integrated from %g to %g Hz and summed in power. The share is of the noise limit, in power. The kit netlist gives the resistor bodies no noise, so the noise bench should read the second total and the noise_body bench the first." \
+        [format "Each source passes through its own transfer to vref: through the closed loop (a pole at the crossover) when it sits inside the loop, the series device divided by one plus the auxiliary loop's gain, then through the pole of R3 with %s at vref. The densities come from the tables and 4kTR, and each source is integrated from %g to %g Hz and summed in power. The share is of the noise limit, in power. The kit netlist gives the resistor bodies no noise, so the noise bench should read the second total and the noise_body bench the first." \
             [Si [dict get $noise op cout] F] $low $high] "" \
         [giarb::noise::table $noise [Limit $sizing noise]] "" \
         "M4, the tail and the bias diode move both sides of the amplifier alike, so their lines are left out. The start-up devices are off in operation." ""

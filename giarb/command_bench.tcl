@@ -176,86 +176,12 @@ proc giarb::bench::Figures {log source expected} {
 
 # Kit resistors
 
-# Measure every distinct kit resistor at the run's corner and temperature,
-# and evaluate the kit's body coefficients there
+# Measure every distinct kit resistor at the run's corner and temperature
 proc giarb::bench::Measure {command settings resistors} {
     variable measure_volts
-    set header [dict get $settings header]
-
-    # Refuse mismatch, which would give each instance its own value
-    set channel [open $header r]
-    set text [read $channel]
-    close $channel
-    if {[regexp -nocase -line {^\s*\.param\s+mc_mm_switch\s*=\s*(\S+)} $text -> switch] && $switch ne "0"} {
-        error "$header switches mismatch on, and $command gives every kit resistor of one cell and length one value"
-    }
-
-    # Evaluate the coefficients with the corner's own parameters
-    set lines [list "Kit resistor values for $command" ".include $header"]
-    set vectors {}
-    set families [dict create]
-    foreach resistor $resistors {
-        dict set families [dict get $resistor family] 1
-    }
-    foreach family [dict keys $families] {
-        set cell [dict get $giarb::netedit::resistor_families $family cell]
-        set model [dict get $giarb::netedit::resistor_families $family model]
-        dict for {key value} [giarb::netedit::card $header $cell $model] {
-            lappend lines "b${family}_$key ${family}_$key 0 v={$value}"
-            lappend vectors v(${family}_$key)
-        }
-    }
-
-    # Bias each distinct cell and length once
-    set keys {}
-    foreach resistor $resistors {
-        set key [dict get $resistor key]
-        if {$key in $keys} {
-            continue
-        }
-        set index [llength $keys]
-        lappend keys $key
-        set params {}
-        dict for {parameter value} [dict get $resistor params] {
-            lappend params $parameter=$value
-        }
-        lappend lines "vm$index m$index 0 dc $measure_volts" \
-            "xm$index m$index 0 0 [dict get $resistor cell] [join $params]"
-        lappend vectors i(vm$index)
-    }
-    lappend lines .control "set wr_singlescale" "set wr_vecnames" op \
-        "wrdata values.txt [join $vectors]" "echo $giarb::ngspice::marker" .endc .end
-
     set folder [file join [dict get $settings dir] kit_values]
-    Say $command "measuring [llength $keys] distinct kit resistors in $folder"
-    giarb::ngspice::prepare $folder [join $lines \n]\n
-    if {[catch {giarb::ngspice::run_all [list [dict create name kit_values folder $folder outputs {values.txt 1}]] 1} message]} {
-        error "the kit resistors could not be measured: $message"
-    }
-    set table [giarb::ngspice::read_columns [file join $folder values.txt]]
-    set row [lindex [dict get $table rows] 0]
-
-    # Read the values
-    set values [dict create]
-    set index 0
-    foreach key $keys {
-        set current [lindex $row [giarb::ngspice::column $table i(vm$index)]]
-        if {$current >= 0} {
-            error "kit resistor $key draws no current from its $measure_volts V bias"
-        }
-        set ohms [expr {-$measure_volts / $current}]
-        dict set values $key $ohms
-        Say $command [format "%s is %.6g Ohm" $key $ohms]
-        incr index
-    }
-    set coefficients [dict create]
-    foreach family [dict keys $families] {
-        foreach key {tc1 tc2 tnom} {
-            dict set coefficients $family $key [lindex $row [giarb::ngspice::column $table v(${family}_$key)]]
-        }
-        Say $command "body of $family: [dict get $coefficients $family]"
-    }
-    return [list $values $coefficients]
+    return [giarb::netedit::measure [dict get $settings header] $folder $resistors $measure_volts \
+        [list giarb::bench::Say $command]]
 }
 
 # Replace the kit resistors and run a bench on the result

@@ -13,6 +13,7 @@ proc usage {} {
     puts stderr "       tclsh giarb/giarb.tcl size TARGET"
     puts stderr "       tclsh giarb/giarb.tcl emit TARGET ?file?"
     puts stderr "       tclsh giarb/giarb.tcl benches TARGET ?folder?"
+    puts stderr "       tclsh giarb/giarb.tcl check TARGET"
     exit 2
 }
 
@@ -194,6 +195,81 @@ proc benches {name {folder ""}} {
     }
 }
 
+# Compare the sizing's predictions with ngspice, write the report and hold
+# its misses against the open list
+proc check {name} {
+    global root
+    package require giarb::bgr
+    package require giarb::check
+    set command "tclsh giarb/giarb.tcl check $name"
+    set netlist [file join build netlist $name.spice]
+    set sizing_path [file join build $name sizing.tcl]
+    set committed [file join doc predictions.md]
+    cd $root
+    file delete [file join build $name predictions.md]
+    if {[catch {
+        lassign [target_and_limits $name] target limits
+        giarb::tables::use [dict get $target kit]
+        set sizing [giarb::bgr::read_sizing $sizing_path]
+        puts "giarb: predicting $name at [dict get $target noise_corner], [dict get $target noise_temp] C"
+        set predicted [giarb::check::predict $sizing $target $limits]
+        set simulated [giarb::check::simulate $sizing $target $limits $predicted $netlist \
+            [file join build $name check] [cores] [list giarb::check::Say]]
+        set compared [dict map {section rows} [giarb::check::pairs $predicted $simulated] {giarb::check::compare $rows}]
+
+        # Name the run
+        set channel [open $netlist r]
+        set md5 [string tolower [md5::md5 -hex [read $channel]]]
+        close $channel
+        catch {exec ngspice --version} version
+        if {![regexp {ngspice-\S+} $version release]} {
+            error "ngspice gives no version in \"$version\""
+        }
+        set run [dict create command $command netlist $netlist md5 $md5 sizing $sizing_path ngspice $release \
+            corner [dict get $predicted corner name] temp [dict get $predicted temp] vdd [dict get $predicted vdd] \
+            cload [dict get $predicted cload]]
+        set report [giarb::check::report $compared $simulated $run]
+        set listed [giarb::check::pending_rows [file join signoff pending]]
+    } message]} {
+        puts stderr "giarb: check failed: $message"
+        exit 1
+    }
+    write_file [file join build $name predictions.md] $report
+
+    # Print every comparison and the misses
+    set all {}
+    foreach section [dict keys $compared] {
+        foreach row [dict get $compared $section] {
+            lappend all $row
+            puts [format "giarb: %-44s predicted %-11.4g simulated %-11.4g ratio %.3f%s" [dict get $row label] \
+                [dict get $row predicted] [dict get $row simulated] [dict get $row ratio] \
+                [expr {[dict get $row within] ? "" : "  miss giarb:predict:[dict get $row key]"}]]
+        }
+    }
+    set misses [giarb::check::misses $all]
+    puts "giarb: [llength $all] figures compared, [llength $misses] keys miss: [join $misses {, }]"
+
+    # Hold the misses to the open list and the report to its committed copy
+    set problems [giarb::check::settle $misses $listed]
+    if {![file isfile $committed]} {
+        lappend problems "$committed is not there (copy build/$name/predictions.md)"
+    } else {
+        set channel [open $committed r]
+        set old [read $channel]
+        close $channel
+        if {$old ne $report} {
+            lappend problems "$committed differs from build/$name/predictions.md (run make update-netlist and commit it)"
+        }
+    }
+    foreach problem $problems {
+        puts stderr "giarb: $problem"
+    }
+    if {[llength $problems]} {
+        exit 1
+    }
+    puts "giarb: check of $name passed, with every miss on the open list"
+}
+
 # Run one subcommand
 switch -- [lindex $argv 0] {
     emit {
@@ -218,6 +294,10 @@ switch -- [lindex $argv 0] {
     pnp {
         if {[llength $argv] != 2} usage
         pnp [lindex $argv 1]
+    }
+    check {
+        if {[llength $argv] != 2} usage
+        check [lindex $argv 1]
     }
     default usage
 }

@@ -4,7 +4,7 @@ package require Tcl 8.6
 package require giarb::ngspice
 
 namespace eval giarb::netedit {
-    namespace export read tokens instance text kit_resistors card replace probe
+    namespace export read tokens instance text kit_resistors measure card replace probe
 
     # Kit resistors that become plain resistors, by family. Only res_xhigh_po
     # is listed, because ngspice makes its body a behavioural source and drops
@@ -235,6 +235,93 @@ proc giarb::netedit::kit_resistors {records path} {
             number [dict get $record number]]
     }
     return $found
+}
+
+# Measure every distinct kit resistor with the models of a header, and
+# evaluate the kit's body coefficients there. Returns the values by key and
+# the coefficients by family. Progress goes to the say command, if given.
+proc giarb::netedit::measure {header folder resistors volts {say ""}} {
+    variable resistor_families
+
+    # Refuse mismatch, which would give each instance its own value
+    set channel [open $header r]
+    set text [::read $channel]
+    close $channel
+    if {[regexp -nocase -line {^\s*\.param\s+mc_mm_switch\s*=\s*(\S+)} $text -> switch] && $switch ne "0"} {
+        error "$header switches mismatch on, and a plain resistor of one cell and length takes one value"
+    }
+
+    # Evaluate the coefficients with the corner's own parameters
+    set lines [list "Kit resistor values" ".include $header"]
+    set vectors {}
+    set families [dict create]
+    foreach resistor $resistors {
+        dict set families [dict get $resistor family] 1
+    }
+    foreach family [dict keys $families] {
+        set cell [dict get $resistor_families $family cell]
+        set model [dict get $resistor_families $family model]
+        dict for {key value} [card $header $cell $model] {
+            lappend lines "b${family}_$key ${family}_$key 0 v={$value}"
+            lappend vectors v(${family}_$key)
+        }
+    }
+
+    # Bias each distinct cell and length once
+    set keys {}
+    foreach resistor $resistors {
+        set key [dict get $resistor key]
+        if {$key in $keys} {
+            continue
+        }
+        set index [llength $keys]
+        lappend keys $key
+        set params {}
+        dict for {parameter value} [dict get $resistor params] {
+            lappend params $parameter=$value
+        }
+        lappend lines "vm$index m$index 0 dc $volts" \
+            "xm$index m$index 0 0 [dict get $resistor cell] [join $params]"
+        lappend vectors i(vm$index)
+    }
+    lappend lines .control "set wr_singlescale" "set wr_vecnames" op \
+        "wrdata values.txt [join $vectors]" "echo $giarb::ngspice::marker" .endc .end
+
+    if {$say ne ""} {
+        {*}$say "measuring [llength $keys] distinct kit resistors in $folder"
+    }
+    giarb::ngspice::prepare $folder [join $lines \n]\n
+    if {[catch {giarb::ngspice::run_all [list [dict create name kit_values folder $folder outputs {values.txt 1}]] 1} message]} {
+        error "the kit resistors could not be measured: $message"
+    }
+    set table [giarb::ngspice::read_columns [file join $folder values.txt]]
+    set row [lindex [dict get $table rows] 0]
+
+    # Read the values
+    set values [dict create]
+    set index 0
+    foreach key $keys {
+        set current [lindex $row [giarb::ngspice::column $table i(vm$index)]]
+        if {$current >= 0} {
+            error "kit resistor $key draws no current from its $volts V bias"
+        }
+        set ohms [expr {-$volts / $current}]
+        dict set values $key $ohms
+        if {$say ne ""} {
+            {*}$say [format "%s is %.6g Ohm" $key $ohms]
+        }
+        incr index
+    }
+    set coefficients [dict create]
+    foreach family [dict keys $families] {
+        foreach key {tc1 tc2 tnom} {
+            dict set coefficients $family $key [lindex $row [giarb::ngspice::column $table v(${family}_$key)]]
+        }
+        if {$say ne ""} {
+            {*}$say "body of $family: [dict get $coefficients $family]"
+        }
+    }
+    return [list $values $coefficients]
 }
 
 # Read the coefficients of a model card inside a kit subcircuit, as written,

@@ -174,7 +174,8 @@ proc giarb::ngspice::prepare {folder deck} {
 }
 
 # Run a list of runs, each a dict of name, folder and outputs (file and row
-# count), at most jobs at a time. Returns nothing, or fails naming every run
+# count), and optionally a command, its environment and the line that its
+# log must hold, at most jobs at a time. Returns nothing, or fails naming every run
 # that failed.
 proc giarb::ngspice::run_all {runs jobs {progress ""}} {
     variable active
@@ -208,13 +209,26 @@ proc giarb::ngspice::run_all {runs jobs {progress ""}} {
     }
 }
 
+# Start one run. A run may give its own command and environment instead of
+# ngspice on deck.sp, for a bench script that runs ngspice itself.
 proc giarb::ngspice::Start {run} {
     variable active
     set folder [dict get $run folder]
+    set command [list ngspice -b deck.sp]
+    if {[dict exists $run command]} {
+        set command [dict get $run command]
+    }
+    if {[dict exists $run env]} {
+        set assignments {}
+        dict for {name value} [dict get $run env] {
+            lappend assignments $name=$value
+        }
+        set command [list env {*}$assignments {*}$command]
+    }
     set previous [pwd]
     cd $folder
     try {
-        set channel [open |[list ngspice -b deck.sp 2>@1] r]
+        set channel [open |[list {*}$command 2>@1] r]
     } finally {
         cd $previous
     }
@@ -273,7 +287,11 @@ proc giarb::ngspice::Check {run} {
             return "ngspice reported \"[string trim $line]\""
         }
     }
-    if {[string first $marker $log] < 0} {
+    set last $marker
+    if {[dict exists $run marker]} {
+        set last [dict get $run marker]
+    }
+    if {[string first $last $log] < 0} {
         return "the run ended before its last line"
     }
     foreach {file rows} [dict get $run outputs] {

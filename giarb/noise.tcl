@@ -206,6 +206,7 @@ proc giarb::noise::budget {sizing target limits args} {
     # Shape of each path: the loop's closed-loop response, then the output pole
     set loop {}
     set pole {}
+    set suppressed {}
     foreach freq $freqs {
         lappend loop [expr {1.0 / (1.0 + ($freq / $crossover) ** 2)}]
         lappend pole [expr {1.0 / (1.0 + (2 * $pi * $freq * $r3 * $cout) ** 2)}]
@@ -217,7 +218,8 @@ proc giarb::noise::budget {sizing target limits args} {
     set at_input [expr {$r3 / ($tap * $difference)}]
     set below [expr {(1 - $tap) / $tap}]
 
-    # Gather the sources as name, group, body flag, gain, loop flag and densities
+    # Gather the sources as name, group, body flag, gain, path (loop,
+    # equaliser or open) and densities
     set sources {}
     set mirror [dict get $sizing mirror]
     set width [expr {$finger_um * [dict get $mirror fingers]}]
@@ -230,17 +232,17 @@ proc giarb::noise::budget {sizing target limits args} {
     }
     set m1 [Drain [dict get $mirror device] $process $temp $length $width $branch $vsg1 $vsd1 $freqs]
     set m3 [Drain [dict get $mirror device] $process $temp $length $width $branch $vsg1 $vsd3 $freqs]
-    lappend sources [list M1 mirror 0 $into_va 1 [dict get $m1 densities]]
-    lappend sources [list M2 mirror 0 $into_vb 1 [dict get $m1 densities]]
-    lappend sources [list M3 mirror 0 $r3 0 [dict get $m3 densities]]
+    lappend sources [list M1 mirror 0 $into_va loop [dict get $m1 densities]]
+    lappend sources [list M2 mirror 0 $into_vb loop [dict get $m1 densities]]
+    lappend sources [list M3 mirror 0 $r3 open [dict get $m3 densities]]
 
     # Add the pnp units, Q2 through its share of the R1 branch
     set unit [dict get $sizing core unit]
     set units [dict get $sizing core emitter_ratio]
     set q1 [Emitter $unit $process $temp $ptat $freqs]
     set q2 [lmap value [Emitter $unit $process $temp [expr {$ptat / $units}] $freqs] {expr {$units * $value}}]
-    lappend sources [list Q1 pnp 0 $into_va 1 $q1]
-    lappend sources [list Q2 pnp 0 [expr {$into_vb * $re2 / ($re2 + $r1)}] 1 $q2]
+    lappend sources [list Q1 pnp 0 $into_va loop $q1]
+    lappend sources [list Q2 pnp 0 [expr {$into_vb * $re2 / ($re2 + $r1)}] loop $q2]
 
     # Add the resistor bodies. A tap segment's noise reaches the pair's
     # input directly as well as through its current into va or vb.
@@ -253,9 +255,9 @@ proc giarb::noise::budget {sizing target limits args} {
             "R2A bottom" $bottom [expr {$r3 * ($below + $za / $r2) / $difference}] \
             "R2B top" $top [expr {$r3 * (1 - $zb / $r2) / $difference}] \
             "R2B bottom" $bottom [expr {$r3 * ($below + $zb / $r2) / $difference}]] {
-        lappend sources [list $name resistor 1 $gain 1 [lmap one $white {expr {4 * $kt * $ohms}}]]
+        lappend sources [list $name resistor 1 $gain loop [lmap one $white {expr {4 * $kt * $ohms}}]]
     }
-    lappend sources [list R3 resistor 1 $r3 0 [lmap one $white {expr {4 * $kt / $r3}}]]
+    lappend sources [list R3 resistor 1 $r3 open [lmap one $white {expr {4 * $kt / $r3}}]]
 
     # Add the amplifier, referred to its input through the pair's gm
     set pair [dict get $sizing pair]
@@ -271,10 +273,10 @@ proc giarb::noise::budget {sizing target limits args} {
         [expr {$finger_um * [dict get $load fingers]}] $half [dict get $voltages vsg_load] \
         [dict get $voltages vsg_load] $freqs]
     foreach name {"pair, mirror side" "pair, output side"} {
-        lappend sources [list $name amplifier 0 [expr {$at_input / $gm_pair}] 1 [dict get $input densities]]
+        lappend sources [list $name amplifier 0 [expr {$at_input / $gm_pair}] loop [dict get $input densities]]
     }
     foreach name {"load, diode" "load, output side"} {
-        lappend sources [list $name amplifier 0 [expr {$at_input / $gm_pair}] 1 [dict get $mirror_load densities]]
+        lappend sources [list $name amplifier 0 [expr {$at_input / $gm_pair}] loop [dict get $mirror_load densities]]
     }
 
     # Add the equaliser. Its input error moves d3, and M3 turns that into
@@ -307,12 +309,24 @@ proc giarb::noise::budget {sizing target limits args} {
             set group [dict get $equaliser $key]
             set spectrum [Drain [dict get $group device] $process $temp [dict get $group length] \
                 [expr {$finger_um * [dict get $group fingers]}] $current $vgs $vds $freqs]
-            lappend sources [list $name equaliser 0 $gain 0 [dict get $spectrum densities]]
+            lappend sources [list $name equaliser 0 $gain open [dict get $spectrum densities]]
         }
         set series [dict get $equaliser series]
         set spectrum [Drain [dict get $series device] $process $temp [dict get $series length] \
             [expr {$finger_um * [dict get $series fingers]}] $branch [dict get $eq vsg_series] [expr {$vbe1 - [dict get $sizing core vref]}] $freqs]
-        lappend sources [list "series device" equaliser 0 [expr {$into_d3 / [dict get $spectrum gm]}] 0 [dict get $spectrum densities]]
+        lappend sources [list "series device" equaliser 0 [expr {$into_d3 / [dict get $spectrum gm]}] equaliser [dict get $spectrum densities]]
+
+        # Shape the series device's own noise by the auxiliary loop, which
+        # holds d3 at va and so divides it by one plus the loop gain, a
+        # single pole that crosses over where the compensation puts it
+        set loop_gain [dict get $figures loop_gain]
+        set corner_hz [expr {[dict get $equaliser compensation crossover_hz] / $loop_gain}]
+        foreach freq $freqs {
+            set x [expr {$freq / $corner_hz}]
+            set real [expr {1.0 + $loop_gain / (1.0 + $x * $x)}]
+            set imaginary [expr {$loop_gain * $x / (1.0 + $x * $x)}]
+            lappend suppressed [expr {1.0 / ($real * $real + $imaginary * $imaginary)}]
+        }
     }
 
     # Integrate each source through its path
@@ -320,8 +334,12 @@ proc giarb::noise::budget {sizing target limits args} {
     foreach source $sources {
         lassign $source name group body gain looped densities
         set powers {}
-        foreach density $densities shape $loop output $pole {
-            set path [expr {$gain * $gain * $output * ($looped ? $shape : 1.0)}]
+        foreach density $densities shape $loop output $pole local $suppressed {
+            switch -- $looped {
+                loop {set path [expr {$gain * $gain * $output * $shape}]}
+                equaliser {set path [expr {$gain * $gain * $output * $local}]}
+                default {set path [expr {$gain * $gain * $output}]}
+            }
             lappend powers [expr {$density * $path}]
         }
         if {[catch {integrate $freqs $powers} rms]} {
