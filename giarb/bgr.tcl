@@ -10,6 +10,7 @@ package require giarb::amp
 package require giarb::pnpunit
 package require giarb::noise
 package require giarb::equaliser
+package require giarb::pairs
 
 namespace eval giarb::bgr {
     namespace export size segments netlist report startup_check
@@ -194,6 +195,7 @@ proc giarb::bgr::size {target limits} {
     dict set sizing handover [HandOver $core $limits]
     dict set sizing series_vsd [SeriesDrain $core $limits]
     dict set sizing equaliser_figures [giarb::equaliser::gain [dict get $sizing equaliser] $typical]
+    dict set sizing pairs [giarb::pairs::candidates $sizing $limits]
     return $sizing
 }
 
@@ -584,7 +586,7 @@ proc giarb::bgr::report {sizing} {
 
     # Headroom
     lappend lines "## Headroom" "" \
-        "Each device must have 4 VT plus [format %.0f [expr {1e3 * [dict get $sizing headroom_margin]}]] mV of drain voltage at every corner, at its supply, and at the lowest, its own and the highest temperature. The inputs come from the taps of R2A and R2B, because an NMOS pair on va and vb leaves its output side in triode at 1.08 V and -40 C. A PMOS pair on va and vb would need VCM + VSG + tail, about 1.55 V, which exceeds the supply; on the taps its NMOS load puts the output near ground, far below vg, so it would need a second stage. The equaliser's devices are held to the same need. Above the hand-over its va side is off and its output at ground by design, so those two rows are left out there. The table lists every device under 30 mV of margin, and the least margin." "" \
+        "Each device must have 4 VT plus [format %.0f [expr {1e3 * [dict get $sizing headroom_margin]}]] mV of drain voltage at every corner, at its supply, and at the lowest, its own and the highest temperature. The next section sets the built input pairs beside the alternatives at the lowest supply. The equaliser's devices are held to the same need. Above the hand-over its va side is off and its output at ground by design, so those two rows are left out there. The table lists every device under 30 mV of margin, and the least margin." "" \
         "| corner | temp (C) | VDD (V) | device | VDS (V) | needs (V) | margin (mV) |" "|---|---|---|---|---|---|---|"
     foreach row [lsort -real -index 6 [dict get $sizing margins]] {
         lassign $row corner temp vdd device vds need margin
@@ -593,6 +595,9 @@ proc giarb::bgr::report {sizing} {
         }
     }
     lappend lines ""
+
+    # Input pairs
+    lappend lines [string trimright [giarb::pairs::report [dict get $sizing pairs]] \n] ""
 
     # Start-up
     lappend lines "## Start-up" "" \

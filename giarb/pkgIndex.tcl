@@ -15,3 +15,4 @@ package ifneeded giarb::netedit 0.1 [list source [file join $dir netlist_edit.tc
 package ifneeded giarb::bgr 0.1 [list source [file join $dir bgr.tcl]]
 package ifneeded giarb::noise 0.1 [list source [file join $dir noise.tcl]]
 package ifneeded giarb::equaliser 0.1 [list source [file join $dir equaliser.tcl]]
+package ifneeded giarb::pairs 0.1 [list source [file join $dir pairs.tcl]]

@@ -60,9 +60,10 @@ The target file holds the design choices of this reference: the PTAT current, th
 7. It sizes Cc for the target crossover at the typical corner, counting the gate capacitance of M1 to M4 and the loads on `vg`.
 8. It builds the noise budget at tt and 27 C and applies the levers in the order below, with the budget after each.
 9. It predicts PSRR at 100 Hz at every corner, and the noise and phase margin of two planted faults.
-10. It checks the start-up at ss_cold_low and ff_hot_high: the release point must lie above the dead-zone edge of the core and below the `start` row's floor, and the pull-downs on `vg` and on the series gate must conduct with `vref` at 0 V.
+10. It works out every candidate input pair of both amplifiers at each corner with the supply at 1.08 V, at -40, 27 and 125 C. The main amplifier's candidates are NMOS and PMOS pairs on `va` and `vb` and on the taps, and the auxiliary amplifier's are the built folded amplifier, a five-transistor NMOS OTA and a PMOS pair with an NMOS mirror. Each takes the built pair's current and geometry, in the other polarity where its pair is PMOS.
+11. It checks the start-up at ss_cold_low and ff_hot_high: the release point must lie above the dead-zone edge of the core and below the `start` row's floor, and the pull-downs on `vg` and on the series gate must conduct with `vref` at 0 V.
 
-The report lists the operating point, every W, L, R and C, the equaliser's gain and crossover, the hand-over temperature of each corner, both TC predictions at both supplies beside the least mirror ratio, the headroom table, the start-up check, the supply current at 1.32 V both ways with the equaliser's share, the noise budget with its levers, the PSRR prediction term by term and the predicted faults.
+The report lists the operating point, every W, L, R and C, the equaliser's gain and crossover, the hand-over temperature of each corner, both TC predictions at both supplies beside the least mirror ratio, the headroom table, the least margin of every input pair candidate at 1.08 V with the sentence that the figures support, the start-up check, the supply current at 1.32 V both ways with the equaliser's share, the noise budget with its levers, the PSRR prediction term by term and the predicted faults.
 
 ## Noise budget
 
