@@ -2,13 +2,15 @@
 
 package require Tcl 8.6
 package require giarb::physics
+package require giarb::ngspice
 package require giarb::tables
 package require giarb::core
 package require giarb::limits
 package require giarb::equaliser
 
 namespace eval giarb::amp {
-    namespace export points margins choose compensation mim_density mim_unit load_fingers phase_margin psrr
+    namespace import ::giarb::ngspice::mim_density ::giarb::ngspice::mim_unit
+    namespace export points margins choose compensation mim_density mim_unit load_fingers loop_at psrr
     variable finger_um 4.0
     variable pair_fingers {16 32 64}
     variable psrr_hz 100.0
@@ -167,33 +169,6 @@ proc giarb::amp::choose {target core limits} {
     return $best
 }
 
-# MIM capacitance per unit from the kit's nominal parameters
-proc giarb::amp::mim_density {kit} {
-    global env
-    if {![info exists env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set path [file join $env(PDK_ROOT) $kit libs.tech combined continuous parameters_cap_nom.spice]
-    if {![file isfile $path]} {
-        error "no capacitor parameters at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    foreach name {sw_cap_mim_ca sw_cap_mim_dw} {
-        if {![regexp [format {\.param\s+%s\s*=\s*\x7b?([0-9.]+(?:[eE][-+]?[0-9]+)?)} $name] $text -> value($name)]} {
-            error "$path gives no value for $name"
-        }
-    }
-    return [list $value(sw_cap_mim_ca) [expr {$value(sw_cap_mim_dw) * 1e6}]]
-}
-
-# Capacitance of one square MIM unit of a side in um, with the kit's edge trim
-proc giarb::amp::mim_unit {kit side} {
-    lassign [mim_density $kit] density trim
-    return [expr {$density * ($side + $trim) ** 2}]
-}
-
 # Size Cc for the target crossover at the typical point, with the gate
 # capacitance on vg counted
 proc giarb::amp::compensation {target core typical tap fingers kit} {
@@ -246,15 +221,163 @@ proc giarb::amp::compensation {target core typical tap fingers kit} {
         pair_gates [expr {$finger_um * $fingers * [dict get $pairop cgg_w]}]]
 }
 
-# Phase margin with Cc scaled: the dominant pole on vg and the mirror's pole
-# with its zero at twice the pole. The poles at va and vb are left out.
-proc giarb::amp::phase_margin {sizing scale} {
-    set loop [dict get $sizing loop]
+# Loop gain of the core at one corner and temperature, broken at vg. The
+# signal runs from vg through M1 and M2 into va and vb, down each tap string
+# to the pair, and back to vg through the pair and the mirror. vref lies
+# outside the loop, so cload is only checked. Cc can be scaled for a
+# planted fault.
+proc giarb::amp::loop_at {sizing target corner temp cload {cc_scale 1.0}} {
+    variable finger_um
+    if {![giarb::physics::decimal $cload] || $cload < 0} {
+        error "loop_at: the load on vref \"$cload\" is not a capacitance"
+    }
+    if {![giarb::physics::decimal $cc_scale] || $cc_scale <= 0} {
+        error "loop_at: the scale of Cc \"$cc_scale\" is not a number above zero"
+    }
+    set process [dict get $corner process]
+    set passive [dict get $corner passive]
+    set vdd [dict get $corner vdd]
     set pi [expr {acos(-1)}]
-    set crossover [expr {[dict get $loop gain_bandwidth] / (2 * $pi * ($scale * [dict get $loop cc] + [dict get $loop gates]))}]
-    set pole [expr {[dict get $loop gm_load] / (2 * $pi * [dict get $loop mirror_node])}]
-    set degrees [expr {180 / $pi}]
-    return [expr {90 - $degrees * atan($crossover / $pole) + $degrees * atan($crossover / (2 * $pole))}]
+
+    # Solve the core with the built resistors at the corner
+    set built [giarb::core::built_point $sizing $corner $temp]
+    set r1 [dict get $built r1]
+    set r2 [dict get $built r2]
+    set tap [dict get $sizing tap]
+    set top [expr {(1.0 - $tap) * $r2}]
+    set bottom [expr {$tap * $r2}]
+    set core [dict get $sizing core]
+    set point [dict get $built point]
+    lassign $point - vbe1 - - ptat vsg1 branch
+    set unit [dict get $core unit]
+    set units [dict get $core emitter_ratio]
+    set re1 [giarb::core::emitter_resistance $unit $process $temp $ptat]
+    set re2 [expr {[giarb::core::emitter_resistance $unit $process $temp [expr {$ptat / $units}]] / $units}]
+
+    # Read every device of the loop at its operating point
+    set amp_target [dict create mirror [dict get $sizing mirror] pair [dict get $sizing pair] \
+        load [dict get $sizing load] tail [dict get $sizing tail]]
+    set at [dict create corner $corner temp $temp core $point vref [dict get $core vref]]
+    set voltages [Voltages $amp_target $at $tap [dict get $sizing pair fingers]]
+    set mirror [dict get $sizing mirror]
+    set pair [dict get $sizing pair]
+    set load [dict get $sizing load]
+    set half [expr {[dict get $voltages itail] / 2.0}]
+    set m1 [giarb::tables::mos [dict get $mirror device] $process -temp $temp -l [dict get $mirror length] \
+        -vds [giarb::core::Clamp [expr {$vdd - $vbe1}] 0.1 0.9] -vgs $vsg1]
+    set m4 [giarb::tables::mos [dict get $mirror device] $process -temp $temp -l [dict get $mirror length] \
+        -vds [giarb::core::Clamp [expr {$vdd - [dict get $voltages diode]}] 0.1 0.9] -vgs $vsg1]
+    set pairop [giarb::tables::mos [dict get $pair device] $process -temp $temp -l [dict get $pair length] \
+        -vds [giarb::core::Clamp [expr {[dict get $voltages vg] - [dict get $voltages tail]}] 0.1 0.9] \
+        -vsb [giarb::core::Clamp [dict get $voltages tail] 0 0.4] -vgs [dict get $voltages vgs_pair]]
+    set loadop [giarb::tables::mos [dict get $load device] $process -temp $temp -l [dict get $load length] \
+        -vds [giarb::core::Clamp $vsg1 0.1 0.9] -vgs [dict get $voltages vsg_load]]
+    set gm_mirror [expr {[dict get $m1 gm_id] * $branch}]
+    set gm_bias [expr {[dict get $m4 gm_id] * $branch}]
+    set gm_pair [expr {[dict get $pairop gm_id] * $half}]
+    set gm_load [expr {[dict get $loadop gm_id] * $half}]
+    set g_vg [expr {[giarb::core::conductance $pairop $half] + [giarb::core::conductance $loadop $half]}]
+
+    # Add up the capacitance on vg: Cc, M1 to M4 and the equaliser's gates
+    set unit_f [mim_unit [dict get $target kit] [dict get $sizing cc side_um] $passive]
+    set cc [expr {$cc_scale * [dict get $sizing cc units] * $unit_f}]
+    set gates [expr {4 * $finger_um * [dict get $mirror fingers] * [dict get $m1 cgg_w] \
+        + [EqualiserGates [dict get $sizing equaliser] $at]}]
+
+    # Form each side's poles, then the loop's gain
+    set lead [expr {[dict get $sizing loop lead_units] * $unit_f}]
+    set pair_gates [expr {$finger_um * [dict get $pair fingers] * [dict get $pairop cgg_w]}]
+    set g_mirror [giarb::core::conductance $m1 $branch]
+    lassign [Side [expr {1.0 / $re1 + $g_mirror}] $top $bottom $lead $pair_gates] a_dc a_poles
+    lassign [Side [expr {1.0 / ($r1 + $re2) + $g_mirror}] $top $bottom $lead $pair_gates] b_dc b_poles
+    set loop_gm [expr {$gm_pair * $gm_mirror * ($b_dc - $a_dc)}]
+    if {$loop_gm <= 0} {
+        error "loop_at: the tap of R2B moves no more than the tap of R2A at [dict get $corner name], $temp C, so the loop is not negative"
+    }
+    set dc_gain [expr {$loop_gm / $g_vg}]
+    set gain_bandwidth [expr {$loop_gm / (2 * $pi * ($cc + $gates))}]
+
+    # Place the mirror's pole and its zero. The fast half of the pair's
+    # signal alone puts the zero at twice the pole. The tail follows vg
+    # through M4, and its current, ratio times M4's gm, reaches vg only
+    # through the mirror, which moves the zero out, and into the right
+    # half-plane once that share passes the loop's own transconductance.
+    set load_fingers [dict get $load fingers]
+    set mirror_node [expr {2 * $finger_um * $load_fingers * [dict get $loadop cgg_w]}]
+    set mirror_pole [expr {$gm_load / (2 * $pi * $mirror_node)}]
+    set share [expr {[dict get $sizing tail ratio] * $gm_bias / $loop_gm}]
+    set zeros {}
+    if {abs(1.0 - $share) > 1e-9} {
+        lappend zeros mir [expr {2 * $mirror_pole / (1.0 - $share)}]
+    }
+
+    # List the poles, the faster of each side at va or vb. The capacitor
+    # above each tap gives both sides the same zero, and the difference of
+    # the sides adds another at the tap node's own time constant, both near
+    # the taps' poles.
+    set poles {}
+    foreach found [list $a_poles $b_poles] node {va vb} tap_node {ta tb} {
+        lappend poles $node [lindex $found end]
+        if {[llength $found] == 2} {
+            lappend poles $tap_node [lindex $found 0]
+        }
+    }
+    lappend poles mir $mirror_pole
+    if {$lead > 0} {
+        lappend zeros lead [expr {1.0 / (2 * $pi * $top * $lead)}]
+    }
+    lappend zeros taps [expr {(1.0 / $top + 1.0 / $bottom) / (2 * $pi * ($lead + $pair_gates))}]
+
+    set margin [giarb::physics::phase_margin $gain_bandwidth [dict values $poles] [dict values $zeros] $dc_gain]
+    return [dict create pm_deg [dict get $margin pm_deg] crossover_hz [dict get $margin crossover_hz] \
+        gain_bandwidth_hz $gain_bandwidth dc_gain $dc_gain \
+        poles [list vg [expr {$gain_bandwidth / $dc_gain}] {*}$poles] zeros $zeros \
+        corner [dict get $corner name] temp $temp cload $cload \
+        gm_mirror $gm_mirror gm_pair $gm_pair gm_load $gm_load gm_bias $gm_bias share $share \
+        za [expr {1.0 / (1.0 / $r2 + 1.0 / $re1)}] zb [expr {1.0 / (1.0 / $r2 + 1.0 / ($r1 + $re2))}] \
+        cc $cc gates $gates lead $lead pair_gates $pair_gates mirror_node $mirror_node]
+}
+
+# DC transfer from a current into va or vb to its tap, and the side's poles
+# in Hz, slower first. The node's own conductance sits under the string, the
+# capacitor above the tap across its upper part and the pair's gates under the tap.
+proc giarb::amp::Side {conductance top bottom lead gates} {
+    set pi [expr {acos(-1)}]
+    set upper [expr {1.0 / $top}]
+    set lower [expr {1.0 / $bottom}]
+    set d0 [expr {$conductance * ($upper + $lower) + $upper * $lower}]
+    set d1 [expr {$conductance * ($lead + $gates) + $upper * $gates + $lead * $lower}]
+    set d2 [expr {$lead * $gates}]
+    if {$d2 == 0} {
+        return [list [expr {$upper / $d0}] [list [expr {$d0 / $d1 / (2 * $pi)}]]]
+    }
+    set root [expr {sqrt(max(0.0, $d1 ** 2 - 4 * $d2 * $d0))}]
+    return [list [expr {$upper / $d0}] [list [expr {2 * $d0 / ($d1 + $root) / (2 * $pi)}] \
+        [expr {($d1 + $root) / (2 * $d2) / (2 * $pi)}]]]
+}
+
+# Gate capacitance that the equaliser puts on vg: the reference, the fold
+# source and the pull-up, which copy M1, and the cascode
+proc giarb::amp::EqualiserGates {equaliser point} {
+    variable finger_um
+    set voltages [giarb::equaliser::voltages $equaliser $point]
+    set process [dict get $point corner process]
+    set vdd [dict get $point corner vdd]
+    set temp [dict get $point temp]
+    lassign [dict get $point core] - - - - - vsg1
+    set total 0.0
+    foreach {key vsd} [list reference [expr {$vdd - [dict get $voltages bias]}] \
+            source [expr {$vdd - [dict get $voltages fold]}] pullup [expr {$vdd - [dict get $voltages gate]}]] {
+        set group [dict get $equaliser $key]
+        set op [giarb::tables::mos [dict get $group device] $process -temp $temp -l [dict get $group length] \
+            -vds [giarb::core::Clamp $vsd 0.1 0.9] -vgs $vsg1]
+        set total [expr {$total + $finger_um * [dict get $group fingers] * [dict get $op cgg_w]}]
+    }
+    set cascode [dict get $equaliser cascode]
+    set op [giarb::tables::mos [dict get $cascode device] $process -temp $temp -l [dict get $cascode length] \
+        -vds [giarb::core::Clamp [expr {[dict get $voltages fold] - [dict get $voltages diode]}] 0.1 0.9] \
+        -vgs [dict get $voltages cascode]]
+    return [expr {$total + $finger_um * [dict get $cascode fingers] * [dict get $op cgg_w]}]
 }
 
 # Supply rejection at 100 Hz at every corner, as three terms summed in

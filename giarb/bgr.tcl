@@ -181,10 +181,16 @@ proc giarb::bgr::size {target limits} {
     }]
     dict set sizing noise $current
 
-    # Predict the faults that the noise and loop rows must reveal
+    # Predict both loops at the typical corner, and the faults that the
+    # noise and loop rows must reveal
+    set cload [dict get [giarb::limits::spec $limits pm] at cload]
+    set typical_temp [dict get $nominal temp]
+    dict set sizing loop_typical [giarb::amp::loop_at $sizing $target $nominal $typical_temp $cload]
+    dict set sizing equaliser_loop_typical [giarb::equaliser::loop_at $sizing $target $nominal $typical_temp]
     dict set sizing faults [dict create \
         pair_area_eighth [dict get [giarb::noise::budget $sizing $target $limits -pair_scale [expr {sqrt(8.0)}]] without_bodies total] \
-        ccomp_quarter [giarb::amp::phase_margin $sizing 0.25] phase_margin [giarb::amp::phase_margin $sizing 1.0]]
+        ccomp_quarter [dict get [giarb::amp::loop_at $sizing $target $nominal $typical_temp $cload 0.25] pm_deg] \
+        phase_margin [dict get $sizing loop_typical pm_deg]]
 
     # Predict PSRR and the supply current at every corner, and the hand-over
     dict set sizing psrr [giarb::amp::psrr $sizing $limits]
@@ -522,13 +528,27 @@ proc giarb::bgr::report {sizing} {
     lappend lines "" "A resistor group of k is k segments in parallel, and the groups of a string are in series." ""
 
     # Loop
+    set predicted [dict get $sizing loop_typical]
+    set auxiliary [dict get $sizing equaliser_loop_typical]
     lappend lines "## Loop at the typical corner" "" "| quantity | value |" "|---|---|"
     lappend lines "| gm of M2 | [Si [dict get $loop gm_mirror] S] |" "| gm of each pair side | [Si [dict get $loop gm_pair] S] |"
     lappend lines "| Za, Zb | [Si [dict get $loop za] Ohm], [Si [dict get $loop zb] Ohm] |"
-    lappend lines "| gate capacitance on vg | [Si [dict get $loop gates] F] |"
+    lappend lines "| gate capacitance on vg, as Cc was sized and in the loop model | [Si [dict get $loop gates] F], [Si [dict get $predicted gates] F] |"
     lappend lines "| Cc | [Si [dict get $loop cc] F] |"
     lappend lines "| pair's gate capacitance on each tap, capacitor above the tap for a flat divider | [Si [dict get $loop pair_gates] F], [Si [dict get $loop lead] F] |"
-    lappend lines "| crossover, predicted | [Si [dict get $loop crossover_hz] Hz] |" ""
+    lappend lines "| crossover that Cc was sized for | [Si [dict get $loop crossover_hz] Hz] |"
+    foreach {label figures} [list "" $predicted "auxiliary loop: " $auxiliary] {
+        set gain [dict get $figures dc_gain]
+        lappend lines [format "| %sDC loop gain | %.1f (%.1f dB) |" $label $gain [expr {20 * log10($gain)}]]
+        foreach kind {poles zeros} {
+            set listed [lmap {name hertz} [dict get $figures $kind] {string cat $name " " [Si $hertz Hz]}]
+            lappend lines "| ${label}$kind | [join $listed {, }] |"
+        }
+        lappend lines [format "| %scrossover, phase margin | %s, %.1f deg |" $label [Si [dict get $figures crossover_hz] Hz] [dict get $figures pm_deg]]
+    }
+    lappend lines "" \
+        "The loop model breaks the core's loop at vg. Each tap string, with its capacitor above the tap and the pair's gate capacitance below it, gives its side two poles, the faster at va or vb. Both sides share the zero of the capacitor above the tap, and their difference adds a zero at the corner of the tap node, so the taps' poles nearly cancel while the divider stays matched. The tail's current follows vg through M4 and reaches vg only through the mirror, which moves the mirror's zero from twice its pole toward higher frequencies. A zero at a negative frequency lies in the right half-plane. Cc was sized with the loads' gates counted on vg, while they sit on the mirror node, and the loop model counts M1 to M4 and the equaliser's gates on vg." \
+        "" "The auxiliary loop is broken at sg. Its dominant pole is set by the MIM units on sg and the part of the series gate's capacitance that d3 does not follow, and its other poles sit at the diode node ek, the fold node ef and d3, where the series gate's capacitance also adds a zero." ""
 
     # Equaliser
     set figures [dict get $sizing equaliser_figures]
@@ -660,7 +680,7 @@ proc giarb::bgr::report {sizing} {
         [expr {1e6 * [dict get $faults pair_area_eighth]}] [Limit $sizing noise]]
     lappend lines [format "| none | phase margin | %.1f deg | at least %s deg |" [dict get $faults phase_margin] [Limit $sizing pm]]
     lappend lines [format "| Cc cut to a quarter | phase margin | %.1f deg | at least %s deg |" [dict get $faults ccomp_quarter] [Limit $sizing pm]]
-    lappend lines "" "The phase margin counts the dominant pole on vg and the mirror's pole with its zero. It leaves out the poles at va, vb and the taps, so it reads high, and the stb bench gives the figure." ""
+    lappend lines "" "Both phase margins come from the loop model at the typical corner. It leaves out the transit delay of the long mirror and load devices and the capacitance of the resistor bodies." ""
     return [join $lines \n]\n
 }
 

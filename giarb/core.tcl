@@ -6,7 +6,7 @@ package require giarb::tables
 package require giarb::limits
 
 namespace eval giarb::core {
-    namespace export solve vgs_at tc_box quantize vref_curve conductance
+    namespace export solve vgs_at tc_box quantize vref_curve conductance emitter_resistance built_point
     variable temp_step 5
     variable vgs_cache
     array set vgs_cache {}
@@ -41,6 +41,14 @@ proc giarb::core::vgs_at {device corner density args} {
 # Output conductance of a device that carries a current, from its table figures
 proc giarb::core::conductance {op current} {
     return [expr {[dict get $op gm_id] * $current / [dict get $op gm_gds]}]
+}
+
+# Small-signal resistance of a pnp unit's emitter
+proc giarb::core::emitter_resistance {unit process temp current} {
+    set step 0.01
+    set high [giarb::tables::vbe $unit $process -temp $temp -ie [expr {$current * (1 + $step)}]]
+    set low [giarb::tables::vbe $unit $process -temp $temp -ie [expr {$current * (1 - $step)}]]
+    return [expr {($high - $low) / (2 * $step * $current)}]
 }
 
 # Clamp a bias onto the table's axis
@@ -111,6 +119,19 @@ proc giarb::core::Point {core corner temp way} {
         -temp $temp -l [dict get $mirror length] -vds $vsd1]
     set ratio [MirrorRatio $core $process $temp $vdd $vbe1 $vsg]
     return [list $temp $vbe1 $delta $ratio $current $vsg $branch]
+}
+
+# Core quantities of a sizing at one corner and temperature, with its
+# built resistors at the corner's own sheet resistance. Returns R1, R2 and
+# the point as Point gives it.
+proc giarb::core::built_point {sizing corner temp} {
+    set segment [dict get $sizing segment]
+    set ohms [giarb::tables::resistance [dict get $sizing resistor] [dict get $corner process] \
+        [dict get $corner passive] -temp $temp -l [dict get $segment length_um]]
+    set core [dict get $sizing core]
+    dict set core r1_ohm [expr {[dict get $segment units] * $ohms}]
+    dict set core r2_ohm [expr {[dict get $sizing r2_over_r1] * [dict get $core r1_ohm]}]
+    return [dict create r1 [dict get $core r1_ohm] r2 [dict get $core r2_ohm] point [Point $core $corner $temp flat]]
 }
 
 # Mirror ratio I3/I1. The drain equaliser holds M3 at the drain voltage of M1

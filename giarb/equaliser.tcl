@@ -2,12 +2,13 @@
 
 package require Tcl 8.6
 package require giarb::physics
+package require giarb::ngspice
 package require giarb::tables
 package require giarb::core
 package require giarb::limits
 
 namespace eval giarb::equaliser {
-    namespace export fingers voltages margins choose_series choose_pair gain compensation supply psrr_term
+    namespace export fingers voltages margins choose_series choose_pair gain compensation loop_at supply psrr_term
     variable finger_um 4.0
 }
 
@@ -265,8 +266,10 @@ proc giarb::equaliser::choose_pair {equaliser point gmid} {
 
 # Small-signal figures of the amplifier at one point: the pair's gm, the
 # output's transconductance from the input, the output resistance on the
-# series gate and the DC gain
+# series gate, the DC gain, and the series device's gm, gate capacitance
+# and the conductance at d3
 proc giarb::equaliser::gain {equaliser point} {
+    variable finger_um
     set voltages [voltages $equaliser $point]
     if {![dict get $voltages equalising]} {
         error "equaliser: the amplifier has handed over at [dict get $point corner name], [dict get $point temp] C, so it has no gain"
@@ -308,7 +311,9 @@ proc giarb::equaliser::gain {equaliser point} {
     set transconductance [expr {$ratio * $gm_pair / 2.0}]
     set resistance [expr {1.0 / ($g_output + $g_pullup)}]
     return [dict create gm_pair $gm_pair transconductance $transconductance resistance $resistance \
-        dc_gain [expr {$transconductance * $resistance}] follower $follower \
+        dc_gain [expr {$transconductance * $resistance}] follower $follower gm_series $gm_series \
+        g_d3 [expr {$gm_series + [giarb::core::conductance $seriesop $branch] + $g3}] \
+        series_gates [expr {$finger_um * [dict get $series fingers] * [dict get $seriesop cgg_w]}] \
         loop_gain [expr {$transconductance * $resistance * $follower}] g_output $g_output g_pullup $g_pullup \
         g_reference $g_reference output_ratio $ratio \
         tail_ratio [expr {[dict get $equaliser tail fingers] / double([dict get $equaliser reference_diode fingers])}] \
@@ -329,6 +334,70 @@ proc giarb::equaliser::compensation {equaliser point unit} {
     return [dict create units $units farads $farads crossover_hz [expr {$loop / (2 * $pi * $farads)}] \
         dc_gain [dict get $figures dc_gain] loop_gain [dict get $figures loop_gain] \
         transconductance [dict get $figures transconductance]]
+}
+
+# Loop gain of the equaliser at one corner and temperature, broken at the
+# series gate sg. The MIM units on sg set the dominant pole, with the series
+# gate's own capacitance, which d3 follows, counted for the part that d3
+# does not follow. The other poles sit at the diode node ek, at the fold
+# node ef and at d3, where the series gate's capacitance also feeds sg
+# forward into a zero. Fails above the hand-over, where the loop is open.
+proc giarb::equaliser::loop_at {sizing target corner temp} {
+    variable finger_um
+    set equaliser [dict get $sizing equaliser]
+    set process [dict get $corner process]
+    set vdd [dict get $corner vdd]
+    set pi [expr {acos(-1)}]
+    set built [giarb::core::built_point $sizing $corner $temp]
+    set point [dict create corner $corner temp $temp core [dict get $built point] vref [dict get $sizing core vref]]
+    set figures [gain $equaliser $point]
+    set voltages [dict get $figures voltages]
+    set folded [dict get $voltages folded]
+
+    # Add up the capacitance on sg
+    set compensation [dict get $equaliser compensation]
+    set unit [giarb::ngspice::mim_unit [dict get $target kit] [dict get $compensation side_um] [dict get $corner passive]]
+    set follower [dict get $figures follower]
+    set series_gates [dict get $figures series_gates]
+    set capacitance [expr {[dict get $compensation units] * $unit + (1.0 - $follower) * $series_gates}]
+    set gain_bandwidth [expr {[dict get $figures transconductance] * $follower / (2 * $pi * $capacitance)}]
+
+    # Place d3 with the pair's gate on it
+    set pair [dict get $equaliser pair]
+    set node [dict get $voltages tail_node]
+    set pairop [giarb::tables::mos [dict get $pair device] $process -temp $temp -l [dict get $pair length] \
+        -vds [giarb::core::Clamp [expr {$vdd - $node}] 0.1 0.9] -vsb [giarb::core::Clamp $node 0 0.4] \
+        -vgs [dict get $voltages vgs_pair]]
+    set d3_gates [expr {$finger_um * [dict get $pair fingers] * [dict get $pairop cgg_w]}]
+    set d3 [expr {[dict get $figures g_d3] / (2 * $pi * ($series_gates + $d3_gates))}]
+    set d3_zero [expr {[dict get $figures gm_series] / (2 * $pi * $series_gates)}]
+
+    # Place ef. The tables hold no source capacitance, so the cascode's
+    # whole gate capacitance stands for it, and its body effect is left out.
+    set cascode [dict get $equaliser cascode]
+    set op [giarb::tables::mos [dict get $cascode device] $process -temp $temp -l [dict get $cascode length] \
+        -vds [giarb::core::Clamp [expr {[dict get $voltages fold] - [dict get $voltages diode]}] 0.1 0.9] \
+        -vgs [dict get $voltages cascode]]
+    set ef [expr {([dict get $op gm_id] * $folded + [giarb::core::conductance $op $folded]) \
+        / (2 * $pi * $finger_um * [dict get $cascode fingers] * [dict get $op cgg_w])}]
+
+    # Place ek, the diode with the output's gates
+    set diode [dict get $equaliser diode]
+    set output [dict get $equaliser output]
+    set diode_op [giarb::tables::mos [dict get $diode device] $process -temp $temp -l [dict get $diode length] \
+        -vds [giarb::core::Clamp [dict get $voltages diode] 0.1 0.9] -vgs [dict get $voltages diode]]
+    set output_op [giarb::tables::mos [dict get $output device] $process -temp $temp -l [dict get $output length] \
+        -vds [giarb::core::Clamp [dict get $voltages gate] 0.1 0.9] -vgs [dict get $voltages diode]]
+    set ek_gates [expr {$finger_um * ([dict get $diode fingers] * [dict get $diode_op cgg_w] \
+        + [dict get $output fingers] * [dict get $output_op cgg_w])}]
+    set ek [expr {([dict get $diode_op gm_id] * $folded + [giarb::core::conductance $diode_op $folded]) / (2 * $pi * $ek_gates)}]
+
+    set dc_gain [dict get $figures loop_gain]
+    set margin [giarb::physics::phase_margin $gain_bandwidth [list $ek $ef $d3] [list $d3_zero] $dc_gain]
+    return [dict create pm_deg [dict get $margin pm_deg] crossover_hz [dict get $margin crossover_hz] \
+        gain_bandwidth_hz $gain_bandwidth dc_gain $dc_gain \
+        poles [list sg [expr {$gain_bandwidth / $dc_gain}] ek $ek ef $ef d3 $d3] zeros [list d3 $d3_zero] \
+        corner [dict get $corner name] temp $temp capacitance $capacitance follower $follower]
 }
 
 # Supply current of the equaliser at one point: the reference, the d3 side

@@ -4,7 +4,7 @@ package require Tcl 8.6
 package require giarb::physics
 
 namespace eval giarb::ngspice {
-    namespace export kits library models prepare run_all read_columns column
+    namespace export kits library models mim_density mim_unit prepare run_all read_columns column
 
     # Kits that Giarb can characterise, each with its model library
     variable libraries {
@@ -157,6 +157,46 @@ proc giarb::ngspice::model_card {files cell model} {
         return $result
     }
     return ""
+}
+
+# MIM capacitance per square um and the edge trim in um at a passive
+# corner, from the capacitor parameters that the kit's section includes
+proc giarb::ngspice::mim_density {kit {passive nom}} {
+    set section [models $kit tt $passive]
+    set number {[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?}
+    if {![regexp -line [format {^\.param\s+corner_factor\s*=\s*(%s)\s*$} $number] $section -> factor]} {
+        error "the $passive section of $kit sets no corner_factor"
+    }
+    if {![regexp -line {^\.include\s+(\S*parameters_cap_\w+\.spice)\s*$} $section -> path]} {
+        error "the $passive section of $kit includes no capacitor parameters"
+    }
+    if {![file isfile $path]} {
+        error "no capacitor parameters at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # Each value is written as a nominal plus corner_factor times its shift
+    foreach name {sw_cap_mim_ca sw_cap_mim_dw} {
+        set pattern [format {^\.param\s+%s\s*=\s*\{\s*(%s)\s*(?:\+\s*corner_factor\s*\*\s*(%s)\s*)?\}} $name $number $number]
+        if {![regexp -line $pattern $text -> nominal shift]} {
+            error "$path gives no value for $name"
+        }
+        foreach part [list $nominal $shift] {
+            if {$part ne "" && ![giarb::physics::decimal $part]} {
+                error "$path gives $name as \"$part\", not a number"
+            }
+        }
+        set value($name) [expr {$nominal + ($shift eq "" ? 0.0 : $shift * $factor)}]
+    }
+    return [list $value(sw_cap_mim_ca) [expr {$value(sw_cap_mim_dw) * 1e6}]]
+}
+
+# Capacitance of one square MIM unit of a side in um, with the kit's edge trim
+proc giarb::ngspice::mim_unit {kit side {passive nom}} {
+    lassign [mim_density $kit $passive] density trim
+    return [expr {$density * ($side + $trim) ** 2}]
 }
 
 # Make an empty run folder with its start-up file

@@ -106,14 +106,6 @@ proc giarb::noise::Emitter {unit process temp current freqs} {
     return $densities
 }
 
-# Small-signal resistance of a pnp unit's emitter
-proc giarb::noise::EmitterResistance {unit process temp current} {
-    set step 0.01
-    set high [giarb::tables::vbe $unit $process -temp $temp -ie [expr {$current * (1 + $step)}]]
-    set low [giarb::tables::vbe $unit $process -temp $temp -ie [expr {$current * (1 - $step)}]]
-    return [expr {($high - $low) / (2 * $step * $current)}]
-}
-
 # Operating point
 
 # Small-signal quantities of the sized block at one corner and temperature
@@ -138,8 +130,8 @@ proc giarb::noise::operating_point {sizing target corner temp cload} {
     lassign [giarb::core::Point $core $corner $temp flat] - vbe1 - ratio ptat vsg1 branch
     set unit [dict get $core unit]
     set units [dict get $core emitter_ratio]
-    set re1 [EmitterResistance $unit $process $temp $ptat]
-    set re2 [expr {[EmitterResistance $unit $process $temp [expr {$ptat / $units}]] / $units}]
+    set re1 [giarb::core::emitter_resistance $unit $process $temp $ptat]
+    set re2 [expr {[giarb::core::emitter_resistance $unit $process $temp [expr {$ptat / $units}]] / $units}]
     set za [expr {1.0 / (1.0 / $r2 + 1.0 / $re1)}]
     set zb [expr {1.0 / (1.0 / $r2 + 1.0 / ($r1 + $re2))}]
     if {$zb <= $za} {

@@ -69,21 +69,6 @@ test supply-1.2 {the chosen tail ratio keeps the share, and the next would pass 
         [expr {$next eq "" || [giarb::bgr::Supply $core $limits $next $equaliser] > [dict get $target idd_share]}]
 } -result {1 1}
 
-# Phase margin prediction
-
-test margin-1.1 {one pole and the mirror doublet, against the hand figure} -body {
-    set loop [dict create gain_bandwidth [expr {2 * acos(-1) * 1e5 * 10e-12}] cc 10e-12 gates 0.0 \
-        gm_load [expr {2 * acos(-1) * 1e6 * 1e-12}] mirror_node 1e-12]
-    set hand [expr {90 - atan(0.1) * 180 / acos(-1) + atan(0.05) * 180 / acos(-1)}]
-    format %.3f [expr {[giarb::amp::phase_margin [dict create loop $loop] 1.0] - $hand}]
-} -result 0.000
-
-test margin-1.2 {a quarter of Cc moves the crossover up and the margin down} -body {
-    set full [giarb::amp::phase_margin $sizing 1.0]
-    set quarter [giarb::amp::phase_margin $sizing 0.25]
-    expr {$quarter < $full}
-} -result 1
-
 # Supply rejection
 
 set psrr [giarb::amp::psrr $sizing $limits]

@@ -78,7 +78,8 @@ The leaf cells in `cells/` were written by hand as Magic `.mag` files from the k
 | `tests/command_bench.test` | the kit-resistor replacement against the kit device's own `.op`, the body noise of `noise_body` against 4kTR through one pole, the refusals, the probe insertion, the phase margin of known two-pole loops in `tests/cases/command_bench/` at `vg` and at `sg` (the equaliser's loop, just under and just over 60 deg, reversed, and without `sg`), and the refusal of a loop point under the `start` row's floor or still swinging |
 | `tests/noise.test` | the noise integration against the closed form of a white floor with a 1/f corner through one pole, the sum in power in both orders, the budget's R3 line against 2kT/(pi C), and a missing table or a transfer that cannot be formed |
 | `tests/equaliser.test` | the drain equaliser: its fingers from the target's shares and the refusal of a leg over half a branch, the mirror ratio of the TC prediction in both orders of VBE1 against VREF, the series device's drain voltage at tt, -40 C and 1.2 V by hand, the headroom rows with a margin just past the least one and a missing table, the PSRR terms against hand figures, and the series gate, the offset, the DC gain and the crossover against ngspice runs of the emitted netlist |
-| `tests/levers.test` | the capacitor at `vref` just under its settling bound, the supply-current share of the tail ratios, the phase-margin model against a hand figure, the PSRR prediction, and the segment length of the emitted resistors |
+| `tests/levers.test` | the capacitor at `vref` just under its settling bound, the supply-current share of the tail ratios, the PSRR prediction, and the segment length of the emitted resistors |
+| `tests/loop.test` | the phase margin of a three-pole loop and of zeros on either side against hand figures, the refusal of a pole at or below zero, a garbled or missing figure and a loop with no crossover, both loop models at tt and at the cold corners (their poles by node, the tail's share of the mirror's zero, a quarter of Cc), the auxiliary loop's refusal above the hand-over, and the MIM unit at the passive corners |
 
 ## Files
 

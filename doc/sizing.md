@@ -59,10 +59,10 @@ The target file holds the design choices of this reference: the PTAT current, th
 6. It draws R1, R2A, R2B and R3 from one res_xhigh_po segment, so that the layout can interdigitate them. A value between whole segments takes one or two groups of two to four segments in parallel.
 7. It sizes Cc for the target crossover at the typical corner, counting the gate capacitance of M1 to M4 and the loads on `vg`.
 8. It builds the noise budget at tt and 27 C and applies the levers in the order below, with the budget after each.
-9. It predicts PSRR at 100 Hz at every corner, and the noise and phase margin of two planted faults.
+9. It predicts both loops at the typical corner with the loop model below, PSRR at 100 Hz at every corner, and the noise and phase margin of two planted faults.
 10. It checks the start-up at ss_cold_low and ff_hot_high: the release point must lie above the dead-zone edge of the core and below the `start` row's floor, and the pull-downs on `vg` and on the series gate must conduct with `vref` at 0 V.
 
-The report lists the operating point, every W, L, R and C, the equaliser's gain and crossover, the hand-over temperature of each corner, both TC predictions at both supplies beside the least mirror ratio, the headroom table, the start-up check, the supply current at 1.32 V both ways with the equaliser's share, the noise budget with its levers, the PSRR prediction term by term and the predicted faults.
+The report lists the operating point, every W, L, R and C, the poles, zeros and phase margin of both loops, the equaliser's gain and crossover, the hand-over temperature of each corner, both TC predictions at both supplies beside the least mirror ratio, the headroom table, the start-up check, the supply current at 1.32 V both ways with the equaliser's share, the noise budget with its levers, the PSRR prediction term by term and the predicted faults.
 
 ## Noise budget
 
@@ -86,6 +86,39 @@ The levers are applied in this order:
 3. The amplifier's current, in whole tails of M4's current, with the pair and loads widened by the same factor so that their VGS and the headroom stay where the tap was chosen. Giarb adds tails while the amplifier takes more than its share of the noise limit (12 % in power), and stops at the headroom or at the target's share of the supply-current limit.
 
 Giarb does not raise the core current, because the weak-inversion sources of the core integrate to about q VREF / (2 C) whatever the current. It does not degenerate M1 to M3, because M1 and M2 keep only about 0.25 V of drain voltage at 1.08 V and -40 C.
+
+## Loop model
+
+Giarb predicts both loops from its tables at any corner and temperature, broken where the benches break them. `giarb::amp::loop_at sizing target corner temp cload` breaks the core's loop at `vg`, as `stb` does, and `giarb::equaliser::loop_at sizing target corner temp` breaks the equaliser's loop at `sg`, as `stb_aux` does. The corner is a dict from `giarb::limits::corner`. Each returns `pm_deg`, `crossover_hz`, `gain_bandwidth_hz`, `dc_gain` and its `poles` and `zeros` as pairs of node name and frequency in Hz. `giarb::physics::phase_margin gain_bandwidth poles zeros ?dc_gain?` turns those into the margin and the crossover. A zero at a negative frequency lies in the right half-plane. The resistors are taken at the corner's own sheet resistance and the MIM units at its capacitor corner, so the core's currents follow the passive corner too. `vref` lies outside the core's loop, so `cload` is only checked.
+
+In the core's loop, `vg` moves the currents of M1 and M2, which develop voltages on Za and Zb, and the pair compares the two taps. Each tap string is a two-node network: the capacitor above the tap across the upper part of R2A or R2B, and the pair's gate capacitance under the tap. Each side therefore has two real poles, the faster at `va` or `vb`, where the capacitor above the tap in series with the pair's gates loads the node with about k Cgg.
+
+| pole or zero | what sets it | tt, 27 C |
+|---|---|---|
+| dominant pole, `vg` | Cc, the gates of M1 to M4 and the equaliser's copies on `vg`, against the output conductance of the pair and the loads | 1.94 kHz |
+| pole, `va` | Za and the taps' capacitance through the capacitor above the tap | 3.58 MHz |
+| pole, `vb` | Zb and the same capacitance | 1.30 MHz |
+| poles, `ta` and `tb` | the tap node with the capacitor above it and the pair's gates | 179 kHz |
+| zero, `lead` | the capacitor above the tap with the resistance above it, common to both sides | 178 kHz |
+| zero, `taps` | the difference of the two sides, at the tap node's own time constant | 179 kHz |
+| pole, `mir` | the loads' gm against their gate capacitance | 831 kHz |
+| zero, `mir` | the mirror's zero, moved by the tail | 10.5 MHz |
+
+The tap poles and zeros cancel while the capacitor above the tap matches the pair's gates, as it does at tt. At the low capacitor corner the units are 13 % smaller, the `lead` zero moves above the tap poles, and the taps cost a few degrees.
+
+The tail follows `vg`, because M4 is a copy of M1 and the tail carries twice M4's current. That current splits evenly between the two sides of the pair and cancels at `vg` at low frequency, but its half on the mirror side reaches `vg` only through the mirror. Its share of the loop's signal is twice gm of M4 over the loop's transconductance, 0.84 at tt. The mirror's zero, at twice its pole for the pair's signal alone, moves to twice the pole over one less the share. The share passes one above about 95 C, and the zero then lies in the right half-plane. Without the tail's share the model gives 4.4 deg more at tt and 4.3 deg more at ss_cold_high, -40 C.
+
+In the equaliser's loop, the MIM units on `sg` set the dominant pole. The series device's gate capacitance goes to `d3` through its source and its body, so only the part that `d3` does not follow loads `sg`.
+
+| pole or zero | what sets it | tt, 27 C |
+|---|---|---|
+| dominant pole, `sg` | the MIM units on `sg` and the part of the series gate that `d3` does not follow, against the output and pull-up conductance | 5.59 kHz |
+| pole, `ek` | the diode's gm against its own and the output device's gates | 1.21 MHz |
+| pole, `ef` | the cascode's gm against its gate capacitance, which stands for the fold node's because the tables hold no source capacitance | 24.9 MHz |
+| pole, `d3` | the series device's gm with its own and M3's conductance, against its gate and the pair's gate on `d3` | 51.4 MHz |
+| zero, `d3` | the series gate's capacitance, which feeds `sg` forward to `d3` | 76.4 MHz |
+
+`giarb::equaliser::loop_at` fails above the hand-over, where the amplifier holds `sg` at ground and its loop is open.
 
 ## Testbenches
 
@@ -173,14 +206,27 @@ At the three hot corners the equaliser has handed over, and the figure is the mi
 
 ### Phase margins and the planted faults
 
-Cc is 142 MIM units (29.3 pF) for a 150 kHz crossover at tt with the pair at twice the first current. The capacitors above the taps (14 units a side) cancel the pole of the pair's gate capacitance on the taps. The stb bench reads 71.1 deg at tt and 64.7 deg at ss_cold_high. Giarb's model, with the pole on `vg` and the mirror's doublet only, gives 84.9 deg and reads high, which stands as `giarb:predict:pm`.
+Cc is 142 MIM units (29.3 pF) for a 150 kHz crossover at tt with the pair at twice the first current. The capacitors above the taps (14 units a side) cancel the pole of the pair's gate capacitance on the taps. The stb bench reads 71.1 deg at tt and 64.7 deg at ss_cold_high. The loop model gives these within 2 % (scratch runs of `stb` and `stb_aux` through `giarb/command_bench.tcl` on the committed netlist, with 10 pF at `vref`):
 
-The equaliser's loop is probed at `sg` by `stb_aux` at every corner at -40 and 27 C, because above the hand-over the amplifier holds `sg` at ground and its loop is open by design. Its worst margin is 72.0 deg (ff_hot_high, -40 C). The row is the project's own in `signoff/bgr_0v6.toml`. It is measured as a stretch row and held to 60 deg by a goal on its worst figure on the schematic, because the open list may not name a row of the project's own while the block has no layout. The design review found the same margin with 20 pF at `vref` as with 10 pF, on the netlist with five MIM units on `sg` (75.5 deg).
+| loop | point | margin, model (deg) | margin, bench (deg) | ratio | crossover, model | crossover, bench | ratio |
+|---|---|---|---|---|---|---|---|
+| core, `vg` | tt, 27 C, 1.2 V | 72.0 | 71.1 | 1.013 | 154.3 kHz | 143.1 kHz | 1.08 |
+| core, `vg` | ss_cold_high, -40 C, 1.32 V | 64.2 | 64.7 | 0.992 | 287.0 kHz | 260.2 kHz | 1.10 |
+| core, `vg` | ss_cold_low, -40 C, 1.08 V | 69.3 | 69.7 | 0.994 | 187.0 kHz | 170.2 kHz | 1.10 |
+| core, `vg` | ff_hot_high run at -40 C, 1.32 V | 64.4 | 63.8 | 1.009 | 269.7 kHz | 251.2 kHz | 1.07 |
+| core, `vg` | tt, 125 C, 1.2 V | 76.2 | 75.0 | 1.016 | 99.3 kHz | 91.9 kHz | 1.08 |
+| equaliser, `sg` | tt, 27 C, 1.2 V | 78.4 | 77.8 | 1.007 | 261.1 kHz | 258.3 kHz | 1.01 |
+| equaliser, `sg` | ff_hot_high run at -40 C, 1.32 V | 72.9 | 72.0 | 1.012 | 463.6 kHz | 461.6 kHz | 1.00 |
+| equaliser, `sg` | ss_cold_high, -40 C, 1.32 V | 75.0 | 74.1 | 1.013 | 435.5 kHz | 430.1 kHz | 1.01 |
+
+The core's crossover reads 7 to 10 % high. Giarb takes the tail at twice the branch, while the tail device's lower drain voltage gives it about 3 % less, so the pair's gm reads 3 to 5 % high. The rest comes from the pair's gate capacitance, which the model puts to ground while most of it goes to the tail node, and from Za and Zb, which read about 2 % high.
+
+The equaliser's loop is probed at `sg` by `stb_aux` at every corner at -40 and 27 C, because above the hand-over the amplifier holds `sg` at ground and its loop is open by design. Its worst margin is 72.0 deg (ff_hot_high, -40 C), and the model finds its least margin at the same point. The row is the project's own in `signoff/bgr_0v6.toml`. It is measured as a stretch row and held to 60 deg by a goal on its worst figure on the schematic, because the open list may not name a row of the project's own while the block has no layout. The design review found the same margin with 20 pF at `vref` as with 10 pF, on the netlist with five MIM units on `sg` (75.5 deg).
 
 | fault | Giarb's prediction | row |
 |---|---|---|
 | input pair W and L each divided by the square root of 8 | 98.6 uV (kit netlist), against 95.9 uV as sized | `noise`, at most 150 uV: not revealed |
-| Cc cut to a quarter | 78.8 deg at tt | `pm`, at least 60 deg |
+| Cc cut to a quarter | 47.6 deg at tt | `pm`, at least 60 deg: revealed |
 
 The faulted pair is not revealed by the `noise` row, because the amplifier takes a small share of the noise limit. Its fault entry needs the per-source check of the plan, and it stays open as `giarb:build:fault_pair`. The faulted Cc was not simulated again with this design.
 
@@ -190,4 +236,4 @@ With the mirror ratio at one below the hand-over, Giarb chose R2/R1 of 9.04 (9.5
 
 ## Limits of the prediction
 
-The TC prediction leaves out the amplifier's offset and finite gain, and the series device's own drain voltage above the hand-over. The supply-current estimate uses the nominal resistor value at every corner and leaves out the start-up inverter, so it reads 12 to 16 % under the `op` and `op_kit` benches (7.82 against 9.19 uA at ff_hot_high with the kit's coefficient). The PSRR prediction sums its three terms in magnitude and reads 2 to 4 dB low at the cold corners. The phase-margin model leaves out the poles at `va`, `vb` and the mirror node beyond the doublet. The equaliser's DC loop gain and crossover carry the gain from `sg` to `d3` (0.84 at tt) and lie within 5 % of a probe run at tt (47.8 against 47.3, and 269 against 258 kHz, `tests/equaliser.test`). The MOS tables hold -40, 27 and 125 C only, so the sizer interpolates in between.
+The TC prediction leaves out the amplifier's offset and finite gain, and the series device's own drain voltage above the hand-over. The supply-current estimate uses the nominal resistor value at every corner and leaves out the start-up inverter, so it reads 12 to 16 % under the `op` and `op_kit` benches (7.82 against 9.19 uA at ff_hot_high with the kit's coefficient). The PSRR prediction sums its three terms in magnitude and reads 2 to 4 dB low at the cold corners. The loop model leaves out the transit delay of the long mirror and load devices, whose drain charge puts a right-half-plane zero near gm over Cdg (about 9 MHz at tt), because the tables hold no Cdg. It also leaves out the capacitance of the resistor bodies to the substrate (about 0.9 fF a segment), the pair's gate capacitance to the tail node, and the drain and pnp capacitance on `va` and `vb`. The netlist gives the drains no area, so ngspice puts no junction there, and Q1's diffusion and junction capacitance (about 10 fF) is under 2 % of what the taps put on `va`. A small-signal check built from the operating point that ngspice prints for each device found the transit delay worth 1.4 deg at tt and 1.7 deg at ss_cold_high, -40 C, and the resistor bodies 0.4 deg, against the 0.9 and -0.5 deg by which the model differs from `stb`. In the equaliser's loop the model leaves out the cascode's body effect and the pole of the pair's tail node, which its own zero nearly cancels. Cc is sized with the loads' gates counted on `vg`, while they sit on the mirror node, so the sizing counts about 2.4 pF too much there. The loop model counts them on the mirror node. The equaliser's DC loop gain and crossover carry the gain from `sg` to `d3` (0.84 at tt) and lie within 5 % of a probe run at tt (47.8 against 47.3, and 269 against 258 kHz, `tests/equaliser.test`). The MOS tables hold -40, 27 and 125 C only, so the sizer interpolates in between.
