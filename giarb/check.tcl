@@ -177,9 +177,7 @@ proc giarb::check::predict {sizing target limits} {
     set tail_volts [dict get $voltages tail]
     set node [dict get $eq tail_node]
     set diode [dict get $voltages diode]
-    set bias_diode [dict merge $tail [dict create fingers [dict get $tail fingers]]]
     set tail_group [dict merge $tail [dict create fingers [expr {[dict get $tail fingers] * [dict get $sizing tail ratio]}]]]
-    set output_current [expr {[dict get $eq pullup]}]
     set biases [list \
         m1 $mirror $branch $vsg1 $vsd1 0 \
         m2 $mirror $branch $vsg1 $vsd1 0 \
@@ -190,7 +188,7 @@ proc giarb::check::predict {sizing target limits} {
         load_diode [dict get $sizing load] $half [dict get $voltages vsg_load] [dict get $voltages vsg_load] 0 \
         load_output [dict get $sizing load] $half [dict get $voltages vsg_load] $vsg1 0 \
         tail $tail_group [dict get $voltages itail] $diode $tail_volts 0 \
-        bias_diode $bias_diode $branch $diode $diode 0 \
+        bias_diode $tail $branch $diode $diode 0 \
         series [dict get $equaliser series] $branch [dict get $eq vsg_series] [dict get $eq series_vsd] 0 \
         equaliser_reference [dict get $equaliser reference] [dict get $eq reference] $vsg1 [expr {$vdd - [dict get $eq bias]}] 0 \
         equaliser_reference_diode [dict get $equaliser reference_diode] [dict get $eq reference] [dict get $eq bias] [dict get $eq bias] 0 \
@@ -200,7 +198,7 @@ proc giarb::check::predict {sizing target limits} {
         equaliser_source [dict get $equaliser source] [dict get $eq supplied] $vsg1 [expr {$vdd - [dict get $eq fold]}] 0 \
         equaliser_cascode [dict get $equaliser cascode] [dict get $eq folded] [dict get $eq cascode] [expr {[dict get $eq fold] - [dict get $eq diode]}] 0 \
         equaliser_diode [dict get $equaliser diode] [dict get $eq folded] [dict get $eq diode] [dict get $eq diode] 0 \
-        equaliser_output [dict get $equaliser output] $output_current [dict get $eq diode] [dict get $eq gate] 0 \
+        equaliser_output [dict get $equaliser output] [dict get $eq pullup] [dict get $eq diode] [dict get $eq gate] 0 \
         equaliser_pullup [dict get $equaliser pullup] [dict get $eq pullup] $vsg1 [expr {$vdd - [dict get $eq gate]}] 0]
 
     # Predict gm of every group
@@ -284,7 +282,7 @@ proc giarb::check::noise_deck {netlist vdd cload band title} {
 
 # Read the lines name = value of a text, every one a number. A line that
 # starts like a figure but does not read as one fails.
-proc giarb::check::Figures {text source {start {^\s*[@a-z]}}} {
+proc giarb::check::Figures {text source} {
     set figures [dict create]
     set number 0
     foreach line [split $text \n] {
@@ -334,7 +332,6 @@ proc giarb::check::read_op {path groups} {
     set log [Slurp $path]
     Finished $log $path
     set figures [Figures $log $path]
-    set need {}
     foreach name [concat idd [lmap {label key net} $nodes {string cat v_ $key}]] {
         if {![dict exists $figures $name]} {
             error "$path gives no $name"
@@ -409,7 +406,7 @@ proc giarb::check::read_noise {path log groups kinds} {
 
 # Read the figures that a loop bench printed
 proc giarb::check::read_bench {path} {
-    set figures [Figures [Slurp $path] $path {^\s*(pm_deg|fc_hz)}]
+    set figures [Figures [Slurp $path] $path]
     foreach name {pm_deg fc_hz} {
         if {![dict exists $figures $name]} {
             error "$path gives no $name"
@@ -564,13 +561,13 @@ proc giarb::check::plain_netlist {netlist header folder path say} {
 # Run the operating point, both noise runs and the loop probes, each in its
 # own folder, and read them
 proc giarb::check::simulate {sizing target limits predicted netlist folder jobs say} {
-    global env
     set kit [dict get $sizing kit]
     set corner [dict get $predicted corner]
     set temp [dict get $predicted temp]
     set vdd [dict get $predicted vdd]
     set cload [dict get $predicted cload]
     set netlist [file normalize $netlist]
+    set folder [file normalize $folder]
     set groups [groups [instances $netlist]]
     file delete -force $folder
     file mkdir $folder
@@ -710,15 +707,20 @@ proc giarb::check::pairs {predicted simulated} {
     }
     dict set result noise $rows
 
-    # Pair the loops, the main loop under one key and the auxiliary under another
-    set rows {}
+    # Pair the margins and crossovers of the loops, the main loop's under
+    # one key each and the auxiliary loop's under another
+    set margins {}
+    set crossovers {}
     foreach loop [dict get $simulated loops] {
-        set name [expr {[dict get $loop bench] eq "stb" ? "main loop" : "auxiliary loop"}]
-        set key [expr {[dict get $loop bench] eq "stb" ? "pm" : "pm_aux"}]
-        lappend rows [list "$name at [dict get $loop corner], [dict get $loop temp] C" $key \
+        set main [expr {[dict get $loop bench] eq "stb"}]
+        set label "[expr {$main ? "main loop" : "auxiliary loop"}] at [dict get $loop corner], [dict get $loop temp] C"
+        lappend margins [list $label [expr {$main ? "pm" : "pm_aux"}] \
             [dict get $loop model pm_deg] [dict get $loop probe pm_deg] deg]
+        lappend crossovers [list $label [expr {$main ? "crossover" : "crossover_aux"}] \
+            [dict get $loop model crossover_hz] [dict get $loop probe fc_hz] Hz]
     }
-    dict set result loops $rows
+    dict set result loops $margins
+    dict set result crossovers $crossovers
     return $result
 }
 
@@ -726,7 +728,7 @@ proc giarb::check::pairs {predicted simulated} {
 
 # Unit in which a figure is shown, and the figure in it
 proc giarb::check::Shown {unit} {
-    return [dict get {S uS A nA V V Vrms uV deg deg} $unit]
+    return [dict get {S uS A nA V V Vrms uV deg deg Hz kHz} $unit]
 }
 
 proc giarb::check::Scaled {value unit} {
@@ -736,6 +738,7 @@ proc giarb::check::Scaled {value unit} {
         V {return [format %.4f $value]}
         Vrms {return [format %.2f [expr {$value * 1e6}]]}
         deg {return [format %.1f $value]}
+        Hz {return [format %.1f [expr {$value * 1e-3}]]}
     }
     error "no scale for $unit"
 }
@@ -761,17 +764,6 @@ proc giarb::check::report {compared simulated run} {
         [format "The check runs one operating point and two noise runs of the emitted netlist at %s, %s C and %s V with %s pF on vref, each in its own folder with one thread, and compares them with Giarb's predictions from its tables. A figure passes within %s %% of the simulation. The noise of the transistors and pnps comes from the kit netlist, and that of the resistors from the same netlist with each kit resistor as a plain resistor of its own value, because the kit's resistor body has no noise in ngspice. The loops are probed by the stb and stb_aux benches at the typical point and where Giarb's model gives the least margin." \
             [dict get $run corner] [dict get $run temp] [dict get $run vdd] [format %.4g [expr {[dict get $run cload] * 1e12}]] $percent] ""]
 
-    # Tabulate each section
-    foreach {section heading title} {
-        gm group "Transconductance, summed over each group's fingers"
-        currents current "Currents"
-        nodes node "Node voltages"
-        noise source "Output noise, 10 Hz to 100 kHz"
-        loops loop "Phase margin"
-    } {
-        lappend lines "## $title" "" {*}[Table [dict get $compared $section] $heading] ""
-    }
-
     # List the transistors that the budget leaves out
     set budgeted [lmap row [dict get $compared noise] {dict get $row label}]
     set outside {}
@@ -781,16 +773,30 @@ proc giarb::check::report {compared simulated run} {
             lappend outside $label
         }
     }
-    lappend lines "The budget leaves out [join $outside {, }]. Their noise in the kit netlist is:" "" \
-        "| group | simulated (uV) |" "|---|---|"
-    foreach label $outside {
-        lappend lines [format "| %s | %s |" $label [Scaled [dict get $simulated kit_noise groups $label] Vrms]]
+
+    # Tabulate each section, the noise with the lines outside the budget
+    foreach {section heading title} {
+        gm group "Transconductance, summed over each group's fingers"
+        currents current "Currents"
+        nodes node "Node voltages"
+        noise source "Output noise, 10 Hz to 100 kHz"
+        loops loop "Phase margin"
+        crossovers loop "Crossover"
+    } {
+        lappend lines "## $title" "" {*}[Table [dict get $compared $section] $heading] ""
+        if {$section eq "noise"} {
+            lappend lines "The budget leaves out [join $outside {, }]. Their noise in the kit netlist is:" "" \
+                "| group | simulated (uV) |" "|---|---|"
+            foreach label $outside {
+                lappend lines [format "| %s | %s |" $label [Scaled [dict get $simulated kit_noise groups $label] Vrms]]
+            }
+            lappend lines ""
+        }
     }
-    lappend lines ""
 
     # Name the misses
     set all {}
-    foreach section {gm currents nodes noise loops} {
+    foreach section {gm currents nodes noise loops crossovers} {
         lappend all {*}[dict get $compared $section]
     }
     set missed {}

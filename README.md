@@ -2,7 +2,7 @@
 
 Giarb (gm/ID-Assisted Reference Builder) sizes a sub-1 V current-mode (Banba) bandgap reference on SKY130 for one chip's own specification, and proves the result on the block that it produces. It is written in Tcl and runs from tclsh, with its layout part in Magic 8.3 in batch. The first target is `bgr_0v6`, a 0.60 V reference for a supply of 1.08 to 1.32 V over -40 to 125 C. Its specification is `signoff/bgr_0v6.limits.toml`.
 
-The block is not complete yet. What exists is the first central tile, the 3x3 pnp array, from its hand-drawn leaf cells through DRC, LVS and extraction, Giarb's physical constants with the worked values of the design note, the characterisation tables of the kit's devices that every sizing step reads (`doc/characterisation.md`), and the sized schematic of the whole block with its testbenches (`doc/sizing.md`). The block has no layout yet. Every part that is not built yet, and every row of the specification that is not met yet, stands in `signoff/pending`.
+The block is not complete yet. What exists is the first central tile, the 3x3 pnp array, from its hand-drawn leaf cells through DRC, LVS and extraction, Giarb's physical constants with the worked values of the design note, the characterisation tables of the kit's devices that every sizing step reads (`doc/characterisation.md`), the sized schematic of the whole block with its testbenches (`doc/sizing.md`), and the check of Giarb's predictions against ngspice (`doc/predictions.md`). The block has no layout yet. Every part that is not built yet, and every row of the specification that is not met yet, stands in `signoff/pending`.
 
 ## Getting started
 
@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` characterises the kit's devices into `build/tables/`, chooses the pnp unit of `bgr_0v6`, sizes the block into `build/bgr_0v6/`, emits the schematics of the block and the pnp array into `build/netlist/` and the benches into `build/benches/` and tiles its layout in Magic into `build/mag/` and `build/gds/`. `make test` runs the unit tests and then `signoff run signoff/bgr_0v6.toml` on what was just built. `.ci/run` does the same on a fresh machine, after installing any Debian package that is missing, and ends with a line of the form `N passed, N failed`.
+`make` characterises the kit's devices into `build/tables/`, chooses the pnp unit of `bgr_0v6`, sizes the block into `build/bgr_0v6/`, emits the schematics of the block and the pnp array into `build/netlist/` and the benches into `build/benches/` and tiles its layout in Magic into `build/mag/` and `build/gds/`. `make test` runs the unit tests, then the prediction check (`make check`), and then `signoff run signoff/bgr_0v6.toml` on what was just built. `.ci/run` does the same on a fresh machine, after installing any Debian package that is missing, and ends with a line of the form `N passed, N failed`.
 
 ## Tools
 
@@ -39,9 +39,10 @@ make test
 | `tclsh giarb/giarb.tcl size bgr_0v6` | `build/bgr_0v6/sizing.tcl` and the sizing report `build/bgr_0v6/report.md` |
 | `tclsh giarb/giarb.tcl emit bgr_0v6 ?file?` | the schematic of the block, by default over `netlist/bgr_0v6.spice` |
 | `tclsh giarb/giarb.tcl benches bgr_0v6 ?folder?` | the benches `op`, `tc`, `line` and `startup`, filled from the limits, by default over `benches/` |
+| `tclsh giarb/giarb.tcl check bgr_0v6` | `build/bgr_0v6/predictions.md`, Giarb's predictions against ngspice `.op`, `.noise` and the loop probes, from runs in `build/bgr_0v6/check/`; it fails when the report differs from `doc/predictions.md` or a miss is not on the open list |
 | `tclsh giarb/command_bench.tcl tc_kit\|op_kit\|noise_body\|stb\|stb_aux` | run by `signoff` as command benches, from the netlist that it hands over |
 
-The committed schematics in `netlist/` and the generated benches in `benches/` must equal the ones that `make` emits, which `signoff` checks. After you change the tiling, the target or the sizer, run `make update-netlist` and commit the result. `benches/stb.sp`, `benches/stb_aux.sp`, `benches/noise.sp` and `benches/psrr.sp` are written by hand.
+The committed schematics in `netlist/` and the generated benches in `benches/` must equal the ones that `make` emits, which `signoff` checks. After you change the tiling, the target or the sizer, run `make update-netlist` and commit the result. `benches/stb.sp`, `benches/stb_aux.sp`, `benches/noise.sp` and `benches/psrr.sp` are written by hand. After a change of the sizing, run `make update-predictions` and commit `doc/predictions.md`.
 
 ## The pnp array
 
@@ -80,6 +81,7 @@ The leaf cells in `cells/` were written by hand as Magic `.mag` files from the k
 | `tests/equaliser.test` | the drain equaliser: its fingers from the target's shares and the refusal of a leg over half a branch, the mirror ratio of the TC prediction in both orders of VBE1 against VREF, the series device's drain voltage at tt, -40 C and 1.2 V by hand, the headroom rows with a margin just past the least one and a missing table, the PSRR terms against hand figures, and the series gate, the offset, the DC gain and the crossover against ngspice runs of the emitted netlist |
 | `tests/pairs.test` | the input pair candidates at 1.08 V: the points at the lowest supply, each pair type of both amplifiers with a margin just past its least one, the drain voltages against the nodes that set them, the PMOS pair's tap, the least-margin pick in both orders, the report's sentence from made-up figures, and the refusal of the made-up kit `nokit` |
 | `tests/levers.test` | the capacitor at `vref` just under its settling bound, the supply-current share of the tail ratios, the PSRR prediction, and the segment length of the emitted resistors |
+| `tests/check.test` | the prediction check: pairs just inside and just outside 15 % in both orders, the worst pick in both orders, a prediction that is not a number, the open list's rows, the noise and operating-point readers on files in `tests/cases/check/` with a device missing, a garbled line and an unfinished log, an operating point that did not converge in ngspice, the groups of the emitted netlist against the sizing, and a bench script run with its own environment |
 | `tests/loop.test` | the phase margin of a three-pole loop and of zeros on either side against hand figures, the refusal of a pole at or below zero, a garbled or missing figure and a loop with no crossover, both loop models at tt and at the cold corners (their poles by node, the tail's share of the mirror's zero, a quarter of Cc), the auxiliary loop's refusal above the hand-over, and the MIM unit at the passive corners |
 
 ## Files
@@ -93,4 +95,4 @@ The leaf cells in `cells/` were written by hand as Magic `.mag` files from the k
 | `benches/` | ngspice benches, generated from `giarb/benches/` except `stb.sp`, `noise.sp` and `psrr.sp` |
 | `signoff/` | the sign-off configuration, the copied specification and the open list |
 | `tests/` | tcltest unit tests, with `tests/cases/` for inputs written here, `tests/fixtures/` for files from elsewhere and `tests/faults/` for planted faults |
-| `doc/` | the design review table, the CI timings, the guide to the characterisation tables and the sizing guide |
+| `doc/` | the design review table, the CI timings, the guide to the characterisation tables, the sizing guide and the generated report of the prediction check |

@@ -46,6 +46,7 @@ The amplifier's systematic offset (`d3` against `va`, 2.6 mV at ss_cold_low in s
 | `tclsh giarb/giarb.tcl size bgr_0v6` | the tables, the JSON copy, `targets/bgr_0v6.tcl` | `build/bgr_0v6/sizing.tcl` and `build/bgr_0v6/report.md` |
 | `tclsh giarb/giarb.tcl emit bgr_0v6 ?file?` | the sizing | `netlist/bgr_0v6.spice` |
 | `tclsh giarb/giarb.tcl benches bgr_0v6 ?folder?` | `giarb/benches/*.sp`, the JSON copy | `benches/op.sp`, `tc.sp`, `line.sp`, `startup.sp` |
+| `tclsh giarb/giarb.tcl check bgr_0v6` | the sizing, the emitted netlist, `signoff/pending` | `build/bgr_0v6/predictions.md`, which must equal `doc/predictions.md` |
 
 The target file holds the design choices of this reference: the PTAT current, the resistor cell and its shortest segment, the mirror, load, pair and tail devices, the tail ratios and the amplifier's share of the noise limit, the share of the supply-current limit that the prediction may use, the headroom margin, the loop crossover, the time constant that bounds the capacitor at `vref`, and the start-up devices. It holds no limit of the specification. After a change of the target or of Giarb, run `make update-netlist` and commit the netlist and benches, because `signoff` compares them with a rebuild.
 
@@ -207,7 +208,7 @@ At the three hot corners the equaliser has handed over, and the figure is the mi
 
 ### Phase margins and the planted faults
 
-Cc is 142 MIM units (29.3 pF) for a 150 kHz crossover at tt with the pair at twice the first current. The capacitors above the taps (14 units a side) cancel the pole of the pair's gate capacitance on the taps. The stb bench reads 71.1 deg at tt and 64.7 deg at ss_cold_high. The loop model gives these within 2 % (scratch runs of `stb` and `stb_aux` through `giarb/command_bench.tcl` on the committed netlist, with 10 pF at `vref`):
+Cc is 142 MIM units (29.3 pF) for a 150 kHz crossover at tt with the pair at twice the first current. The capacitors above the taps (14 units a side) cancel the pole of the pair's gate capacitance on the taps. The stb bench reads 71.1 deg at tt and 64.7 deg at ss_cold_high. The loop model gives these within 2 %. The table comes from runs of `stb` and `stb_aux` through `giarb/command_bench.tcl` on the committed netlist with 10 pF at `vref`, four of which the prediction check repeats:
 
 | loop | point | margin, model (deg) | margin, bench (deg) | ratio | crossover, model | crossover, bench | ratio |
 |---|---|---|---|---|---|---|---|
@@ -234,6 +235,25 @@ The faulted pair is not revealed by the `noise` row, because the amplifier takes
 ### TC with the kit's coefficient
 
 With the mirror ratio at one below the hand-over, Giarb chose R2/R1 of 9.04 (9.58 before), and both rows hold at every corner: `tc` reads 46.4 to 59.1 ppm/C and `tc_kit` 47.9 to 58.6 ppm/C. The prediction gives 52.7 to 56.4 and 46.9 to 55.0 ppm/C over the corners at both supplies, so it still misses the spread of the corners by up to about 8 ppm/C.
+
+## Predictions against ngspice
+
+`make check` runs `tclsh giarb/giarb.tcl check bgr_0v6`, which holds Giarb's predictions against ngspice on the emitted netlist. It runs one operating point and two `.noise` runs at tt, 27 C and 1.2 V with 10 pF on `vref`, the point of the noise budget, each in its own folder under `build/bgr_0v6/check/` with one thread. The operating point is settled by the same 300 us transient from power-on as the `op` bench. The transistor and pnp noise comes from the kit netlist. The resistor noise comes from the netlist with each kit resistor as a plain resistor of its own value, as the `noise_body` bench builds it, because the kit's resistor body has no noise in ngspice. The check also runs `stb` and `stb_aux` at tt and at the point where the loop model gives the least margin, which is ss_cold_high at -40 C for the core's loop and ff_hot_high at -40 C for the equaliser's, the same points where the benches of the sign-off run read their least margins.
+
+The check compares, group by group and summed over each group's fingers, the gm of every transistor group, the branch currents, both tails and the supply current, eight node voltages, every line of the noise budget and its two totals, and the phase margin and crossover of both loops. A figure passes within 15 % of the simulation. The check writes its report to `build/bgr_0v6/predictions.md` and fails when the report differs from the committed `doc/predictions.md`, when a miss has no `giarb:predict:KEY` row in `signoff/pending`, or when a listed prediction is met. After a change of the sizing, run `make update-predictions` and commit the report with the open list. A miss itself does not fail the check.
+
+The committed report comes from the check of the netlist with MD5 128233f2d07530ad716bed24dee56dd0, the netlist of this sizing. Of its 69 figures, 68 lie within 15 %:
+
+| figures | count | largest deviation |
+|---|---|---|
+| gm of each transistor group | 21 | the pair, 3.5 % high |
+| currents | 6 | the amplifier tail, 3.3 % high |
+| node voltages | 8 | `d3`, 0.1 % low |
+| noise lines and totals | 26 | the series device, 59 % low (the one miss), then the equaliser's tail, 10.7 % high |
+| phase margins | 4 | the core's loop at tt, 1.3 % high |
+| crossovers | 4 | the core's loop at ss_cold_high, -40 C, 10.3 % high |
+
+The series device's noise is 0.011 uV predicted against 0.028 uV simulated, under 0.01 % of the output noise in power, and stands as `giarb:predict:noise_series`. The budget divides it by one plus the auxiliary loop's gain through one pole. Without that division it read 6.8 times the simulation, so the loop's shape near its pole is what the model misses. The tail current and the pair's gm read about 3 % high because Giarb takes the tail at twice the branch, while the tail device's lower drain voltage gives it less.
 
 ## Limits of the prediction
 
