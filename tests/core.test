@@ -160,11 +160,29 @@ test headroom-1.4 {no rows is refused} -body {
     giarb::amp::Least {}
 } -returnCodes error -match glob -result {*no headroom rows*}
 
-test headroom-1.5 {a missing table stops the report} -body {
+test headroom-1.5 {an unknown kit stops the report} -body {
     giarb::tables::use nokit $tables
     giarb::amp::margins $target $points $tap $pair_fingers
 } -returnCodes error -match glob -result {*nokit*} -cleanup {
     giarb::tables::use sky130A $tables
+}
+
+test headroom-1.6 {a missing table stops the report} -setup {
+    set copy [file join $root build tests core missing_table]
+    file delete -force $copy
+    file mkdir [file join $copy sky130A]
+    foreach file [glob -directory [file join $tables sky130A] *] {
+        if {[file tail $file] ne "mos_sky130_fd_pr__nfet_01v8_lvt_ss.tbl"} {
+            file link -symbolic [file join $copy sky130A [file tail $file]] $file
+        }
+    }
+    giarb::tables::use sky130A $copy
+    array unset giarb::core::vgs_cache
+} -body {
+    giarb::amp::margins $target $points $tap $pair_fingers
+} -returnCodes error -match glob -result {*mos_sky130_fd_pr__nfet_01v8_lvt_ss.tbl not found*} -cleanup {
+    giarb::tables::use sky130A $tables
+    array unset giarb::core::vgs_cache
 }
 
 # Supply current estimate against a hand sum of five branches

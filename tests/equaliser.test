@@ -201,11 +201,29 @@ test headroom-2.4 {a margin that the smallest series device just misses takes a 
     list [expr {$fingers > $smallest}] [expr {[lindex $least 6] >= 0}]
 } -result {1 1}
 
-test headroom-2.5 {a missing table stops the equaliser's rows} -body {
+test headroom-2.5 {an unknown kit stops the equaliser's rows} -body {
     giarb::tables::use nokit $tables
     giarb::equaliser::margins $equaliser $points [dict get $target headroom_margin]
 } -returnCodes error -match glob -result {*nokit*} -cleanup {
     giarb::tables::use sky130A $tables
+}
+
+test headroom-2.6 {a missing table stops the equaliser's rows} -setup {
+    set copy [file join $root build tests equaliser missing_table]
+    file delete -force $copy
+    file mkdir [file join $copy sky130A]
+    foreach file [glob -directory [file join $tables sky130A] *] {
+        if {[file tail $file] ne "mos_sky130_fd_pr__nfet_01v8_lvt_ss.tbl"} {
+            file link -symbolic [file join $copy sky130A [file tail $file]] $file
+        }
+    }
+    giarb::tables::use sky130A $copy
+    array unset giarb::core::vgs_cache
+} -body {
+    giarb::equaliser::margins $equaliser $points [dict get $target headroom_margin]
+} -returnCodes error -match glob -result {*mos_sky130_fd_pr__nfet_01v8_lvt_ss.tbl not found*} -cleanup {
+    giarb::tables::use sky130A $tables
+    array unset giarb::core::vgs_cache
 }
 
 # Supply rejection against a hand figure
