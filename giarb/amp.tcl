@@ -10,7 +10,7 @@ package require giarb::equaliser
 
 namespace eval giarb::amp {
     namespace import ::giarb::ngspice::mim_density ::giarb::ngspice::mim_unit
-    namespace export points margins choose compensation mim_density mim_unit load_fingers loop_at psrr
+    namespace export points margins choose golden compensation mim_density mim_unit load_fingers loop_at psrr
     variable finger_um 4.0
     variable pair_fingers {16 32 64}
     variable psrr_hz 100.0
@@ -108,6 +108,27 @@ proc giarb::amp::TapRows {rows} {
     return [lsearch -all -inline -regexp -index 3 $rows {^(pair|tail)}]
 }
 
+# Least margin of the rows that move with the tap, at one tap
+proc giarb::amp::TapLeast {target points fingers tap} {
+    return [lindex [Least [TapRows [margins $target $points $tap $fingers]]] 6]
+}
+
+# Tap fraction between two bounds with the largest score, by golden
+# section, rounded to half a percent
+proc giarb::amp::golden {score low high} {
+    set ratio [expr {(sqrt(5.0) - 1) / 2}]
+    while {$high - $low > 0.004} {
+        set a [expr {$high - $ratio * ($high - $low)}]
+        set b [expr {$low + $ratio * ($high - $low)}]
+        if {[{*}$score $a] < [{*}$score $b]} {
+            set low $a
+        } else {
+            set high $b
+        }
+    }
+    return [expr {round(($low + $high) / 2 * 200) / 200.0}]
+}
+
 # Least margin of a set of rows, with the row that sets it
 proc giarb::amp::Least {rows} {
     if {[llength $rows] == 0} {
@@ -141,20 +162,7 @@ proc giarb::amp::choose {target core limits} {
             # and the output side loses it as the tap rises. Only the rows
             # of the pair and tail move with the tap, and a row that does
             # not would leave the search on a plateau.
-            set low 0.70
-            set high 1.0
-            set ratio [expr {(sqrt(5.0) - 1) / 2}]
-            while {$high - $low > 0.004} {
-                set a [expr {$high - $ratio * ($high - $low)}]
-                set b [expr {$low + $ratio * ($high - $low)}]
-                if {[lindex [Least [TapRows [margins $trial_target $points $a $fingers]]] 6] \
-                        < [lindex [Least [TapRows [margins $trial_target $points $b $fingers]]] 6]} {
-                    set low $a
-                } else {
-                    set high $b
-                }
-            }
-            set tap [expr {round(($low + $high) / 2 * 200) / 200.0}]
+            set tap [golden [list giarb::amp::TapLeast $trial_target $points $fingers] 0.70 1.0]
             set least [Least [margins $trial_target $points $tap $fingers]]
             if {$best eq "" || [lindex $least 6] > [lindex $best 3 6]} {
                 set best [list $mirror_fingers $tap $fingers $least $points]

@@ -16,7 +16,6 @@ namespace eval giarb::check {
     namespace export groups instances predict op_deck noise_deck read_op read_noise read_bench \
         compare worst misses pending_rows settle report
     variable tolerance 0.15
-    variable finger_um 4.0
 
     # Transistor groups of the block: label, key and instance prefix
     variable mos_groups {
@@ -69,9 +68,6 @@ namespace eval giarb::check {
 
     # Bench script of the loop probes
     variable script [file join [file dirname [info script]] command_bench.tcl]
-
-    # Lines of an ngspice log that end a run as failed
-    variable failure {\m(error|aborted|fatal|failed|singular|timestep too small|no convergence)\M|is not available}
 }
 
 # Instances
@@ -165,46 +161,40 @@ proc giarb::check::predict {sizing target limits} {
         vref [dict get $sizing core vref]]
     set equaliser [dict get $sizing equaliser]
     set eq [giarb::equaliser::voltages $equaliser $point]
-    if {![dict get $eq equalising]} {
-        error "the equaliser has handed over at [dict get $corner name], $temp C, so the check has no point to compare"
-    }
 
-    # Give each group its current, gate, drain and body voltage
+    # Give each group of the core and the amplifier its current, gate,
+    # drain and body voltage, and take the equaliser's from its own table
     set mirror [dict get $sizing mirror]
     set tail [dict get $sizing tail]
+    set pair [dict get $sizing pair]
+    set load [dict get $sizing load]
     set half [expr {[dict get $voltages itail] / 2.0}]
     set vsd1 [expr {$vdd - $vbe1}]
     set tail_volts [dict get $voltages tail]
-    set node [dict get $eq tail_node]
     set diode [dict get $voltages diode]
     set tail_group [dict merge $tail [dict create fingers [expr {[dict get $tail fingers] * [dict get $sizing tail ratio]}]]]
-    set biases [list \
-        m1 $mirror $branch $vsg1 $vsd1 0 \
-        m2 $mirror $branch $vsg1 $vsd1 0 \
-        m3 $mirror $branch $vsg1 [expr {$vsd1 - [dict get $eq offset]}] 0 \
-        m4 $mirror $branch $vsg1 [expr {$vdd - $diode}] 0 \
-        pair_mirror [dict get $sizing pair] $half [dict get $voltages vgs_pair] [expr {[dict get $voltages mir] - $tail_volts}] $tail_volts \
-        pair_output [dict get $sizing pair] $half [dict get $voltages vgs_pair] [expr {[dict get $voltages vg] - $tail_volts}] $tail_volts \
-        load_diode [dict get $sizing load] $half [dict get $voltages vsg_load] [dict get $voltages vsg_load] 0 \
-        load_output [dict get $sizing load] $half [dict get $voltages vsg_load] $vsg1 0 \
-        tail $tail_group [dict get $voltages itail] $diode $tail_volts 0 \
-        bias_diode $tail $branch $diode $diode 0 \
-        series [dict get $equaliser series] $branch [dict get $eq vsg_series] [dict get $eq series_vsd] 0 \
-        equaliser_reference [dict get $equaliser reference] [dict get $eq reference] $vsg1 [expr {$vdd - [dict get $eq bias]}] 0 \
-        equaliser_reference_diode [dict get $equaliser reference_diode] [dict get $eq reference] [dict get $eq bias] [dict get $eq bias] 0 \
-        equaliser_tail [dict get $equaliser tail] [dict get $eq tail] [dict get $eq bias] $node 0 \
-        equaliser_pair_d3 [dict get $equaliser pair] [dict get $eq pair_a] [dict get $eq vgs_pair] [expr {$vdd - $node}] $node \
-        equaliser_pair_va [dict get $equaliser pair] [dict get $eq pair_b] [dict get $eq vgs_b] [expr {[dict get $eq fold] - $node}] $node \
-        equaliser_source [dict get $equaliser source] [dict get $eq supplied] $vsg1 [expr {$vdd - [dict get $eq fold]}] 0 \
-        equaliser_cascode [dict get $equaliser cascode] [dict get $eq folded] [dict get $eq cascode] [expr {[dict get $eq fold] - [dict get $eq diode]}] 0 \
-        equaliser_diode [dict get $equaliser diode] [dict get $eq folded] [dict get $eq diode] [dict get $eq diode] 0 \
-        equaliser_output [dict get $equaliser output] [dict get $eq pullup] [dict get $eq diode] [dict get $eq gate] 0 \
-        equaliser_pullup [dict get $equaliser pullup] [dict get $eq pullup] $vsg1 [expr {$vdd - [dict get $eq gate]}] 0]
+    set biases [dict create \
+        M1 [list $mirror $branch $vsg1 $vsd1 0] \
+        M2 [list $mirror $branch $vsg1 $vsd1 0] \
+        M3 [list $mirror $branch $vsg1 [expr {$vsd1 - [dict get $eq offset]}] 0] \
+        M4 [list $mirror $branch $vsg1 [expr {$vdd - $diode}] 0] \
+        "pair, mirror side" [list $pair $half [dict get $voltages vgs_pair] [expr {[dict get $voltages mir] - $tail_volts}] $tail_volts] \
+        "pair, output side" [list $pair $half [dict get $voltages vgs_pair] [expr {[dict get $voltages vg] - $tail_volts}] $tail_volts] \
+        "load, diode" [list $load $half [dict get $voltages vsg_load] [dict get $voltages vsg_load] 0] \
+        "load, output side" [list $load $half [dict get $voltages vsg_load] $vsg1 0] \
+        tail [list $tail_group [dict get $voltages itail] $diode $tail_volts 0] \
+        "bias diode" [list $tail $branch $diode $diode 0]]
+    set biases [dict merge $biases [giarb::equaliser::biases $equaliser $point $eq]]
 
     # Predict gm of every group
+    variable mos_groups
     set gm [dict create]
     set fingers [dict create]
-    foreach {key group current vgs vds vsb} $biases {
+    foreach {label key prefix} $mos_groups {
+        if {![dict exists $biases $label]} {
+            error "the prediction check has no bias for $label"
+        }
+        lassign [dict get $biases $label] group current vgs vds vsb
         dict set gm $key [Gm $group $process $temp $current $vgs $vds $vsb]
         dict set fingers $key [dict get $group fingers]
     }
@@ -301,17 +291,23 @@ proc giarb::check::Figures {text source} {
 
 # Refuse a log that shows a failed or unfinished run
 proc giarb::check::Finished {log source} {
-    variable failure
     set number 0
     foreach line [split $log \n] {
         incr number
-        if {[regexp -nocase $failure $line]} {
+        if {[regexp -nocase $giarb::ngspice::failure $line]} {
             error "$source:$number: ngspice reported \"[string trim $line]\""
         }
     }
     if {[string first $giarb::ngspice::marker $log] < 0} {
         error "$source: the run ended before its last line"
     }
+}
+
+# Write a file whole
+proc giarb::check::Write {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
 }
 
 # Read a file whole
@@ -359,7 +355,6 @@ proc giarb::check::read_op {path groups} {
         }
         dict set result gm [dict get $group key] $gm
         dict set result current [dict get $group key] $current
-        dict set result count [dict get $group key] [llength [dict get $group members]]
     }
     return $result
 }
@@ -515,15 +510,21 @@ proc giarb::check::loop_points {sizing target limits cload} {
             }
         }
         set least [lindex $candidates 0]
+        set first ""
         foreach candidate $candidates {
-            if {[dict get [lindex $candidate 2] pm_deg] < [dict get [lindex $least 2] pm_deg]} {
+            lassign $candidate corner temp model
+            if {[dict get $model pm_deg] < [dict get [lindex $least 2] pm_deg]} {
                 set least $candidate
             }
+            if {[dict get $corner name] eq [dict get $typical name] && $temp == [dict get $nominal temp]} {
+                set first $candidate
+            }
         }
-        set first [list $typical [dict get $nominal temp] \
-            [LoopModel $bench $sizing $target $typical [dict get $nominal temp] $cload]]
+        if {$first eq ""} {
+            error "the $bench loop has no candidate at [dict get $typical name], [dict get $nominal temp] C"
+        }
         lappend result [list $bench {*}$first]
-        if {[dict get [lindex $least 0] name] ne [dict get $typical name] || [lindex $least 1] != [dict get $nominal temp]} {
+        if {$least ne $first} {
             lappend result [list $bench {*}$least]
         }
     }
@@ -536,26 +537,6 @@ proc giarb::check::LoopModel {bench sizing target corner temp cload} {
         return [giarb::amp::loop_at $sizing $target $corner $temp $cload]
     }
     return [giarb::equaliser::loop_at $sizing $target $corner $temp]
-}
-
-# Write the netlist with every kit resistor as a plain resistor of its
-# value at the point, flat in temperature, as the noise_body bench does
-proc giarb::check::plain_netlist {netlist header folder path say} {
-    set records [giarb::netedit::read $netlist]
-    set resistors [giarb::netedit::kit_resistors $records $netlist]
-    if {![llength $resistors]} {
-        error "$netlist holds no kit resistor to replace"
-    }
-    lassign [giarb::netedit::measure $header $folder $resistors 0.05 $say] values coefficients
-    foreach family [dict keys $coefficients] {
-        dict set coefficients $family tc1 0
-        dict set coefficients $family tc2 0
-    }
-    set records [giarb::netedit::replace $records $resistors $values $coefficients \
-        "$netlist with each kit resistor as a plain resistor, flat in temperature"]
-    set channel [open $path w]
-    puts -nonewline $channel [giarb::netedit::text $records]
-    close $channel
 }
 
 # Run the operating point, both noise runs and the loop probes, each in its
@@ -584,11 +565,10 @@ proc giarb::check::simulate {sizing target limits predicted netlist folder jobs 
     # Make the plain-resistor netlist
     set header [header $kit $corner $temp]
     set header_path [file join $folder header.spice]
-    set channel [open $header_path w]
-    puts -nonewline $channel $header
-    close $channel
+    Write $header_path $header
     set plain [file join $folder plain_netlist.spice]
-    plain_netlist $netlist $header_path [file join $folder kit_values] $plain $say
+    giarb::netedit::plain_netlist $netlist $header_path [file join $folder kit_values] $plain 0.05 1 \
+        "$netlist with each kit resistor as a plain resistor" $say
 
     # Write the decks
     set band [dict get $target noise_band]
@@ -599,24 +579,19 @@ proc giarb::check::simulate {sizing target limits predicted netlist folder jobs 
             noise_plain [noise_deck $plain $vdd $cload $band "plain resistors"]] {
         set run_folder [file join $folder $name]
         giarb::ngspice::prepare $run_folder $deck
-        set channel [open [file join $run_folder header.spice] w]
-        puts -nonewline $channel $header
-        close $channel
+        Write [file join $run_folder header.spice] $header
         lappend runs [dict create name $name folder $run_folder outputs {}]
     }
 
     # Add the loop probes through the project's own bench script
     set points [loop_points $sizing $target $limits $cload]
     variable script
-    set index 0
     foreach point $points {
         lassign $point bench loop_corner loop_temp model
         set run_folder [file join $folder ${bench}_[dict get $loop_corner name]_$loop_temp]
         file mkdir $run_folder
         set loop_header [file join $run_folder header.spice]
-        set channel [open $loop_header w]
-        puts -nonewline $channel [header $kit $loop_corner $loop_temp]
-        close $channel
+        Write $loop_header [header $kit $loop_corner $loop_temp]
         lappend runs [dict create name [file tail $run_folder] folder $run_folder outputs {} marker "pm_deg = " \
             command [list [info nameofexecutable] $script $bench] \
             env [dict create SIGNOFF_NETLIST $netlist SIGNOFF_HEADER $loop_header SIGNOFF_DIR [file join $run_folder bench] \

@@ -176,50 +176,19 @@ proc giarb::bench::Figures {log source expected} {
 
 # Kit resistors
 
-# Measure every distinct kit resistor at the run's corner and temperature
-proc giarb::bench::Measure {command settings resistors} {
-    variable measure_volts
-    set folder [file join [dict get $settings dir] kit_values]
-    return [giarb::netedit::measure [dict get $settings header] $folder $resistors $measure_volts \
-        [list giarb::bench::Say $command]]
-}
-
 # Replace the kit resistors and run a bench on the result
 proc giarb::bench::kit {command folder} {
     variable benches
+    variable measure_volts
     set settings [Settings]
     set body [Body $folder $command]
     set netlist [dict get $settings netlist]
-    set records [giarb::netedit::read $netlist]
-    set resistors [giarb::netedit::kit_resistors $records $netlist]
-    if {![llength $resistors]} {
-        error "$netlist holds no kit resistor to replace"
-    }
-    Say $command "[llength $resistors] kit resistor instances in $netlist"
-    lassign [Measure $command $settings $resistors] values coefficients
-
-    # Zero the coefficients for a bench that runs at one temperature. Each
-    # plain resistor then keeps exactly the value measured at the run's
-    # temperature, and only its thermal noise is new.
-    set title "$netlist with each kit resistor as a plain resistor at [dict get $settings corner]"
-    if {[dict get $benches $command coefficients] eq "none"} {
-        foreach family [dict keys $coefficients] {
-            dict set coefficients $family tc1 0
-            dict set coefficients $family tc2 0
-        }
-        append title ", flat in temperature"
-        Say $command "plain resistors carry no temperature coefficient"
-    }
-
-    # Write the replaced netlist. The plain resistor's value at tnom is the
-    # kit's simulated value, which ngspice keeps flat in temperature. The
-    # heads, about 0.5 % of a 10 um segment, carry the body's coefficient here.
     set dir [dict get $settings dir]
     set replaced [file join $dir kit_netlist.spice]
-    set records [giarb::netedit::replace $records $resistors $values $coefficients $title]
-    set channel [open $replaced w]
-    puts -nonewline $channel [giarb::netedit::text $records]
-    close $channel
+    giarb::netedit::plain_netlist $netlist [dict get $settings header] [file join $dir kit_values] $replaced \
+        $measure_volts [expr {[dict get $benches $command coefficients] eq "none"}] \
+        "$netlist with each kit resistor as a plain resistor at [dict get $settings corner]" \
+        [list giarb::bench::Say $command]
 
     # Run the bench
     set run [file join $dir $command]

@@ -8,7 +8,7 @@ package require giarb::core
 package require giarb::limits
 
 namespace eval giarb::equaliser {
-    namespace export fingers voltages margins choose_series choose_pair gain compensation loop_at supply psrr_term
+    namespace export fingers voltages biases margins choose_series choose_pair gain compensation loop_at supply psrr_term
     variable finger_um 4.0
 }
 
@@ -197,6 +197,38 @@ proc giarb::equaliser::voltages {equaliser point} {
         gate $gate vsg_series $vsg_series vgs_pair $vgs vgs_b $vgs_b cascode $cascode \
         reference $reference tail $tail pair_a $pair_a pair_b $pair_b supplied $supplied folded $folded \
         pullup $pullup series_vsd [expr {$vbe1 - $vref}] devices $devices]
+}
+
+# Group, current, gate, drain and body voltage of every device of the
+# equaliser while it equalises, by name. The output device sinks the
+# pull-up's current.
+proc giarb::equaliser::biases {equaliser point voltages} {
+    if {![dict get $voltages equalising]} {
+        error "equaliser: the amplifier has handed over at [dict get $point corner name], [dict get $point temp] C, so its devices have no working bias"
+    }
+    set vdd [dict get $point corner vdd]
+    lassign [dict get $point core] - - - - - vsg1 branch
+    set node [dict get $voltages tail_node]
+    set fold [dict get $voltages fold]
+    set bias [dict get $voltages bias]
+    set diode [dict get $voltages diode]
+    set gate [dict get $voltages gate]
+    set result [dict create]
+    foreach {name key current vgs vds vsb} [list \
+            "series device" series $branch [dict get $voltages vsg_series] [dict get $voltages series_vsd] 0 \
+            "equaliser reference" reference [dict get $voltages reference] $vsg1 [expr {$vdd - $bias}] 0 \
+            "equaliser reference diode" reference_diode [dict get $voltages reference] $bias $bias 0 \
+            "equaliser tail" tail [dict get $voltages tail] $bias $node 0 \
+            "equaliser pair, d3 side" pair [dict get $voltages pair_a] [dict get $voltages vgs_pair] [expr {$vdd - $node}] $node \
+            "equaliser pair, va side" pair [dict get $voltages pair_b] [dict get $voltages vgs_b] [expr {$fold - $node}] $node \
+            "equaliser fold source" source [dict get $voltages supplied] $vsg1 [expr {$vdd - $fold}] 0 \
+            "equaliser cascode" cascode [dict get $voltages folded] [dict get $voltages cascode] [expr {$fold - $diode}] 0 \
+            "equaliser diode" diode [dict get $voltages folded] $diode $diode 0 \
+            "equaliser output" output [dict get $voltages pullup] $diode $gate 0 \
+            "equaliser pull-up" pullup [dict get $voltages pullup] $vsg1 [expr {$vdd - $gate}] 0] {
+        dict set result $name [list [dict get $equaliser $key] $current $vgs $vds $vsb]
+    }
+    return $result
 }
 
 # Margins over 4 VT plus the target's margin, in the rows of the amplifier's table

@@ -258,7 +258,7 @@ proc check {name} {
         set old [read $channel]
         close $channel
         if {$old ne $report} {
-            lappend problems "$committed differs from build/$name/predictions.md (run make update-netlist and commit it)"
+            lappend problems "$committed differs from build/$name/predictions.md (run make update-predictions and commit it)"
         }
     }
     foreach problem $problems {

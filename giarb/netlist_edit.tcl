@@ -4,7 +4,7 @@ package require Tcl 8.6
 package require giarb::ngspice
 
 namespace eval giarb::netedit {
-    namespace export read tokens instance text kit_resistors measure card replace probe
+    namespace export read tokens instance text kit_resistors measure plain_netlist card replace probe
 
     # Kit resistors that become plain resistors, by family. Only res_xhigh_po
     # is listed, because ngspice makes its body a behavioural source and drops
@@ -322,6 +322,42 @@ proc giarb::netedit::measure {header folder resistors volts {say ""}} {
         }
     }
     return [list $values $coefficients]
+}
+
+# Write a netlist with each kit resistor as a plain resistor of its value
+# under a header's models. Flat zeroes the body's coefficients, so that each
+# plain resistor keeps exactly the value measured at the header's
+# temperature and only its thermal noise is new. Otherwise the plain
+# resistor's value at tnom is the kit's simulated value, which ngspice keeps
+# flat in temperature, and the heads, about 0.5 % of a 10 um segment, carry
+# the body's coefficient.
+proc giarb::netedit::plain_netlist {netlist header folder path volts flat title {say ""}} {
+    set records [read $netlist]
+    set resistors [kit_resistors $records $netlist]
+    if {![llength $resistors]} {
+        error "$netlist holds no kit resistor to replace"
+    }
+    if {$say ne ""} {
+        {*}$say "[llength $resistors] kit resistor instances in $netlist"
+    }
+    lassign [measure $header $folder $resistors $volts $say] values coefficients
+
+    # Zero the coefficients for a run at one temperature
+    if {$flat} {
+        foreach family [dict keys $coefficients] {
+            dict set coefficients $family tc1 0
+            dict set coefficients $family tc2 0
+        }
+        append title ", flat in temperature"
+        if {$say ne ""} {
+            {*}$say "plain resistors carry no temperature coefficient"
+        }
+    }
+
+    # Write the replaced netlist
+    set channel [open $path w]
+    puts -nonewline $channel [text [replace $records $resistors $values $coefficients $title]]
+    close $channel
 }
 
 # Read the coefficients of a model card inside a kit subcircuit, as written,

@@ -18,6 +18,9 @@ namespace eval giarb::ngspice {
     # Every deck echoes this as its last line, so a run that stops early shows
     variable marker "giarb: run complete"
 
+    # Lines of a log that end a run as failed
+    variable failure {\m(error|aborted|fatal|failed|singular|timestep too small|no convergence)\M|is not available}
+
     # Runs under way, by channel
     variable active
     array set active {}
@@ -317,13 +320,14 @@ proc giarb::ngspice::Drain {channel} {
 
 # Read the log and the outputs of a finished run
 proc giarb::ngspice::Check {run} {
+    variable failure
     variable marker
     set folder [dict get $run folder]
     set channel [open [file join $folder ngspice.log] r]
     set log [read $channel]
     close $channel
     foreach line [split $log \n] {
-        if {[regexp -nocase {\m(error|aborted|fatal|failed|singular|timestep too small)\M|is not available} $line]} {
+        if {[regexp -nocase $failure $line]} {
             return "ngspice reported \"[string trim $line]\""
         }
     }

@@ -286,27 +286,26 @@ proc giarb::noise::budget {sizing target limits args} {
         set gm_eq [dict get $figures gm_pair]
         set fold_gain [expr {$into_d3 / ($gm_eq / 2.0)}]
         set out_gain [expr {$into_d3 / [dict get $figures transconductance]}]
-        set node [dict get $eq tail_node]
-        foreach {name key current vgs vds gain} [list \
-                "equaliser pair, d3 side" pair [dict get $eq pair_a] [dict get $eq vgs_pair] [expr {$vdd - $node}] [expr {$into_d3 / $gm_eq}] \
-                "equaliser pair, va side" pair [dict get $eq pair_b] [dict get $eq vgs_b] [expr {[dict get $eq fold] - $node}] [expr {$into_d3 / $gm_eq}] \
-                "equaliser tail" tail [dict get $eq tail] [dict get $eq bias] $node [expr {$into_d3 / $gm_eq}] \
-                "equaliser reference" reference [dict get $eq reference] $vsg1 [expr {$vdd - [dict get $eq bias]}] \
-                    [expr {$into_d3 * [dict get $figures tail_ratio] / $gm_eq}] \
-                "equaliser fold source" source [dict get $eq supplied] $vsg1 [expr {$vdd - [dict get $eq fold]}] $fold_gain \
-                "equaliser diode" diode [dict get $eq folded] [dict get $eq diode] [dict get $eq diode] $fold_gain \
-                "equaliser output" output [expr {[dict get $figures output_ratio] * [dict get $eq folded]}] \
-                    [dict get $eq diode] [dict get $eq gate] $out_gain \
-                "equaliser pull-up" pullup [dict get $eq pullup] $vsg1 [expr {$vdd - [dict get $eq gate]}] $out_gain] {
-            set group [dict get $equaliser $key]
+        set biases [giarb::equaliser::biases $equaliser $point $eq]
+        foreach {name gain} [list \
+                "equaliser pair, d3 side" [expr {$into_d3 / $gm_eq}] \
+                "equaliser pair, va side" [expr {$into_d3 / $gm_eq}] \
+                "equaliser tail" [expr {$into_d3 / $gm_eq}] \
+                "equaliser reference" [expr {$into_d3 * [dict get $figures tail_ratio] / $gm_eq}] \
+                "equaliser fold source" $fold_gain \
+                "equaliser diode" $fold_gain \
+                "equaliser output" $out_gain \
+                "equaliser pull-up" $out_gain \
+                "series device" ""] {
+            lassign [dict get $biases $name] group current vgs vds
             set spectrum [Drain [dict get $group device] $process $temp [dict get $group length] \
                 [expr {$finger_um * [dict get $group fingers]}] $current $vgs $vds $freqs]
-            lappend sources [list $name equaliser 0 $gain open [dict get $spectrum densities]]
+            if {$name eq "series device"} {
+                lappend sources [list $name equaliser 0 [expr {$into_d3 / [dict get $spectrum gm]}] equaliser [dict get $spectrum densities]]
+            } else {
+                lappend sources [list $name equaliser 0 $gain open [dict get $spectrum densities]]
+            }
         }
-        set series [dict get $equaliser series]
-        set spectrum [Drain [dict get $series device] $process $temp [dict get $series length] \
-            [expr {$finger_um * [dict get $series fingers]}] $branch [dict get $eq vsg_series] [expr {$vbe1 - [dict get $sizing core vref]}] $freqs]
-        lappend sources [list "series device" equaliser 0 [expr {$into_d3 / [dict get $spectrum gm]}] equaliser [dict get $spectrum densities]]
 
         # Shape the series device's own noise by the auxiliary loop, which
         # holds d3 at va and so divides it by one plus the loop gain, a
@@ -330,7 +329,8 @@ proc giarb::noise::budget {sizing target limits args} {
             switch -- $looped {
                 loop {set path [expr {$gain * $gain * $output * $shape}]}
                 equaliser {set path [expr {$gain * $gain * $output * $local}]}
-                default {set path [expr {$gain * $gain * $output}]}
+                open {set path [expr {$gain * $gain * $output}]}
+                default {error "noise source $name takes the unknown path \"$looped\""}
             }
             lappend powers [expr {$density * $path}]
         }

@@ -10,7 +10,7 @@ package require giarb::equaliser
 
 namespace eval giarb::pairs {
     namespace export points main_nmos main_pmos auxiliary_folded auxiliary_nmos auxiliary_pmos \
-        margins choose_tap least candidates report
+        margins choose_tap candidates report
     variable finger_um 4.0
 }
 
@@ -204,34 +204,17 @@ proc giarb::pairs::margins {command points margin} {
     return $rows
 }
 
-# Least margin of a set of rows, with the row that sets it
-proc giarb::pairs::least {rows} {
-    return [giarb::amp::Least $rows]
-}
-
-# Choose the PMOS pair's tap for its largest least margin by golden
-# section. Only the pair and tail move with the tap, so the search ranks
-# their rows alone to stay off the plateau of the loads.
+# Choose the PMOS pair's tap for its largest least margin. Only the pair
+# and tail move with the tap, so the search ranks their rows alone to stay
+# off the plateau of the loads.
 proc giarb::pairs::choose_tap {sizing points margin} {
-    set low 0.05
-    set high 1.0
-    set ratio [expr {(sqrt(5.0) - 1) / 2}]
-    while {$high - $low > 0.004} {
-        set a [expr {$high - $ratio * ($high - $low)}]
-        set b [expr {$low + $ratio * ($high - $low)}]
-        if {[TapLeast $sizing $points $margin $a] < [TapLeast $sizing $points $margin $b]} {
-            set low $a
-        } else {
-            set high $b
-        }
-    }
-    return [expr {round(($low + $high) / 2 * 200) / 200.0}]
+    return [giarb::amp::golden [list giarb::pairs::TapLeast $sizing $points $margin] 0.05 1.0]
 }
 
 # Least margin of the PMOS pair and tail at one tap
 proc giarb::pairs::TapLeast {sizing points margin tap} {
     set rows [margins [list giarb::pairs::main_pmos $sizing $tap] $points $margin]
-    return [lindex [least [giarb::amp::TapRows $rows]] 6]
+    return [lindex [giarb::amp::Least [giarb::amp::TapRows $rows]] 6]
 }
 
 # Every candidate of both amplifiers with its margin rows at the lowest
@@ -292,7 +275,7 @@ proc giarb::pairs::PointLeast {candidate corner temp} {
     if {[llength $rows] == 0} {
         return ""
     }
-    return [least $rows]
+    return [giarb::amp::Least $rows]
 }
 
 # Margin in mV with the device that sets it
@@ -318,7 +301,7 @@ proc giarb::pairs::Verdict {name amplifier vdd} {
     set holding {}
     set best ""
     dict for {key candidate} $candidates {
-        set row [least [dict get $candidate rows]]
+        set row [giarb::amp::Least [dict get $candidate rows]]
         dict set lows $key $row
         if {[lindex $row 6] >= 0} {
             lappend holding $key
@@ -399,7 +382,7 @@ proc giarb::pairs::Tables {pairs name} {
     # Add the least of each candidate over every point
     lappend lines "" "| candidate | least margin (mV) | device | corner | temp (C) |" "|---|---|---|---|---|"
     dict for {key candidate} $candidates {
-        lassign [least [dict get $candidate rows]] corner temp - device - - margin
+        lassign [giarb::amp::Least [dict get $candidate rows]] corner temp - device - - margin
         set label [dict get $candidate label]
         if {$key eq [dict get $amplifier used]} {
             append label " (built)"

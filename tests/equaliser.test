@@ -226,6 +226,22 @@ test headroom-2.6 {a missing table stops the equaliser's rows} -setup {
     array unset giarb::core::vgs_cache
 }
 
+# Device biases
+
+test biases-1.1 {the output sinks the pull-up's current and the pair's sides add up to the tail} -body {
+    set at [point tt -40]
+    set voltages [giarb::equaliser::voltages $equaliser $at]
+    set biases [giarb::equaliser::biases $equaliser $at $voltages]
+    set sides [expr {[lindex [dict get $biases "equaliser pair, d3 side"] 1] + [lindex [dict get $biases "equaliser pair, va side"] 1]}]
+    list [expr {[lindex [dict get $biases "equaliser output"] 1] == [lindex [dict get $biases "equaliser pull-up"] 1]}] \
+        [format %.6f [expr {$sides / [lindex [dict get $biases "equaliser tail"] 1]}]] [llength [dict keys $biases]]
+} -result {1 1.000000 11}
+
+test biases-1.2 {above the hand-over the devices have no working bias} -body {
+    set at [point tt 125]
+    giarb::equaliser::biases $equaliser $at [giarb::equaliser::voltages $equaliser $at]
+} -returnCodes error -match glob -result {equaliser: the amplifier has handed over at tt, 125 C*}
+
 # Supply rejection against a hand figure
 
 set psrr [giarb::amp::psrr $sizing $limits]

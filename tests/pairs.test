@@ -43,10 +43,10 @@ set hot [point ss_cold_low 125]
 # a millivolt either side of zero
 proc crossing {command point} {
     global margin
-    set least [giarb::pairs::least [giarb::pairs::margins $command [list $point] $margin]]
+    set least [giarb::amp::Least [giarb::pairs::margins $command [list $point] $margin]]
     set result {}
     foreach shift {0.0005 -0.0005} {
-        set row [giarb::pairs::least [giarb::pairs::margins $command [list $point] \
+        set row [giarb::amp::Least [giarb::pairs::margins $command [list $point] \
             [expr {$margin + [lindex $least 6] + $shift}]]]
         lappend result [format %.1f [expr {1e3 * [lindex $row 6]}]] [expr {[lindex $row 3] eq [lindex $least 3]}]
     }
@@ -176,7 +176,7 @@ test tap-1.1 {the chosen tap does no worse than a step to either side} -body {
 test least-1.1 {the least of two unequal rows is found in either order} -body {
     set a {c -40 1.08 {pair, output side} 0.12 0.09 0.03}
     set b {c -40 1.08 tail 0.05 0.09 -0.04}
-    list [lindex [giarb::pairs::least [list $a $b]] 3] [lindex [giarb::pairs::least [list $b $a]] 3]
+    list [lindex [giarb::amp::Least [list $a $b]] 3] [lindex [giarb::amp::Least [list $b $a]] 3]
 } -result {tail tail}
 
 test least-1.2 {the least of one point is found in either order, and another point's rows are ignored} -body {
@@ -189,7 +189,7 @@ test least-1.2 {the least of one point is found in either order, and another poi
 } -result {{load, diode} {load, diode} {}}
 
 test least-1.3 {no rows is refused} -body {
-    giarb::pairs::least {}
+    giarb::amp::Least {}
 } -returnCodes error -match glob -result {*no headroom rows*}
 
 test least-1.4 {a negative margin prints as a number} -body {

@@ -78,7 +78,7 @@ The leaf cells in `cells/` were written by hand as Magic `.mag` files from the k
 | `tests/benches.test` | the `op`, `tc`, `line`, `startup`, `noise` and `psrr` benches on stand-in cells in `tests/cases/benches/` with known answers, and the template filling |
 | `tests/command_bench.test` | the kit-resistor replacement against the kit device's own `.op`, the body noise of `noise_body` against 4kTR through one pole, the refusals, the probe insertion, the phase margin of known two-pole loops in `tests/cases/command_bench/` at `vg` and at `sg` (the equaliser's loop, just under and just over 60 deg, reversed, and without `sg`), and the refusal of a loop point under the `start` row's floor or still swinging |
 | `tests/noise.test` | the noise integration against the closed form of a white floor with a 1/f corner through one pole, the sum in power in both orders, the budget's R3 line against 2kT/(pi C), and a missing table or a transfer that cannot be formed |
-| `tests/equaliser.test` | the drain equaliser: its fingers from the target's shares and the refusal of a leg over half a branch, the mirror ratio of the TC prediction in both orders of VBE1 against VREF, the series device's drain voltage at tt, -40 C and 1.2 V by hand, the headroom rows with a margin just past the least one and a missing table, the PSRR terms against hand figures, and the series gate, the offset, the DC gain and the crossover against ngspice runs of the emitted netlist |
+| `tests/equaliser.test` | the drain equaliser: its fingers from the target's shares and the refusal of a leg over half a branch, the mirror ratio of the TC prediction in both orders of VBE1 against VREF, the series device's drain voltage at tt, -40 C and 1.2 V by hand, the headroom rows with a margin just past the least one and a missing table, the PSRR terms against hand figures, the device biases with the output at the pull-up's current and their refusal above the hand-over, and the series gate, the offset, the DC gain and the crossover against ngspice runs of the emitted netlist |
 | `tests/pairs.test` | the input pair candidates at 1.08 V: the points at the lowest supply, each pair type of both amplifiers with a margin just past its least one, the drain voltages against the nodes that set them, the PMOS pair's tap, the least-margin pick in both orders, the report's sentence from made-up figures, and the refusal of the made-up kit `nokit` |
 | `tests/levers.test` | the capacitor at `vref` just under its settling bound, the supply-current share of the tail ratios, the PSRR prediction, and the segment length of the emitted resistors |
 | `tests/check.test` | the prediction check: pairs just inside and just outside 15 % in both orders, the worst pick in both orders, a prediction that is not a number, the open list's rows, the noise and operating-point readers on files in `tests/cases/check/` with a device missing, a garbled line and an unfinished log, an operating point that did not converge in ngspice, the groups of the emitted netlist against the sizing, and a bench script run with its own environment |

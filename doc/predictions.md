@@ -79,7 +79,7 @@ The check runs one operating point and two noise runs of the emitted netlist at 
 | equaliser reference | 0.47 | 0.43 | 1.092 | yes |
 | equaliser fold source | 0.65 | 0.61 | 1.066 | yes |
 | equaliser diode | 0.82 | 0.79 | 1.038 | yes |
-| equaliser output | 0.58 | 0.56 | 1.030 | yes |
+| equaliser output | 0.58 | 0.56 | 1.033 | yes |
 | equaliser pull-up | 0.33 | 0.33 | 1.007 | yes |
 | series device | 0.01 | 0.03 | 0.413 | no |
 | total as ngspice sees the kit netlist | 95.88 | 97.88 | 0.980 | yes |
