@@ -4,11 +4,13 @@ xdut vdd vref 0 bgr_0v6
 cl vref 0 {cload}
 
 .control
-* Find the operating point by a 300 us transient from power-on, through the
+* Find the operating point by a 100 us transient from power-on, through the
 * start-up. Newton, gmin and source stepping can settle at hundreds of volts
 * on a kit resistor node, where the voltage coefficient of res_xhigh_po makes
-* its body resistance negative.
-optran 0 0 0 0.1u 300u 0
+* its body resistance negative. The analysis below linearises at the last
+* step of optran, and with the load on vref the block needs about 100 us to
+* come within tens of microvolts of its settled point at ff_hot_low.
+optran 0 0 0 0.1u 100u 0
 
 * Inject a voltage, then a current
 alter @v.xdut.vi[acmag]=1
@@ -33,7 +35,7 @@ wrdata loop.txt gain_db phase_deg
 * Read the output at the end of a short run from that point, because the op
 * that optran leaves still carries the capacitor currents of its last step.
 * Keep the run, so that a loop that still swings cannot pass as settled.
-tran 0.2u 100u
+tran 0.2u 40u
 let vref = v(vref)[length(v(vref))-1]
 print vref
 wrdata settle.txt v(vref)

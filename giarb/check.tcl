@@ -238,7 +238,7 @@ proc giarb::check::op_deck {groups netlist vdd cload} {
     variable nodes
     set lines [list "check operating point of bgr_0v6" ".include header.spice" ".include $netlist" \
         "xdut vdd vref 0 bgr_0v6" "vdd vdd 0 dc $vdd" "cl vref 0 $cload" .control \
-        "optran 0 0 0 0.1u 300u 0" "tran 0.2u 100u" "let last = length(time) - 1" \
+        $giarb::ngspice::linear_point $giarb::ngspice::settle_run "let last = length(time) - 1" \
         "let idd = -i(vdd)\[last\]"]
     set names idd
     foreach {label key net} $nodes {
@@ -264,7 +264,7 @@ proc giarb::check::noise_deck {netlist vdd cload band title} {
     lassign $band low high
     return [join [list "check noise of bgr_0v6, $title" ".include header.spice" ".include $netlist" \
         "xdut vdd vref 0 bgr_0v6" "vdd vdd 0 dc $vdd ac 1" "cl vref 0 $cload" .control \
-        "optran 0 0 0 0.1u 300u 0" "noise v(vref) vdd dec 50 $low $high 1" "setplot noise2" \
+        $giarb::ngspice::linear_point "noise v(vref) vdd dec 50 $low $high 1" "setplot noise2" \
         "print all > integrated.txt" "echo $giarb::ngspice::marker" .endc .end] \n]\n
 }
 

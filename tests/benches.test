@@ -191,8 +191,8 @@ proc box_tc {sign coefficient} {
     global limits
     lassign [giarb::limits::temperature_range $limits] low high
     set points {}
-    for {set step 0} {$low + 5 * $step < $high} {incr step} {
-        lappend points [expr {$low + 5 * $step}]
+    for {set step 0} {$low + 15 * $step < $high} {incr step} {
+        lappend points [expr {$low + 15 * $step}]
     }
     lappend points $high
     set vrefs {}
@@ -296,6 +296,22 @@ test emit-1.2 {the start-up bench runs no optran command, where the op bench doe
     list [regexp -line -nocase $pattern [template startup]] [regexp -line -nocase $pattern [template op]]
 } -result {0 1}
 
+test emit-1.3 {every bench that finds a working point does so as Giarb's own runs do} -body {
+    global root
+    set problems {}
+    foreach path [lsort [glob [file join $root giarb benches *.sp] [file join $root benches *.sp]]] {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        foreach line [regexp -all -inline -line {^\s*optran\M.*$} $text] {
+            if {[string trim $line] ni [list $giarb::ngspice::working_point $giarb::ngspice::linear_point]} {
+                lappend problems "[file tail $path]: $line"
+            }
+        }
+    }
+    set problems
+} -result {}
+
 # Operating point
 
 test op-1.1 {op prints VREF and the supply current at 27 C and 1.2 V} -body {
@@ -306,6 +322,25 @@ test op-1.2 {op follows the run's temperature and supply} -body {
     lassign [figures [run_bench op op_known 125 1.32] {vref idd_ua}] vref idd
     list [expr {abs($vref - (0.6 + 20e-6 * 98)) < 1e-7}] [expr {abs($idd - 5.82) < 1e-4}]
 } -result {1 1}
+
+test op-2.1 {a VREF just under a tenth of the start floor voids the run} -setup limits -body {
+    set floor [giarb::limits::bound $limits start min]
+    if {!(0.0569 < $floor / 10 && $floor / 10 - 0.0569 < 2e-4)} {
+        error "the stand-in sits at 0.0569 V, not just under a tenth of the $floor V floor"
+    }
+    set run [run_bench op op_dead_under 27 1.2]
+    list [dict get $run status] \
+        [regexp -line {^Error: VREF is 0.0569 V, under a tenth of the start floor} [dict get $run log]] \
+        [regexp -line {^idd_ua = } [dict get $run log]]
+} -result {1 1 0}
+
+test op-2.2 {a VREF just over a tenth of the start floor passes} -setup limits -body {
+    set floor [giarb::limits::bound $limits start min]
+    if {!(0.0571 > $floor / 10 && 0.0571 - $floor / 10 < 2e-4)} {
+        error "the stand-in sits at 0.0571 V, not just over a tenth of the $floor V floor"
+    }
+    lindex [figures [run_bench op op_dead_over 27 1.2] {vref idd_ua}] 0
+} -match within -result {0.0571 1e-7}
 
 # Temperature coefficient
 
@@ -326,7 +361,7 @@ foreach {number cell sign coefficient side} {
         list [llength [temperatures $run]] [expr {abs($tc - $expected) < 1e-4 * $expected}] \
             [expr {($tc < $bound) == ($side eq "under")}] \
             [expr {abs($vref_min - $minimum) < 1e-7}] [expr {abs($vref_max - $maximum) < 1e-7}]
-    } -result {34 1 1 1 1}
+    } -result {12 1 1 1 1}
 }
 
 test tc-2.1 {the sweep runs from the lowest to the highest corner temperature} -setup limits -body {
@@ -342,7 +377,7 @@ test tc-3.1 {a VREF just under the start floor at one temperature voids the run}
     }
     set run [run_bench tc tc_under_floor 27 1.2]
     list [dict get $run status] \
-        [regexp -line {^Error: VREF is 0.5699 V at 0 C, under the start floor} [dict get $run log]] \
+        [regexp -line {^Error: VREF is 0.5699 V at 5 C, under the start floor} [dict get $run log]] \
         [regexp -line {^tc_ppm = } [dict get $run log]]
 } -result {1 1 0}
 
@@ -362,7 +397,7 @@ test line-1.1 {line gives the spread of a known supply slope over the supply ran
     lassign [figures $run {line_mv vref}] line vref
     list [expr {abs($line - 5 * ($high - $low)) < 1e-6}] [expr {abs($vref - 0.6) < 1e-7}] \
         [llength [temperatures $run]]
-} -result {1 1 7}
+} -result {1 1 5}
 
 test line-1.2 {line reads VREF at a supply off its grid and at the run's temperature} -setup limits -body {
     lassign [giarb::limits::supply_range $limits] low high
@@ -370,7 +405,26 @@ test line-1.2 {line reads VREF at a supply off its grid and at the run's tempera
     lassign [figures $run {line_mv vref}] line vref
     list [expr {abs($line - 5 * ($high - $low)) < 1e-6}] \
         [expr {abs($vref - (0.6 + 5e-3 * 0.05 + 10e-6 * 58)) < 1e-7}] [llength [temperatures $run]]
-} -result {1 1 8}
+} -result {1 1 6}
+
+test line-2.1 {a VREF just under the start floor at the lowest supply voids the run} -setup limits -body {
+    set floor [giarb::limits::bound $limits start min]
+    if {!(0.5699 < $floor && $floor - 0.5699 < 0.001)} {
+        error "the stand-in dips to 0.5699 V, not just under the $floor V floor"
+    }
+    set run [run_bench line line_under_floor 27 1.2]
+    list [dict get $run status] \
+        [regexp -line {^Error: VREF is 0.5699 V at one supply, under the start floor} [dict get $run log]] \
+        [regexp -line {^line_mv = } [dict get $run log]]
+} -result {1 1 0}
+
+test line-2.2 {a VREF just over the start floor at the lowest supply passes} -setup limits -body {
+    set floor [giarb::limits::bound $limits start min]
+    if {!(0.5701 > $floor && 0.5701 - $floor < 0.001)} {
+        error "the stand-in dips to 0.5701 V, not just over the $floor V floor"
+    }
+    lindex [figures [run_bench line line_over_floor 27 1.2] {line_mv vref}] 0
+} -match within -result {29.9 1e-6}
 
 # Start-up
 

@@ -311,13 +311,13 @@ set sim_ready [expr {![catch {
     close $channel
     set op_deck [join [list "equaliser operating point at tt, -40 C, 1.2 V" $header ".temp -40" \
         ".include $netlist_path" "xdut vdd vref 0 bgr_0v6" "vdd vdd 0 1.2" "cl vref 0 10p" \
-        ".control" "optran 0 0 0 0.1u 300u 0" "tran 0.2u 100u" "set wr_singlescale" "set wr_vecnames" \
+        ".control" $giarb::ngspice::linear_point $giarb::ngspice::settle_run "set wr_singlescale" "set wr_vecnames" \
         "let last = length(time) - 1" "let d3 = v(xdut.d3)\[last\]" "let va = v(xdut.va)\[last\]" \
         "let sg = v(xdut.sg)\[last\]" "let out = v(vref)\[last\]" "print d3 va sg out" \
         "echo $giarb::ngspice::marker" ".endc" ".end"] \n]
     set loop_deck [join [list "equaliser loop gain at tt, 27 C, 1.2 V" $header ".temp 27" \
         ".include $probed" "xdut vdd vref 0 bgr_0v6" "vdd vdd 0 1.2" "cl vref 0 10p" \
-        ".control" "optran 0 0 0 0.1u 300u 0" \
+        ".control" $giarb::ngspice::linear_point \
         "alter @v.xdut.vi\[acmag\]=1" "alter @i.xdut.ii\[acmag\]=0" "ac dec 20 10 1e8" \
         "let v1 = v(xdut.sg)" "let i1 = i(v.xdut.vi)" \
         "alter @v.xdut.vi\[acmag\]=0" "alter @i.xdut.ii\[acmag\]=1" "ac dec 20 10 1e8" \

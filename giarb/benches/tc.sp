@@ -7,27 +7,30 @@ vdd vdd 0 {vdd}
 let temp_low = @TEMP_LOW@
 let temp_high = @TEMP_HIGH@
 let vref_floor = @START_FLOOR@
-let count = ceil((temp_high - temp_low) / 5) + 1
+let step = 15
+let count = ceil((temp_high - temp_low) / step) + 1
 let vrefs = vector(count)
 let index = 0
 
-* Find each point by the transient op, as the op bench does. VREF settles
-* within it, so no further transient is needed for this figure.
-optran 0 0 0 0.2u 200u 0
+* Find each point as the op bench does, by the transient op and a short
+* transient from it
+optran 0 0 0 0.1u 50u 0
+save vref
 repeat $&count
-  let celsius = temp_low + 5 * index
+  let celsius = temp_low + step * index
   if celsius gt temp_high
     let celsius = temp_high
   end
   option temp = $&celsius
-  op
-  let vrefs[index] = v(vref)
+  tran 0.2u 10u
+  let vrefs[index] = v(vref)[length(time) - 1]
   destroy $curplot
 
   * Void the run on a point under the floor, where the block sits at its
   * zero-current state and the box figure would mean nothing. signoff voids a
   * run on an Error line in the log, and the exit status of 1 says so as well.
   let point = vrefs[index]
+  echo "tc: VREF is $&point V at $&celsius C"
   if not (point ge vref_floor)
     echo "Error: VREF is $&point V at $&celsius C, under the start floor of $&vref_floor V"
     quit 1

@@ -59,20 +59,20 @@ The check runs one operating point and two noise runs of the emitted netlist at 
 | source | predicted (uV) | simulated (uV) | ratio | within |
 |---|---|---|---|---|
 | M1 | 22.41 | 22.72 | 0.986 | yes |
-| M2 | 61.88 | 63.19 | 0.979 | yes |
+| M2 | 61.88 | 63.18 | 0.979 | yes |
 | M3 | 40.13 | 40.70 | 0.986 | yes |
-| Q1 | 20.18 | 19.06 | 1.059 | yes |
+| Q1 | 20.18 | 18.67 | 1.081 | yes |
 | Q2 | 17.41 | 17.13 | 1.016 | yes |
 | R1 | 34.28 | 34.78 | 0.986 | yes |
 | R2A top | 56.25 | 56.76 | 0.991 | yes |
-| R2A bottom | 39.00 | 39.22 | 0.995 | yes |
+| R2A bottom | 39.00 | 39.21 | 0.995 | yes |
 | R2B top | 50.94 | 51.44 | 0.990 | yes |
 | R2B bottom | 48.35 | 48.61 | 0.995 | yes |
 | R3 | 15.63 | 15.61 | 1.001 | yes |
 | pair, mirror side | 31.01 | 32.29 | 0.960 | yes |
-| pair, output side | 31.01 | 32.29 | 0.960 | yes |
+| pair, output side | 31.01 | 32.29 | 0.961 | yes |
 | load, diode | 17.53 | 17.14 | 1.023 | yes |
-| load, output side | 17.53 | 17.67 | 0.993 | yes |
+| load, output side | 17.53 | 17.66 | 0.993 | yes |
 | equaliser pair, d3 side | 0.42 | 0.42 | 1.010 | yes |
 | equaliser pair, va side | 0.40 | 0.43 | 0.929 | yes |
 | equaliser tail | 0.58 | 0.52 | 1.107 | yes |
@@ -82,8 +82,8 @@ The check runs one operating point and two noise runs of the emitted netlist at 
 | equaliser output | 0.58 | 0.56 | 1.033 | yes |
 | equaliser pull-up | 0.33 | 0.33 | 1.007 | yes |
 | series device | 0.01 | 0.03 | 0.413 | no |
-| total as ngspice sees the kit netlist | 95.88 | 97.88 | 0.980 | yes |
-| total with resistor bodies | 142.24 | 144.07 | 0.987 | yes |
+| total as ngspice sees the kit netlist | 95.88 | 97.80 | 0.980 | yes |
+| total with resistor bodies | 142.24 | 144.02 | 0.988 | yes |
 
 The budget leaves out M4, tail, bias diode, equaliser reference diode, equaliser cascode. Their noise in the kit netlist is:
 
@@ -108,8 +108,8 @@ The budget leaves out M4, tail, bias diode, equaliser reference diode, equaliser
 
 | loop | predicted (kHz) | simulated (kHz) | ratio | within |
 |---|---|---|---|---|
-| main loop at tt, 27 C | 154.3 | 143.1 | 1.079 | yes |
-| main loop at ss_cold_high, -40 C | 287.0 | 260.2 | 1.103 | yes |
+| main loop at tt, 27 C | 154.3 | 143.1 | 1.078 | yes |
+| main loop at ss_cold_high, -40 C | 287.0 | 260.1 | 1.103 | yes |
 | auxiliary loop at tt, 27 C | 261.1 | 258.3 | 1.011 | yes |
 | auxiliary loop at ff_hot_high, -40 C | 463.6 | 461.6 | 1.004 | yes |
 
