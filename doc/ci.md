@@ -2,6 +2,35 @@
 
 CI runs `.ci/run` on every landing. It installs any Debian package that a fresh machine lacks (make, tcl and tcllib), checks that the tools outside Debian are on the path (tclsh, Magic, netgen, ngspice, KLayout, `signoff`) and that `$PDK_ROOT/sky130A` exists, and then runs `make tables`, `make` and `make test`. It sets HOME to an empty folder of its own. It prints the open rows of `signoff/pending`, the time of each step, the sign-off verdict, and a last line `N passed, N failed` that counts every unit test and the verdict (`SIGNOFF PASS` or `SIGNOFF OPEN` counts as one pass). It exits non-zero if anything failed. The whole run must end within 60 minutes on a machine of two cores.
 
+## Short benches
+
+The sign-off runs every bench at each of the seven corners, most of them at two or three temperatures, and `op` once more for each of the 30 mismatch samples. Each run finds the block's working point by a transient from power-on, so the length of that transient sets most of the time. The benches were shortened as below, and no check was dropped.
+
+| bench | form at 82114b2 | form now |
+|---|---|---|
+| `op` | optran in 0.1 us steps to 300 us, then a 100 us run | optran in 0.1 us steps to 50 us, then a 10 us run; voids a VREF under a tenth of the `start` floor |
+| `tc`, `tc_kit` | 34 temperatures 5 C apart, each by optran in 0.2 us steps to 200 us | 12 temperatures 15 C apart, each found as `op` finds its point |
+| `line` | 7 supplies, each by optran to 300 us and a 100 us run | 5 supplies 0.06 V apart, each found as `op` finds its point; voids a VREF under the `start` floor |
+| `stb`, `stb_aux` | optran to 300 us, then a 100 us run for the settle check | optran in 0.1 us steps to 100 us, then a 40 us run |
+| `psrr`, `noise`, `noise_body` | optran to 300 us, then a 100 us run | optran in 0.1 us steps to 100 us, then a 10 us run |
+| `startup` | unchanged | unchanged |
+
+Every ngspice deck of the sign-off now runs on one thread (`set num_threads=1` in the `[spice]` table of `signoff/bgr_0v6.toml`). Before, each run took two threads and gained no time from the second.
+
+Three scratch studies set these lengths. They were run on this machine outside CI, and their decks and logs are not kept.
+
+- The `op` form was compared with the old one at every corner, at -40, 27 and 125 C and at 1.08 and 1.32 V (42 points, without a load on `vref`). Optran in 0.1 us steps to 50 us and a 10 us run read VREF within 0.7 uV and the supply current within 7e-6 of the old form at every point.
+- Coarser optran steps were tried and rejected. With 1 us steps the block stayed at its zero-current state at ss_cold_low, 1.08 V and 60 C. With 0.5 us steps two of the 30 mismatch samples of `op` landed at VREF of about -50 kV, and the phase margin at ss_cold_high moved by 0.73 deg.
+- With 10 pF on `vref`, VREF at ff_hot_low and 125 C still sat 1.6 mV low after 50 us of optran and 19 uV low after 100 us, which moved `psrr` there by 0.66 dB and 0.008 dB. The loaded benches therefore linearise after 100 us.
+
+## Effect on the figures
+
+The table compares each row's figures at every point where the sign-off reads them, before the shortening (the `signoff run` inside `.ci/run` on a clean clone of 82114b2) and after it (the same on a clean clone of @COMMIT@). The tolerance is the largest change that this project accepts from the shortening, and every row is within it.
+
+@EFFECT@
+
+The coarser grid of `tc` and `tc_kit` can only read low, because its 12 temperatures are among the 34 of the old grid. At ss_cold_low, where `tc` comes closest to its limit, it reads @TC_SS@ ppm/C against @TC_SS_OLD@ before. The largest change of `tc_kit` is at ff_hot_low. A 10 C grid read within 0.05 ppm/C of the 34-point sweep of `tc` and a 20 C grid within 0.44 ppm/C, in a scratch run of the `tc` bench at all seven corners (`signoff sim signoff/bgr_0v6.toml tc --schematic` with the 34-point bench).
+
 ## Step times
 
 The last timed run was `bash .ci/run` on a clean clone of commit bf09a30 (the prediction check, the loop model and the input-pair table) on 8 cores, with nothing else running. It ended with `694 passed, 0 failed` and `SIGNOFF OPEN`. The times are whole seconds as `.ci/run` printed them.

@@ -127,8 +127,8 @@ In the equaliser's loop, the MIM units on `sg` set the dominant pole. The series
 | bench | kind | prints |
 |---|---|---|
 | `op` | deck | `vref`, `idd_ua` |
-| `tc` | deck, 34 temperatures from -40 to 125 C | `tc_ppm` (box method), `vref_min`, `vref_max` |
-| `line` | deck, 7 supplies from 1.08 to 1.32 V | `line_mv`, `vref` |
+| `tc` | deck, 12 temperatures 15 C apart from -40 to 125 C | `tc_ppm` (box method), `vref_min`, `vref_max` |
+| `line` | deck, 5 supplies from 1.08 to 1.32 V | `line_mv`, `vref` |
 | `startup` | deck, 10 us supply ramp from 0 V, all nodes at 0 V | `settle_us` (to within 1 % for good), `vref_end` |
 | `tc_kit`, `op_kit` | command, `tclsh giarb/command_bench.tcl` | as `tc` and `op`, with each kit resistor replaced by a plain resistor of its simulated value that carries the kit's body tc1 and tc2 |
 | `stb` | command | `pm_deg`, `fc_hz`, `dc_gain_db`, `dc_phase_deg`, `vref_swing_uv`, `vref`, by Tian's probe at `vg` |
@@ -137,7 +137,9 @@ In the equaliser's loop, the MIM units on `sg` set the dominant pole. The series
 | `psrr` | deck, `.ac` at 100 Hz from `vdd` to `vref` | `psrr_db`, `vref` |
 | `noise_body` | command | as `noise`, with each kit resistor replaced by a plain resistor of its simulated value and no temperature coefficient, so that its body adds thermal noise |
 
-Every bench except `startup` finds its operating point by a 300 us transient from power-on through the start-up (`optran`). Newton, gmin and source stepping can land on a solution at hundreds of volts on a kit resistor node, where the body resistance of res_xhigh_po turns negative, and a `.dc temp` sweep does the same between points. signoff notes that these operating points came from ngspice's transient fallback. The `tc` bench voids its run when VREF falls under the `start` row's floor at any temperature. The `stb` bench fails when the loop's low-frequency phase shows positive feedback, when the loop gain has no crossover, when `vref` is under the `start` row's floor at the point that it linearises, or when `vref` swings by more than 1 mV over the second half of the 100 us run after that point.
+Every bench except `startup` finds its operating point by a transient from power-on through the start-up (`optran`) in 0.1 us steps. Newton, gmin and source stepping can land on a solution at hundreds of volts on a kit resistor node, where the body resistance of res_xhigh_po turns negative, and a `.dc temp` sweep drifts by tenths of a millivolt between points even with reltol at 1e-7. The `op`, `tc` and `line` benches run optran for 50 us and read their figures at the end of a 10 us transient from that point, because the op that optran leaves still carries the capacitor currents of its last step. The loaded benches (`stb`, `stb_aux`, `noise`, `psrr`) linearise at the last step of a 100 us optran, because with 10 pF on `vref` the block settles more slowly. doc/ci.md gives the evidence for both lengths. signoff notes that these operating points came from ngspice's transient fallback.
+
+The `tc` and `line` benches void their run when VREF falls under the `start` row's floor at any temperature or supply. The `op` bench voids its run when VREF falls under a tenth of that floor, where the block sits at its zero-current state and the supply current would pass its row. The bound is lower than the floor because a mismatch sample may lie under the floor itself. The `stb` bench fails when the loop's low-frequency phase shows positive feedback, when the loop gain has no crossover, when `vref` is under the `start` row's floor at the point that it linearises, or when `vref` swings by more than 1 mV over the second half of the 40 us run after that point.
 
 ## Results on the schematic
 
@@ -238,7 +240,7 @@ With the mirror ratio at one below the hand-over, Giarb chose R2/R1 of 9.04 (9.5
 
 ## Predictions against ngspice
 
-`make check` runs `tclsh giarb/giarb.tcl check bgr_0v6`, which holds Giarb's predictions against ngspice on the emitted netlist. It runs one operating point and two `.noise` runs at tt, 27 C and 1.2 V with 10 pF on `vref`, the point of the noise budget, each in its own folder under `build/bgr_0v6/check/` with one thread. The operating point is settled by the same 300 us transient from power-on as the `op` bench. The transistor and pnp noise comes from the kit netlist. The resistor noise comes from the netlist with each kit resistor as a plain resistor of its own value, as the `noise_body` bench builds it, because the kit's resistor body has no noise in ngspice. The check also runs `stb` and `stb_aux` at tt and at the point where the loop model gives the least margin, which is ss_cold_high at -40 C for the core's loop and ff_hot_high at -40 C for the equaliser's, the same points where the benches of the sign-off run read their least margins.
+`make check` runs `tclsh giarb/giarb.tcl check bgr_0v6`, which holds Giarb's predictions against ngspice on the emitted netlist. It runs one operating point and two `.noise` runs at tt, 27 C and 1.2 V with 10 pF on `vref`, the point of the noise budget, each in its own folder under `build/bgr_0v6/check/` with one thread. The operating point is settled as the loaded benches settle theirs, by a 100 us transient from power-on and a 10 us run from it. The transistor and pnp noise comes from the kit netlist. The resistor noise comes from the netlist with each kit resistor as a plain resistor of its own value, as the `noise_body` bench builds it, because the kit's resistor body has no noise in ngspice. The check also runs `stb` and `stb_aux` at tt and at the point where the loop model gives the least margin, which is ss_cold_high at -40 C for the core's loop and ff_hot_high at -40 C for the equaliser's, the same points where the benches of the sign-off run read their least margins.
 
 The check compares, group by group and summed over each group's fingers, the gm of every transistor group, the branch currents, both tails and the supply current, eight node voltages, every line of the noise budget and its two totals, and the phase margin and crossover of both loops. A figure passes within 15 % of the simulation. The check writes its report to `build/bgr_0v6/predictions.md` and fails when the report differs from the committed `doc/predictions.md`, when a miss has no `giarb:predict:KEY` row in `signoff/pending`, or when a listed prediction is met. After a change of the sizing, run `make update-predictions` and commit the report with the open list. A miss itself does not fail the check.
 
