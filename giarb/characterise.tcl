@@ -46,6 +46,26 @@ namespace eval giarb::characterise {
     variable res_lengths_um {10 20 50 100 200}
     variable res_volts 0.05
     variable res_temp_sweep {-40 125 1}
+
+    # Mismatch samples at the typical corner and 27 C. Each instance draws
+    # its own deviation, so one deck holds every sample of a point. The seed
+    # of the deck matches the rndseed that giarb::ngspice::prepare writes.
+    variable mm_process tt
+    variable mm_temp 27
+    variable mm_seed 1
+    variable mm_samples 200
+    variable mm_lengths {
+        sky130_fd_pr__nfet_01v8_lvt {1 4}
+        sky130_fd_pr__pfet_01v8_lvt {0.5 8}
+    }
+    variable mm_densities {1e-10 1e-9 1e-8 1e-7}
+    variable mm_vdd 1.2
+    variable mm_currents {1e-8 1e-7 1e-6}
+    variable mm_res_lengths_um {10 20}
+
+    # Largest correlation of neighbouring instances that still counts as
+    # independent draws, about four standard errors at 200 samples
+    variable mm_correlation 0.3
 }
 
 # Count the points of a sweep
@@ -252,6 +272,128 @@ proc giarb::characterise::res_deck {kit process passive} {
     return [join $lines \n]\n
 }
 
+# Start a mismatch deck: the section with mismatch on, its seed and temperature
+proc giarb::characterise::MismatchHeader {kit title} {
+    variable mm_process
+    variable mm_temp
+    variable mm_seed
+    return [list $title [giarb::ngspice::mismatch_models $kit $mm_process] \
+        ".option seed=$mm_seed" ".temp $mm_temp"]
+}
+
+# Close a mismatch deck with one operating point and a file of each point's samples
+proc giarb::characterise::MismatchControl {lines files} {
+    lappend lines .control "set wr_singlescale" "set wr_vecnames" op
+    foreach {file vectors} $files {
+        lappend lines "wrdata $file [join $vectors]"
+    }
+    lappend lines "echo $giarb::ngspice::marker" .endc .end
+    return [join $lines \n]\n
+}
+
+# Build the mismatch deck of single MOS fingers, each diode-connected and
+# fed its own current, so that its gate voltage carries its own draw
+proc giarb::characterise::mm_mos_deck {kit} {
+    variable finger_um
+    variable mm_lengths
+    variable mm_densities
+    variable mm_samples
+    variable mm_vdd
+    variable mm_process
+    set lines [MismatchHeader $kit "lvt MOS mismatch samples at $mm_process"]
+    lappend lines "vdd vdd 0 dc $mm_vdd"
+    set files {}
+    set d 0
+    foreach {device lengths} $mm_lengths {
+        set pfet [string match *pfet* $device]
+        set l 0
+        foreach length $lengths {
+            set i 0
+            foreach density $mm_densities {
+                set current [format %.6g [expr {$density * $finger_um}]]
+                set vectors {}
+                for {set s 0} {$s < $mm_samples} {incr s} {
+                    set node g${d}l${l}i${i}s$s
+                    if {$pfet} {
+                        lappend lines "i$node $node 0 dc $current" "x$node $node $node vdd vdd $device w=$finger_um l=$length"
+                    } else {
+                        lappend lines "i$node 0 $node dc $current" "x$node $node $node 0 0 $device w=$finger_um l=$length"
+                    }
+                    lappend vectors v($node)
+                }
+                lappend files mos_d${d}_l${l}_i$i.txt $vectors
+                incr i
+            }
+            incr l
+        }
+        incr d
+    }
+    return [MismatchControl $lines $files]
+}
+
+# Build the mismatch deck of single pnp units, each fed its own emitter current
+proc giarb::characterise::mm_pnp_deck {kit} {
+    variable pnp_units
+    variable mm_currents
+    variable mm_samples
+    variable mm_process
+    set lines [MismatchHeader $kit "pnp mismatch samples at $mm_process"]
+    set files {}
+    set u 0
+    foreach unit $pnp_units {
+        set c 0
+        foreach current $mm_currents {
+            set vectors {}
+            for {set s 0} {$s < $mm_samples} {incr s} {
+                set node e${u}c${c}s$s
+                lappend lines "i$node 0 $node dc $current" "x$node 0 0 $node $unit"
+                lappend vectors v($node)
+            }
+            lappend files pnp_u${u}_c$c.txt $vectors
+            incr c
+        }
+        incr u
+    }
+    return [MismatchControl $lines $files]
+}
+
+# Build the mismatch deck of single resistor segments, each with the
+# characterisation's voltage across it
+proc giarb::characterise::mm_res_deck {kit} {
+    variable resistors
+    variable res_volts
+    variable mm_res_lengths_um
+    variable mm_samples
+    variable mm_process
+    set lines [MismatchHeader $kit "res_xhigh_po mismatch samples at $mm_process"]
+    set files {}
+    set r 0
+    foreach {cell width} $resistors {
+        set l 0
+        foreach length $mm_res_lengths_um {
+            set vectors {}
+            for {set s 0} {$s < $mm_samples} {incr s} {
+                set node t${r}l${l}s$s
+                lappend lines "v$node $node 0 dc $res_volts" "x$node $node 0 0 $cell l=$length"
+                lappend vectors i(v$node)
+            }
+            lappend files res_r${r}_l$l.txt $vectors
+            incr l
+        }
+        incr r
+    }
+    return [MismatchControl $lines $files]
+}
+
+# Output files of a mismatch deck, each one row
+proc giarb::characterise::MismatchOutputs {deck} {
+    set outputs {}
+    foreach {-> file} [regexp -all -inline -line {^wrdata (\S+)} $deck] {
+        lappend outputs $file 1
+    }
+    return $outputs
+}
+
 # List every run of a kit: name, folder, deck and the rows that each output must hold
 proc giarb::characterise::plan {kit folder} {
     variable mos_devices
@@ -300,6 +442,15 @@ proc giarb::characterise::plan {kit folder} {
                 outputs [list heads.txt 1 res.txt [Count $res_temp_sweep]] \
                 deck [res_deck $kit $process $passive]]
         }
+    }
+
+    # Add the mismatch samples, one run for each kind of device
+    variable mm_process
+    foreach kind {mos pnp res} {
+        set name mismatch_${kind}_$mm_process
+        set deck [mm_${kind}_deck $kit]
+        lappend runs [dict create name $name kind mm_$kind process $mm_process \
+            folder [file join $folder runs $name] outputs [MismatchOutputs $deck] deck $deck]
     }
     return $runs
 }
@@ -527,6 +678,152 @@ proc giarb::characterise::convert_res {kit run folder} {
             head_ohm $head]
         Write [file join $folder res_${cell}_${process}_$passive.tbl] \
             [Header $kit $fields {temp_c l_um r_sim_ohm r_kit_ohm}]\n[join $rows \n]
+    }
+}
+
+# Mean and sample sigma of one point's draws. A repeated draw, or
+# neighbouring instances that move together, mean that the kit did not draw
+# for each instance, and the point is refused.
+proc giarb::characterise::draws {values label} {
+    variable mm_correlation
+    set count [llength $values]
+    if {$count < 3} {
+        error "$label: $count draws, too few for a sigma"
+    }
+    if {[llength [lsort -unique -real $values]] != $count} {
+        error "$label: a draw repeats, so the kit does not draw its mismatch for each instance"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    set products 0.0
+    set previous ""
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+        if {$previous ne ""} {
+            set products [expr {$products + ($value - $mean) * ($previous - $mean)}]
+        }
+        set previous $value
+    }
+    set correlation [expr {$products / $squares}]
+    if {abs($correlation) > $mm_correlation} {
+        error [format "%s: neighbouring instances correlate by %.2f, so their draws are not independent" $label $correlation]
+    }
+    return [list $mean [expr {sqrt($squares / ($count - 1))}]]
+}
+
+# Read the draws of one point, one value for each vector of the deck's line
+proc giarb::characterise::Samples {runfolder file vectors} {
+    set table [giarb::ngspice::read_columns [file join $runfolder $file]]
+    set row [lindex [dict get $table rows] 0]
+    return [lmap vector $vectors {lindex $row [column $table $vector]}]
+}
+
+proc giarb::characterise::MismatchFields {fields} {
+    variable mm_process
+    variable mm_temp
+    variable mm_seed
+    variable mm_samples
+    return [concat $fields [list corner $mm_process temp_c $mm_temp seed $mm_seed samples $mm_samples]]
+}
+
+# Turn the MOS mismatch samples into the gate-voltage sigma of one finger
+proc giarb::characterise::convert_mm_mos {kit run folder} {
+    variable finger_um
+    variable mm_lengths
+    variable mm_densities
+    variable mm_samples
+    variable mm_vdd
+    set runfolder [dict get $run folder]
+    set d 0
+    foreach {device lengths} $mm_lengths {
+        set pfet [string match *pfet* $device]
+        set rows {}
+        set l 0
+        foreach length $lengths {
+            set i 0
+            foreach density $mm_densities {
+                set vectors {}
+                for {set s 0} {$s < $mm_samples} {incr s} {
+                    lappend vectors v(g${d}l${l}i${i}s$s)
+                }
+                set gates [Samples $runfolder mos_d${d}_l${l}_i$i.txt $vectors]
+                if {$pfet} {
+                    set gates [lmap gate $gates {expr {$mm_vdd - $gate}}]
+                }
+                lassign [draws $gates "$device at L $length, $density A/um"] mean sigma
+                lappend rows [format "%g %g %.6f %.6e" $length $density $mean $sigma]
+                incr i
+            }
+            incr l
+        }
+        Write [file join $folder mismatch_${device}_[dict get $run process].tbl] \
+            [Header $kit [MismatchFields [list device $device finger_um $finger_um]] \
+                {l_um id_w_a_per_um vgs_mean_v sigma_vgs_v}]\n[join $rows \n]
+        incr d
+    }
+}
+
+# Turn the pnp mismatch samples into the VBE sigma of one unit
+proc giarb::characterise::convert_mm_pnp {kit run folder} {
+    variable pnp_units
+    variable mm_currents
+    variable mm_samples
+    set runfolder [dict get $run folder]
+    set u 0
+    foreach unit $pnp_units {
+        set rows {}
+        set c 0
+        foreach current $mm_currents {
+            set vectors {}
+            for {set s 0} {$s < $mm_samples} {incr s} {
+                lappend vectors v(e${u}c${c}s$s)
+            }
+            lassign [draws [Samples $runfolder pnp_u${u}_c$c.txt $vectors] "$unit at $current A"] mean sigma
+            lappend rows [format "%g %.7f %.6e" $current $mean $sigma]
+            incr c
+        }
+        Write [file join $folder mismatch_${unit}_[dict get $run process].tbl] \
+            [Header $kit [MismatchFields [list device $unit]] {ie_a vbe_mean_v sigma_vbe_v}]\n[join $rows \n]
+        incr u
+    }
+}
+
+# Turn the resistor mismatch samples into the relative sigma of one segment
+proc giarb::characterise::convert_mm_res {kit run folder} {
+    variable resistors
+    variable res_volts
+    variable mm_res_lengths_um
+    variable mm_samples
+    set runfolder [dict get $run folder]
+    set r 0
+    foreach {cell width} $resistors {
+        set rows {}
+        set l 0
+        foreach length $mm_res_lengths_um {
+            set vectors {}
+            for {set s 0} {$s < $mm_samples} {incr s} {
+                lappend vectors i(vt${r}l${l}s$s)
+            }
+            set currents [Samples $runfolder res_r${r}_l$l.txt $vectors]
+            set ohms {}
+            foreach current $currents {
+                if {$current >= 0} {
+                    error "$cell at L $length: a segment draws no current from its source"
+                }
+                lappend ohms [expr {-$res_volts / $current}]
+            }
+            lassign [draws $ohms "$cell at L $length"] mean sigma
+            lappend rows [format "%g %.6e %.6e" $length $mean [expr {$sigma / $mean}]]
+            incr l
+        }
+        Write [file join $folder mismatch_${cell}_[dict get $run process].tbl] \
+            [Header $kit [MismatchFields [list device $cell width_um $width volts $res_volts]] \
+                {l_um r_mean_ohm sigma_r_rel}]\n[join $rows \n]
+        incr r
     }
 }
 

@@ -109,6 +109,18 @@ proc giarb::ngspice::models {kit process {passive nom}} {
     return $section
 }
 
+# Write out one section with the kit's mismatch switched on, so that each
+# instance draws its own deviation
+proc giarb::ngspice::mismatch_models {kit process} {
+    set section [models $kit $process]
+    set pattern {(?n)^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$}
+    if {[regexp -all $pattern $section] != 1} {
+        error "section $process of $kit does not set MC_MM_SWITCH=0 exactly once, so mismatch cannot be switched on"
+    }
+    regsub $pattern $section ".param MC_MM_SWITCH=1" section
+    return $section
+}
+
 # Files that a section includes, for reading the kit's model cards
 proc giarb::ngspice::included {kit process} {
     set files {}

@@ -8,7 +8,7 @@ package require giarb::characterise
 namespace eval giarb::tables {
     namespace import ::giarb::ngspice::column
     namespace export use mos flicker vbe beta vbe_slope emitter_noise \
-        emitter_noise_rms resistance kit_coefficients integrate
+        emitter_noise_rms resistance kit_coefficients integrate vgs_sigma vbe_sigma resistor_sigma
 
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable kit ""
@@ -281,6 +281,8 @@ proc giarb::tables::Bracket {name value axis path {scale linear}} {
     }
     if {$scale eq "log"} {
         set weight [expr {log(double($value) / $left) / log(double($right) / $left)}]
+    } elseif {$scale eq "inverse"} {
+        set weight [expr {(1.0 / $value - 1.0 / $left) / (1.0 / $right - 1.0 / $left)}]
     } else {
         set weight [expr {double($value - $left) / ($right - $left)}]
     }
@@ -659,6 +661,79 @@ proc giarb::tables::kit_coefficients {device corner passive} {
         dict set result $key [dict get $header $key]
     }
     return $result
+}
+
+# Mismatch samples of one device. A device or length that the
+# characterisation did not sample has no entry, and is refused.
+proc giarb::tables::Mismatch {device corner needed} {
+    Corner $corner
+    if {[catch {Load mismatch_${device}_$corner.tbl} table]} {
+        error "no mismatch entry for $device at $corner: $table"
+    }
+    foreach name $needed {
+        column $table $name
+    }
+    return $table
+}
+
+# Refuse a sigma that is not above zero, which would hide a device's mismatch
+proc giarb::tables::Sigma {value device path} {
+    if {$value <= 0} {
+        error "$path: a mismatch sigma of $device at or below zero"
+    }
+    return $value
+}
+
+# Gate-voltage sigma of one MOS finger at a current density, at a sampled length
+proc giarb::tables::vgs_sigma {device corner args} {
+    variable slack
+    set options [Options $args {} {l id_w}]
+    set table [Mismatch $device $corner {l_um id_w_a_per_um sigma_vgs_v}]
+    set path [dict get $table path]
+    lassign [Group $table 2 1] groups axes
+    lassign $axes lengths densities
+    set length [dict get $options l]
+    set found ""
+    foreach value $lengths {
+        if {abs($value - $length) <= $slack * max(abs($value), 1.0)} {
+            set found $value
+        }
+    }
+    if {$found eq ""} {
+        error "no mismatch entry for $device at L $length um in $path (lengths [join $lengths {, }])"
+    }
+    set column [column $table sigma_vgs_v]
+    set result [Combine [list [list $found 1.0] [Bracket "current density" [dict get $options id_w] $densities $path log]] {
+        dict create sigma [Sigma [lindex [dict get $groups $key] 0 $column] $device $path]
+    }]
+    return [dict get $result sigma]
+}
+
+# VBE sigma of one pnp unit at an emitter current
+proc giarb::tables::vbe_sigma {unit corner args} {
+    set options [Options $args {} {ie}]
+    set table [Mismatch $unit $corner {ie_a sigma_vbe_v}]
+    set path [dict get $table path]
+    lassign [Group $table 1 1] groups axes
+    set column [column $table sigma_vbe_v]
+    set result [Combine [list [Bracket current [dict get $options ie] [lindex $axes 0] $path log]] {
+        dict create sigma [Sigma [lindex [dict get $groups $key] 0 $column] $unit $path]
+    }]
+    return [dict get $result sigma]
+}
+
+# Relative sigma of one resistor segment at a length. The variance is
+# interpolated in 1/L, which holds the body's area law exactly.
+proc giarb::tables::resistor_sigma {device corner args} {
+    set options [Options $args {} {l}]
+    set table [Mismatch $device $corner {l_um sigma_r_rel}]
+    set path [dict get $table path]
+    lassign [Group $table 1 1] groups axes
+    set column [column $table sigma_r_rel]
+    set result [Combine [list [Bracket length [dict get $options l] [lindex $axes 0] $path inverse]] {
+        dict create variance [expr {[Sigma [lindex [dict get $groups $key] 0 $column] $device $path] ** 2}]
+    }]
+    return [expr {sqrt([dict get $result variance])}]
 }
 
 package provide giarb::tables 0.1

@@ -134,7 +134,19 @@ test plan-1.1 {the plan holds every corner of every device} -body {
         lappend names [dict get $run name]
     }
     list [llength $names] [lsearch -all -inline $names *_ss*]
-} -result {30 {mos_nfet_01v8_lvt_ss mos_pfet_01v8_lvt_ss pnp_ss res_ss_nom res_ss_low res_ss_high}}
+} -result {33 {mos_nfet_01v8_lvt_ss mos_pfet_01v8_lvt_ss pnp_ss res_ss_nom res_ss_low res_ss_high}}
+
+test plan-1.2 {the mismatch samples are three runs at tt with mismatch switched on and a fixed seed} -body {
+    set found {}
+    foreach run [giarb::characterise::plan sky130A [file join $run_root plan]] {
+        if {[string match mismatch_* [dict get $run name]]} {
+            set deck [dict get $run deck]
+            lappend found [dict get $run name] [regexp -line {^\.param MC_MM_SWITCH=1$} $deck] \
+                [regexp -line {^\.option seed=1$} $deck] [expr {[llength [dict get $run outputs]] / 2}]
+        }
+    }
+    set found
+} -result {mismatch_mos_tt 1 1 16 mismatch_pnp_tt 1 1 6 mismatch_res_tt 1 1 4}
 
 # Second sources for each kind of figure
 
@@ -306,6 +318,130 @@ test res-1.3 {the high and low resistor corners move the sheet resistance by 15 
     list [format %.2f [expr {[giarb::tables::resistance $segment tt high -temp 27 -l 100] / $nominal}]] \
         [format %.2f [expr {[giarb::tables::resistance $segment tt low -temp 27 -l 100] / $nominal}]]
 } -result {1.15 0.85}
+
+# Mismatch samples
+
+# Read a matching constant from the kit's global parameters
+proc matching {name} {
+    set path [file join [file dirname [giarb::ngspice::library sky130A]] continuous models_global.spice]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line [format {^\+\s*sw_mm_%s\s*=\s*([-+0-9.eE]+)} $name] $text -> value]} {
+        error "$path gives no matching constant sw_mm_$name"
+    }
+    return $value
+}
+
+# Build a deck of pnp units, each fed 100 nA, with mismatch on or off and a seed
+proc pnp_draws {name switch seed count} {
+    global small
+    set section [giarb::ngspice::mismatch_models sky130A tt]
+    if {!$switch} {
+        set section [string map {"MC_MM_SWITCH=1" "MC_MM_SWITCH=0"} $section]
+    }
+    set lines [list "pnp draws" $section ".option seed=$seed"]
+    set vectors {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend lines "ie$index 0 e$index dc 1e-7" "xq$index 0 0 e$index $small"
+        lappend vectors v(e$index)
+    }
+    lappend lines .control "set wr_singlescale" "set wr_vecnames" op "wrdata draws.txt [join $vectors]" \
+        "echo $giarb::ngspice::marker" .endc .end
+    set folder [run_deck $name [join $lines \n]\n {draws.txt 1}]
+    return [giarb::characterise::Samples $folder draws.txt $vectors]
+}
+
+test mm-1.1 {each instance draws its own deviation, and a fixed seed repeats the draws} -body {
+    set first [pnp_draws draws_seed1 1 1 20]
+    set again [pnp_draws draws_seed1_again 1 1 20]
+    set other [pnp_draws draws_seed2 1 2 20]
+    lassign [giarb::characterise::draws $first "20 units"] mean sigma
+    puts [format "characterisation: 20 units draw %.3f mV of VBE sigma, seed 2 moves the first by %.3f mV" \
+        [expr {1e3 * $sigma}] [expr {1e3 * ([lindex $other 0] - [lindex $first 0])}]]
+    list [expr {$first eq $again}] [expr {$first ne $other}] [expr {$sigma > 0}]
+} -result {1 1 1}
+
+test mm-1.2 {with mismatch switched off every draw repeats, and the conversion refuses the point} -body {
+    giarb::characterise::draws [pnp_draws draws_off 0 1 20] "20 units"
+} -returnCodes error -match glob -result {20 units: a draw repeats, so the kit does not draw its mismatch for each instance}
+
+test mm-1.3 {neighbouring draws that move together are refused} -body {
+    giarb::characterise::draws {0.100 0.101 0.102 0.103 0.104 0.105 0.106} "a ramp"
+} -returnCodes error -match glob -result {a ramp: neighbouring instances correlate by 0.57*}
+
+# The nfet's gate voltage follows its threshold draw one for one, so its
+# sigma is the kit's constant over the root of the gate area, within the
+# sampling error of 200 draws at each of four densities
+test mm-2.1 {the nfet finger's gate-voltage sigma is the kit's matching constant over the root of W L} -body {
+    tables
+    set constant [matching vth0_sky130_fd_pr__nfet_01v8_lvt]
+    set result {}
+    foreach length {1 4} {
+        set sum 0.0
+        foreach density $giarb::characterise::mm_densities {
+            set sum [expr {$sum + [giarb::tables::vgs_sigma $nfet tt -l $length -id_w $density]}]
+        }
+        set table [expr {$sum / [llength $giarb::characterise::mm_densities]}]
+        set hand [expr {$constant / sqrt(4.0 * $length)}]
+        puts [format "characterisation: nfet L %g: %.3f mV from the samples, %.3f mV from the kit's constant" \
+            $length [expr {1e3 * $table}] [expr {1e3 * $hand}]]
+        lappend result [expr {[ratio_error $table $hand] < 0.12}]
+    }
+    set result
+} -result {1 1}
+
+# The pfet's gate moves by less than its threshold draw, so the table is
+# held to the slope that a second run reads from each instance's delvto
+test mm-2.2 {the pfet finger's gate-voltage sigma is its threshold draw times the gate's slope on it} -body {
+    tables
+    set lines [list "pfet draws" [giarb::ngspice::mismatch_models sky130A tt] ".option seed=3" "vdd vdd 0 dc 1.2"]
+    set gates {}
+    set shifts {}
+    for {set index 0} {$index < 100} {incr index} {
+        lappend lines "ig$index g$index 0 dc 4e-8" "xg$index g$index g$index vdd vdd $pfet w=4 l=8"
+        lappend gates v(g$index)
+        lappend shifts "@m.xg$index.m$pfet\[delvto\]"
+    }
+    lappend lines .control "set wr_singlescale" "set wr_vecnames" op "wrdata gates.txt [join $gates]" \
+        "wrdata shifts.txt [join $shifts]" "echo $giarb::ngspice::marker" .endc .end
+    set folder [run_deck pfet_slope [join $lines \n]\n {gates.txt 1 shifts.txt 1}]
+    set vg [giarb::characterise::Samples $folder gates.txt $gates]
+    set dv [giarb::characterise::Samples $folder shifts.txt $shifts]
+    set mean_vg [expr {[::tcl::mathop::+ {*}$vg] / 100.0}]
+    set mean_dv [expr {[::tcl::mathop::+ {*}$dv] / 100.0}]
+    set products 0.0
+    set squares 0.0
+    foreach x $dv y $vg {
+        set products [expr {$products + ($x - $mean_dv) * ($y - $mean_vg)}]
+        set squares [expr {$squares + ($x - $mean_dv) ** 2}]
+    }
+    set slope [expr {abs($products / $squares)}]
+    set hand [expr {$slope * [matching vth0_sky130_fd_pr__pfet_01v8_lvt] / sqrt(32.0)}]
+    set table [giarb::tables::vgs_sigma $pfet tt -l 8 -id_w 1e-8]
+    puts [format "characterisation: pfet L 8 gate moves %.3f of its delvto; %.3f mV from the samples, %.3f mV by hand" \
+        $slope [expr {1e3 * $table}] [expr {1e3 * $hand}]]
+    list [expr {$slope > 0.8 && $slope < 0.98}] [expr {[ratio_error $table $hand] < 0.12}]
+} -result {1 1}
+
+test mm-2.3 {the segment's relative sigma is the kit's body constant over the root of W L} -body {
+    tables
+    set constant [matching sky130_fd_pr__res_xhigh_po]
+    set table [giarb::tables::resistor_sigma $segment tt -l 20]
+    set hand [expr {$constant / sqrt(0.69 * 20)}]
+    puts [format "characterisation: 0.69 x 20 um segment %.3f %% from the samples, %.3f %% from the kit's constant" \
+        [expr {100 * $table}] [expr {100 * $hand}]]
+    expr {[ratio_error $table $hand] < 0.1}
+} -result 1
+
+test mm-2.4 {the small unit's VBE sigma at 1 uA is VT times the kit's saturation-current constant} -body {
+    tables
+    set hand [expr {[giarb::physics::thermal_voltage 27] * [matching sky130_fd_pr__pnp_05v5_W0p68L0p68_is]}]
+    set table [giarb::tables::vbe_sigma $small tt -ie 1e-6]
+    puts [format "characterisation: small unit at 1 uA %.3f mV from the samples, %.3f mV by hand" \
+        [expr {1e3 * $table}] [expr {1e3 * $hand}]]
+    expr {[ratio_error $table $hand] < 0.1}
+} -result 1
 
 # Corners by behaviour
 
