@@ -9,7 +9,7 @@ package require giarb::limits
 package require giarb::equaliser
 
 namespace eval giarb::noise {
-    namespace export frequencies integrate sum budget operating_point table
+    namespace export frequencies integrate sum budget operating_point transfers equaliser_gains table
     variable finger_um 4.0
     variable per_decade 20
 }
@@ -156,6 +156,47 @@ proc giarb::noise::operating_point {sizing target corner temp cload} {
         re1 $re1 re2 $re2 za $za zb $zb cout $cout crossover $crossover voltages $voltages]
 }
 
+# Transfers
+
+# Low-frequency gains to vref of the core's sources: a current into va, vb
+# and vref, a voltage at the pair's input, and a voltage across R1 or across
+# either part of R2A and R2B. A tap segment's voltage reaches the pair's
+# input directly as well as through its current into va or vb.
+proc giarb::noise::transfers {op} {
+    foreach key {r1 r2 r3 tap re2 za zb} {
+        set $key [dict get $op $key]
+    }
+    set difference [expr {$zb - $za}]
+    set into_vb [expr {$r3 * $zb / $difference}]
+    set below [expr {(1 - $tap) / $tap}]
+    return [dict create into_va [expr {$r3 * $za / $difference}] into_vb $into_vb into_vref $r3 \
+        at_input [expr {$r3 / ($tap * $difference)}] \
+        R1 [expr {$into_vb / ($r1 + $re2)}] \
+        "R2A top" [expr {$r3 * (1 - $za / $r2) / $difference}] \
+        "R2A bottom" [expr {$r3 * ($below + $za / $r2) / $difference}] \
+        "R2B top" [expr {$r3 * (1 - $zb / $r2) / $difference}] \
+        "R2B bottom" [expr {$r3 * ($below + $zb / $r2) / $difference}]]
+}
+
+# Gains to vref of the equaliser's amplifier devices, each for a drain
+# current. Its input error moves d3, and M3 turns that into current through
+# its output conductance, so each gain is referred to the input and scaled
+# by into_d3, which is R3 gds3.
+proc giarb::noise::equaliser_gains {figures into_d3} {
+    set gm_eq [dict get $figures gm_pair]
+    set fold_gain [expr {$into_d3 / ($gm_eq / 2.0)}]
+    set out_gain [expr {$into_d3 / [dict get $figures transconductance]}]
+    return [list \
+        "equaliser pair, d3 side" [expr {$into_d3 / $gm_eq}] \
+        "equaliser pair, va side" [expr {$into_d3 / $gm_eq}] \
+        "equaliser tail" [expr {$into_d3 / $gm_eq}] \
+        "equaliser reference" [expr {$into_d3 * [dict get $figures tail_ratio] / $gm_eq}] \
+        "equaliser fold source" $fold_gain \
+        "equaliser diode" $fold_gain \
+        "equaliser output" $out_gain \
+        "equaliser pull-up" $out_gain]
+}
+
 # Budget
 
 # Every source of output noise, each with its density, transfer to vref
@@ -193,7 +234,6 @@ proc giarb::noise::budget {sizing target limits args} {
     set freqs [frequencies $low $high $per_decade]
     set kt [expr {$giarb::physics::boltzmann * [giarb::physics::kelvin $temp]}]
     set pi [expr {acos(-1)}]
-    set difference [expr {$zb - $za}]
 
     # Shape of each path: the loop's closed-loop response, then the output pole
     set loop {}
@@ -204,11 +244,11 @@ proc giarb::noise::budget {sizing target limits args} {
         lappend pole [expr {1.0 / (1.0 + (2 * $pi * $freq * $r3 * $cout) ** 2)}]
     }
 
-    # Gains to vref of a current into va, vb and vref and of a voltage at the pair's input
-    set into_va [expr {$r3 * $za / $difference}]
-    set into_vb [expr {$r3 * $zb / $difference}]
-    set at_input [expr {$r3 / ($tap * $difference)}]
-    set below [expr {(1 - $tap) / $tap}]
+    # Take the gains to vref of a current into va, vb and vref and of a voltage at the pair's input
+    set gains [transfers $op]
+    set into_va [dict get $gains into_va]
+    set into_vb [dict get $gains into_vb]
+    set at_input [dict get $gains at_input]
 
     # Gather the sources as name, group, body flag, gain, path (loop,
     # equaliser or open) and densities
@@ -236,18 +276,12 @@ proc giarb::noise::budget {sizing target limits args} {
     lappend sources [list Q1 pnp 0 $into_va loop $q1]
     lappend sources [list Q2 pnp 0 [expr {$into_vb * $re2 / ($re2 + $r1)}] loop $q2]
 
-    # Add the resistor bodies. A tap segment's noise reaches the pair's
-    # input directly as well as through its current into va or vb.
+    # Add the resistor bodies
     set top [expr {(1 - $tap) * $r2}]
     set bottom [expr {$tap * $r2}]
     set white [lrepeat [llength $freqs] 1.0]
-    foreach {name ohms gain} [list \
-            R1 $r1 [expr {$into_vb / ($r1 + $re2)}] \
-            "R2A top" $top [expr {$r3 * (1 - $za / $r2) / $difference}] \
-            "R2A bottom" $bottom [expr {$r3 * ($below + $za / $r2) / $difference}] \
-            "R2B top" $top [expr {$r3 * (1 - $zb / $r2) / $difference}] \
-            "R2B bottom" $bottom [expr {$r3 * ($below + $zb / $r2) / $difference}]] {
-        lappend sources [list $name resistor 1 $gain loop [lmap one $white {expr {4 * $kt * $ohms}}]]
+    foreach {name ohms} [list R1 $r1 "R2A top" $top "R2A bottom" $bottom "R2B top" $top "R2B bottom" $bottom] {
+        lappend sources [list $name resistor 1 [dict get $gains $name] loop [lmap one $white {expr {4 * $kt * $ohms}}]]
     }
     lappend sources [list R3 resistor 1 $r3 open [lmap one $white {expr {4 * $kt / $r3}}]]
 
@@ -283,20 +317,8 @@ proc giarb::noise::budget {sizing target limits args} {
         set eq [dict get $figures voltages]
         set g3 [dict get $m3 gds]
         set into_d3 [expr {$r3 * $g3}]
-        set gm_eq [dict get $figures gm_pair]
-        set fold_gain [expr {$into_d3 / ($gm_eq / 2.0)}]
-        set out_gain [expr {$into_d3 / [dict get $figures transconductance]}]
         set biases [giarb::equaliser::biases $equaliser $point $eq]
-        foreach {name gain} [list \
-                "equaliser pair, d3 side" [expr {$into_d3 / $gm_eq}] \
-                "equaliser pair, va side" [expr {$into_d3 / $gm_eq}] \
-                "equaliser tail" [expr {$into_d3 / $gm_eq}] \
-                "equaliser reference" [expr {$into_d3 * [dict get $figures tail_ratio] / $gm_eq}] \
-                "equaliser fold source" $fold_gain \
-                "equaliser diode" $fold_gain \
-                "equaliser output" $out_gain \
-                "equaliser pull-up" $out_gain \
-                "series device" ""] {
+        foreach {name gain} [list {*}[equaliser_gains $figures $into_d3] "series device" ""] {
             lassign [dict get $biases $name] group current vgs vds
             set spectrum [Drain [dict get $group device] $process $temp [dict get $group length] \
                 [expr {$finger_um * [dict get $group fingers]}] $current $vgs $vds $freqs]
