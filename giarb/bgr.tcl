@@ -11,6 +11,7 @@ package require giarb::pnpunit
 package require giarb::noise
 package require giarb::equaliser
 package require giarb::pairs
+package require giarb::mismatch
 
 namespace eval giarb::bgr {
     namespace export size segments netlist report startup_check
@@ -202,6 +203,16 @@ proc giarb::bgr::size {target limits} {
     dict set sizing series_vsd [SeriesDrain $core $limits]
     dict set sizing equaliser_figures [giarb::equaliser::gain [dict get $sizing equaliser] $typical]
     dict set sizing pairs [giarb::pairs::candidates $sizing $limits]
+
+    # Budget VREF mismatch, each lever of the plan, and a cheap way to the
+    # 3-sigma row, taken as a third of the row's half-width
+    set budget [giarb::mismatch::budget $sizing $target $limits]
+    dict set sizing mismatch $budget
+    set units [dict get $target pnp_units]
+    dict set sizing mismatch_levers [giarb::mismatch::levers $sizing $target $limits [giarb::mismatch::cases $units $unit]]
+    lassign [dict get $budget row] low high
+    dict set sizing mismatch_goal [expr {($high - $low) / 6.0}]
+    dict set sizing mismatch_path [giarb::mismatch::cheapest $sizing $target $limits [dict get $sizing mismatch_goal] $units]
     return $sizing
 }
 
@@ -675,6 +686,44 @@ proc giarb::bgr::report {sizing} {
             [dict get $row vdd] [expr {[dict get $row equalising] ? "yes" : "no"}] [dict get $row offset_mv] [expr {1e-3 * [dict get $row r3]}] \
             [expr {1e9 * [dict get $row gds12]}] [expr {1e9 * [dict get $row gds3]}] [dict get $row mirror_db] \
             [dict get $row error_mv_per_v] [dict get $row equaliser_db] [dict get $row amp_db] [dict get $row psrr_db]]
+    }
+    lappend lines ""
+
+    # Mismatch
+    set budget [dict get $sizing mismatch]
+    lassign [dict get $budget row] low high
+    set sigma [dict get $budget sigma]
+    set vref [dict get $budget vref]
+    lappend lines "## VREF mismatch at [dict get $budget corner], [dict get $budget temp] C" "" \
+        "Each line is one device or string drawn on its own. Its sigma comes from the kit's mismatch samples in the tables (one finger, segment or unit at 27 C), over the square root of its fingers, segments or units, and reaches vref through its DC gain, which the core's equations give as the noise budget's low-frequency gains. A MOS group moves its drain current by gm times its gate-voltage sigma, a pnp moves its VBE, and a resistor string moves the voltage across it by its relative sigma. The lines are summed in power, and the share is of the total power." "" \
+        [giarb::mismatch::table $budget] "" \
+        "M4, the amplifier's tail and its bias diode move both sides of the amplifier alike, the equaliser's cascode passes its current whatever its threshold, and the start-up devices are off, so they have no line. M1 to M3 are separate lines because each is drawn on its own; M2 against M1 and M3 against M1 would share M1 and could not be summed in power." "" \
+        "| group | sigma (mV) | share (power) | total without the group (mV) |" "|---|---|---|---|"
+    foreach {group value} [dict get $budget group_sigmas] {
+        lappend lines [format "| %s | %.2f | %.1f %% | %.2f |" $group [expr {1e3 * $value}] \
+            [expr {100 * [dict get $budget groups $group]}] [expr {1e3 * sqrt(max(0.0, $sigma ** 2 - $value ** 2))}]]
+    }
+    lappend lines "" [format "The total is %.2f mV of sigma, %.1f mV of 3 sigma, so VREF of %.4f V spans %.4f to %.4f V at 3 sigma against the vref_3sigma row's %g to %g V, whose half-width allows %.1f mV of 3 sigma." \
+        [expr {1e3 * $sigma}] [expr {3e3 * $sigma}] $vref [expr {$vref - 3 * $sigma}] [expr {$vref + 3 * $sigma}] \
+        $low $high [expr {1e3 * ($high - $low) / 2}]] ""
+    lappend lines "## Mismatch levers, not applied" "" \
+        "Each lever at the sized operating point: more fingers at the same length and current, which also lowers the density and raises gm/ID, segments of more area at the same resistance, or the other pnp unit at the same currents. The area is the device area added: the gate area of M1 to M4, the pair or the loads, the body area of every resistor string, and the emitter area of the nine pnp units." "" \
+        "| lever | sigma (mV) | 3 sigma (mV) | device area added (um^2) |" "|---|---|---|---|"
+    foreach row [dict get $sizing mismatch_levers] {
+        lappend lines [format "| %s | %.2f | %.1f | %.0f |" [dict get $row label] [expr {1e3 * [dict get $row sigma]}] \
+            [expr {3e3 * [dict get $row sigma]}] [dict get $row area]]
+    }
+    lappend lines "" [format "A path to a sigma of %.2f mV, taking at each step the lever that buys the most variance for the area it adds (doubling an area or taking the other pnp unit):" \
+        [expr {1e3 * [dict get $sizing mismatch_goal]}]] "" \
+        "| step | lever | mirror, pair, loads, resistors (area factors) | pnp unit | sigma (mV) | device area added (um^2) |" "|---|---|---|---|---|---|"
+    set step 0
+    foreach row [dict get $sizing mismatch_path] {
+        set options [dict get $row options]
+        lappend lines [format "| %d | %s | %g, %g, %g, %g | %s | %.2f | %.0f |" $step [string map {_area "" unit "pnp unit"} [dict get $row lever]] \
+            [dict get $options mirror_area] [dict get $options pair_area] [dict get $options load_area] [dict get $options resistor_area] \
+            [expr {[dict get $options unit] eq "" ? [dict get $sizing unit] : [dict get $options unit]}] \
+            [expr {1e3 * [dict get $row sigma]}] [dict get $row area]]
+        incr step
     }
     lappend lines ""
 

@@ -663,12 +663,21 @@ proc giarb::tables::kit_coefficients {device corner passive} {
     return $result
 }
 
-# Mismatch samples of one device. A device or length that the
-# characterisation did not sample has no entry, and is refused.
-proc giarb::tables::Mismatch {device corner needed} {
+# Mismatch samples of one device at a temperature. A device, corner,
+# temperature or length that the characterisation did not sample has no
+# entry, and is refused.
+proc giarb::tables::Mismatch {device corner temp needed} {
+    variable slack
     Corner $corner
     if {[catch {Load mismatch_${device}_$corner.tbl} table]} {
         error "no mismatch entry for $device at $corner: $table"
+    }
+    set header [dict get $table header]
+    if {![dict exists $header temp_c] || ![Decimal [dict get $header temp_c]]} {
+        error "[dict get $table path]: the header gives no number for temp_c"
+    }
+    if {abs($temp - [dict get $header temp_c]) > $slack * max(abs($temp), 1.0)} {
+        error "no mismatch entry for $device at $temp C: the samples in [dict get $table path] are at [dict get $header temp_c] C"
     }
     foreach name $needed {
         column $table $name
@@ -687,8 +696,8 @@ proc giarb::tables::Sigma {value device path} {
 # Gate-voltage sigma of one MOS finger at a current density, at a sampled length
 proc giarb::tables::vgs_sigma {device corner args} {
     variable slack
-    set options [Options $args {} {l id_w}]
-    set table [Mismatch $device $corner {l_um id_w_a_per_um sigma_vgs_v}]
+    set options [Options $args {} {temp l id_w}]
+    set table [Mismatch $device $corner [dict get $options temp] {l_um id_w_a_per_um sigma_vgs_v}]
     set path [dict get $table path]
     lassign [Group $table 2 1] groups axes
     lassign $axes lengths densities
@@ -711,8 +720,8 @@ proc giarb::tables::vgs_sigma {device corner args} {
 
 # VBE sigma of one pnp unit at an emitter current
 proc giarb::tables::vbe_sigma {unit corner args} {
-    set options [Options $args {} {ie}]
-    set table [Mismatch $unit $corner {ie_a sigma_vbe_v}]
+    set options [Options $args {} {temp ie}]
+    set table [Mismatch $unit $corner [dict get $options temp] {ie_a sigma_vbe_v}]
     set path [dict get $table path]
     lassign [Group $table 1 1] groups axes
     set column [column $table sigma_vbe_v]
@@ -725,8 +734,8 @@ proc giarb::tables::vbe_sigma {unit corner args} {
 # Relative sigma of one resistor segment at a length. The variance is
 # interpolated in 1/L, which holds the body's area law exactly.
 proc giarb::tables::resistor_sigma {device corner args} {
-    set options [Options $args {} {l}]
-    set table [Mismatch $device $corner {l_um sigma_r_rel}]
+    set options [Options $args {} {temp l}]
+    set table [Mismatch $device $corner [dict get $options temp] {l_um sigma_r_rel}]
     set path [dict get $table path]
     lassign [Group $table 1 1] groups axes
     set column [column $table sigma_r_rel]

@@ -380,7 +380,7 @@ test mm-2.1 {the nfet finger's gate-voltage sigma is the kit's matching constant
     foreach length {1 4} {
         set sum 0.0
         foreach density $giarb::characterise::mm_densities {
-            set sum [expr {$sum + [giarb::tables::vgs_sigma $nfet tt -l $length -id_w $density]}]
+            set sum [expr {$sum + [giarb::tables::vgs_sigma $nfet tt -temp 27 -l $length -id_w $density]}]
         }
         set table [expr {$sum / [llength $giarb::characterise::mm_densities]}]
         set hand [expr {$constant / sqrt(4.0 * $length)}]
@@ -418,7 +418,7 @@ test mm-2.2 {the pfet finger's gate-voltage sigma is its threshold draw times th
     }
     set slope [expr {abs($products / $squares)}]
     set hand [expr {$slope * [matching vth0_sky130_fd_pr__pfet_01v8_lvt] / sqrt(32.0)}]
-    set table [giarb::tables::vgs_sigma $pfet tt -l 8 -id_w 1e-8]
+    set table [giarb::tables::vgs_sigma $pfet tt -temp 27 -l 8 -id_w 1e-8]
     puts [format "characterisation: pfet L 8 gate moves %.3f of its delvto; %.3f mV from the samples, %.3f mV by hand" \
         $slope [expr {1e3 * $table}] [expr {1e3 * $hand}]]
     list [expr {$slope > 0.8 && $slope < 0.98}] [expr {[ratio_error $table $hand] < 0.12}]
@@ -427,7 +427,7 @@ test mm-2.2 {the pfet finger's gate-voltage sigma is its threshold draw times th
 test mm-2.3 {the segment's relative sigma is the kit's body constant over the root of W L} -body {
     tables
     set constant [matching sky130_fd_pr__res_xhigh_po]
-    set table [giarb::tables::resistor_sigma $segment tt -l 20]
+    set table [giarb::tables::resistor_sigma $segment tt -temp 27 -l 20]
     set hand [expr {$constant / sqrt(0.69 * 20)}]
     puts [format "characterisation: 0.69 x 20 um segment %.3f %% from the samples, %.3f %% from the kit's constant" \
         [expr {100 * $table}] [expr {100 * $hand}]]
@@ -437,7 +437,7 @@ test mm-2.3 {the segment's relative sigma is the kit's body constant over the ro
 test mm-2.4 {the small unit's VBE sigma at 1 uA is VT times the kit's saturation-current constant} -body {
     tables
     set hand [expr {[giarb::physics::thermal_voltage 27] * [matching sky130_fd_pr__pnp_05v5_W0p68L0p68_is]}]
-    set table [giarb::tables::vbe_sigma $small tt -ie 1e-6]
+    set table [giarb::tables::vbe_sigma $small tt -temp 27 -ie 1e-6]
     puts [format "characterisation: small unit at 1 uA %.3f mV from the samples, %.3f mV by hand" \
         [expr {1e3 * $table}] [expr {1e3 * $hand}]]
     expr {[ratio_error $table $hand] < 0.1}
