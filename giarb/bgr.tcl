@@ -205,14 +205,18 @@ proc giarb::bgr::size {target limits} {
     dict set sizing pairs [giarb::pairs::candidates $sizing $limits]
 
     # Budget VREF mismatch, each lever of the plan, and a cheap way to the
-    # 3-sigma row, taken as a third of the row's half-width
+    # 3-sigma row, taken as a third of the row's half-width, with and
+    # without the other pnp units
     set budget [giarb::mismatch::budget $sizing $target $limits]
     dict set sizing mismatch $budget
     set units [dict get $target pnp_units]
     dict set sizing mismatch_levers [giarb::mismatch::levers $sizing $target $limits [giarb::mismatch::cases $units $unit]]
     lassign [dict get $budget row] low high
-    dict set sizing mismatch_goal [expr {($high - $low) / 6.0}]
-    dict set sizing mismatch_path [giarb::mismatch::cheapest $sizing $target $limits [dict get $sizing mismatch_goal] $units]
+    set goal [expr {($high - $low) / 6.0}]
+    dict set sizing mismatch_goal $goal
+    dict set sizing mismatch_paths [list \
+        "with the sized pnp unit" [giarb::mismatch::cheapest $sizing $target $limits $goal {}] \
+        "with the other pnp units of the target as well" [giarb::mismatch::cheapest $sizing $target $limits $goal $units]]
     return $sizing
 }
 
@@ -713,19 +717,25 @@ proc giarb::bgr::report {sizing} {
         lappend lines [format "| %s | %.2f | %.1f | %.0f |" [dict get $row label] [expr {1e3 * [dict get $row sigma]}] \
             [expr {3e3 * [dict get $row sigma]}] [dict get $row area]]
     }
-    lappend lines "" [format "A path to a sigma of %.2f mV, taking at each step the lever that buys the most variance for the area it adds (doubling an area or taking the other pnp unit):" \
-        [expr {1e3 * [dict get $sizing mismatch_goal]}]] "" \
-        "| step | lever | mirror, pair, loads, resistors (area factors) | pnp unit | sigma (mV) | device area added (um^2) |" "|---|---|---|---|---|---|"
-    set step 0
-    foreach row [dict get $sizing mismatch_path] {
-        set options [dict get $row options]
-        lappend lines [format "| %d | %s | %g, %g, %g, %g | %s | %.2f | %.0f |" $step [string map {_area "" unit "pnp unit"} [dict get $row lever]] \
-            [dict get $options mirror_area] [dict get $options pair_area] [dict get $options load_area] [dict get $options resistor_area] \
-            [expr {[dict get $options unit] eq "" ? [dict get $sizing unit] : [dict get $options unit]}] \
-            [expr {1e3 * [dict get $row sigma]}] [dict get $row area]]
-        incr step
+    lappend lines "" [format "Two paths to a sigma of %.2f mV follow, each taking at each step the lever that buys the most variance for the area it adds, by doubling an area or taking another pnp unit. They hold nothing but the device area, so a step may cost noise, phase margin or headroom that the budget does not see." \
+        [expr {1e3 * [dict get $sizing mismatch_goal]}]] ""
+    foreach {label path} [dict get $sizing mismatch_paths] {
+        lappend lines "Path $label:" "" \
+            "| step | lever | mirror, pair, loads, resistors (area factors) | pnp unit | sigma (mV) | device area added (um^2) |" "|---|---|---|---|---|---|"
+        set step 0
+        foreach row $path {
+            set options [dict get $row options]
+            lappend lines [format "| %d | %s | %g, %g, %g, %g | %s | %.2f | %.0f |" $step [string map {_area "" unit "pnp unit"} [dict get $row lever]] \
+                [dict get $options mirror_area] [dict get $options pair_area] [dict get $options load_area] [dict get $options resistor_area] \
+                [expr {[dict get $options unit] eq "" ? [dict get $sizing unit] : [dict get $options unit]}] \
+                [expr {1e3 * [dict get $row sigma]}] [dict get $row area]]
+            incr step
+        }
+        if {[dict get [lindex $path end] sigma] > [dict get $sizing mismatch_goal]} {
+            lappend lines "" "This path stops at the largest area factor without reaching the goal."
+        }
+        lappend lines ""
     }
-    lappend lines ""
 
     # Faults
     set faults [dict get $sizing faults]

@@ -13,6 +13,10 @@ namespace eval giarb::mismatch {
     namespace export string_sigma sum budget table cases levers cheapest added_area
     variable finger_um 4.0
     variable levers {mirror_area pair_area load_area resistor_area unit}
+
+    # Equaliser lines by sizing and corner, since no lever moves them
+    variable equaliser_lines
+    array set equaliser_lines {}
 }
 
 # Relative sigma of a resistor string from its segments' own. A group of k
@@ -224,38 +228,9 @@ proc giarb::mismatch::budget {sizing target limits args} {
             [format "%.2f V/V" $gain] [expr {$gain * $across * $relative}]]
     }
 
-    # Add the equaliser's offset while it holds d3 at va. Each device's
-    # current error reaches vref as its noise does, through R3 gds3. The
-    # reference diode moves the tail's gate, the series device is divided
-    # by one plus the auxiliary loop's gain, and the cascode passes its
-    # current on whatever its threshold.
+    # Add the equaliser's offset while it holds d3 at va
     if {$equalising} {
-        set equaliser [dict get $sizing equaliser]
-        set point [dict create corner $corner temp $temp core [list $temp $vbe1 - - $ptat $vsg1 $branch] vref $vref]
-        set figures [giarb::equaliser::gain $equaliser $point]
-        set biases [giarb::equaliser::biases $equaliser $point [dict get $figures voltages]]
-        set m3 [giarb::tables::mos [dict get $sizing mirror device] $process -temp $temp \
-            -l [dict get $sizing mirror length] -vds [giarb::core::Clamp $vsd3 0.1 0.9] -vgs $vsg1]
-        set into_d3 [expr {$r3 * [giarb::core::conductance $m3 $branch]}]
-        set eq_gains [giarb::noise::equaliser_gains $figures $into_d3]
-        dict set eq_gains "equaliser reference diode" [dict get $eq_gains "equaliser tail"]
-        dict set eq_gains "series device" [expr {$into_d3 / (1.0 + [dict get $figures loop_gain])}]
-        dict for {name gain} $eq_gains {
-            lassign [dict get $biases $name] group current vgs vds vsb
-            set device [Mos $group $process $temp $current $vds $vsb $vgs]
-            set error [dict get $device sigma_id]
-            if {$name eq "equaliser reference diode"} {
-                lassign [dict get $biases "equaliser tail"] tail_group tail_current tail_vgs tail_vds
-                set tail [Mos $tail_group $process $temp $tail_current $tail_vds 0.0 $tail_vgs]
-                set error [expr {[dict get $tail gm] * [dict get $device sigma_vgs]}]
-            } elseif {$name eq "series device"} {
-                set error [dict get $device sigma_vgs]
-            }
-            lappend lines [Line $name equaliser [Fingers $group] \
-                [format "%.3f mV VGS" [expr {1e3 * [dict get $device sigma_vgs]}]] \
-                [expr {$name eq "series device" ? [format "%.4f V/V" $gain] : [format "%.1f kOhm" [expr {1e-3 * $gain}]]}] \
-                [expr {$gain * $error}]]
-        }
+        lappend lines {*}[EqualiserLines $sizing $corner $op]
     }
 
     # Sum in power
@@ -273,6 +248,52 @@ proc giarb::mismatch::budget {sizing target limits args} {
     return [dict create corner [dict get $corner name] temp $temp vdd $vdd options $options row $row \
         vref [dict get $sizing vref_predicted] lines $lines shares [dict get $total shares] \
         groups [dict get [sum $by_group] shares] group_sigmas $by_group sigma $sigma three_sigma [expr {3 * $sigma}]]
+}
+
+# Equaliser lines while it holds d3 at va. Each device's current error
+# reaches vref as its noise does, through R3 gds3. The reference diode moves
+# the tail's gate, the series device is divided by one plus the auxiliary
+# loop's gain, and the cascode passes its current whatever its threshold.
+proc giarb::mismatch::EqualiserLines {sizing corner op} {
+    variable equaliser_lines
+    set key [list $giarb::tables::folder $sizing $corner]
+    if {[info exists equaliser_lines($key)]} {
+        return $equaliser_lines($key)
+    }
+    foreach name {vdd r3 vbe1 ptat branch vsg1 temp} {
+        set $name [dict get $op $name]
+    }
+    set process [dict get $corner process]
+    set vref [dict get $sizing core vref]
+    set lines {}
+    set equaliser [dict get $sizing equaliser]
+    set point [dict create corner $corner temp $temp core [list $temp $vbe1 - - $ptat $vsg1 $branch] vref $vref]
+    set figures [giarb::equaliser::gain $equaliser $point]
+    set biases [giarb::equaliser::biases $equaliser $point [dict get $figures voltages]]
+    set m3 [giarb::tables::mos [dict get $sizing mirror device] $process -temp $temp \
+        -l [dict get $sizing mirror length] -vds [giarb::core::Clamp [expr {$vdd - $vbe1}] 0.1 0.9] -vgs $vsg1]
+    set into_d3 [expr {$r3 * [giarb::core::conductance $m3 $branch]}]
+    set gains [giarb::noise::equaliser_gains $figures $into_d3]
+    dict set gains "equaliser reference diode" [dict get $gains "equaliser tail"]
+    dict set gains "series device" [expr {$into_d3 / (1.0 + [dict get $figures loop_gain])}]
+    dict for {name gain} $gains {
+        lassign [dict get $biases $name] group current vgs vds vsb
+        set device [Mos $group $process $temp $current $vds $vsb $vgs]
+        set error [dict get $device sigma_id]
+        if {$name eq "equaliser reference diode"} {
+            lassign [dict get $biases "equaliser tail"] tail_group tail_current tail_vgs tail_vds
+            set tail [Mos $tail_group $process $temp $tail_current $tail_vds 0.0 $tail_vgs]
+            set error [expr {[dict get $tail gm] * [dict get $device sigma_vgs]}]
+        } elseif {$name eq "series device"} {
+            set error [dict get $device sigma_vgs]
+        }
+        lappend lines [Line $name equaliser [Fingers $group] \
+            [format "%.3f mV VGS" [expr {1e3 * [dict get $device sigma_vgs]}]] \
+            [expr {$name eq "series device" ? [format "%.4f V/V" $gain] : [format "%.1f kOhm" [expr {1e-3 * $gain}]]}] \
+            [expr {$gain * $error}]]
+    }
+    set equaliser_lines($key) $lines
+    return $lines
 }
 
 # Device area that a lever adds: gate area of the widened groups, body
