@@ -34,7 +34,7 @@ make test
 |---|---|
 | `tclsh giarb/giarb.tcl emit pnp_array ?file?` | the schematic of the pnp array, by default over `netlist/giarb_pnp_array.spice` |
 | `tclsh giarb/giarb.tcl layout` | `build/mag/giarb_pnp_array.mag` and `build/gds/giarb_pnp_array.gds`, tiled in Magic from `cells/` |
-| `tclsh giarb/giarb.tcl tables ?-jobs N?` | the gm/ID, noise, VBE and R(T) tables in `build/tables/sky130A/`, from ngspice runs in `build/tables/runs/` |
+| `tclsh giarb/giarb.tcl tables ?-jobs N?` | the gm/ID, noise, VBE, R(T) and mismatch tables in `build/tables/sky130A/`, from ngspice runs in `build/tables/runs/` |
 | `tclsh giarb/giarb.tcl pnp bgr_0v6` | `build/bgr_0v6/pnp_unit.md`, the pnp unit chosen for the target's noise budget |
 | `tclsh giarb/giarb.tcl size bgr_0v6` | `build/bgr_0v6/sizing.tcl` and the sizing report `build/bgr_0v6/report.md` |
 | `tclsh giarb/giarb.tcl emit bgr_0v6 ?file?` | the schematic of the block, by default over `netlist/bgr_0v6.spice` |
@@ -72,7 +72,7 @@ The leaf cells in `cells/` were written by hand as Magic `.mag` files from the k
 | `tests/pnp_array.test` | the tiling plan and the emitted schematic of the pnp array |
 | `tests/layout.test` | the Magic tiling in a copy of the tool, and its stop at a missing leaf |
 | `tests/kit_resistor.test` | what ngspice does with res_xhigh_po: a flat R(T) and no thermal noise from the body, so that a change of the kit or the simulator is noticed |
-| `tests/characterisation.test` | the ngspice runner's refusals, the kit's sections and model cards, and one point of each kind of table figure against a second simulation or a hand value, on the tables that `make` built |
+| `tests/characterisation.test` | the ngspice runner's refusals, the kit's sections and model cards, one point of each kind of table figure against a second simulation or a hand value, on the tables that `make` built, and the mismatch samples: a draw for each instance, repeated by a fixed seed and gone with the switch off, and each kind of sigma against the kit's matching constant |
 | `tests/tables.test` | the table reader on small tables in `tests/cases/tables/`, whose round values give every expected answer in closed form, with its edges and its refusals |
 | `tests/core.test` | the core solver against a hand calculation of R1, R2/R1 and R3/R1 at tt and 27 C, the box TC, the segment strings, and the headroom margins with a case just past the margin and a missing table |
 | `tests/benches.test` | the `op`, `tc`, `line`, `startup`, `noise` and `psrr` benches on stand-in cells in `tests/cases/benches/` with known answers, and the template filling |
@@ -80,6 +80,7 @@ The leaf cells in `cells/` were written by hand as Magic `.mag` files from the k
 | `tests/noise.test` | the noise integration against the closed form of a white floor with a 1/f corner through one pole, the sum in power in both orders, the budget's R3 line against 2kT/(pi C), and a missing table or a transfer that cannot be formed |
 | `tests/equaliser.test` | the drain equaliser: its fingers from the target's shares and the refusal of a leg over half a branch, the mirror ratio of the TC prediction in both orders of VBE1 against VREF, the series device's drain voltage at tt, -40 C and 1.2 V by hand, the headroom rows with a margin just past the least one and a missing table, the PSRR terms against hand figures, the device biases with the output at the pull-up's current and their refusal above the hand-over, and the series gate, the offset, the DC gain and the crossover against ngspice runs of the emitted netlist |
 | `tests/pairs.test` | the input pair candidates at 1.08 V: the points at the lowest supply, each pair type of both amplifiers with a margin just past its least one, the drain voltages against the nodes that set them, the PMOS pair's tap, the least-margin pick in both orders, the report's sentence from made-up figures, and the refusal of the made-up kit `nokit` |
+| `tests/mismatch.test` | the mismatch budget: the sum in power in both orders, resistor strings by hand, every gain against a numerical solve of the core's equations, the refusal of a device, length or unit with no mismatch entry and of a missing or garbled table, the input pair's line against a hand Pelgrom figure from the sampled constant, the lever options, and the conversion of a small committed case in `tests/cases/mismatch/` |
 | `tests/levers.test` | the capacitor at `vref` just under its settling bound, the supply-current share of the tail ratios, the PSRR prediction, and the segment length of the emitted resistors |
 | `tests/check.test` | the prediction check: pairs just inside and just outside 15 % in both orders, the worst pick in both orders, a prediction that is not a number, the open list's rows, the noise and operating-point readers on files in `tests/cases/check/` with a device missing, a garbled line and an unfinished log, an operating point that did not converge in ngspice, the groups of the emitted netlist against the sizing, and a bench script run with its own environment |
 | `tests/loop.test` | the phase margin of a three-pole loop and of zeros on either side against hand figures, the refusal of a pole at or below zero, a garbled or missing figure and a loop with no crossover, both loop models at tt and at the cold corners (their poles by node, the tail's share of the mirror's zero, a quarter of Cc), the auxiliary loop's refusal above the hand-over, and the MIM unit at the passive corners |

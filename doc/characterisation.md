@@ -19,6 +19,7 @@ Each run has its own folder in `build/tables/runs/` with its deck (`deck.sp`), a
 | `mos_nfet_01v8_lvt_C`, `mos_pfet_01v8_lvt_C` | tt, ss, ff, sf, fs | the gm/ID sweep and the `.noise` points of one device kind |
 | `pnp_C` | tt, ss, ff, sf, fs | VBE and beta of both pnp units over temperature, and their emitter noise |
 | `res_C_P` | tt, ss, ff, sf, fs, each with nom, low and high passives | R(T) of both res_xhigh_po widths |
+| `mismatch_mos_tt`, `mismatch_pnp_tt`, `mismatch_res_tt` | tt, with the kit's mismatch switched on | 200 draws of one lvt finger, one pnp unit or one resistor segment at each point |
 
 A run fails the step, and the step names it, when ngspice exits with an error status, prints a line with an error, a failure or a missing vector, stops before its last line, or leaves an output missing or with the wrong number of rows. Runs go in parallel, as many at a time as the machine has cores.
 
@@ -33,6 +34,9 @@ Every table starts with a line that names its generator, then `# key value` line
 | `vbe_UNIT_C.tbl` | T from -40 to 125 C in 1 C steps; IE from 10 nA to 10 uA, 10 points a decade | VBE (V), beta (IC/IB) |
 | `pnpnoise_UNIT_C.tbl` | T of -40, 27 and 125 C; IE as above | emitter noise current (A/rtHz) at 10 Hz, 100 Hz, 1 kHz, 10 kHz and 100 kHz |
 | `res_DEVICE_C_P.tbl` | T from -40 to 125 C in 1 C steps; L of 10, 20, 50, 100 and 200 um | R as ngspice simulates it, and R with the kit's stated coefficients (Ohm) |
+| `mismatch_DEVICE_tt.tbl` (lvt MOS) | 27 C; L of 1 and 4 um (nfet), 0.5 and 8 um (pfet); ID/W of 0.1, 1, 10 and 100 nA/um | mean VGS and the sigma of VGS of one 4 um finger (V) |
+| `mismatch_UNIT_tt.tbl` (pnp) | 27 C; IE of 10 nA, 100 nA and 1 uA | mean VBE and the sigma of VBE of one unit (V) |
+| `mismatch_DEVICE_tt.tbl` (res_xhigh_po) | 27 C; L of 10 and 20 um | mean R (Ohm) and the relative sigma of one segment |
 
 For PMOS devices the voltages are given as VSG, VSD and VBS, so that every column is positive. Each MOS point is one finger 4 um wide, with source and bulk tied unless VSB is set. The models are binned by width, and a narrower or wider finger would fall into another bin, so the sizer must draw every lvt device from fingers of this width. Cgg is the total gate capacitance with drain, source and bulk held, the model's intrinsic `cgg` plus both overlaps. The flicker density is the drain current's flicker noise divided by gm, squared and multiplied by the gate area, so you divide it by W L to get a device's own density. Gamma is the channel thermal noise current density over 4kT gm, as the model gives it.
 
@@ -63,10 +67,13 @@ giarb::tables::vbe_slope sky130_fd_pr__pnp_05v5_W0p68L0p68 tt -temp 27 \
 | `resistance DEVICE C P -temp T -l L ?-model sim or kit?` | Ohm |
 | `kit_coefficients DEVICE C P` | the kit's tc1, tc2 and tnom of body and heads, and the head resistance |
 | `integrate FREQS POWERS F1 F2` | the integral of a density given at points, as a power law between them |
+| `vgs_sigma DEVICE C -temp T -l L -id_w D` | the sigma of VGS of one finger, at a sampled length and temperature |
+| `vbe_sigma UNIT C -temp T -ie I` | the sigma of VBE of one unit |
+| `resistor_sigma DEVICE C -temp T -l L` | the relative sigma of one segment |
 
 The reader interpolates linearly in temperature, VSB and VDS, and in ln L between the tabulated lengths. For a gm/ID it walks each sweep down from strong inversion and takes the first crossing, so a gm/ID that the device meets twice (deep in weak inversion, where leakage bends the curve) gives the point at the top of weak inversion. ID/W and the noise densities are interpolated on a log scale. VBE uses four-point Lagrange interpolation in temperature and in ln I, which keeps its slope smooth for `vbe_slope`. That slope is a central difference over 1 C, one-sided at the ends of the table.
 
-A point outside a table is refused, never extrapolated. So are a missing table, a garbled line (with file and line number), a table of another kit, a grid with a hole, an unknown device, corner or kit, an unknown option and an option that is not a plain decimal number.
+The mismatch readers interpolate in ln ID/W and ln IE, and the variance of a segment in 1/L, which holds the area law of the resistor body exactly. They take no other length or temperature than those sampled: a device, length, temperature or corner without samples has no mismatch entry and is refused, and so is a sigma at or below zero. A point outside a table is refused, never extrapolated. So are a missing table, a garbled line (with file and line number), a table of another kit, a grid with a hole, an unknown device, corner or kit, an unknown option and an option that is not a plain decimal number.
 
 ## Corners by behaviour
 
@@ -133,6 +140,35 @@ The corners move VBE by 2 mV at most but beta by a factor of three, which moves 
 
 Giarb chooses the small unit, whose noise over the band is 2.30 times (7.2 dB) lower. Shot noise, which does not depend on the unit, fills most of the band, so the factor is far smaller than the 14 at 10 Hz. The price is 49 mV more VBE at -40 C, which the headroom report must carry.
 
+## Mismatch samples
+
+The kit draws a device's mismatch in its own subcircuit: a threshold shift of the lvt devices (`delvto`), a relative change of the resistor body and heads, and changes of IS and BF of the pnp units, each an `AGAUSS` draw scaled by a matching constant over the root of the device's area and switched by `MC_MM_SWITCH`. The three `mismatch_*_tt` runs load the tt section with `MC_MM_SWITCH=1`, set `.option seed=1` beside the `rndseed=1` of `.spiceinit`, and place 200 instances at each point: each MOS finger diode-connected on its own current, each pnp unit on its own emitter current with base and collector at ground, and each segment with 50 mV across it. One `.op` then gives every draw, so a run is bounded by its count of instances. The conversion checks that the kit really draws for each instance: it refuses a point where a draw repeats or where neighbouring instances correlate by more than 0.3, and `tests/characterisation.test` shows that the draws all repeat with the switch off, that the same seed repeats them and that another seed moves them.
+
+The figures below are from `make tables` at commit a35f329 on three cores. The MOS run took 30 s and the other two about 1 s each. With 200 draws each sigma carries a standard error of about 5 %.
+
+| device | L (um) | 0.1 nA/um (mV) | 1 nA/um (mV) | 10 nA/um (mV) | 100 nA/um (mV) | kit constant over the root of W L (mV) |
+|---|---|---|---|---|---|---|
+| nfet_01v8_lvt | 1 | 2.775 | 2.768 | 2.690 | 2.652 | 2.728 |
+| nfet_01v8_lvt | 4 | 1.249 | 1.305 | 1.222 | 1.309 | 1.364 |
+| pfet_01v8_lvt | 0.5 | 5.345 | 6.679 | 6.806 | 6.730 | 7.701 |
+| pfet_01v8_lvt | 8 | 1.795 | 1.703 | 1.720 | 1.632 | 1.925 |
+
+The sigma of VGS is the one that sets a current error, so Giarb tabulates it rather than the kit's threshold constant. The nfet's gate follows its threshold draw one for one (slope 0.98 at L 1 and 0.99 at L 4). The pfet's gate moves by less: a scratch copy of the `mismatch_mos_tt` deck that also wrote each instance's `delvto` gave slopes of 0.93 to 0.84 at L 8, falling as the density rises from 0.1 to 100 nA/um, and 0.84 to 0.86 at L 0.5 from 1 to 100 nA/um, with 0.71 at 0.1 nA/um. The pfet's figures therefore lie 7 to 15 % under the kit's constant of 10.89 mV um, and 31 % under it at L 0.5 and 0.1 nA/um. The nfet at L 4 lies 7 % under its constant because these draws of `delvto` came out low (1.24 to 1.32 mV against 1.36 mV in the same scratch run), within the sampling error of 800 draws at about 2.5 standard errors.
+
+| unit | 10 nA (mV) | 100 nA (mV) | 1 uA (mV) |
+|---|---|---|---|
+| pnp_05v5_W0p68L0p68 | 0.481 | 0.456 | 0.428 |
+| pnp_05v5_W3p40L3p40 | 0.072 | 0.072 | 0.072 |
+
+The small unit's sigma is VT times the kit's IS constant of 1.66 % (0.430 mV) at 1 uA, and rises at low current, where the BF draw moves the base current. The large unit's model scales both constants down (0.13 on IS), so it matches about six times better.
+
+| segment | L 10 um | L 20 um | kit body constant over the root of W L at 20 um |
+|---|---|---|---|
+| res_xhigh_po_0p69 | 1.855 % | 1.235 % | 1.249 % |
+| res_xhigh_po_0p35 | 2.430 % | 1.775 % | 1.754 % |
+
+The body's constant is 4.64 % um. The heads draw too, but they hold under 1 % of a segment's resistance, so they add little.
+
 ## Checks
 
 `tests/characterisation.test` holds one point of each kind of figure against a second source, and `tests/tables.test` holds the reader to tables written for the test, whose round values give every expected answer in closed form.
@@ -148,7 +184,13 @@ Giarb chooses the small unit, whose noise over the band is 2.30 times (7.2 dB) l
 | small unit's noise at 100 kHz | the shot noise sqrt(2qI) | 0.403 against 0.401 pA/rtHz at 0.5 uA |
 | R of 0.69 x 100 um at 27 C | 2000 Ohm/sq times (L - 0.0592)/(W - 0.056) plus two heads | 315454.6 against 315454.8 Ohm |
 | kit R(125)/R(27) and R(-40)/R(27) | the hand formula with tc1 = -2.47e-3 and tc2 = 2.7e-6 per K about 25 C | 0.7839 and 1.1776 against 0.7839 and 1.1778 |
+| nfet finger's sigma of VGS, mean of the four densities | the kit's constant over the root of W L | L 1: 2.721 against 2.728 mV, L 4: 1.271 against 1.364 mV |
+| pfet finger's sigma of VGS at L 8 and 10 nA/um | the kit's constant over the root of W L, times the slope of VGS on `delvto` from a second run of 100 fingers | 1.720 against 1.738 mV, slope 0.903 |
+| relative sigma of a 0.69 x 20 um segment | 4.64 % um over the root of W L | 1.235 against 1.249 % |
+| small unit's sigma of VBE at 1 uA | VT times the kit's IS constant of 1.662 % | 0.428 against 0.430 mV |
 
 The VBE difference of the small unit lies 2.2 % above nf VT ln 8, because the base current's recombination term and the series resistances add to it. The test allows 3 %, which still catches a factor of 2 or a swapped sign.
 
-The tables do not hold mismatch, finger widths other than 4 um, VDS below 0.1 V, or temperatures between -40, 27 and 125 C for the MOS devices, where the reader interpolates linearly. The sizer must stay on the grid or accept that interpolation.
+The mismatch rows of the checks come from the `tests/characterisation.test` run on the tables of commit a35f329, and the other rows from the CI run named above. The tests allow 12 % on the MOS figures and 10 % on the others, which holds a sampling error of 5 % and still catches a factor of the root of 2.
+
+The tables do not hold mismatch away from tt and 27 C, finger widths other than 4 um, VDS below 0.1 V, or temperatures between -40, 27 and 125 C for the MOS devices, where the reader interpolates linearly. The sizer must stay on the grid or accept that interpolation.

@@ -63,8 +63,9 @@ The target file holds the design choices of this reference: the PTAT current, th
 9. It predicts both loops at the typical corner with the loop model below, PSRR at 100 Hz at every corner, and the noise and phase margin of two planted faults.
 10. It works out every candidate input pair of both amplifiers at each corner with the supply at 1.08 V, at -40, 27 and 125 C. The main amplifier's candidates are NMOS and PMOS pairs on `va` and `vb` and on the taps, and the auxiliary amplifier's are the built folded amplifier, a five-transistor NMOS OTA and a PMOS pair with an NMOS mirror. Each takes the built pair's current and geometry, in the other polarity where its pair is PMOS.
 11. It checks the start-up at ss_cold_low and ff_hot_high: the release point must lie above the dead-zone edge of the core and below the `start` row's floor, and the pull-downs on `vg` and on the series gate must conduct with `vref` at 0 V.
+12. It budgets the spread of VREF from mismatch at tt and 27 C, line by line from the mismatch samples in the tables, and works out what each lever of the plan would bring (below). It applies none of them.
 
-The report lists the operating point, every W, L, R and C, the poles, zeros and phase margin of both loops, the equaliser's gain and crossover, the hand-over temperature of each corner, both TC predictions at both supplies beside the least mirror ratio, the headroom table, the least margin of every input pair candidate at 1.08 V with the sentence that the figures support, the start-up check, the supply current at 1.32 V both ways with the equaliser's share, the noise budget with its levers, the PSRR prediction term by term and the predicted faults.
+The report lists the operating point, every W, L, R and C, the poles, zeros and phase margin of both loops, the equaliser's gain and crossover, the hand-over temperature of each corner, both TC predictions at both supplies beside the least mirror ratio, the headroom table, the least margin of every input pair candidate at 1.08 V with the sentence that the figures support, the start-up check, the supply current at 1.32 V both ways with the equaliser's share, the noise budget with its levers, the PSRR prediction term by term, the mismatch budget with its levers and the predicted faults.
 
 ## Noise budget
 
@@ -88,6 +89,29 @@ The levers are applied in this order:
 3. The amplifier's current, in whole tails of M4's current, with the pair and loads widened by the same factor so that their VGS and the headroom stay where the tap was chosen. Giarb adds tails while the amplifier takes more than its share of the noise limit (12 % in power), and stops at the headroom or at the target's share of the supply-current limit.
 
 Giarb does not raise the core current, because the weak-inversion sources of the core integrate to about q VREF / (2 C) whatever the current. It does not degenerate M1 to M3, because M1 and M2 keep only about 0.25 V of drain voltage at 1.08 V and -40 C.
+
+## Mismatch budget
+
+The `vref_3sigma` row samples 30 draws of the kit's mismatch at tt, 27 C and 1.2 V. Giarb predicts that spread line by line. Every device and every resistor string draws its own mismatch, so each is a line of its own, and the lines are summed in power. A line's sigma is its device's own sigma from the mismatch samples in the tables (`doc/characterisation.md`), scaled to its fingers, units or segments, times its DC gain to `vref`:
+
+| line | what the mismatch moves | its sigma | gain to `vref` |
+|---|---|---|---|
+| M1, M2, M3 | the drain current | gm times one finger's sigma of VGS over the root of the fingers | R3 Za / (Zb - Za), R3 Zb / (Zb - Za) and R3 |
+| pair, each side | the gate voltage | one finger's sigma of VGS over the root of the fingers | R3 / (k (Zb - Za)) |
+| load, each side | the drain current | as for M1, referred to the pair's input through the pair's gm | R3 / (k (Zb - Za)) |
+| Q1 | VBE | the unit's sigma at the PTAT current | R3 Za / ((Zb - Za) re1) |
+| Q2 | VBE | the unit's sigma at an eighth of the current, over the root of 8 | R3 Zb / ((Zb - Za) (R1 + re2)) |
+| R1 | the PTAT current times R1, about 56 mV | the string's relative sigma | R3 Zb / ((Zb - Za) (R1 + re2)) |
+| R2A or R2B above the tap | (1 - k) VBE1 | the string's relative sigma | R3 (1 - Z / R2) / (Zb - Za) |
+| R2A or R2B below the tap | k VBE1 | the string's relative sigma | R3 ((1 - k) / k + Z / R2) / (Zb - Za) |
+| R3 | VREF | the string's relative sigma | 1 |
+| equaliser devices | the drain current | as for M1 | the noise budget's gains through R3 gds3 |
+
+The gains come from the core's own equations, linearised at the operating point: VREF = R3 I3, I1 = IQ1 + VA / R2A and I2 = IR1 + VB / R2B, VA = VBE1 and R1 IR1 = VB - VBE2, the pair holding the taps equal less its offset, and M2 and M3 copying I1. They are the noise budget's gains at low frequency. `tests/mismatch.test` holds each of them to 0.5 % of a numerical solve of the same equations with one source moved. A part of R2A or R2B moves both its string's current and its tap, and its gain holds both. A string's relative sigma is the segment's sigma times the root of the sum of 1/k³ over the sum of 1/k, where a group of k segments in parallel counts 1/k. The segment's sigma is interpolated between the sampled lengths of 10 and 20 um, because the sizer chooses the segment length after the tables are built.
+
+M1, M2 and M3 are lines of their own. M2 against M1 and M3 against M1 would share M1's draw, and lines that share a draw cannot be summed in power. M4, the amplifier's tail and its bias diode move both sides of the amplifier alike, the equaliser's cascode passes its current whatever its threshold, and the start-up devices are off, so none of them has a line. A device with no mismatch entry in the tables (another device, length, corner or temperature) stops the sizing with a message that names it.
+
+`giarb::mismatch::budget sizing target limits` returns the budget. The options `-mirror_area`, `-pair_area`, `-load_area` and `-resistor_area` take an area factor and `-unit` another pnp unit, each to ask what a lever of the plan would bring at the sized operating point: more fingers at the same length and current (the density falls, so gm/ID rises a little), resistor segments of more area at the same resistance, or another unit at the same currents. The sizing report lists the budget, each lever at four times its area, and two greedy paths to the row, one with the sized pnp unit and one that may take the target's other unit.
 
 ## Loop model
 
@@ -236,6 +260,62 @@ The faulted pair is not revealed by the `noise` row, because the amplifier takes
 
 With the mirror ratio at one below the hand-over, Giarb chose R2/R1 of 9.04 (9.58 before), and both rows hold at every corner: `tc` reads 46.4 to 59.1 ppm/C and `tc_kit` 47.9 to 58.6 ppm/C. The prediction gives 52.7 to 56.4 and 46.9 to 55.0 ppm/C over the corners at both supplies, so it still misses the spread of the corners by up to about 8 ppm/C.
 
+### Mismatch against the samples
+
+The budget below is from the sizing report of `make all` at commit a327c5c. The sample figures are the standard deviation of the 30 `vref` values of the `op` bench (29 degrees of freedom), and sign-off's `vref_3sigma` figure is their mean plus 3 sigma.
+
+| figure | sigma (mV) | 3 sigma (mV) | `vref_3sigma` figure (V) | run |
+|---|---|---|---|---|
+| Giarb's budget | 13.25 | 39.8 | 0.6411 (VREF predicted plus 3 sigma) | `make all` at a327c5c |
+| 30 samples, netlist of 82114b2 | 14.81 | 44.4 | 0.64690 | `signoff sim signoff/bgr_0v6.toml op --corner tt --schematic --samples 30 -j 3` on a checkout of 82114b2 |
+| 30 samples, the sign-off run quoted in issue 15 | 14.03 | 42.1 | 0.64375 | given as `bash .ci/run` on a clean clone of 82114b2 |
+
+The run quoted in the issue did not simulate the committed netlist of 82114b2. Its `report.json` gives `netlist/bgr_0v6.spice` a SHA-256 that begins b16ab9, where the committed file's begins 46cf86, and the netlist in its sample folders holds five MIM units on `sg` (`xce_5`) where 82114b2 draws four. A capacitor does not move the operating point, and the kit draws in netlist order, so the two runs share most of their draws: their samples correlate by 0.80, and they are not two independent sets. The budget lies 11 % under the samples of 82114b2 and 6 % under the others. Thirty samples fix a sigma only to within -17 % and +28 % at 90 % confidence, so both agree with the budget.
+
+Scratch runs outside the project then took the split apart. Each ran the `op` deck of the `signoff sim` run with seeds 1 to 30, one thread a run and three at a time, with the draws of all other devices removed: the kit divides each draw by the root of the instance parameter `mult` and uses `mult` nowhere else in these cells, so `mult=1e12` on an instance keeps its value and removes its draw. With every device so quieted, VREF read 0.601143 V at two seeds, as at tt without mismatch.
+
+| devices that draw | budget (mV) | samples (mV) |
+|---|---|---|
+| resistors | 9.69 | 10.43 (30 samples) |
+| every MOS device | 8.71 | 7.04 (90 samples, seeds 1 to 90) |
+| M1, M2 and M3 | 7.63 | 6.04 (30 samples) |
+| the pair and the loads | 4.19 | 3.77 (30 samples) |
+| the pnp units | 2.41 | 2.51 (30 samples) |
+
+The three group runs of seeds 1 to 30 add up to the full samples of 82114b2 to within 0.19 mV in every sample, so the mismatch acts linearly. The MOS lines read high against their samples, and a further check shows why. Current sources of 1 % of the branch into `va`, `vb` and `d3`, and 1 mV in series with one side of the pair, moved VREF by 3.34, 9.51, 6.01 and 7.28 mV in ngspice, against 3.41, 9.43, 6.01 and 7.24 mV from the budget's gains. Two hundred groups of 16 fingers of M1's size at M1's bias gave a current sigma of 0.70 %, against the budget's 0.65 %. Each mirror sample's own `delvto` draws, put through the budget's gains, predict its VREF with a correlation of 1.000 and a slope of 0.90, which is the pfet gate's slope on its threshold draw. The mirror's samples read low because these 30 draws of the kit are small: the mean `delvto` of M2's 16 fingers spreads by 0.397 mV over them, against the 0.481 mV of the kit's constant. The same draws sit in the full samples, where the resistor and MOS parts also happen to correlate by 0.41, which lifts the full samples above the budget.
+
+### What sets the spread
+
+The resistors take 53 % of the power and the mirrors 33 %. The parts of R2A and R2B above the taps carry the largest resistor lines (5.1 and 4.7 mV): each string has only 10 groups of 0.69 x 11.13 um segments, whose body sigma is 1.75 % each, and each part reaches the pair's input directly as well as through its current, with a gain of about 5 on its 175 mV. Of the mirrors, M2 is the largest line in the budget (6.2 mV). Its current error goes into `vb`, which reaches `vref` with R3 Zb / (Zb - Za), 1.6 times VREF for each unit of relative error. The 0.65 % of current error comes from the lvt pfet, whose matching constant is twice the lvt nfet's, at gm/ID 15.3. The amplifier's offset (4.2 mV) passes through the gain of 7.2 from the taps. The pnp units add 2.4 mV, and the equaliser 0.14 mV, because its error reaches `vref` only through R3 gds3 (0.024). The amplifier and the mirrors together give 8.7 mV, not the 3.5 mV of the hand estimate.
+
+### Mismatch levers
+
+The row allows 12 mV of 3 sigma around 0.600 V, 4 mV of sigma. VREF itself sits 1.3 mV high in the budget and 2.5 mV high in the mean of the samples, which takes a little more of the window. The report's levers, each at four times its area, come from the same `make all`:
+
+| lever | sigma (mV) | 3 sigma (mV) | device area added (um²) |
+|---|---|---|---|
+| as sized | 13.25 | 39.8 | 0 |
+| M1 to M4 at 4 times the area | 11.75 | 35.2 | 6144 |
+| input pair at 4 times the area | 12.89 | 38.7 | 1536 |
+| loads at 4 times the area | 13.12 | 39.4 | 3072 |
+| resistor segments at 4 times the area | 10.25 | 30.8 | 2603 |
+| pnp unit W3p40L3p40 | 13.04 | 39.1 | 100 |
+| all of the above | 7.02 | 21.1 | 13455 |
+
+No lever of the plan brings the 3 sigma under 12 mV by itself. Without any mismatch of the resistors the total would still be 9.04 mV, and without the mirrors' 10.83 mV. The report's greedy path, which doubles at each step the area that buys the most variance for the area it adds, reaches 3.74 mV with the mirrors at 32 times, the pair and the resistors at 16 and 32 times and the loads at 8 times their area, for about 105,000 um² of added device area. With the large pnp unit it reaches 3.95 mV at about 50,500 um² (mirrors 16, pair 8, loads 4, resistors 16). The area row allows 30,000 um² for the whole block, so the 3-sigma row is out of reach of the plan's levers. Reaching it would take a trim of VREF, which the plan does not hold.
+
+Area is not the only cost, and the budget sees none of the others:
+
+| lever | what else it costs |
+|---|---|
+| mirrors | M1 to M4 put 5.7 pF of gate on `vg` today. At 16 times the area they put about 91 pF there, more than twice the 37.9 pF that sets the 150 kHz crossover, so Cc goes and the loop must be sized again. |
+| pair | its gates on each tap grow from 0.91 pF with the area, and the capacitor above each tap, matched to them, with it: at 8 times, about 109 MIM units a side instead of 14, some 19,000 um² of MIM more. |
+| loads | the mirror pole (831 kHz) falls to about a quarter at 4 times the area, near the 154 kHz crossover. Holding it needs the amplifier's current to grow with the loads, and four times the tail (1.9 uA at tt) does not fit under the 10 uA supply row, which reads 7.28 uA at ff_hot_high today. |
+| resistors | 16 times the body area is about 13,000 um² more, and 16 times the body's capacitance to the substrate, which costs 0.4 deg of phase margin today. |
+| large pnp unit | its base current carries strong flicker noise. With its emitter noise at the same currents, the noise budget reads 173.0 uV with the resistor bodies (the `noise_body` row allows 150) and 137.4 uV on the kit netlist (the `noise` row allows 150, 95.9 today), from `giarb::noise::budget` with the large unit's emitter noise in a scratch session. Its VBE is also 62 mV lower, so the core would be solved again. |
+
+None of the levers draws supply current by itself. More core current does not help either: at a fixed resistor cell the strings get shorter as the current rises, so their relative error grows as its root, and the mirrors gain only once they leave weak inversion. If you want to narrow the spread within the plan, the cheapest step is the resistor segments at four times the area: 2,600 um² for 39.8 to 30.8 mV of 3 sigma. Resistors and mirrors at four times and the pair at twice (9,300 um²) give 7.84 mV, 23.5 mV of 3 sigma.
+
 ## Predictions against ngspice
 
 `make check` runs `tclsh giarb/giarb.tcl check bgr_0v6`, which holds Giarb's predictions against ngspice on the emitted netlist. It runs one operating point and two `.noise` runs at tt, 27 C and 1.2 V with 10 pF on `vref`, the point of the noise budget, each in its own folder under `build/bgr_0v6/check/` with one thread. The operating point is settled by the same 300 us transient from power-on as the `op` bench. The transistor and pnp noise comes from the kit netlist. The resistor noise comes from the netlist with each kit resistor as a plain resistor of its own value, as the `noise_body` bench builds it, because the kit's resistor body has no noise in ngspice. The check also runs `stb` and `stb_aux` at tt and at the point where the loop model gives the least margin, which is ss_cold_high at -40 C for the core's loop and ff_hot_high at -40 C for the equaliser's, the same points where the benches of the sign-off run read their least margins.
@@ -257,4 +337,4 @@ The series device's noise is 0.011 uV predicted against 0.028 uV simulated, unde
 
 ## Limits of the prediction
 
-The TC prediction leaves out the amplifier's offset and finite gain, and the series device's own drain voltage above the hand-over. The supply-current estimate uses the nominal resistor value at every corner and leaves out the start-up inverter, so it reads 12 to 16 % under the `op` and `op_kit` benches (7.82 against 9.19 uA at ff_hot_high with the kit's coefficient). The PSRR prediction sums its three terms in magnitude and reads 2 to 4 dB low at the cold corners. The loop model leaves out the transit delay of the long mirror and load devices, whose drain charge puts a right-half-plane zero near gm over Cdg (about 9 MHz at tt), because the tables hold no Cdg. It also leaves out the capacitance of the resistor bodies to the substrate (about 0.9 fF a segment), the pair's gate capacitance to the tail node, and the drain and pnp capacitance on `va` and `vb`. The netlist gives the drains no area, so ngspice puts no junction there, and Q1's diffusion and junction capacitance (about 10 fF) is under 2 % of what the taps put on `va`. A small-signal check built from the operating point that ngspice prints for each device found the transit delay worth 1.4 deg at tt and 1.7 deg at ss_cold_high, -40 C, and the resistor bodies 0.4 deg, against the 0.9 and -0.5 deg by which the model differs from `stb`. In the equaliser's loop the model leaves out the cascode's body effect and the pole of the pair's tail node, which its own zero nearly cancels. Cc is sized with the loads' gates counted on `vg`, while they sit on the mirror node, so the sizing counts about 2.4 pF too much there. The loop model counts them on the mirror node. The equaliser's DC loop gain and crossover carry the gain from `sg` to `d3` (0.84 at tt) and lie within 5 % of a probe run at tt (47.8 against 47.3, and 269 against 258 kHz, `tests/equaliser.test`). The MOS tables hold -40, 27 and 125 C only, so the sizer interpolates in between.
+The TC prediction leaves out the amplifier's offset and finite gain, and the series device's own drain voltage above the hand-over. The supply-current estimate uses the nominal resistor value at every corner and leaves out the start-up inverter, so it reads 12 to 16 % under the `op` and `op_kit` benches (7.82 against 9.19 uA at ff_hot_high with the kit's coefficient). The PSRR prediction sums its three terms in magnitude and reads 2 to 4 dB low at the cold corners. The loop model leaves out the transit delay of the long mirror and load devices, whose drain charge puts a right-half-plane zero near gm over Cdg (about 9 MHz at tt), because the tables hold no Cdg. It also leaves out the capacitance of the resistor bodies to the substrate (about 0.9 fF a segment), the pair's gate capacitance to the tail node, and the drain and pnp capacitance on `va` and `vb`. The netlist gives the drains no area, so ngspice puts no junction there, and Q1's diffusion and junction capacitance (about 10 fF) is under 2 % of what the taps put on `va`. A small-signal check built from the operating point that ngspice prints for each device found the transit delay worth 1.4 deg at tt and 1.7 deg at ss_cold_high, -40 C, and the resistor bodies 0.4 deg, against the 0.9 and -0.5 deg by which the model differs from `stb`. In the equaliser's loop the model leaves out the cascode's body effect and the pole of the pair's tail node, which its own zero nearly cancels. Cc is sized with the loads' gates counted on `vg`, while they sit on the mirror node, so the sizing counts about 2.4 pF too much there. The loop model counts them on the mirror node. The equaliser's DC loop gain and crossover carry the gain from `sg` to `d3` (0.84 at tt) and lie within 5 % of a probe run at tt (47.8 against 47.3, and 269 against 258 kHz, `tests/equaliser.test`). The MOS tables hold -40, 27 and 125 C only, so the sizer interpolates in between. The mismatch budget holds tt, 27 C and 1.2 V only, with gains linearised at the operating point, and each sampled sigma carries about 5 % of sampling error from its 200 draws. Its levers keep the sized operating point and see only the device area.
