@@ -4,13 +4,13 @@ xdut vdd vref 0 bgr_0v6
 cl vref 0 {cload}
 
 .control
-* Find the operating point by a 100 us transient from power-on, through the
+* Find the operating point by a 50 us transient from power-on, through the
 * start-up. Newton, gmin and source stepping can settle at hundreds of volts
 * on a kit resistor node, where the voltage coefficient of res_xhigh_po makes
 * its body resistance negative. The analysis below linearises at the last
-* step of optran, and with the load on vref the block needs about 100 us to
-* come within tens of microvolts of its settled point at ff_hot_low.
-optran 0 0 0 0.1u 100u 0
+* step of optran. The block is not quite settled there at ff_hot_low with its
+* load on vref, but the margin moved by under 0.003 deg against 100 us.
+optran 0 0 0 0.1u 50u 0
 
 * Inject a voltage, then a current
 alter @v.xdut.vi[acmag]=1

@@ -15,19 +15,22 @@ namespace eval giarb::ngspice {
     variable processes {tt ss ff sf fs}
     variable passives {nom low high}
 
-    # Find the block's working point by a 50 us transient from power-on, then
-    # clear the capacitor currents that optran leaves by a 10 us run from it.
-    # Steps of 0.5 us and 1 us left the block at false points (its
-    # zero-current state at ss_cold_low and 60 C, and VREF at minus tens of
-    # kilovolts in two mismatch samples), so the steps stay at 0.1 us. The
-    # bench decks write these lines out.
-    variable working_point "optran 0 0 0 0.1u 50u 0"
+    # Find the block's working point by a 50 us transient from power-on in
+    # 0.2 us steps, then clear the capacitor currents that optran leaves by a
+    # 10 us run from it. Coarser steps left the block at false points (its
+    # zero-current state at ss_cold_low and 60 C with 1 us, and VREF at minus
+    # tens of kilovolts in two mismatch samples with 0.5 us). The bench decks
+    # write these lines out.
+    variable working_point "optran 0 0 0 0.2u 50u 0"
     variable settle_run "tran 0.2u 10u"
 
     # Linearise a block with its load on vref at the last step of a 100 us
-    # optran. After 50 us VREF still sat 1.6 mV low at ff_hot_low with 10 pF,
-    # which moved PSRR by 0.66 dB, and after 100 us 19 uV low.
+    # optran in 0.1 us steps. After 50 us VREF still sat 1.6 mV low at
+    # ff_hot_low with 10 pF, which moved PSRR by 0.66 dB, and after 100 us
+    # 19 uV low. The main loop's probe, whose margin moved by under 0.003 deg,
+    # takes 50 us.
     variable linear_point "optran 0 0 0 0.1u 100u 0"
+    variable loop_point "optran 0 0 0 0.1u 50u 0"
 
     # Every deck echoes this as its last line, so a run that stops early shows
     variable marker "giarb: run complete"

@@ -304,7 +304,7 @@ test emit-1.3 {every bench that finds a working point does so as Giarb's own run
         set text [read $channel]
         close $channel
         foreach line [regexp -all -inline -line {^\s*optran\M.*$} $text] {
-            if {[string trim $line] ni [list $giarb::ngspice::working_point $giarb::ngspice::linear_point]} {
+            if {[string trim $line] ni [list $giarb::ngspice::working_point $giarb::ngspice::linear_point $giarb::ngspice::loop_point]} {
                 lappend problems "[file tail $path]: $line"
             }
         }
@@ -322,6 +322,21 @@ test op-1.2 {op follows the run's temperature and supply} -body {
     lassign [figures [run_bench op op_known 125 1.32] {vref idd_ua}] vref idd
     list [expr {abs($vref - (0.6 + 20e-6 * 98)) < 1e-7}] [expr {abs($idd - 5.82) < 1e-4}]
 } -result {1 1}
+
+foreach {number cell current side} {
+    1 op_idd_under 9.99e-6 under
+    2 op_idd_over 10.01e-6 over
+} {
+    test op-3.$number "op reads the supply current of $cell on its side of the bound" -setup limits -body {
+        set bound [giarb::limits::bound $limits idd max]
+        set expected [expr {$current * 1e6}]
+        if {($side eq "under") != ($expected < $bound) || abs($expected - $bound) > 0.02} {
+            error "the stand-in draws $expected uA, not just $side $bound"
+        }
+        set idd [lindex [figures [run_bench op $cell 27 1.32] {vref idd_ua}] 1]
+        list [expr {abs($idd - $expected) < 1e-4}] [expr {($idd < $bound) == ($side eq "under")}]
+    } -result {1 1}
+}
 
 test op-2.1 {a VREF just under a tenth of the start floor voids the run} -setup limits -body {
     set floor [giarb::limits::bound $limits start min]
@@ -406,6 +421,22 @@ test line-1.2 {line reads VREF at a supply off its grid and at the run's tempera
     list [expr {abs($line - 5 * ($high - $low)) < 1e-6}] \
         [expr {abs($vref - (0.6 + 5e-3 * 0.05 + 10e-6 * 58)) < 1e-7}] [llength [temperatures $run]]
 } -result {1 1 6}
+
+foreach {number cell slope side} {
+    1 line_under 8.3e-3 under
+    2 line_over 8.4e-3 over
+} {
+    test line-3.$number "line reads the spread of $cell on its side of the bound" -setup limits -body {
+        lassign [giarb::limits::supply_range $limits] low high
+        set bound [giarb::limits::bound $limits line max]
+        set expected [expr {$slope * ($high - $low) * 1e3}]
+        if {($side eq "under") != ($expected < $bound) || abs($expected - $bound) > 0.02} {
+            error "the stand-in spreads by $expected mV, not just $side $bound"
+        }
+        set spread [lindex [figures [run_bench line $cell 27 1.2] {line_mv vref}] 0]
+        list [expr {abs($spread - $expected) < 1e-6}] [expr {($spread < $bound) == ($side eq "under")}]
+    } -result {1 1}
+}
 
 test line-2.1 {a VREF just under the start floor at the lowest supply voids the run} -setup limits -body {
     set floor [giarb::limits::bound $limits start min]

@@ -14,7 +14,7 @@ let found = 0
 let index = 0
 
 * Settle each supply as the op bench does
-optran 0 0 0 0.1u 50u 0
+optran 0 0 0 0.2u 50u 0
 save vref
 repeat $&count
   let supply = vdd_low + (vdd_high - vdd_low) * index / (count - 1)

@@ -9,7 +9,7 @@ vdd vdd 0 {vdd}
 * The op that optran leaves still carries the capacitor currents of its last
 * step in i(vdd), so the figures are read at the end of a 10 us transient
 * started from it.
-optran 0 0 0 0.1u 50u 0
+optran 0 0 0 0.2u 50u 0
 save vref vdd#branch
 tran 0.2u 10u
 

@@ -14,7 +14,7 @@ let index = 0
 
 * Find each point as the op bench does, by the transient op and a short
 * transient from it
-optran 0 0 0 0.1u 50u 0
+optran 0 0 0 0.2u 50u 0
 save vref
 repeat $&count
   let celsius = temp_low + step * index

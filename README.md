@@ -2,7 +2,7 @@
 
 Giarb (gm/ID-Assisted Reference Builder) sizes a sub-1 V current-mode (Banba) bandgap reference on SKY130 for one chip's own specification, and proves the result on the block that it produces. It is written in Tcl and runs from tclsh, with its layout part in Magic 8.3 in batch. The first target is `bgr_0v6`, a 0.60 V reference for a supply of 1.08 to 1.32 V over -40 to 125 C. Its specification is `signoff/bgr_0v6.limits.toml`.
 
-The block is not complete yet. What exists is the first central tile, the 3x3 pnp array, from its hand-drawn leaf cells through DRC, LVS and extraction, Giarb's physical constants with the worked values of the design note, the characterisation tables of the kit's devices that every sizing step reads (`doc/characterisation.md`), the sized schematic of the whole block with its testbenches (`doc/sizing.md`), and the check of Giarb's predictions against ngspice (`doc/predictions.md`). The block has no layout yet. Every part that is not built yet, and every row of the specification that is not met yet, stands in `signoff/pending`.
+The block is not complete yet. What exists is the first central tile, the 3x3 pnp array, from its hand-drawn leaf cells through DRC, LVS and extraction, Giarb's physical constants with the worked values of the design note, the characterisation tables of the kit's devices that every sizing step reads (`doc/characterisation.md`), the sized schematic of the whole block with its testbenches (`doc/sizing.md`), the check of Giarb's predictions against ngspice (`doc/predictions.md`), and the run of every bench at the crossings of the specification's ranges (`doc/crossings.md`, from `signoff/bgr_0v6_crossings.toml`). The block has no layout yet. Every part that is not built yet, and every row of the specification that is not met yet, stands in `signoff/pending`.
 
 ## Getting started
 
@@ -96,4 +96,4 @@ The leaf cells in `cells/` were written by hand as Magic `.mag` files from the k
 | `benches/` | ngspice benches, generated from `giarb/benches/` except `stb.sp`, `noise.sp` and `psrr.sp` |
 | `signoff/` | the sign-off configuration, the copied specification and the open list |
 | `tests/` | tcltest unit tests, with `tests/cases/` for inputs written here, `tests/fixtures/` for files from elsewhere and `tests/faults/` for planted faults |
-| `doc/` | the design review table, the CI timings, the guide to the characterisation tables, the sizing guide and the generated report of the prediction check |
+| `doc/` | the design review table, the CI timings and the short benches, the guide to the characterisation tables, the sizing guide with the mismatch budget, the generated report of the prediction check and the crossing study |

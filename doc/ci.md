@@ -8,20 +8,21 @@ The sign-off runs every bench at each of the seven corners, most of them at two 
 
 | bench | form at 82114b2 | form now |
 |---|---|---|
-| `op` | optran in 0.1 us steps to 300 us, then a 100 us run | optran in 0.1 us steps to 50 us, then a 10 us run; voids a VREF under a tenth of the `start` floor |
+| `op` | optran in 0.1 us steps to 300 us, then a 100 us run | optran in 0.2 us steps to 50 us, then a 10 us run; voids a VREF under a tenth of the `start` floor |
 | `tc`, `tc_kit` | 34 temperatures 5 C apart, each by optran in 0.2 us steps to 200 us | 12 temperatures 15 C apart, each found as `op` finds its point |
 | `line` | 7 supplies, each by optran to 300 us and a 100 us run | 5 supplies 0.06 V apart, each found as `op` finds its point; voids a VREF under the `start` floor |
-| `stb`, `stb_aux` | optran to 300 us, then a 100 us run for the settle check | optran in 0.1 us steps to 100 us, then a 40 us run |
+| `stb` | optran to 300 us, then a 100 us run for the settle check | optran in 0.1 us steps to 50 us, then a 40 us run |
+| `stb_aux` | as `stb` | optran in 0.1 us steps to 100 us, then a 40 us run |
 | `psrr`, `noise`, `noise_body` | optran to 300 us, then a 100 us run | optran in 0.1 us steps to 100 us, then a 10 us run |
 | `startup` | unchanged | unchanged |
 
 Every ngspice deck of the sign-off now runs on one thread (`set num_threads=1` in the `[spice]` table of `signoff/bgr_0v6.toml`). Before, each run took two threads and gained no time from the second.
 
-Three scratch studies set these lengths. They were run on this machine outside CI, and their decks and logs are not kept.
+Scratch runs set these lengths. They were run on this machine outside CI, and their decks and logs are not kept.
 
-- The `op` form was compared with the old one at every corner, at -40, 27 and 125 C and at 1.08 and 1.32 V (42 points, without a load on `vref`). Optran in 0.1 us steps to 50 us and a 10 us run read VREF within 0.7 uV and the supply current within 7e-6 of the old form at every point.
+- The working point of `op` was compared with the old form at every corner, at -40, 27 and 125 C and at 1.08 and 1.32 V (42 points, without a load on `vref`). Optran in 0.1 us steps to 50 us and a 10 us run read VREF within 0.7 uV and the supply current within 7e-6 of the old form at every point. With 0.2 us steps the whole sign-off below reads within the tolerances of the table, the 30 mismatch samples included.
 - Coarser optran steps were tried and rejected. With 1 us steps the block stayed at its zero-current state at ss_cold_low, 1.08 V and 60 C. With 0.5 us steps two of the 30 mismatch samples of `op` landed at VREF of about -50 kV, and the phase margin at ss_cold_high moved by 0.73 deg.
-- With 10 pF on `vref`, VREF at ff_hot_low and 125 C still sat 1.6 mV low after 50 us of optran and 19 uV low after 100 us, which moved `psrr` there by 0.66 dB and 0.008 dB. The loaded benches therefore linearise after 100 us.
+- With 10 pF on `vref`, VREF at ff_hot_low and 125 C still sat 1.6 mV low after 50 us of optran and 19 uV low after 100 us, which moved `psrr` there by 0.66 dB and 0.008 dB. `psrr`, `noise` and `stb_aux` therefore linearise after 100 us. The auxiliary loop's margin moved by up to 0.12 deg at 27 C with 50 us, and the main loop's by under 0.003 deg, so `stb` keeps 50 us.
 
 ## Effect on the figures
 

@@ -109,7 +109,7 @@ The budget leaves out M4, tail, bias diode, equaliser reference diode, equaliser
 | loop | predicted (kHz) | simulated (kHz) | ratio | within |
 |---|---|---|---|---|
 | main loop at tt, 27 C | 154.3 | 143.1 | 1.078 | yes |
-| main loop at ss_cold_high, -40 C | 287.0 | 260.1 | 1.103 | yes |
+| main loop at ss_cold_high, -40 C | 287.0 | 260.1 | 1.104 | yes |
 | auxiliary loop at tt, 27 C | 261.1 | 258.3 | 1.011 | yes |
 | auxiliary loop at ff_hot_high, -40 C | 463.6 | 461.6 | 1.004 | yes |
 

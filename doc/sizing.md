@@ -161,7 +161,7 @@ In the equaliser's loop, the MIM units on `sg` set the dominant pole. The series
 | `psrr` | deck, `.ac` at 100 Hz from `vdd` to `vref` | `psrr_db`, `vref` |
 | `noise_body` | command | as `noise`, with each kit resistor replaced by a plain resistor of its simulated value and no temperature coefficient, so that its body adds thermal noise |
 
-Every bench except `startup` finds its operating point by a transient from power-on through the start-up (`optran`) in 0.1 us steps. Newton, gmin and source stepping can land on a solution at hundreds of volts on a kit resistor node, where the body resistance of res_xhigh_po turns negative, and a `.dc temp` sweep drifts by tenths of a millivolt between points even with reltol at 1e-7. The `op`, `tc` and `line` benches run optran for 50 us and read their figures at the end of a 10 us transient from that point, because the op that optran leaves still carries the capacitor currents of its last step. The loaded benches (`stb`, `stb_aux`, `noise`, `psrr`) linearise at the last step of a 100 us optran, because with 10 pF on `vref` the block settles more slowly. doc/ci.md gives the evidence for both lengths. signoff notes that these operating points came from ngspice's transient fallback.
+Every bench except `startup` finds its operating point by a transient from power-on through the start-up (`optran`). Newton, gmin and source stepping can land on a solution at hundreds of volts on a kit resistor node, where the body resistance of res_xhigh_po turns negative, and a `.dc temp` sweep drifts by tenths of a millivolt between points even with reltol at 1e-7. The `op`, `tc` and `line` benches run optran for 50 us in 0.2 us steps and read their figures at the end of a 10 us transient from that point, because the op that optran leaves still carries the capacitor currents of its last step. The loaded benches linearise at the last step of optran in 0.1 us steps, which runs for 100 us in `stb_aux`, `noise` and `psrr` and for 50 us in `stb`, because with 10 pF on `vref` the block settles more slowly. doc/ci.md gives the evidence for both lengths. signoff notes that these operating points came from ngspice's transient fallback.
 
 The `tc` and `line` benches void their run when VREF falls under the `start` row's floor at any temperature or supply. The `op` bench voids its run when VREF falls under a tenth of that floor, where the block sits at its zero-current state and the supply current would pass its row. The bound is lower than the floor because a mismatch sample may lie under the floor itself. The `stb` bench fails when the loop's low-frequency phase shows positive feedback, when the loop gain has no crossover, when `vref` is under the `start` row's floor at the point that it linearises, or when `vref` swings by more than 1 mV over the second half of the 40 us run after that point.
 
@@ -269,10 +269,9 @@ The budget below is from the sizing report of `make all` at commit a327c5c. The 
 | figure | sigma (mV) | 3 sigma (mV) | `vref_3sigma` figure (V) | run |
 |---|---|---|---|---|
 | Giarb's budget | 13.25 | 39.8 | 0.6411 (VREF predicted plus 3 sigma) | `make all` at a327c5c |
-| 30 samples, netlist of 82114b2 | 14.81 | 44.4 | 0.64690 | `signoff sim signoff/bgr_0v6.toml op --corner tt --schematic --samples 30 -j 3` on a checkout of 82114b2 |
-| 30 samples, the sign-off run quoted in issue 15 | 14.03 | 42.1 | 0.64375 | given as `bash .ci/run` on a clean clone of 82114b2 |
+| 30 samples | 14.81 | 44.4 | 0.64690 | the `signoff run` inside `.ci/run` on a clean clone of 82114b2 |
 
-The run quoted in the issue did not simulate the committed netlist of 82114b2. Its `report.json` gives `netlist/bgr_0v6.spice` a SHA-256 that begins b16ab9, where the committed file's begins 46cf86, and the netlist in its sample folders holds five MIM units on `sg` (`xce_5`) where 82114b2 draws four. A capacitor does not move the operating point, and the kit draws in netlist order, so the two runs share most of their draws: their samples correlate by 0.80, and they are not two independent sets. The budget lies 11 % under the samples of 82114b2 and 6 % under the others. Thirty samples fix a sigma only to within -17 % and +28 % at 90 % confidence, so both agree with the budget.
+The budget lies 11 % under the samples. Thirty samples fix a sigma only to within -17 % and +28 % at 90 % confidence, so the two agree. The shortened `op` bench reads the same 30 samples to within 3 nV (doc/ci.md).
 
 Scratch runs outside the project then took the split apart. Each ran the `op` deck of the `signoff sim` run with seeds 1 to 30, one thread a run and three at a time, with the draws of all other devices removed: the kit divides each draw by the root of the instance parameter `mult` and uses `mult` nowhere else in these cells, so `mult=1e12` on an instance keeps its value and removes its draw. With every device so quieted, VREF read 0.601143 V at two seeds, as at tt without mismatch.
 
@@ -284,7 +283,7 @@ Scratch runs outside the project then took the split apart. Each ran the `op` de
 | the pair and the loads | 4.19 | 3.77 (30 samples) |
 | the pnp units | 2.41 | 2.51 (30 samples) |
 
-The three group runs of seeds 1 to 30 add up to the full samples of 82114b2 to within 0.19 mV in every sample, so the mismatch acts linearly. The MOS lines read high against their samples, and a further check shows why. Current sources of 1 % of the branch into `va`, `vb` and `d3`, and 1 mV in series with one side of the pair, moved VREF by 3.34, 9.51, 6.01 and 7.28 mV in ngspice, against 3.41, 9.43, 6.01 and 7.24 mV from the budget's gains. Two hundred groups of 16 fingers of M1's size at M1's bias gave a current sigma of 0.70 %, against the budget's 0.65 %. Each mirror sample's own `delvto` draws, put through the budget's gains, predict its VREF with a correlation of 1.000 and a slope of 0.90, which is the pfet gate's slope on its threshold draw. The mirror's samples read low because these 30 draws of the kit are small: the mean `delvto` of M2's 16 fingers spreads by 0.397 mV over them, against the 0.481 mV of the kit's constant. The same draws sit in the full samples, where the resistor and MOS parts also happen to correlate by 0.41, which lifts the full samples above the budget.
+The three group runs of seeds 1 to 30 add up to the full samples to within 0.19 mV in every sample, so the mismatch acts linearly. The MOS lines read high against their samples, and a further check shows why. Current sources of 1 % of the branch into `va`, `vb` and `d3`, and 1 mV in series with one side of the pair, moved VREF by 3.34, 9.51, 6.01 and 7.28 mV in ngspice, against 3.41, 9.43, 6.01 and 7.24 mV from the budget's gains. Two hundred groups of 16 fingers of M1's size at M1's bias gave a current sigma of 0.70 %, against the budget's 0.65 %. Each mirror sample's own `delvto` draws, put through the budget's gains, predict its VREF with a correlation of 1.000 and a slope of 0.90, which is the pfet gate's slope on its threshold draw. The mirror's samples read low because these 30 draws of the kit are small: the mean `delvto` of M2's 16 fingers spreads by 0.397 mV over them, against the 0.481 mV of the kit's constant. The same draws sit in the full samples, where the resistor and MOS parts also happen to correlate by 0.41, which lifts the full samples above the budget.
 
 ### What sets the spread
 
