@@ -26,44 +26,56 @@ Scratch runs set these lengths. They were run on this machine outside CI, and th
 
 ## Effect on the figures
 
-The table compares each row's figures at every point where the sign-off reads them, before the shortening (the `signoff run` inside `.ci/run` on a clean clone of 82114b2) and after it (the same on a clean clone of @COMMIT@). The tolerance is the largest change that this project accepts from the shortening, and every row is within it.
+The table compares each row's figures at every point where the sign-off reads them, before the shortening (the `signoff run` inside `.ci/run` on a clean clone of 82114b2) and after it (the same on a clean clone of 8538f16). The tolerance is the largest change that this project accepts from the shortening, and every row is within it.
 
-@EFFECT@
+| row | points | worst before | worst after | largest change | where | tolerance |
+|---|---|---|---|---|---|---|
+| `vref` | 1 | 0.601143 | 0.601143 | -4.4e-10 V | tt | 1 uV |
+| `tc` | 7 | 59.0632 | 59.0077 | -0.143 ppm/C | tt | 0.5 ppm/C |
+| `idd` | 21 | 7.27528 | 7.27506 | +0.000225 uA | fs_cold_low temp=125 vdd=1.32 | 1 nA |
+| `noise` | 1 | 97.8812 | 97.8002 | -0.0809 uV | tt cload=1e-11 | 0.2 uV |
+| `psrr` | 7 | 52.0957 | 52.0956 | +0.00767 dB | ff_hot_low cload=1e-11 | 0.05 dB |
+| `pm` | 7 | 64.6882 | 64.6965 | +0.0083 deg | ss_cold_high cload=1e-11 | 0.05 deg |
+| `settle` | 14 | 46.1973 | 46.1973 | +0 us | every point | 0.01 us |
+| `start` | 14 | 0.594823 | 0.594823 | +0 V | every point | 1 uV |
+| `tc_kit` | 7 | 58.5681 | 58.363 | -0.31 ppm/C | ff_hot_low | 0.5 ppm/C |
+| `idd_kit` | 21 | 9.18666 | 9.18645 | +0.000221 uA | fs_cold_low temp=125 vdd=1.32 | 1 nA |
+| `noise_body` | 1 | 144.067 | 144.022 | -0.0447 uV | tt cload=1e-11 | 0.2 uV |
+| `vref_3sigma` | 1 | 0.646895 | 0.646895 | +7.52e-10 V | tt, 3sigma of 30 samples | 1 uV |
+| `noise_low` | 1 | 144.067 | 144.022 | -0.0447 uV | tt cload=1e-11 | 0.2 uV |
+| `line` | 7 | 0.315847 | 0.315848 | +0.000297 mV | ss_cold_low | 0.005 mV |
+| `pm_aux` | 14 | 72.0389 | 72.0392 | -0.0016 deg | ss_cold_low cload=1e-11 temp=27 | 0.05 deg |
 
-The coarser grid of `tc` and `tc_kit` can only read low, because its 12 temperatures are among the 34 of the old grid. At ss_cold_low, where `tc` comes closest to its limit, it reads @TC_SS@ ppm/C against @TC_SS_OLD@ before. The largest change of `tc_kit` is at ff_hot_low. A 10 C grid read within 0.05 ppm/C of the 34-point sweep of `tc` and a 20 C grid within 0.44 ppm/C, in a scratch run of the `tc` bench at all seven corners (`signoff sim signoff/bgr_0v6.toml tc --schematic` with the 34-point bench).
+The coarser grid of `tc` and `tc_kit` can only read low, because its 12 temperatures are among the 34 of the old grid. At ss_cold_low, where `tc` comes closest to its limit, it reads 59.01 ppm/C against 59.06 before. The largest change of `tc_kit` is at ff_hot_low. A 10 C grid read within 0.05 ppm/C of the 34-point sweep of `tc` and a 20 C grid within 0.44 ppm/C, in a scratch run of the `tc` bench at all seven corners (`signoff sim signoff/bgr_0v6.toml tc --schematic` with the 34-point bench, whose working point then came from optran in 0.5 us steps).
 
 ## Step times
 
-The last timed run was `bash .ci/run` on a clean clone of commit bf09a30 (the prediction check, the loop model and the input-pair table) on 8 cores, with nothing else running. It ended with `694 passed, 0 failed` and `SIGNOFF OPEN`. The times are whole seconds as `.ci/run` printed them.
+The last timed run was `bash .ci/run` on a clean clone of commit 8538f16, pinned to two of this machine's cores with `taskset -c 0,1` while other work ran on the remaining six. It ended with `749 passed, 0 failed` and `SIGNOFF OPEN`. The times are whole seconds as `.ci/run` printed them, beside those of the last run before the short benches (82114b2 on eight cores, with nothing else running).
 
-| step | 8 cores (s) |
-|---|---|
-| install (nothing was missing) | 1 |
-| tables (`make tables`: 30 ngspice runs, then the conversion into tables) | 43 |
-| build (`make`: pnp choice, sizing with its two start-up runs and the input-pair table, netlist, benches and Magic tiling) | 168 |
-| unit tests (693 tests, with two ngspice runs of the emitted netlist in `tests/equaliser.test`) | 334 |
-| prediction check (`make check`: one operating point, two noise runs and four loop probes, seven at a time) | 172 |
-| `signoff run` (DRC, LVS, extraction, rebuilt views, and the benches at 7 corners on the schematic with 30 Monte Carlo samples of `op`) | 1646 |
-| whole run | about 2364 |
+| step | 82114b2, 8 cores (s) | 8538f16, 2 cores (s) |
+|---|---|---|
+| install (nothing was missing) | 0 | 0 |
+| tables (`make tables`: 30 ngspice runs, now with three mismatch runs, then the conversion into tables) | 38 | 139 |
+| build (`make`: pnp choice, sizing with its two start-up runs, the input-pair table and the mismatch budget, netlist, benches and Magic tiling) | 160 | 182 |
+| unit tests | 392 | 404 |
+| prediction check (`make check`) | 145 | 100 |
+| `signoff run` (DRC, LVS, extraction, rebuilt views, and the benches at 7 corners on the schematic with 30 Monte Carlo samples of `op`) | 1510 | 821 |
+| whole run | about 2245 | 1646 |
 
-The prediction check took 8 min 49 s of processor time for 2 min 19 s of wall time in a run alone on this machine, most of it in the four loop probes. From that sum it would take about five minutes on two cores, but no two-core run was made.
-
-The run takes about 39 of the 60 minutes on 8 cores, which leaves about 21. The figures below on the sign-off step come from the run of commit 9c78b33, which took 1696 s for it. The sign-off step took about three times as long as the 535 s measured at commit d93e48c in an earlier session. Only part of that is the design: the `tc` bench at tt, run alone through `signoff sim` on this machine, took 315 s with the netlist of d93e48c and 360 s with that of 9c78b33, because the block has about 150 more instances (the equaliser, the 64-finger pair, the capacitors above the taps). The rest came from eight runs sharing the machine, which made each `tc` corner take 480 to 550 s, and from a machine slower than the earlier one. Each run's wall time, summed from the run folders, gives about 13,000 core-seconds for the sign-off step: `tc` 3,400, `op` with its samples 2,400, `line` 2,300, `stb_aux` 1,700, `tc_kit` about 1,100 and the rest under 1,000 each.
-
-No two-core run of 9c78b33 or bf09a30 was made. From those sums the sign-off step alone would take well over an hour on two cores, so the benches must get shorter (fewer temperatures in `tc` and `tc_kit`, fewer supplies in `line`, a shorter transient to the working point) before CI can run on a machine of two cores.
+The sign-off step takes 13.7 of the 20 minutes that the budget below gives it on two cores. The run wall times of its benches, summed from the run folders, come to 1622 core-seconds: `stb_aux` 404, `tc` 299, `op` with its samples 224, `startup` 164, `line` 137, `stb` 124, `psrr` 112, `tc_kit` 91, `op_kit` 45 and the noise benches 22.
 
 ## Budget for later steps
 
-The sign-off of the schematic alone now takes about 28 minutes on 8 cores, which already exceeds the 20 minutes given below (for two cores) to the sign-off of the extracted block. The later steps of the plan must fit in the 60 minutes on two cores, with their planted faults, so the benches must get shorter before the layout and the faults come in, for example fewer temperatures in `tc` and `tc_kit` or a shorter transient to the working point. The later steps are given these shares. The figures are budgets to design to, not measurements. Each issue that adds a step times it on two cores and updates the table.
+The later steps of the plan must fit in the 60 minutes on two cores, with their planted faults. The later steps are given these shares. The figures are budgets to design to, not measurements. Each issue that adds a step times it on two cores and updates the table.
 
 | later step | budget on 2 cores (min) |
 |---|---|
-| characterisation tables (measured above at under 1 minute) | 10 |
-| sizing (about 40 s here), emitted netlist and benches, layout tiling of the whole block, symbol and LEF | 5 |
-| unit tests, with the prediction check against ngspice `.op`, `.noise` and the loop probes (measured above at about 8.5 minutes on 8 cores together) | 5 |
+| characterisation tables (measured above) | 10 |
+| sizing, emitted netlist and benches, layout tiling of the whole block, symbol and LEF | 5 |
+| unit tests, with the prediction check against ngspice `.op`, `.noise` and the loop probes (measured above) | 5 |
 | `signoff run` on the extracted block: 7 corners, 30 Monte Carlo samples, all benches | 20 |
 | the six planted faults, each with its own rebuild inside `signoff run` | 12 |
 | Verilog-A model with OpenVAF and the datasheet, after sign-off | 3 |
 | margin | 5 |
 
-The plan's own estimate puts the sign-off run at 15 to 25 minutes on 8 cores and two to four times that on two, which exceeds these shares, so the benches must use their short forms in CI. The table grid needs no cut, and about 9 of its 10 minutes can go to the other steps.
+The whole run took 27 minutes on two cores, which leaves 33 of the 60 for the layout, the extraction and the planted faults. The unit tests and the prediction check took 8.4 minutes together, over the 5 minutes given to them above, and the tables and build took 5.4 minutes, under the 15 given to them.

@@ -28,37 +28,37 @@ Run every bench of the specification's rows at the crossings in their short CI f
 
 ```
 signoff sim signoff/bgr_0v6_crossings.toml op op_kit tc tc_kit line startup psrr stb stb_aux \
-    --corner ss_cold_low_nom,ss_cold_high_nom,...,fs_hot_low --schematic --samples 0 -j 5 --out build/crossings
+    --corner ss_cold_low_nom,ss_cold_high_nom,...,fs_hot_low --schematic --samples 0 -j 6 --out build/crossings
 ```
 
 Each row keeps its own conditions at a crossing. The supply-current rows run at 1.32 V and at -40, 27 and 125 C, `settle` and `start` at -40 and 125 C, `pm_aux` at -40 and 27 C, and `tc` and `line` sweep temperature and supply themselves. The noise rows hold at tt only and are not run here. `build/crossings/spec/table.md` and `values.csv` then hold every figure.
 
 ## Results
 
-The figures below are from that command on commit 2ad968e (the short benches), run on this machine in 19 minutes on six cores. Each is the worst over the row's own conditions at that crossing.
+The figures below are from that command with `-j 6` on commit 8538f16, run on this machine in 12 minutes on six cores. Each is the worst over the row's own conditions at that crossing.
 
 | crossing | `tc` (ppm/C) | `tc_kit` (ppm/C) | `idd` (uA) | `idd_kit` (uA) | `line` (mV) | `psrr` (dB) | `pm` (deg) | `pm_aux` (deg) | `settle` (us) | `start` (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | limit | at most 60 | at most 60 | at most 10 | at most 10 | at most 2 | at least 40 | at least 60 | at least 60 | at most 50 | at least 0.57 |
 | `ss_cold_low_nom` | 55.17 | 51.91 | 6.102 | 7.857 | 0.239 | 51.57 | 67.27 | 76.28 | 39.06 | 0.5957 |
-| `ss_cold_high_nom` | 53.17 | 50.79 | 6.102 | 7.857 | 0.239 | 66.97 | 67.05 | 76.16 | 33.04 | 0.5960 |
-| `ss_cold_low_rlow` | 50.65 | 54.19 | 7.172 | 9.039 | 0.254 | 50.89 | 64.58 | 74.19 | 32.31 | 0.5963 |
-| `ss_cold_high_rhigh` | 57.12 | 49.46 | 5.315 | 6.983 | 0.230 | 67.23 | 69.40 | 77.94 | 38.36 | 0.5955 |
-| `ff_hot_low_nom` | 53.82 | 51.52 | 6.201 | 7.979 | 0.300 | 52.50 | 75.33 | 74.45 | 35.95 | 0.5957 |
-| `ff_hot_low_rlow` | 49.20 | 53.86 | 7.275 | 9.187 | 0.316 | 51.91 | 72.97 | 72.22 | 29.57 | 0.5963 |
-| `sf_hot_low_rhigh` | 55.96 | 56.85 | 5.336 | 7.019 | 0.271 | 53.42 | 77.01 | 77.96 | 46.56 | 0.5944 |
+| `ss_cold_high_nom` | 53.17 | 50.80 | 6.102 | 7.857 | 0.239 | 66.97 | 67.04 | 76.16 | 33.04 | 0.5960 |
+| `ss_cold_low_rlow` | 50.65 | 54.19 | 7.172 | 9.038 | 0.254 | 50.89 | 64.58 | 74.19 | 32.31 | 0.5963 |
+| `ss_cold_high_rhigh` | 57.12 | 49.46 | 5.314 | 6.983 | 0.229 | 67.23 | 69.40 | 77.94 | 38.36 | 0.5955 |
+| `ff_hot_low_nom` | 53.82 | 51.52 | 6.201 | 7.978 | 0.300 | 52.50 | 75.33 | 74.45 | 35.95 | 0.5957 |
+| `ff_hot_low_rlow` | 49.20 | 53.86 | 7.275 | 9.186 | 0.316 | 51.91 | 72.97 | 72.22 | 29.57 | 0.5963 |
+| `sf_hot_low_rhigh` | 55.96 | 56.86 | 5.336 | 7.020 | 0.271 | 53.42 | 77.01 | 77.96 | 46.56 | 0.5944 |
 | `sf_hot_low_rlow` | 47.90 | **60.96** | 7.204 | 9.115 | 0.301 | 52.33 | 72.60 | 74.12 | 32.23 | 0.5954 |
-| `ff_cold_low_rhigh` | 57.63 | 50.17 | 5.406 | 7.090 | 0.028 | 64.59 | 69.38 | 76.35 | 42.58 | 0.5953 |
-| `ff_cold_high_rhigh` | 54.92 | 51.24 | 5.406 | 7.090 | 0.028 | 73.96 | 69.32 | 76.20 | 35.50 | 0.5956 |
-| `ff_hot_high_rhigh` | 54.92 | 51.31 | 5.406 | 7.090 | 0.289 | 63.32 | 77.57 | 76.20 | 35.50 | 0.5956 |
-| `ss_hot_low_rlow` | 50.65 | 54.27 | 7.172 | 9.039 | 0.331 | 51.75 | 73.07 | 74.19 | 32.31 | 0.5963 |
-| `ss_hot_high_rlow` | 48.36 | 53.23 | 7.172 | 9.039 | 0.331 | 62.29 | 72.81 | 74.05 | 27.63 | 0.5966 |
+| `ff_cold_low_rhigh` | 57.63 | 50.17 | 5.407 | 7.090 | 0.029 | 64.59 | 69.38 | 76.35 | 42.58 | 0.5953 |
+| `ff_cold_high_rhigh` | 54.92 | 51.28 | 5.407 | 7.090 | 0.029 | 73.96 | 69.32 | 76.20 | 35.50 | 0.5956 |
+| `ff_hot_high_rhigh` | 54.92 | 51.34 | 5.407 | 7.090 | 0.289 | 63.32 | 77.57 | 76.20 | 35.50 | 0.5956 |
+| `ss_hot_low_rlow` | 50.65 | 54.27 | 7.172 | 9.038 | 0.331 | 51.75 | 73.07 | 74.19 | 32.31 | 0.5963 |
+| `ss_hot_high_rlow` | 48.36 | 53.23 | 7.172 | 9.038 | 0.331 | 62.29 | 72.81 | 74.05 | 27.63 | 0.5966 |
 | `sf_cold_low` | 52.44 | 58.29 | 6.130 | 7.908 | 0.481 | **39.88** | 67.61 | 76.20 | 39.11 | 0.5948 |
 | `fs_hot_low` | 55.71 | 47.83 | 6.167 | 7.918 | 0.400 | 50.85 | 78.22 | 74.70 | 34.58 | 0.5961 |
 
 The block starts and settles at every crossing, and every loop keeps more than 64 deg. Two figures miss their rows:
 
-- `tc_kit` reads 60.96 ppm/C at `sf_hot_low_rlow`. The 34-point form of the bench (5 C apart, otherwise as in CI) reads 61.16 ppm/C there, 0.20 ppm/C higher, and 57.04 and 54.48 ppm/C at `sf_hot_low_rhigh` and `ss_cold_low_rlow` (`signoff sim` of `tc` and `tc_kit` at those three crossings with the step of `benches/tc.sp` set to 5 for that run only).
+- `tc_kit` reads 60.96 ppm/C at `sf_hot_low_rlow`. The 34-point form of the bench (5 C apart, with optran in 0.1 us steps as at commit 2ad968e) reads 61.16 ppm/C there, 0.20 ppm/C higher, and 57.04 and 54.48 ppm/C at `sf_hot_low_rhigh` and `ss_cold_low_rlow` (`signoff sim` of `tc` and `tc_kit` at those three crossings with the step of `benches/tc.sp` set to 5 for that run only).
 - `psrr` reads 39.88 dB at `sf_cold_low`, where the main amplifier's output-side input device is short of room at -40 C and 1.08 V.
 
 Neither is mended yet. Mending either means sizing the core again: R2/R1 and the curvature for the first, the input pair's headroom at the cold low-supply corners for the second. Both stand in `signoff/pending` with their figures (`giarb:miss:tc_kit_sf_hot_rlow` and `giarb:miss:psrr_sf_cold`). When a mend lands, add its crossing as a `[[corner]]` of `signoff/bgr_0v6.toml`, so that CI repeats it.
