@@ -291,13 +291,22 @@ proc giarb::characterise::MismatchControl {lines files} {
     return [join $lines \n]\n
 }
 
+# Name the nodes of one point's samples, for the deck and its conversion alike
+proc giarb::characterise::SampleNodes {point} {
+    variable mm_samples
+    set nodes {}
+    for {set s 0} {$s < $mm_samples} {incr s} {
+        lappend nodes ${point}s$s
+    }
+    return $nodes
+}
+
 # Build the mismatch deck of single MOS fingers, each diode-connected and
 # fed its own current, so that its gate voltage carries its own draw
 proc giarb::characterise::mm_mos_deck {kit} {
     variable finger_um
     variable mm_lengths
     variable mm_densities
-    variable mm_samples
     variable mm_vdd
     variable mm_process
     set lines [MismatchHeader $kit "lvt MOS mismatch samples at $mm_process"]
@@ -312,8 +321,7 @@ proc giarb::characterise::mm_mos_deck {kit} {
             foreach density $mm_densities {
                 set current [format %.6g [expr {$density * $finger_um}]]
                 set vectors {}
-                for {set s 0} {$s < $mm_samples} {incr s} {
-                    set node g${d}l${l}i${i}s$s
+                foreach node [SampleNodes g${d}l${l}i$i] {
                     if {$pfet} {
                         lappend lines "i$node $node 0 dc $current" "x$node $node $node vdd vdd $device w=$finger_um l=$length"
                     } else {
@@ -335,7 +343,6 @@ proc giarb::characterise::mm_mos_deck {kit} {
 proc giarb::characterise::mm_pnp_deck {kit} {
     variable pnp_units
     variable mm_currents
-    variable mm_samples
     variable mm_process
     set lines [MismatchHeader $kit "pnp mismatch samples at $mm_process"]
     set files {}
@@ -344,8 +351,7 @@ proc giarb::characterise::mm_pnp_deck {kit} {
         set c 0
         foreach current $mm_currents {
             set vectors {}
-            for {set s 0} {$s < $mm_samples} {incr s} {
-                set node e${u}c${c}s$s
+            foreach node [SampleNodes e${u}c$c] {
                 lappend lines "i$node 0 $node dc $current" "x$node 0 0 $node $unit"
                 lappend vectors v($node)
             }
@@ -363,7 +369,6 @@ proc giarb::characterise::mm_res_deck {kit} {
     variable resistors
     variable res_volts
     variable mm_res_lengths_um
-    variable mm_samples
     variable mm_process
     set lines [MismatchHeader $kit "res_xhigh_po mismatch samples at $mm_process"]
     set files {}
@@ -372,8 +377,7 @@ proc giarb::characterise::mm_res_deck {kit} {
         set l 0
         foreach length $mm_res_lengths_um {
             set vectors {}
-            for {set s 0} {$s < $mm_samples} {incr s} {
-                set node t${r}l${l}s$s
+            foreach node [SampleNodes t${r}l$l] {
                 lappend lines "v$node $node 0 dc $res_volts" "x$node $node 0 0 $cell l=$length"
                 lappend vectors i(v$node)
             }
@@ -735,7 +739,6 @@ proc giarb::characterise::convert_mm_mos {kit run folder} {
     variable finger_um
     variable mm_lengths
     variable mm_densities
-    variable mm_samples
     variable mm_vdd
     set runfolder [dict get $run folder]
     set d 0
@@ -746,10 +749,7 @@ proc giarb::characterise::convert_mm_mos {kit run folder} {
         foreach length $lengths {
             set i 0
             foreach density $mm_densities {
-                set vectors {}
-                for {set s 0} {$s < $mm_samples} {incr s} {
-                    lappend vectors v(g${d}l${l}i${i}s$s)
-                }
+                set vectors [lmap node [SampleNodes g${d}l${l}i$i] {string cat v( $node )}]
                 set gates [Samples $runfolder mos_d${d}_l${l}_i$i.txt $vectors]
                 if {$pfet} {
                     set gates [lmap gate $gates {expr {$mm_vdd - $gate}}]
@@ -771,17 +771,13 @@ proc giarb::characterise::convert_mm_mos {kit run folder} {
 proc giarb::characterise::convert_mm_pnp {kit run folder} {
     variable pnp_units
     variable mm_currents
-    variable mm_samples
     set runfolder [dict get $run folder]
     set u 0
     foreach unit $pnp_units {
         set rows {}
         set c 0
         foreach current $mm_currents {
-            set vectors {}
-            for {set s 0} {$s < $mm_samples} {incr s} {
-                lappend vectors v(e${u}c${c}s$s)
-            }
+            set vectors [lmap node [SampleNodes e${u}c$c] {string cat v( $node )}]
             lassign [draws [Samples $runfolder pnp_u${u}_c$c.txt $vectors] "$unit at $current A"] mean sigma
             lappend rows [format "%g %.7f %.6e" $current $mean $sigma]
             incr c
@@ -797,17 +793,13 @@ proc giarb::characterise::convert_mm_res {kit run folder} {
     variable resistors
     variable res_volts
     variable mm_res_lengths_um
-    variable mm_samples
     set runfolder [dict get $run folder]
     set r 0
     foreach {cell width} $resistors {
         set rows {}
         set l 0
         foreach length $mm_res_lengths_um {
-            set vectors {}
-            for {set s 0} {$s < $mm_samples} {incr s} {
-                lappend vectors i(vt${r}l${l}s$s)
-            }
+            set vectors [lmap node [SampleNodes t${r}l$l] {string cat i(v $node )}]
             set currents [Samples $runfolder res_r${r}_l$l.txt $vectors]
             set ohms {}
             foreach current $currents {
