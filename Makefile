@@ -30,7 +30,7 @@ $(LIMITS): signoff/bgr_0v6.limits.toml giarb/limits_json.py
 SIZING = build/bgr_0v6/sizing.tcl
 size: $(SIZING)
 
-$(SIZING): $(TABLES) $(LIMITS) targets/bgr_0v6.tcl giarb/core.tcl giarb/amp.tcl giarb/equaliser.tcl giarb/pairs.tcl giarb/noise.tcl giarb/mismatch.tcl giarb/bgr.tcl giarb/tables.tcl giarb/target.tcl giarb/limits.tcl giarb/pnp_unit.tcl giarb/giarb.tcl
+$(SIZING): $(TABLES) $(LIMITS) targets/bgr_0v6.tcl giarb/core.tcl giarb/amp.tcl giarb/equaliser.tcl giarb/pairs.tcl giarb/noise.tcl giarb/mismatch.tcl giarb/bgr.tcl giarb/tables.tcl giarb/target.tcl giarb/limits.tcl giarb/pnp_unit.tcl giarb/leaves.tcl giarb/giarb.tcl $(LEAVES)
 	$(TCLSH) giarb/giarb.tcl size bgr_0v6
 
 # Emit the schematics into build/ for comparison with the committed copies

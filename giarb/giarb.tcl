@@ -155,6 +155,7 @@ proc target_and_limits {name} {
 proc size {name} {
     global root
     package require giarb::bgr
+    package require giarb::leaves
     if {[catch {
         lassign [target_and_limits $name] target limits
         giarb::tables::use [dict get $target kit]
@@ -170,6 +171,16 @@ proc size {name} {
             }
         }
         set report [giarb::bgr::report $sizing]
+
+        # Hold the leaves in cells/ against what the sizing draws
+        set channel [open [file join $root netlist giarb_pnp_array.spice] r]
+        set array [read $channel]
+        close $channel
+        set text [giarb::bgr::netlist $sizing "tclsh giarb/giarb.tcl size $name" $array]
+        set leaves [giarb::leaves::check [file join $root cells] \
+            [giarb::leaves::needs $text $giarb::bgr::finger_um]]
+        puts "giarb: leaves [join [dict keys $leaves] {, }] match the sizing"
+        append report \n [giarb::leaves::report $leaves]
     } message]} {
         puts stderr "giarb: sizing failed: $message"
         exit 1

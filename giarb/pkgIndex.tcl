@@ -18,3 +18,4 @@ package ifneeded giarb::equaliser 0.1 [list source [file join $dir equaliser.tcl
 package ifneeded giarb::check 0.1 [list source [file join $dir check.tcl]]
 package ifneeded giarb::pairs 0.1 [list source [file join $dir pairs.tcl]]
 package ifneeded giarb::mismatch 0.1 [list source [file join $dir mismatch.tcl]]
+package ifneeded giarb::leaves 0.1 [list source [file join $dir leaves.tcl]]

@@ -1,11 +1,12 @@
 # Target files
 
 package require Tcl 8.6
+package require giarb::leaves
 
 namespace eval giarb::target {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable required {kit limits emitter_ratio ptat_current pnp_units resistor segment_min_um resistor_dummies
-        mirror mirror_choices load pair tail headroom_margin crossover_hz mim_unit_um startup startup_corners noise_band noise_corner noise_temp
+        mirror mirror_choices load pair tail headroom_margin crossover_hz mim_unit startup startup_corners noise_band noise_corner noise_temp
         tail_ratios amp_noise_share idd_share vref_tau equaliser}
 }
 
@@ -39,6 +40,9 @@ proc giarb::target::load {name} {
     } finally {
         interp delete $interpreter
     }
+
+    # Read the MIM unit's side from its leaf
+    dict set target mim_unit_um [giarb::leaves::mim_side [file join $root cells [dict get $target mim_unit].mag]]
     return $target
 }
 

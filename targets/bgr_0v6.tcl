@@ -38,9 +38,10 @@ set idd_share 0.85
 # Hold every amplifier and core device this far above 4 VT of drain voltage
 set headroom_margin 0.01
 
-# Place the loop crossover at the typical corner, and draw Cc from square MIM units
+# Place the loop crossover at the typical corner, and draw Cc from square
+# MIM units of this leaf, whose side Giarb reads from cells/
 set crossover_hz 150e3
-set mim_unit_um 10
+set mim_unit giarb_mim_unit
 
 # Hold the drain of M3 at va with a series device under M3 and an
 # auxiliary amplifier. Each share is of a branch, drawn as copies of the

@@ -2,7 +2,7 @@
 
 Giarb (gm/ID-Assisted Reference Builder) sizes a sub-1 V current-mode (Banba) bandgap reference on SKY130 for one chip's own specification, and proves the result on the block that it produces. It is written in Tcl and runs from tclsh, with its layout part in Magic 8.3 in batch. The first target is `bgr_0v6`, a 0.60 V reference for a supply of 1.08 to 1.32 V over -40 to 125 C. Its specification is `signoff/bgr_0v6.limits.toml`.
 
-The block is not complete yet. What exists is the first central tile, the 3x3 pnp array, from its hand-drawn leaf cells through DRC, LVS and extraction, Giarb's physical constants with the worked values of the design note, the characterisation tables of the kit's devices that every sizing step reads (`doc/characterisation.md`), the sized schematic of the whole block with its testbenches (`doc/sizing.md`), the check of Giarb's predictions against ngspice (`doc/predictions.md`), and the run of every bench at the crossings of the specification's ranges (`doc/crossings.md`, from `signoff/bgr_0v6_crossings.toml`). The block has no layout yet. Every part that is not built yet, and every row of the specification that is not met yet, stands in `signoff/pending`.
+The block is not complete yet. What exists is the first central tile, the 3x3 pnp array, from its hand-drawn leaf cells through DRC, LVS and extraction, the leaf cells of the other tiles (resistor segment, lvt finger pairs and single fingers, MIM unit and n-tap ring segments, `doc/layout.md`), Giarb's physical constants with the worked values of the design note, the characterisation tables of the kit's devices that every sizing step reads (`doc/characterisation.md`), the sized schematic of the whole block with its testbenches (`doc/sizing.md`), the check of Giarb's predictions against ngspice (`doc/predictions.md`), and the run of every bench at the crossings of the specification's ranges (`doc/crossings.md`, from `signoff/bgr_0v6_crossings.toml`). The block has no layout yet. Every part that is not built yet, and every row of the specification that is not met yet, stands in `signoff/pending`.
 
 ## Getting started
 
@@ -20,7 +20,7 @@ make test
 | tool | version here | used for |
 |---|---|---|
 | `signoff` | 1.6c | the project's sign-off: DRC, LVS, extraction, the specification's rows, rebuilt views |
-| Magic | 8.3 | drawing the leaf cells, tiling in batch, extraction inside `signoff` |
+| Magic | 8.3 | drawing the leaf cells, tiling in batch, the leaf extraction of `tests/leaves.test`, extraction inside `signoff` |
 | netgen | 1.5 | LVS inside `signoff` |
 | KLayout | 0.30 | the kit's DRC deck inside `signoff` |
 | ngspice | 45 | simulation of the kit's models (`libs.tech/combined/sky130.lib.spice`) |
@@ -36,7 +36,7 @@ make test
 | `tclsh giarb/giarb.tcl layout` | `build/mag/giarb_pnp_array.mag` and `build/gds/giarb_pnp_array.gds`, tiled in Magic from `cells/` |
 | `tclsh giarb/giarb.tcl tables ?-jobs N?` | the gm/ID, noise, VBE, R(T) and mismatch tables in `build/tables/sky130A/`, from ngspice runs in `build/tables/runs/` |
 | `tclsh giarb/giarb.tcl pnp bgr_0v6` | `build/bgr_0v6/pnp_unit.md`, the pnp unit chosen for the target's noise budget |
-| `tclsh giarb/giarb.tcl size bgr_0v6` | `build/bgr_0v6/sizing.tcl` and the sizing report `build/bgr_0v6/report.md` |
+| `tclsh giarb/giarb.tcl size bgr_0v6` | `build/bgr_0v6/sizing.tcl` and the sizing report `build/bgr_0v6/report.md`, after holding the leaves in `cells/` against the sized netlist |
 | `tclsh giarb/giarb.tcl emit bgr_0v6 ?file?` | the schematic of the block, by default over `netlist/bgr_0v6.spice` |
 | `tclsh giarb/giarb.tcl benches bgr_0v6 ?folder?` | the benches `op`, `tc`, `line` and `startup`, filled from the limits, by default over `benches/` |
 | `tclsh giarb/giarb.tcl check bgr_0v6` | `build/bgr_0v6/predictions.md`, Giarb's predictions against ngspice `.op`, `.noise` and the loop probes, from runs in `build/bgr_0v6/check/`; it fails when the report differs from `doc/predictions.md` or a miss is not on the open list |
@@ -62,6 +62,8 @@ The leaf cells in `cells/` were written by hand as Magic `.mag` files from the k
 | `giarb_ring_ptap_straight` | a 3.40 x 0.41 um p-tap segment with contacts, local interconnect and metal1, used across and, turned by 90 degrees, upright |
 | `giarb_ring_ptap_corner` | a 0.41 um square of the same tap, used at every corner and crossing of the grid |
 
+The leaves of the other tiles (the resistor segment and its dummy, the lvt finger pairs and single fingers, the MIM unit and the n-tap ring segments) were drawn in Magic from the kit's layers in the same way. `doc/layout.md` gives their sizes, pins and extracted devices, and how you add a length.
+
 ## Tests
 
 `make unit` runs only the unit tests (`tclsh tests/all.tcl`). Each test file runs in its own tclsh and prints its progress. A skipped test, a file that stops with an error and a file that runs no test all count as failures.
@@ -71,6 +73,7 @@ The leaf cells in `cells/` were written by hand as Magic `.mag` files from the k
 | `tests/physics.test` | the constants and the worked values of the design note (Low-noise bandgap reference design, sections 1.1, 4.1 and 5.2) at 300 K, and the refusal of a missing, garbled or out-of-range argument |
 | `tests/pnp_array.test` | the tiling plan and the emitted schematic of the pnp array |
 | `tests/layout.test` | the Magic tiling in a copy of the tool, and its stop at a missing leaf |
+| `tests/leaves.test` | the leaf reader on every leaf and on garbled, cut-short and nested `.mag` files in `tests/cases/leaves/`, the sizes that Giarb reads from the paint, the leaves that the block's netlist needs and the stop at a missing leaf or length, Magic's extraction of every needed leaf against the netlist with a segment one grid step too long, and ring segments that abut into one tap run with a gap of one grid step found in both orders |
 | `tests/kit_resistor.test` | what ngspice does with res_xhigh_po: a flat R(T) and no thermal noise from the body, so that a change of the kit or the simulator is noticed |
 | `tests/characterisation.test` | the ngspice runner's refusals, the kit's sections and model cards, one point of each kind of table figure against a second simulation or a hand value, on the tables that `make` built, and the mismatch samples: a draw for each instance, repeated by a fixed seed and gone with the switch off, and each kind of sigma against the kit's matching constant |
 | `tests/tables.test` | the table reader on small tables in `tests/cases/tables/`, whose round values give every expected answer in closed form, with its edges and its refusals |
@@ -96,4 +99,4 @@ The leaf cells in `cells/` were written by hand as Magic `.mag` files from the k
 | `benches/` | ngspice benches, generated from `giarb/benches/` except `stb.sp`, `noise.sp` and `psrr.sp` |
 | `signoff/` | the sign-off configuration, the copied specification and the open list |
 | `tests/` | tcltest unit tests, with `tests/cases/` for inputs written here, `tests/fixtures/` for files from elsewhere and `tests/faults/` for planted faults |
-| `doc/` | the design review table, the CI timings and the short benches, the guide to the characterisation tables, the sizing guide with the mismatch budget, the generated report of the prediction check and the crossing study |
+| `doc/` | the design review table, the guide to the layout leaves, the CI timings and the short benches, the guide to the characterisation tables, the sizing guide with the mismatch budget, the generated report of the prediction check and the crossing study |
