@@ -11,8 +11,8 @@ namespace eval giarb::leaves {
 
     # Device drawn by each kind of paint, and the layers of its body
     variable kinds {
-        nmoslvt {layers nmoslvt model sky130_fd_pr__nfet_01v8_lvt}
-        pmoslvt {layers pmoslvt model sky130_fd_pr__pfet_01v8_lvt}
+        nmoslvt {layers nmoslvt model sky130_fd_pr__nfet_01v8_lvt diffusion {ndiff ndiffc}}
+        pmoslvt {layers pmoslvt model sky130_fd_pr__pfet_01v8_lvt diffusion {pdiff pdiffc}}
         xpolyres {layers xpolyres model sky130_fd_pr__res_xhigh_po}
         mimcap {layers {mimcap mimcapcontact} model sky130_fd_pr__cap_mim_m3_1}
     }
@@ -230,6 +230,9 @@ proc giarb::leaves::measure {path} {
             dict set found l $along
         }
         default {
+            foreach members $groups {
+                flanked $path [extent $members] $layers [dict get $kinds $kind diffusion]
+            }
             dict set found device $model
             dict set found w $along
             dict set found l $across
@@ -237,6 +240,35 @@ proc giarb::leaves::measure {path} {
     }
     dict set found count [llength $groups]
     return $found
+}
+
+# Refuse a gate that has no diffusion on both its left and right edges,
+# because Giarb reads L along x
+proc giarb::leaves::flanked {path gate layers diffusion} {
+    lassign $gate x1 y1 x2 y2
+    set left 0
+    set right 0
+    foreach layer $diffusion {
+        if {![dict exists $layers $layer]} {
+            continue
+        }
+        foreach rect [dict get $layers $layer] {
+            lassign $rect a1 b1 a2 b2
+            if {min($y2, $b2) - max($y1, $b1) < 1e-6} {
+                continue
+            }
+            if {abs($a2 - $x1) < 1e-6} {
+                set left 1
+            }
+            if {abs($a1 - $x2) < 1e-6} {
+                set right 1
+            }
+        }
+    }
+    if {!($left && $right)} {
+        error [format "%s draws a gate at (%s, %s) without diffusion on its left and right, and Giarb reads gates across a diffusion that runs along x" \
+            $path [grid $x1] [grid $y1]]
+    }
 }
 
 # Side of a square MIM unit leaf in um

@@ -57,9 +57,9 @@ test measure-1.1 {the resistor segment draws 0.69 x 11.13 um with the contact ex
 test measure-1.2 {the pairs draw two fingers of W 4 um at their lengths, the singles one} -body {
     lmap leaf {giarb_nfet_pair_L1 giarb_nfet_pair_L4 giarb_pfet_pair_L8 giarb_pfet_pair_L0p5 giarb_nfet_finger_L4 giarb_pfet_finger_L8} {
         set drawn [giarb::leaves::measure [file join $cells $leaf.mag]]
-        list [dict get $drawn w] [dict get $drawn l] [dict get $drawn count]
+        list [dict get $drawn w] [dict get $drawn l] [dict get $drawn count] [dict get $drawn width]
     }
-} -result {{4.0 1.0 2} {4.0 4.0 2} {4.0 8.0 2} {4.0 0.5 2} {4.0 4.0 1} {4.0 8.0 1}}
+} -result {{4.0 1.0 2 5.6} {4.0 4.0 2 17.6} {4.0 8.0 2 33.6} {4.0 0.5 2 3.6} {4.0 4.0 1 13.14} {4.0 8.0 1 25.14}}
 
 test measure-1.3 {the MIM unit draws 10 x 10 um, and the rings draw no device} -body {
     list [dict filter [giarb::leaves::measure [file join $cells giarb_mim_unit.mag]] key device w l] \
@@ -84,6 +84,17 @@ test measure-1.6 {an oblong MIM unit fails} -body {
 test measure-1.7 {a leaf that draws no MIM unit fails as one} -body {
     giarb::leaves::mim_side [file join $cells giarb_res_seg.mag]
 } -returnCodes error -match glob -result {*giarb_res_seg.mag draws 1 of 'sky130_fd_pr__res_xhigh_po_0p69', and a MIM unit leaf holds one sky130_fd_pr__cap_mim_m3_1}
+
+test measure-1.8 {a gate with its diffusion above and below it fails} -body {
+    giarb::leaves::measure [file join $cases gate_along_x.mag]
+} -returnCodes error -match glob -result {*gate_along_x.mag draws a gate at (0.0, 1.0) without diffusion on its left and right*}
+
+test measure-1.9 {a pair's width is 1.6 um plus four gate lengths, a single's 1.14 um plus three} -body {
+    lmap {leaf length fingers} {giarb_nfet_pair_L1 1 2 giarb_pfet_pair_L8 8 2 giarb_nfet_finger_L4 4 1 giarb_pfet_finger_L8 8 1} {
+        set hand [expr {$fingers == 2 ? 1.6 + 4 * $length : 1.14 + 3 * $length}]
+        expr {abs([dict get [giarb::leaves::measure [file join $cells $leaf.mag]] width] - $hand) < 1e-9}
+    }
+} -result {1 1 1 1}
 
 # What the netlist needs
 

@@ -64,6 +64,8 @@ The last timed run was `bash .ci/run` on a clean clone of commit 8538f16, pinned
 
 The sign-off step takes 13.7 of the 20 minutes that the budget below gives it on two cores. The run wall times of its benches, summed from the run folders, come to 1622 core-seconds: `stb_aux` 404, `tc` 299, `op` with its samples 224, `startup` 164, `line` 137, `stb` 124, `psrr` 112, `tc_kit` 91, `op_kit` 45 and the noise benches 22.
 
+The leaf cells of the other tiles (c7e927e) added `tests/leaves.test`, which extracts 13 leaves with Magic and took 4 s on eight cores and 5.6 s on one, and eleven cells to the sign-off's DRC, LVS and extraction, which `signoff run signoff/bgr_0v6.toml --only drc,lvs,pex` ran in 4.7 s on eight cores together with the pnp array. The CI run of c7e927e on eight cores took 177 s for the unit tests, 33 s for the check and 109 s for sign-off.
+
 ## Budget for later steps
 
 The later steps of the plan must fit in the 60 minutes on two cores, with their planted faults. The later steps are given these shares. The figures are budgets to design to, not measurements. Each issue that adds a step times it on two cores and updates the table.

@@ -36,6 +36,10 @@ The capacitor is 10 x 10 um, with its bottom plate on metal3 filling the whole b
 
 The n-tap segments are the p-tap segments with an n-well drawn 0.215 um beyond the tap on every side, so that a lone segment is legal and abutted segments merge their wells into one. The abutment box is the tap itself, and the segments abut exactly as the p-tap ones do: corners at the grid points and straights between them, across and turned upright.
 
+### Abutment
+
+A scratch run of Magic's full rules on rows of two and three abutted copies of each leaf, side by side and stacked at the abutment box's pitch, and on a pair next to a single finger, found no error. The run is not part of CI, and the KLayout deck has not been run on abutted leaves. The tiles will be signed off whole.
+
 ## How Giarb uses the leaves
 
 Giarb reads every leaf that a sizing draws from its `.mag` file. The target names its MIM unit leaf (`set mim_unit giarb_mim_unit`), and Giarb takes the unit's side from the leaf. After sizing, `tclsh giarb/giarb.tcl size TARGET` lists the leaves that the emitted netlist needs and holds each against what it draws:
@@ -66,6 +70,8 @@ For a new resistor segment, change the body of both `giarb_res_seg` and `giarb_r
 
 `signoff run` passes DRC (the kit's KLayout deck and Magic's full rules) and extraction for every leaf, and LVS with pins and sizes for every leaf that holds a device. Its LVS refuses a cell whose schematic holds no device, so both ring segments fail LVS and stand in `signoff/pending` as `tool:` rows. In their place, `tests/leaves.test` joins two straight segments into one tap run, joins a corner to a straight turned upright, and finds a gap of one grid step in both orders.
 
+The wiring capacitance of each leaf, from the sign-off step of `.ci/run` on a clean clone of c7e927e:
+
 | leaf | wiring capacitance (fF) |
 |---|---|
 | `giarb_res_seg` | 1.302 |
@@ -79,5 +85,3 @@ For a new resistor segment, change the body of both `giarb_res_seg` and `giarb_r
 | `giarb_mim_unit` | 14.14 |
 | `giarb_ring_ntap_straight` | 0.9525 |
 | `giarb_ring_ntap_corner` | 0.2066 |
-
-RUNCITE
