@@ -62,7 +62,7 @@ The leaf cells in `cells/` were written by hand as Magic `.mag` files from the k
 | `giarb_ring_ptap_straight` | a 3.40 x 0.41 um p-tap segment with contacts, local interconnect and metal1, used across and, turned by 90 degrees, upright |
 | `giarb_ring_ptap_corner` | a 0.41 um square of the same tap, used at every corner and crossing of the grid |
 
-The leaves of the other tiles (the resistor segment and its dummy, the lvt finger pairs and single fingers, the MIM unit and the n-tap ring segments) were drawn in Magic from the kit's layers in the same way. `doc/layout.md` gives their sizes, pins and extracted devices, and how you add a length.
+The leaves of the other tiles (the resistor segment and its dummy, the lvt finger pairs and single fingers, the MIM unit and the n-tap ring segments) were drawn in Magic from the kit's layers, also without the kit's device generator. `doc/layout.md` gives their sizes, pins and extracted devices, and how you add a length.
 
 ## Tests
 
