@@ -26,6 +26,15 @@ proc write_file {path text} {
     puts "giarb: wrote $path"
 }
 
+# Read the committed schematic of the pnp array, which the block's netlist holds
+proc array_netlist {} {
+    global root
+    set channel [open [file join $root netlist giarb_pnp_array.spice] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Emit one netlist, by default over the committed copy
 proc emit {what {path ""}} {
     global root
@@ -42,10 +51,7 @@ proc emit {what {path ""}} {
             set sizing_path [file join $root build $what sizing.tcl]
             if {[catch {
                 set sizing [giarb::bgr::read_sizing $sizing_path]
-                set channel [open [file join $root netlist giarb_pnp_array.spice] r]
-                set array [read $channel]
-                close $channel
-                set text [giarb::bgr::netlist $sizing "tclsh giarb/giarb.tcl emit $what" $array]
+                set text [giarb::bgr::netlist $sizing "tclsh giarb/giarb.tcl emit $what" [array_netlist]]
             } message]} {
                 puts stderr "giarb: nothing to emit for '$what': $message"
                 exit 2
@@ -60,14 +66,10 @@ proc emit {what {path ""}} {
 
 # Tile the arrays in Magic batch
 proc layout {} {
-    global root env
-    if {![info exists env(PDK_ROOT)]} {
-        puts stderr "giarb: PDK_ROOT is not set"
-        exit 1
-    }
-    set rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    if {![file exists $rcfile]} {
-        puts stderr "giarb: no Magic rc file at $rcfile"
+    global root
+    package require giarb::leaves
+    if {[catch {giarb::leaves::magicrc} rcfile]} {
+        puts stderr "giarb: $rcfile"
         exit 1
     }
 
@@ -173,10 +175,7 @@ proc size {name} {
         set report [giarb::bgr::report $sizing]
 
         # Hold the leaves in cells/ against what the sizing draws
-        set channel [open [file join $root netlist giarb_pnp_array.spice] r]
-        set array [read $channel]
-        close $channel
-        set text [giarb::bgr::netlist $sizing "tclsh giarb/giarb.tcl size $name" $array]
+        set text [giarb::bgr::netlist $sizing "tclsh giarb/giarb.tcl size $name" [array_netlist]]
         set leaves [giarb::leaves::check [file join $root cells] \
             [giarb::leaves::needs $text $giarb::bgr::finger_um]]
         puts "giarb: leaves [join [dict keys $leaves] {, }] match the sizing"

@@ -1,6 +1,7 @@
 # Leaf cells
 
 package require Tcl 8.6
+package require giarb::netedit
 
 namespace eval giarb::leaves {
     # One lambda of each kit's Magic technology, in um
@@ -24,8 +25,7 @@ namespace eval giarb::leaves {
     variable tolerance 0.0025
 }
 
-# Read a leaf's .mag into layers of rectangles in um, its labels and its
-# abutment box. A leaf holds paint only, so a subcell is refused.
+# Read a leaf's .mag into layers of rectangles in um and its abutment box. A leaf holds paint only, so a subcell is refused.
 proc giarb::leaves::read {path} {
     variable lambda_um
     if {![file isfile $path]} {
@@ -43,7 +43,6 @@ proc giarb::leaves::read {path} {
     set scale 1.0
     set section ""
     set layers [dict create]
-    set labels {}
     set bbox {}
     set ended 0
     set number 1
@@ -94,8 +93,7 @@ proc giarb::leaves::read {path} {
             dict lappend layers $section [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $unit}}]
             continue
         }
-        if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) -?\d+ (\S+)$} $line -> layer x1 y1 x2 y2 name]} {
-            lappend labels [list $name $layer {*}[lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $unit}}]]
+        if {[regexp {^rlabel \S+ -?\d+ -?\d+ -?\d+ -?\d+ -?\d+ \S+$} $line]} {
             continue
         }
         if {[regexp {^port \d+ \S+$} $line]} {
@@ -127,7 +125,7 @@ proc giarb::leaves::read {path} {
     if {$bbox eq ""} {
         set bbox [extent [concat {*}[dict values $layers]]]
     }
-    return [dict create path $path tech $tech layers $layers labels $labels bbox $bbox]
+    return [dict create path $path tech $tech layers $layers bbox $bbox]
 }
 
 # Extent of a list of rectangles
@@ -293,24 +291,18 @@ proc giarb::leaves::mos_name {model length fingers} {
     return giarb_${type}fet_[expr {$fingers == 2 ? "pair" : "finger"}]_L$text
 }
 
-# Read the devices of a netlist: each x instance's name, model, w and l
-proc giarb::leaves::devices {text} {
+# Read the devices of a netlist: each x instance's name without its x,
+# model and parameters
+proc giarb::leaves::devices {text source} {
     set devices {}
-    foreach line [split $text \n] {
-        if {![regexp -nocase {^x(\S+)\s+(.*)$} $line -> name rest]} {
+    foreach record [giarb::netedit::parse $text $source] {
+        set line [dict get $record text]
+        if {[dict get $record kind] ne "statement" || [string tolower [string index $line 0]] ne "x"} {
             continue
         }
-        set words [regexp -all -inline {\S+} $rest]
-        set parameters [dict create]
-        set model ""
-        foreach word $words {
-            if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
-                dict set parameters [string tolower $key] $value
-            } else {
-                set model $word
-            }
-        }
-        lappend devices [dict create name $name model $model parameters $parameters]
+        set item [giarb::netedit::instance $line]
+        lappend devices [dict create name [string range [dict get $item name] 1 end] \
+            model [dict get $item cell] parameters [dict get $item params]]
     }
     return $devices
 }
@@ -323,7 +315,7 @@ proc giarb::leaves::devices {text} {
 proc giarb::leaves::needs {text finger_um} {
     set needs [dict create]
     set groups [dict create]
-    foreach device [devices $text] {
+    foreach device [devices $text "the sized netlist"] {
         set model [dict get $device model]
         set parameters [dict get $device parameters]
         if {[string match *res_xhigh_po* $model]} {
@@ -386,7 +378,7 @@ proc giarb::leaves::check {folder needs} {
         }
         foreach key {w l} {
             if {abs([dict get $drawn $key] - [dict get $need $key]) > $tolerance} {
-                error [format "%s extracts to %s = %s um, and the sizing needs %s" \
+                error [format "%s draws %s = %s um, and the sizing needs %s" \
                     $path $key [dict get $drawn $key] $summary]
             }
         }
@@ -413,17 +405,23 @@ proc giarb::leaves::report {found} {
     return [join $lines \n]\n
 }
 
-# Extract a leaf with Magic in a run folder of its own and return its
-# devices, each as model, w and l
-proc giarb::leaves::extract {folder leaf run} {
+# Find the kit's Magic rc file
+proc giarb::leaves::magicrc {} {
     global env
-    if {![info exists env(PDK_ROOT)]} {
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
         error "PDK_ROOT is not set, so Magic cannot load the kit"
     }
     set rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     if {![file isfile $rcfile]} {
         error "no Magic rc file at $rcfile"
     }
+    return $rcfile
+}
+
+# Extract a leaf with Magic in a run folder of its own and return its
+# devices, each as model, w and l
+proc giarb::leaves::extract {folder leaf run} {
+    set rcfile [magicrc]
     if {[auto_execok magic] eq ""} {
         error "magic is not on PATH"
     }
@@ -464,7 +462,7 @@ proc giarb::leaves::extract {folder leaf run} {
     }
     # Take a binned resistor's width from its model, as Magic gives only l
     set devices {}
-    foreach device [devices $text] {
+    foreach device [devices $text $netlist] {
         set model [dict get $device model]
         set parameters [dict get $device parameters]
         if {![dict exists $parameters w] && [regexp {res_xhigh_po_(\d+)p(\d+)$} $model -> whole part]} {
@@ -495,8 +493,7 @@ proc giarb::leaves::agree {leaf devices need} {
     return 1
 }
 
-# Turn a leaf's rectangles by a multiple of 90 degrees counter-clockwise
-# and move them so that its abutment box's lower-left corner lands at x y
+# Turn a leaf's rectangles by 0 or 90 degrees counter-clockwise and move them so that its abutment box's lower-left corner lands at x y
 proc giarb::leaves::place {leaf x y rotation} {
     lassign [dict get $leaf bbox] left bottom right top
     set placed [dict create]
@@ -507,14 +504,11 @@ proc giarb::leaves::place {leaf x y rotation} {
             set x2 [expr {$x2 - $left}]
             set y1 [expr {$y1 - $bottom}]
             set y2 [expr {$y2 - $bottom}]
-            set width [expr {$right - $left}]
             set height [expr {$top - $bottom}]
             switch -- $rotation {
                 0 {set turned [list $x1 $y1 $x2 $y2]}
                 90 {set turned [list [expr {$height - $y2}] $x1 [expr {$height - $y1}] $x2]}
-                180 {set turned [list [expr {$width - $x2}] [expr {$height - $y2}] [expr {$width - $x1}] [expr {$height - $y1}]]}
-                270 {set turned [list $y1 [expr {$width - $x2}] $y2 [expr {$width - $x1}]]}
-                default {error "rotation $rotation is not a multiple of 90 degrees"}
+                default {error "rotation $rotation is neither 0 nor 90 degrees"}
             }
             lassign $turned x1 y1 x2 y2
             dict lappend placed $layer [list [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]]

@@ -4,7 +4,7 @@ package require Tcl 8.6
 package require giarb::ngspice
 
 namespace eval giarb::netedit {
-    namespace export read tokens instance text kit_resistors measure plain_netlist card replace probe
+    namespace export read parse tokens instance text kit_resistors measure plain_netlist card replace probe
 
     # Kit resistors that become plain resistors, by family. Only res_xhigh_po
     # is listed, because ngspice makes its body a behavioural source and drops
@@ -39,9 +39,14 @@ proc giarb::netedit::read {path} {
     if {![file readable $path] || [catch {open $path r} channel]} {
         error "netlist $path cannot be read"
     }
-    set lines [split [string trimright [::read $channel] \n] \n]
+    set text [::read $channel]
     close $channel
+    return [parse $text $path]
+}
 
+# Split netlist text into records as read does, naming its source in errors
+proc giarb::netedit::parse {text path} {
+    set lines [split [string trimright $text \n] \n]
     set records {}
     set current ""
     set pending {}

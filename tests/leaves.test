@@ -114,11 +114,11 @@ test needs-1.3 {a length that has no pair leaf stops with the leaf named} -body 
 test needs-1.4 {a segment length that no leaf draws stops with both lengths} -body {
     set text "xr1_1 a b vss sky130_fd_pr__res_xhigh_po_0p69 l=11.2\n"
     giarb::leaves::check $cells [giarb::leaves::needs $text $finger]
-} -returnCodes error -match glob -result {*giarb_res_seg.mag extracts to l = 11.13 um, and the sizing needs sky130_fd_pr__res_xhigh_po_0p69 of W 0.69 um and L 11.2 um}
+} -returnCodes error -match glob -result {*giarb_res_seg.mag draws l = 11.13 um, and the sizing needs sky130_fd_pr__res_xhigh_po_0p69 of W 0.69 um and L 11.2 um}
 
 test needs-1.5 {a segment one grid step longer than the netlist's fails} -body {
     giarb::leaves::check [file join $cases long] [dict filter $needs key giarb_res_seg]
-} -returnCodes error -match glob -result {*giarb_res_seg.mag extracts to l = 11.135 um, and the sizing needs * L 11.13 um}
+} -returnCodes error -match glob -result {*giarb_res_seg.mag draws l = 11.135 um, and the sizing needs * L 11.13 um}
 
 test needs-1.6 {an odd count of fingers needs a pair leaf and a one-finger leaf} -body {
     set text "xmt_1 a b c d sky130_fd_pr__nfet_01v8_lvt w=4 l=4\nxmt_2 a b c d sky130_fd_pr__nfet_01v8_lvt w=4 l=4\nxmt_3 a b c d sky130_fd_pr__nfet_01v8_lvt w=4 l=4\nxmb_1 a a c d sky130_fd_pr__pfet_01v8_lvt w=4 l=8\n"
@@ -200,5 +200,9 @@ test ring-1.6 {corners that touch only at a point are two pieces} -body {
 test ring-1.7 {a layer that the leaves do not draw fails} -body {
     giarb::leaves::joined $cells {{giarb_ring_ntap_corner 0 0 0}} {psubdiff}
 } -returnCodes error -result {the placed leaves draw none of psubdiff}
+
+test ring-1.8 {a rotation other than 0 or 90 degrees fails} -body {
+    giarb::leaves::joined $cells {{giarb_ring_ntap_corner 0 0 180}} {nsubdiff}
+} -returnCodes error -result {rotation 180 is neither 0 nor 90 degrees}
 
 cleanupTests
