@@ -34,7 +34,9 @@ $(SIZING): $(TABLES) $(LIMITS) targets/bgr_0v6.tcl giarb/core.tcl giarb/amp.tcl 
 	$(TCLSH) giarb/giarb.tcl size bgr_0v6
 
 # Emit the schematics into build/ for comparison with the committed copies
-netlist: build/netlist/giarb_pnp_array.spice build/netlist/bgr_0v6.spice
+TILES = res_array pair_abba mirror_cc
+TILE_SOURCES = giarb/tiles.tcl giarb/res_array.tcl giarb/mos_tiles.tcl giarb/leaves.tcl giarb/netlist_edit.tcl
+netlist: build/netlist/giarb_pnp_array.spice build/netlist/bgr_0v6.spice $(TILES:%=build/netlist/giarb_%.spice)
 
 build/netlist/bgr_0v6.spice: $(SIZING) giarb/bgr.tcl netlist/giarb_pnp_array.spice
 	$(TCLSH) giarb/giarb.tcl emit bgr_0v6 $@
@@ -49,16 +51,21 @@ build/benches/op.sp: $(LIMITS) $(BENCH_TEMPLATES) giarb/benches.tcl
 build/netlist/giarb_pnp_array.spice: giarb/pnp_array.tcl giarb/giarb.tcl
 	$(TCLSH) giarb/giarb.tcl emit pnp_array $@
 
-# Tile the arrays in Magic batch
+# Plan each tile from the sized netlist and emit its schematic
+build/netlist/giarb_%.spice: build/netlist/bgr_0v6.spice $(TILE_SOURCES) giarb/giarb.tcl $(LEAVES)
+	$(TCLSH) giarb/giarb.tcl emit $* $@
+
+# Tile the arrays in Magic batch, all in one run
 layout: build/mag/giarb_pnp_array.mag
 
-build/mag/giarb_pnp_array.mag: giarb/pnp_array.tcl giarb/layout/build.tcl giarb/layout/pnp_array.tcl $(LEAVES)
+build/mag/giarb_pnp_array.mag: giarb/pnp_array.tcl giarb/layout/build.tcl giarb/layout/pnp_array.tcl giarb/layout/tile.tcl build/netlist/bgr_0v6.spice $(TILE_SOURCES) $(LEAVES)
 	$(TCLSH) giarb/giarb.tcl layout
 
 # Copy freshly emitted schematics over the committed ones
 update-netlist: netlist benches
 	cp build/netlist/giarb_pnp_array.spice netlist/giarb_pnp_array.spice
 	cp build/netlist/bgr_0v6.spice netlist/bgr_0v6.spice
+	for tile in $(TILES); do cp build/netlist/giarb_$$tile.spice netlist/; done
 	cp build/benches/op.sp build/benches/tc.sp build/benches/line.sp build/benches/startup.sp benches/
 
 # Compare Giarb's predictions with ngspice .op and .noise and the loop probes

@@ -7,7 +7,8 @@ lappend auto_path [file join $root giarb]
 # Print usage and stop
 proc usage {} {
     puts stderr "usage: tclsh giarb/giarb.tcl emit pnp_array ?file?"
-    puts stderr "       tclsh giarb/giarb.tcl layout"
+    puts stderr "       tclsh giarb/giarb.tcl emit res_array|pair_abba|mirror_cc ?file?"
+    puts stderr "       tclsh giarb/giarb.tcl layout ?tile ...?"
     puts stderr "       tclsh giarb/giarb.tcl tables ?-kit KIT? ?-jobs N? ?-out FOLDER?"
     puts stderr "       tclsh giarb/giarb.tcl pnp TARGET"
     puts stderr "       tclsh giarb/giarb.tcl size TARGET"
@@ -35,6 +36,15 @@ proc array_netlist {} {
     return $text
 }
 
+# Name the sized netlist that the tiles are planned from
+proc sized_netlist {} {
+    global root env
+    if {[info exists env(GIARB_NETLIST)]} {
+        return $env(GIARB_NETLIST)
+    }
+    return [file join $root build netlist bgr_0v6.spice]
+}
+
 # Emit one netlist, by default over the committed copy
 proc emit {what {path ""}} {
     global root
@@ -45,6 +55,23 @@ proc emit {what {path ""}} {
                 set path [file join $root netlist giarb_pnp_array.spice]
             }
             write_file $path [giarb::pnparray::netlist "tclsh giarb/giarb.tcl emit pnp_array"]
+        }
+        res_array - pair_abba - mirror_cc {
+            package require giarb::tiles
+            set source [sized_netlist]
+            if {[catch {
+                set channel [open $source]
+                set text [read $channel]
+                close $channel
+                set plan [giarb::tiles::plan $what $text $source]
+            } message]} {
+                puts stderr "giarb: cannot plan giarb_$what: $message"
+                exit 1
+            }
+            if {$path eq ""} {
+                set path [file join $root netlist giarb_$what.spice]
+            }
+            write_file $path [giarb::tiles::schematic $plan "tclsh giarb/giarb.tcl emit $what"]
         }
         default {
             package require giarb::bgr
@@ -65,8 +92,16 @@ proc emit {what {path ""}} {
 }
 
 # Tile the arrays in Magic batch
-proc layout {} {
-    global root
+proc layout {tiles} {
+    global root env
+    if {$tiles eq ""} {
+        set tiles {pnp_array res_array pair_abba mirror_cc}
+    }
+    set env(GIARB_TILES) $tiles
+    set env(GIARB_NETLIST) [sized_netlist]
+    foreach tile $tiles {
+        file delete [file join $root build mag giarb_$tile.mag]
+    }
     package require giarb::leaves
     if {[catch {giarb::leaves::magicrc} rcfile]} {
         puts stderr "giarb: $rcfile"
@@ -76,6 +111,9 @@ proc layout {} {
     # Keep Magic's chatter in a log and pass on Giarb's own lines
     file mkdir [file join $root build]
     set log [file join $root build layout.log]
+    if {$tiles ne {pnp_array res_array pair_abba mirror_cc}} {
+        set log [file join $root build layout-[join $tiles -].log]
+    }
     set script [file join $root giarb layout build.tcl]
     set status [catch {exec magic -dnull -noconsole -rcfile $rcfile $script >& $log} message]
     set channel [open $log]
@@ -89,9 +127,11 @@ proc layout {} {
         puts stderr "giarb: Magic failed, see $log"
         exit 1
     }
-    if {![file exists [file join $root build mag giarb_pnp_array.mag]]} {
-        puts stderr "giarb: Magic wrote no giarb_pnp_array, see $log"
-        exit 1
+    foreach tile $tiles {
+        if {![file exists [file join $root build mag giarb_$tile.mag]]} {
+            puts stderr "giarb: Magic wrote no giarb_$tile, see $log"
+            exit 1
+        }
     }
 }
 
@@ -287,8 +327,7 @@ switch -- [lindex $argv 0] {
         emit {*}[lrange $argv 1 end]
     }
     layout {
-        if {[llength $argv] != 1} usage
-        layout
+        layout [lrange $argv 1 end]
     }
     tables {
         tables [lrange $argv 1 end]

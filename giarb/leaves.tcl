@@ -25,7 +25,9 @@ namespace eval giarb::leaves {
     variable tolerance 0.0025
 }
 
-# Read a leaf's .mag into layers of rectangles in um and its abutment box. A leaf holds paint only, so a subcell is refused.
+# Read a leaf's .mag into layers of rectangles in um, its pins as
+# {layer x1 y1 x2 y2} by name, and its abutment box. A leaf holds paint
+# only, so a subcell is refused.
 proc giarb::leaves::read {path} {
     variable lambda_um
     if {![file isfile $path]} {
@@ -43,6 +45,7 @@ proc giarb::leaves::read {path} {
     set scale 1.0
     set section ""
     set layers [dict create]
+    set pins [dict create]
     set bbox {}
     set ended 0
     set number 1
@@ -93,7 +96,8 @@ proc giarb::leaves::read {path} {
             dict lappend layers $section [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $unit}}]
             continue
         }
-        if {[regexp {^rlabel \S+ -?\d+ -?\d+ -?\d+ -?\d+ -?\d+ \S+$} $line]} {
+        if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) -?\d+ (\S+)$} $line -> layer x1 y1 x2 y2 name]} {
+            dict set pins $name [list $layer {*}[lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $unit}}]]
             continue
         }
         if {[regexp {^port \d+ \S+$} $line]} {
@@ -125,7 +129,7 @@ proc giarb::leaves::read {path} {
     if {$bbox eq ""} {
         set bbox [extent [concat {*}[dict values $layers]]]
     }
-    return [dict create path $path tech $tech layers $layers bbox $bbox]
+    return [dict create path $path tech $tech layers $layers bbox $bbox pins $pins]
 }
 
 # Extent of a list of rectangles

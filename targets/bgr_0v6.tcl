@@ -19,10 +19,13 @@ set resistor_dummies 4
 
 # Size the current sources and the amplifier in 4 um fingers. Long mirrors
 # keep I3/I1 steady while VBE1 moves M1 and M2 over 0.3 V of drain voltage.
-set mirror {device sky130_fd_pr__pfet_01v8_lvt length 8 fingers 32 dummies 4}
+# The dummies are those that the tiles draw: a row of three pair leaves
+# above and below the mirror tile (8 fingers here and 4 with the loads),
+# and a pair leaf at both ends of each of the four rows of the input pair.
+set mirror {device sky130_fd_pr__pfet_01v8_lvt length 8 fingers 32 dummies 8}
 set mirror_choices {32 16}
-set load {device sky130_fd_pr__pfet_01v8_lvt length 8 dummies 2}
-set pair {device sky130_fd_pr__nfet_01v8_lvt length 1 dummies 2}
+set load {device sky130_fd_pr__pfet_01v8_lvt length 8 dummies 4}
+set pair {device sky130_fd_pr__nfet_01v8_lvt length 1 dummies 16}
 set tail {device sky130_fd_pr__nfet_01v8_lvt length 4 fingers 1}
 
 # Repeat the tail up to this many times M4's current, while the pair's

@@ -16,7 +16,7 @@ proc tile_copy {name {drop ""}} {
         file delete [file join $folder cells $drop]
     }
     puts "layout: tiling in build/tests/layout/$name"
-    exec [info nameofexecutable] [file join $folder giarb giarb.tcl] layout 2>@1
+    exec [info nameofexecutable] [file join $folder giarb giarb.tcl] layout pnp_array 2>@1
     return $folder
 }
 

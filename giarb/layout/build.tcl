@@ -4,18 +4,24 @@ set root [file normalize [file join [file dirname [info script]] .. ..]]
 cd $root
 lappend auto_path [file join $root giarb]
 package require giarb::pnparray
+package require giarb::tiles
 source [file join $root giarb layout pnp_array.tcl]
+source [file join $root giarb layout tile.tcl]
 
-# Read the hand-drawn leaves
+# Take the tiles and the sized netlist from the layout command
+set tiles [expr {[info exists env(GIARB_TILES)] ? $env(GIARB_TILES) : "pnp_array"}]
+set netlist [expr {[info exists env(GIARB_NETLIST)] ? $env(GIARB_NETLIST) : ""}]
+
+# Read the leaves
 addpath cells
 file mkdir build/mag build/gds
 
 # Tile each array and write it out
-foreach tile {pnp_array} {
+foreach tile $tiles {
     set cell giarb_$tile
     puts "giarb: building $cell"
     load $cell -silent
-    if {[catch {giarb::layout::$tile} message]} {
+    if {[catch {giarb::layout::build $tile $netlist} message]} {
         puts "giarb: $cell failed: $message"
         exit 1
     }

@@ -2,7 +2,7 @@
 
 Giarb (gm/ID-Assisted Reference Builder) sizes a sub-1 V current-mode (Banba) bandgap reference on SKY130 for one chip's own specification, and proves the result on the block that it produces. It is written in Tcl and runs from tclsh, with its layout part in Magic 8.3 in batch. The first target is `bgr_0v6`, a 0.60 V reference for a supply of 1.08 to 1.32 V over -40 to 125 C. Its specification is `signoff/bgr_0v6.limits.toml`.
 
-The block is not complete yet. What exists is the first central tile, the 3x3 pnp array, from its hand-drawn leaf cells through DRC, LVS and extraction, the leaf cells of the other tiles (resistor segment, lvt finger pairs and single fingers, MIM unit and n-tap ring segments, `doc/layout.md`), Giarb's physical constants with the worked values of the design note, the characterisation tables of the kit's devices that every sizing step reads (`doc/characterisation.md`), the sized schematic of the whole block with its testbenches (`doc/sizing.md`), the check of Giarb's predictions against ngspice (`doc/predictions.md`), and the run of every bench at the crossings of the specification's ranges (`doc/crossings.md`, from `signoff/bgr_0v6_crossings.toml`). The block has no layout yet. Every part that is not built yet, and every row of the specification that is not met yet, stands in `signoff/pending`.
+The block is not complete yet. What exists is the first central tile, the 3x3 pnp array, from its hand-drawn leaf cells through DRC, LVS and extraction, the leaf cells of the other tiles (resistor segment, lvt finger pairs and single fingers, MIM unit and n-tap ring segments, `doc/layout.md`), the three matched tiles that Giarb plans from the sized netlist and tiles from those leaves (the interdigitated resistor array, the ABBA input pair and the common-centroid mirror, each through DRC, LVS and extraction, `doc/layout.md`), Giarb's physical constants with the worked values of the design note, the characterisation tables of the kit's devices that every sizing step reads (`doc/characterisation.md`), the sized schematic of the whole block with its testbenches (`doc/sizing.md`), the check of Giarb's predictions against ngspice (`doc/predictions.md`), and the run of every bench at the crossings of the specification's ranges (`doc/crossings.md`, from `signoff/bgr_0v6_crossings.toml`). The block has no layout yet. Every part that is not built yet, and every row of the specification that is not met yet, stands in `signoff/pending`.
 
 ## Getting started
 
@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` characterises the kit's devices into `build/tables/`, chooses the pnp unit of `bgr_0v6`, sizes the block into `build/bgr_0v6/`, emits the schematics of the block and the pnp array into `build/netlist/` and the benches into `build/benches/` and tiles its layout in Magic into `build/mag/` and `build/gds/`. `make test` runs the unit tests, then the prediction check (`make check`), and then `signoff run signoff/bgr_0v6.toml` on what was just built. `.ci/run` does the same on a fresh machine, after installing any Debian package that is missing, and ends with a line of the form `N passed, N failed`.
+`make` characterises the kit's devices into `build/tables/`, chooses the pnp unit of `bgr_0v6`, sizes the block into `build/bgr_0v6/`, emits the schematics of the block, the pnp array and the matched tiles into `build/netlist/` and the benches into `build/benches/` and tiles its layout in Magic into `build/mag/` and `build/gds/`. `make test` runs the unit tests, then the prediction check (`make check`), and then `signoff run signoff/bgr_0v6.toml` on what was just built. `.ci/run` does the same on a fresh machine, after installing any Debian package that is missing, and ends with a line of the form `N passed, N failed`.
 
 ## Tools
 
@@ -33,7 +33,8 @@ make test
 | command | writes |
 |---|---|
 | `tclsh giarb/giarb.tcl emit pnp_array ?file?` | the schematic of the pnp array, by default over `netlist/giarb_pnp_array.spice` |
-| `tclsh giarb/giarb.tcl layout` | `build/mag/giarb_pnp_array.mag` and `build/gds/giarb_pnp_array.gds`, tiled in Magic from `cells/` |
+| `tclsh giarb/giarb.tcl emit res_array\|pair_abba\|mirror_cc ?file?` | the schematic of a matched tile, planned from `build/netlist/bgr_0v6.spice`, by default over `netlist/giarb_TILE.spice` |
+| `tclsh giarb/giarb.tcl layout ?tile ...?` | `build/mag/giarb_TILE.mag` and `build/gds/giarb_TILE.gds` of the pnp array and the three matched tiles (or of the tiles named), tiled in Magic from `cells/` |
 | `tclsh giarb/giarb.tcl tables ?-jobs N?` | the gm/ID, noise, VBE, R(T) and mismatch tables in `build/tables/sky130A/`, from ngspice runs in `build/tables/runs/` |
 | `tclsh giarb/giarb.tcl pnp bgr_0v6` | `build/bgr_0v6/pnp_unit.md`, the pnp unit chosen for the target's noise budget |
 | `tclsh giarb/giarb.tcl size bgr_0v6` | `build/bgr_0v6/sizing.tcl` and the sizing report `build/bgr_0v6/report.md`, after holding the leaves in `cells/` against the sized netlist |
@@ -72,7 +73,10 @@ The leaves of the other tiles (the resistor segment and its dummy, the lvt finge
 |---|---|
 | `tests/physics.test` | the constants and the worked values of the design note (Low-noise bandgap reference design, sections 1.1, 4.1 and 5.2) at 300 K, and the refusal of a missing, garbled or out-of-range argument |
 | `tests/pnp_array.test` | the tiling plan and the emitted schematic of the pnp array |
-| `tests/layout.test` | the Magic tiling in a copy of the tool, and its stop at a missing leaf |
+| `tests/layout.test` | the Magic tiling of the pnp array in a copy of the tool, and its stop at a missing leaf |
+| `tests/tiles.test` | the interleaving of the matched tiles (ABBA in both orders, the snake of four devices, odd counts next to the centre, uneven counts), centroids against hand figures with an offset just past the tolerance in both orders, the ring's size and segments, the netlist reader with a garbled line and a missing group, and the leaf reader's stop at a missing leaf |
+| `tests/res_array.test` | the resistor array's plan: every segment drawn once, the nets on one side of the row, each resistor centred within a pitch for the committed sizing and made-up ones in `tests/cases/tiles/`, the taps of R2A and R2B alike with four cases that are not, every net joined and apart from the others over the plan's own metal with a via taken away and a strap added, and the stops at a missing leaf, a garbled netlist, a branched chain and dummies that do not split |
+| `tests/mos_tiles.test` | the input pair's and the mirror's plans: ABBA rows and the mirror's snake for the committed sizing and made-up ones, every device centred within a grid step, every finger listed as drawn, every net joined over the plan's own metal, and the stops at sides of 30 and 34 fingers, odd counts in a grid without a centre, an odd finger count, a dummy count that does not match, a missing leaf and a garbled netlist |
 | `tests/leaves.test` | the leaf reader on every leaf and on garbled, cut-short and nested `.mag` files in `tests/cases/leaves/`, the sizes that Giarb reads from the paint, the leaves that the block's netlist needs and the stop at a missing leaf or length, Magic's extraction of every needed leaf against the netlist with a segment one grid step too long, and ring segments that abut into one tap run with a gap of one grid step found in both orders |
 | `tests/kit_resistor.test` | what ngspice does with res_xhigh_po: a flat R(T) and no thermal noise from the body, so that a change of the kit or the simulator is noticed |
 | `tests/characterisation.test` | the ngspice runner's refusals, the kit's sections and model cards, one point of each kind of table figure against a second simulation or a hand value, on the tables that `make` built, and the mismatch samples: a draw for each instance, repeated by a fixed seed and gone with the switch off, and each kind of sigma against the kit's matching constant |

@@ -1,4 +1,4 @@
-# Layout leaves
+# Layout leaves and tiles
 
 The block's layout is tiled from small leaf cells in `cells/`, each drawn in Magic from the kit's layers without the kit's device generator or any kit cell. A leaf holds paint only, on the 0.005 um grid (`magscale 1 2`), and carries its abutment box as the Magic property `FIXED_BBOX`, so that a tile places leaves side by side at the box's pitch. Each leaf has its schematic beside it (`cells/NAME.spice`) and is its own `[[cell]]` in `signoff/bgr_0v6.toml`, so that `signoff run` gives it DRC, LVS with pins and device sizes, and extraction.
 
@@ -85,3 +85,92 @@ The wiring capacitance of each leaf, from the sign-off step of `.ci/run` on a cl
 | `giarb_mim_unit` | 14.14 |
 | `giarb_ring_ntap_straight` | 0.9525 |
 | `giarb_ring_ntap_corner` | 0.2066 |
+
+## Matched tiles
+
+Giarb tiles the leaves into three matched arrays besides the pnp array. Each tile is planned in plain Tcl from the sized netlist (`giarb/tiles.tcl`, `giarb/res_array.tcl` and `giarb/mos_tiles.tcl`), so the tests read the plan without Magic. The same plan gives the tile's schematic (`netlist/giarb_TILE.spice`, written by `tclsh giarb/giarb.tcl emit TILE`) and its layout (`build/mag/giarb_TILE.mag`, painted by `tclsh giarb/giarb.tcl layout` in Magic batch). The schematic lists every finger, segment and dummy as drawn, with the sized netlist's instance names, so LVS compares sizes and counts. Each tile is its own `[[cell]]` in `signoff/bgr_0v6.toml`, with a `[[rebuilt]]` entry that holds the committed schematic equal to the one that `make` emits.
+
+The wiring inside a tile uses metal1 and metal2 only, joined by via1, so that metal3 and above stay free for the block's routing and the MIM arrays.
+
+### Interleaving
+
+Every tile orders its devices the same way. The places of a grid are taken in reflected pairs, place i of the row-major order with place N-1-i, so that each device's units lie point-symmetric about the grid's centre and its centroid is the centre exactly. The pairs go to the devices in turn, each next when it is furthest behind its share, and among equal devices the one placed last goes first again. Two equal devices therefore give ABBA, and four give ABCDDCBA. A device of odd count has one unit without a mirror. Those units take the places nearest the centre, two devices at a time on mirrored places, and a last one at the centre itself. A tile checks each centroid against its tolerance and stops with the device and its offset named when the counts cannot meet it.
+
+### Resistor array
+
+`giarb_res_array` holds every segment of R1, R2A, R2B and R3 in one row, with two dummy segments at each end. Each resistor's segments take their places from left to right in the order of its series chain, and each chain's nodes alternate between the channel below the row and the channel above it, so that every net has its pins on one side. A channel runs the nets on metal2 tracks, assigned left edge first, with a metal1 stub from each pin to its track. The resistor body is the substrate, so a closed p-tap ring of `giarb_ring_ptap` segments runs around the row and its channels, and every `vss` pin runs on metal1 straight onto the ring.
+
+The row of the committed sizing, one letter a segment (D dummy, 1 R1, A and a the upper and lower parts of R2A, B and b those of R2B, 3 R3):
+
+```
+DDab3ABba3ab3baBA1ab3ba3ABabba3abBA3ba3abAB1ba3ab3baBA3abA3Bba3ABab3ba3ab1BAba3ab3ABba3abbaBA3ab3ba1ABab3ba3abBA3baDD
+```
+
+R1, R2A, R2B and R3 lie at the centre of the row. The upper parts of R2A and R2B each have 13 segments, so each has one unit without a mirror, and these two sit on either side of the centre (`A3B`), 0.084 um either way from it. The taps of R2A and R2B are placed alike: the same count, the same number of segments in each half of the row give or take the unpaired one, and the same mean distance from the centre within a pitch. The plan checks this and stops where it does not hold.
+
+| port | layer | net |
+|---|---|---|
+| `va` | metal2 | top of R2A |
+| `vb` | metal2 | top of R1 and R2B |
+| `vb1` | metal2 | lower end of R1, to the emitters of Q2 |
+| `ta` | metal2 | tap of R2A |
+| `tb` | metal2 | tap of R2B |
+| `vref` | metal2 | top of R3 |
+| `vss` | metal1 | lower ends of R2A, R2B and R3, the dummies and the ring |
+
+### Input pair
+
+`giarb_pair_abba` holds the amplifier's input pair (`mpa` on `tb`, `mpb` on `ta`) in four rows of `giarb_nfet_pair_L1` leaves, each row ABBA between a dummy leaf at each end, inside a closed p-tap guard ring of `giarb_ring_ptap` segments. Both sides lie at the centre. Each row carries its drain, gate and source nets on metal2 tracks over the leaves, with a via1 on each leaf's drain strip and source strip and a short metal1 jumper down from each gate strap over the poly. The tracks run left to a channel of metal1 spines, one for each net, and each net leaves on metal2 across the top of the ring. The body strips of the rows are bridged to the ring on metal1. The dummies tie their drain, gate and source to the body.
+
+Every row, one letter a leaf of two fingers (D dummy, A `mpa`, B `mpb`):
+
+```
+D A B B A A B B A A B B A A B B A D
+```
+
+| port | layer | net |
+|---|---|---|
+| `mir` | metal2 | drains of `mpa` |
+| `vg` | metal2 | drains of `mpb` |
+| `ta`, `tb` | metal2 | gates of `mpb` and `mpa` |
+| `tail` | metal2 | sources |
+| `vss` | metal2 | body, dummies and ring |
+
+### Mirror
+
+`giarb_mirror_cc` holds M1 to M4 and the amplifier's loads (`mla`, `mlb`) in sixteen rows of three `giarb_pfet_pair_L8` leaves, with a row of dummy leaves above and below. The six devices are interleaved over the 48 places, so that M1, M2 and M3 share one centroid, the loads share one, and all of them lie at the centre. Each L8 leaf already carries a dummy gate of its own length at both ends, so the rows take no dummy leaf at their ends. The rows are wired as in the input pair. The array sits in one n-well with a closed ring of `giarb_ring_ntap` segments tied to `vdd`, and the sources of the mirror devices are tied to their body in each leaf. The equaliser's series device (`ms`, four `giarb_pfet_pair_L0p5` leaves) is placed below the ring in its own n-well, 1.27 um from the mirror's, with its body tied to its source `d3`.
+
+The rows from the top, one name a leaf of two fingers:
+
+```
+mdp mld mld
+m3  m2  m1
+mlb mla m4
+m4  mla mlb
+m1  m2  m3      (these four rows four times)
+...
+mdp mdp mdp
+ms  ms  ms  ms  (below the ring)
+```
+
+| port | layer | net |
+|---|---|---|
+| `vdd` | metal2 | sources, body, dummies and ring |
+| `vg` | metal2 | gates of M1 to M4, drains of `mlb` |
+| `mir` | metal2 | gates of the loads, drains of `mla` |
+| `va`, `vb`, `d3`, `nb` | metal2 | drains of M1, M2, M3 and M4 |
+| `vref` | metal2 | drain of the series device |
+| `sg` | metal2 | gate of the series device |
+
+### Areas and wiring
+
+| tile | box (um) | area of the box (um2) | area in sign-off (um2) | wiring capacitance (fF) |
+|---|---|---|---|---|
+| `giarb_res_array` | 133.76 x 27.08 | 3622 | 3662 | 312.5 |
+| `giarb_pair_abba` | 107.09 x 27.08 | 2900 | 2934 | 450.6 |
+| `giarb_mirror_cc` | 107.52 x 114.59 | 12321 | 12321 | 2022.5 |
+
+The sign-off area is taken from the GDS and includes the p+ implant that Magic grows about 0.125 um beyond the p-tap rings. Keep that margin when you place a tile next to another. The mirror's box already holds the n-well around its ring.
+
+Magic warns "layer URPM: parent and child disagree on CIF" when it writes the resistor array's GDS. The kit's minimum width of the resistor implant widens a lone leaf's implant beyond what the merged row draws, on a 0.09 um strip beside the first dummy. Both DRC decks pass on the written GDS.
+
