@@ -66,6 +66,18 @@ The sign-off step takes 13.7 of the 20 minutes that the budget below gives it on
 
 The leaf cells of the other tiles (c7e927e) added `tests/leaves.test`, which extracts 13 leaves with Magic and took 4 s on eight cores and 5.6 s on one, and eleven cells to the sign-off's DRC, LVS and extraction, which `signoff run signoff/bgr_0v6.toml --only drc,lvs,pex` ran in 4.7 s on eight cores together with the pnp array. The CI run of c7e927e on eight cores took 177 s for the unit tests, 33 s for the check and 109 s for sign-off.
 
+The matched tiles (6c5bcf8) added three cells to the sign-off's DRC, LVS and extraction and three test files. The CI run of 6c5bcf8 on a clean clone, on eight cores, ended with `868 passed, 0 failed` and `SIGNOFF OPEN`, and its steps took:
+
+| step | c581f3e, 8 cores (s) | 6c5bcf8, 8 cores (s) |
+|---|---|---|
+| tables | 45 | 49 |
+| build, with the tiles' schematics and Magic tiling | 75 | 96 |
+| unit tests | 194 | 225 |
+| prediction check | 36 | 37 |
+| `signoff run` | 121 | 146 |
+
+Inside that sign-off, DRC took 16 s, LVS 19 s and extraction 19 s for the 15 cells, against 9, 3 and 3 s for the 12 cells before, while the benches ran beside them. Alone on this machine, `tclsh giarb/giarb.tcl layout` tiles all four arrays in Magic in 0.9 s, and `tests/tiles.test`, `tests/res_array.test` and `tests/mos_tiles.test` take 0.1, 0.5 and 3.7 s. The tiles have not been timed on two cores.
+
 ## Budget for later steps
 
 The later steps of the plan must fit in the 60 minutes on two cores, with their planted faults. The later steps are given these shares. The figures are budgets to design to, not measurements. Each issue that adds a step times it on two cores and updates the table.

@@ -106,7 +106,7 @@ The row of the committed sizing, one letter a segment (D dummy, 1 R1, A and a th
 DDab3ABba3ab3baBA1ab3ba3ABabba3abBA3ba3abAB1ba3ab3baBA3abA3Bba3ABab3ba3ab1BAba3ab3ABba3abbaBA3ab3ba1ABab3ba3abBA3baDD
 ```
 
-R1, R2A, R2B and R3 lie at the centre of the row. The upper parts of R2A and R2B each have 13 segments, so each has one unit without a mirror, and these two sit on either side of the centre (`A3B`), 0.084 um either way from it. The taps of R2A and R2B are placed alike: the same count, the same number of segments in each half of the row give or take the unpaired one, and the same mean distance from the centre within a pitch. The plan checks this and stops where it does not hold.
+R1 and R3 lie at the centre of the row, and R2A and R2B 0.025 um to either side of it, well within the pitch of 1.09 um that the plan allows a resistor. R2A, R2B and R3 have odd counts (43, 43 and 23), and a row has only one place that is its own mirror. R3 takes that place, and the unpaired segments of the upper parts of R2A and R2B (13 each) sit on either side of it (`A3B`), which moves those parts 0.084 um from the centre. The taps of R2A and R2B are placed alike: the same count, the same number of segments in each half of the row give or take the unpaired one, and the same mean distance from the centre within a pitch. The plan checks this and stops where it does not hold.
 
 | port | layer | net |
 |---|---|---|
@@ -163,6 +163,8 @@ ms  ms  ms  ms  (below the ring)
 | `sg` | metal2 | gate of the series device |
 
 ### Areas and wiring
+
+The figures of the sign-off step of `.ci/run` on a clean clone of 6c5bcf8:
 
 | tile | box (um) | area of the box (um2) | area in sign-off (um2) | wiring capacitance (fF) |
 |---|---|---|---|---|
