@@ -94,8 +94,9 @@ proc emit {what {path ""}} {
 # Tile the arrays in Magic batch
 proc layout {tiles} {
     global root env
+    set every {pnp_array res_array pair_abba mirror_cc}
     if {$tiles eq ""} {
-        set tiles {pnp_array res_array pair_abba mirror_cc}
+        set tiles $every
     }
     set env(GIARB_TILES) $tiles
     set env(GIARB_NETLIST) [sized_netlist]
@@ -111,7 +112,7 @@ proc layout {tiles} {
     # Keep Magic's chatter in a log and pass on Giarb's own lines
     file mkdir [file join $root build]
     set log [file join $root build layout.log]
-    if {$tiles ne {pnp_array res_array pair_abba mirror_cc}} {
+    if {$tiles ne $every} {
         set log [file join $root build layout-[join $tiles -].log]
     }
     set script [file join $root giarb layout build.tcl]

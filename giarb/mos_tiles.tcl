@@ -18,8 +18,7 @@ namespace eval giarb::mostiles {
     variable track_pitch_least_um 0.60
     variable track_width_um 0.40
 
-    # Via1 and its metal1 pad
-    variable via_um 0.26
+    # Metal1 pad of a via1
     variable pad_width_um 0.37
     variable pad_height_um 0.43
 
@@ -153,13 +152,6 @@ proc giarb::mostiles::Rect {layer x y x1 y1 x2 y2} {
     }]]
 }
 
-# Centre a via1
-proc giarb::mostiles::Via {x y} {
-    variable via_um
-    set half [expr {$via_um / 2}]
-    return [Rect via1 $x $y -$half -$half $half $half]
-}
-
 # Reach past a via's centre
 proc giarb::mostiles::End {} {
     variable pad_height_um
@@ -242,14 +234,14 @@ proc giarb::mostiles::Row {shapes leaves y order} {
         set centre [expr {$d1 + $half}]
         set track [dict get $level $drain]
         lappend rects [Rect metal1 [expr {$x + $centre}] $track -$half -$end $half $end] \
-            [Via [expr {$x + $centre}] $track]
+            [giarb::tiles::via [expr {$x + $centre}] $track]
         dict lappend vias $drain [expr {$x + $centre}]
 
         # Drop the gate over its poly
         set centre [expr {($s1 + $strip + $d1) / 2}]
         set track [dict get $level $gate]
         lappend rects [Rect metal1 [expr {$x + $centre}] $track -$half -$end $half [expr {$y + ($g_bottom + $g_top) / 2 - $track}]] \
-            [Via [expr {$x + $centre}] $track]
+            [giarb::tiles::via [expr {$x + $centre}] $track]
         dict lappend vias $gate [expr {$x + $centre}]
 
         # Tie or drop the source
@@ -260,7 +252,7 @@ proc giarb::mostiles::Row {shapes leaves y order} {
         set centre [expr {$s1 + $strip - $half}]
         set track [dict get $level $source]
         lappend rects [Rect metal1 [expr {$x + $centre}] $track -$half -$end $half $end] \
-            [Via [expr {$x + $centre}] $track]
+            [giarb::tiles::via [expr {$x + $centre}] $track]
         dict lappend vias $source [expr {$x + $centre}]
     }
 
@@ -291,7 +283,7 @@ proc giarb::mostiles::Channel {tracks spines stops} {
         dict for {net track} $row {
             lassign $track y x1 x2
             set spine [dict get $spines $net]
-            lappend rects [Track $y [expr {min($spine, $x1)}] [expr {max($spine, $x2)}]] [Via $spine $y]
+            lappend rects [Track $y [expr {min($spine, $x1)}] [expr {max($spine, $x2)}]] [giarb::tiles::via $spine $y]
             dict lappend reach $net $y
         }
     }
@@ -303,7 +295,7 @@ proc giarb::mostiles::Channel {tracks spines stops} {
         set spine [dict get $spines $net]
         if {[dict exists $stops $net]} {
             foreach y [dict get $stops $net] {
-                lappend rects [Via $spine $y]
+                lappend rects [giarb::tiles::via $spine $y]
             }
         }
         lappend rects [Rect metal1 $spine 0 -$half [expr {[tcl::mathfunc::min {*}$heights] - $end}] \
@@ -352,7 +344,7 @@ proc giarb::mostiles::Ring_port {net x y across up edge} {
     set end [End]
     set half [expr {$track_width_um / 2}]
     set pad [Rect metal2 $centre_x 0 -$end [expr {$centre_y - $half}] $end $edge]
-    return [list [list [Via $centre_x $centre_y] $pad] [list $net {*}$pad]]
+    return [list [list [giarb::tiles::via $centre_x $centre_y] $pad] [list $net {*}$pad]]
 }
 
 # Bridge the body strips to the ring
@@ -450,7 +442,7 @@ proc giarb::mostiles::Series {device leaf_name leaf x link low ports drawn_name}
     lassign [dict get $leaf pins b] - - bottom - top
     set middle [expr {($bottom + $top) / 2}]
     lappend rects [Rect metal1 $link 0 -$end $bottom [expr {$x - $link + [dict get $leaf width] / 2}] $top] \
-        [Via $link $middle] [Rect metal2 $link 0 -$half [expr {$middle - $end}] $half [expr {$low + $end}]]
+        [giarb::tiles::via $link $middle] [Rect metal2 $link 0 -$half [expr {$middle - $end}] $half [expr {$low + $end}]]
     return [list $cells $rects $labels]
 }
 

@@ -26,8 +26,7 @@ namespace eval giarb::resarray {
     variable track_um 0.40
     variable track_space_um 0.20
 
-    # Via1 and its metal1 stub (um)
-    variable via_um 0.26
+    # Metal1 enclosure of a via1 (um)
     variable enclosure_um 0.085
 
     # Clearances (um)
@@ -511,7 +510,7 @@ proc giarb::resarray::Paint {pins routes bottom height tall} {
                 lappend rects [Stub $x $pad [expr {$side ? $tall - $ring_reach_um : $ring_reach_um}]]
             } else {
                 set y [Track $side [dict get $route tracks $net] $bottom $height]
-                lappend rects [Stub $x $pad $y 1] [Via $x $y]
+                lappend rects [Stub $x $pad $y 1] [giarb::tiles::via $x $y]
             }
         }
         dict for {net span} [dict get $route spans] {
@@ -555,10 +554,9 @@ proc giarb::resarray::Labels {routes bottom height width} {
 proc giarb::resarray::Channel {pins width} {
     variable ground
     variable ports
-    variable via_um
     variable enclosure_um
     variable track_space_um
-    set reach [expr {$via_um / 2.0 + $enclosure_um}]
+    set reach [expr {$giarb::tiles::via_um / 2.0 + $enclosure_um}]
     set spans [dict create]
     foreach pin $pins {
         lassign $pin net x
@@ -620,22 +618,13 @@ proc giarb::resarray::Track {side index bottom height} {
 
 # A metal1 stub at x from a pin pad to a height, reaching past a via there
 proc giarb::resarray::Stub {x from to {via 0}} {
-    variable via_um
     variable enclosure_um
-    set half [expr {$via_um / 2.0 + $enclosure_um}]
+    set half [expr {$giarb::tiles::via_um / 2.0 + $enclosure_um}]
     set reach [expr {$via ? $half : 0.0}]
     set low [expr {min($from, $to) - ($to < $from ? $reach : 0.0)}]
     set high [expr {max($from, $to) + ($to > $from ? $reach : 0.0)}]
     return [list metal1 [giarb::tiles::snap [expr {$x - $half}]] [giarb::tiles::snap $low] \
         [giarb::tiles::snap [expr {$x + $half}]] [giarb::tiles::snap $high]]
-}
-
-# A via1 centred at x y
-proc giarb::resarray::Via {x y} {
-    variable via_um
-    set half [expr {$via_um / 2.0}]
-    return [list via1 [giarb::tiles::snap [expr {$x - $half}]] [giarb::tiles::snap [expr {$y - $half}]] \
-        [giarb::tiles::snap [expr {$x + $half}]] [giarb::tiles::snap [expr {$y + $half}]]]
 }
 
 package provide giarb::resarray 0.1

@@ -12,6 +12,9 @@ namespace eval giarb::tiles {
     # Layout grid
     variable grid_um 0.005
 
+    # Side of a via1 between metal1 and metal2
+    variable via_um 0.26
+
     # Leaf cells, beside the tool
     variable cells [file join [file dirname [file dirname [file normalize [info script]]]] cells]
 }
@@ -90,7 +93,9 @@ proc giarb::tiles::group {groups name source} {
 # nearest the centre, two devices at a time on mirrored places and the last
 # one at the centre. The remaining pairs of places go to the devices in
 # turn, each next when it is most behind its share, so that every device
-# spreads evenly. Returns the device name of each place in row-major order.
+# spreads evenly. Where the centre is a place, each two odd devices then
+# trade one unit, so that both are centred exactly. Returns the device name
+# of each place in row-major order.
 proc giarb::tiles::interleave {rows columns devices {pitch_x 1.0} {pitch_y 1.0}} {
     set places [expr {$rows * $columns}]
     set total 0
@@ -111,20 +116,13 @@ proc giarb::tiles::interleave {rows columns devices {pitch_x 1.0} {pitch_y 1.0}}
     set order [lrepeat $places {}]
 
     # Seat the unpaired units nearest the centre
-    set middle_x [expr {($columns - 1) / 2.0}]
-    set middle_y [expr {($rows - 1) / 2.0}]
-    set near {}
-    for {set index 0} {$index < $places / 2} {incr index} {
-        set dx [expr {($index % $columns - $middle_x) * $pitch_x}]
-        set dy [expr {($index / $columns - $middle_y) * $pitch_y}]
-        lappend near [list $index [expr {hypot($dx, $dy)}]]
-    }
-    set near [lsort -real -index 1 [lsort -integer -index 0 $near]]
+    set nearest [Places $rows $columns $pitch_x $pitch_y]
+    set near [lmap index $nearest {expr {$index < $places / 2 ? $index : [continue]}}]
     set seated {}
     set next 0
     while {[llength $odd] >= 2} {
         set odd [lassign $odd first second]
-        set index [lindex $near $next 0]
+        set index [lindex $near $next]
         incr next
         lset order $index $first
         lset order [expr {$places - 1 - $index}] $second
@@ -166,7 +164,45 @@ proc giarb::tiles::interleave {rows columns devices {pitch_x 1.0} {pitch_y 1.0}}
         dict set last $best $step
         incr step
     }
+
+    # Centre two unpaired units exactly. Where the grid's centre is a
+    # place, their offsets are one whole step v either way, so a unit of the
+    # first at q and one of the second at q + v trade places.
+    if {$places % 2} {
+        set middle [expr {$places / 2}]
+        foreach index $seated {
+            set first [lindex $order $index]
+            set second [lindex $order [expr {$places - 1 - $index}]]
+            set step_row [expr {($places - 1 - $index) / $columns - $middle / $columns}]
+            set step_column [expr {($places - 1 - $index) % $columns - $middle % $columns}]
+            foreach place $nearest {
+                set row [expr {$place / $columns + $step_row}]
+                set column [expr {$place % $columns + $step_column}]
+                if {$row < 0 || $row >= $rows || $column < 0 || $column >= $columns} {
+                    continue
+                }
+                set other [expr {$row * $columns + $column}]
+                if {[lindex $order $place] eq $first && [lindex $order $other] eq $second} {
+                    lset order $place $second
+                    lset order $other $first
+                    break
+                }
+            }
+        }
+    }
     return $order
+}
+
+# List every place of a grid, nearest the centre first and then in
+# row-major order
+proc giarb::tiles::Places {rows columns pitch_x pitch_y} {
+    set places {}
+    for {set index 0} {$index < $rows * $columns} {incr index} {
+        set dx [expr {($index % $columns - ($columns - 1) / 2.0) * $pitch_x}]
+        set dy [expr {($index / $columns - ($rows - 1) / 2.0) * $pitch_y}]
+        lappend places [list $index [expr {hypot($dx, $dy)}]]
+    }
+    return [lmap entry [lsort -real -index 1 $places] {lindex $entry 0}]
 }
 
 # Tell whether a device is due before another: the one further behind its
@@ -303,6 +339,14 @@ proc giarb::tiles::schematic {plan generator} {
     lappend lines {*}[dict get $plan devices]
     lappend lines ".ends $name"
     return "[join $lines \n]\n"
+}
+
+# Return a via1 centred at x y as {via1 x1 y1 x2 y2}
+proc giarb::tiles::via {x y} {
+    variable via_um
+    set half [expr {$via_um / 2.0}]
+    return [list via1 {*}[lmap value [list [expr {$x - $half}] [expr {$y - $half}] \
+        [expr {$x + $half}] [expr {$y + $half}]] {snap $value}]]
 }
 
 # Round a length in microns to the layout grid

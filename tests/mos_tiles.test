@@ -82,123 +82,21 @@ proc worst {plan names} {
     return $worst
 }
 
-# Follow a union-find parent dict to its root
-proc root {parent index} {
-    while {[dict get $parent $index] != $index} {
-        set index [dict get $parent $index]
-    }
-    return $index
-}
+source [file join $root tests tile_nets.tcl]
 
-# Join the plan's metal1, metal2 and via1 with the leaves' own metal1 and
-# pins, touching rects of one layer and via1 over either metal, and list
-# each net that is not one piece with its pins and label, and each piece
-# that holds two nets
+# Check a plan's nets, each leaf's pins on the nodes of its group
 proc reach {plan netlist} {
-    global cells
     set groups [giarb::tiles::groups [slurp $netlist] [file tail $netlist]]
-    set shapes {}
-    set nets {}
-
-    # Collect the leaves' metal1 and pins
-    set read [dict create]
+    set pins [dict create]
     foreach entry [dict get $plan cells] {
-        lassign $entry cell name x y turn
-        if {![dict exists $read $cell]} {
-            dict set read $cell [giarb::leaves::read [file join $cells $cell.mag]]
-        }
-        set leaf [dict get $read $cell]
-        foreach rect [dict get [giarb::leaves::place $leaf $x $y $turn] metal1] {
-            lappend shapes [list metal1 {*}$rect]
-            lappend nets ""
-        }
+        set name [lindex $entry 1]
         set group [group $name]
-        if {$group eq ""} {
-            continue
-        }
-        set nodes [dict get [lindex [dict get $groups $group] 0] nodes]
-        foreach pin {d g s b} net $nodes {
-            lassign [dict get $leaf pins $pin] layer x1 y1 x2 y2
-            lappend shapes [list $layer [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
-            lappend nets $net
+        if {$group ne ""} {
+            set nodes [dict get [lindex [dict get $groups $group] 0] nodes]
+            dict set pins $name [concat {*}[lmap pin {d g s b} net $nodes {list $pin $net}]]
         }
     }
-
-    # Collect the paint and the labels
-    foreach rect [dict get $plan rects] {
-        lappend shapes $rect
-        lappend nets ""
-    }
-    foreach label [dict get $plan labels] {
-        lappend shapes [lrange $label 1 end]
-        lappend nets [lindex $label 0]
-    }
-
-    # Join touching shapes, sweeping from left to right
-    set count [llength $shapes]
-    set parent [dict create]
-    set order {}
-    for {set index 0} {$index < $count} {incr index} {
-        dict set parent $index $index
-        lappend order [list $index [lindex $shapes $index 1]]
-    }
-    set order [lmap item [lsort -real -index 1 $order] {lindex $item 0}]
-    for {set i 0} {$i < $count} {incr i} {
-        set first [lindex $order $i]
-        lassign [lindex $shapes $first] layer_a ax1 ay1 ax2 ay2
-        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            set second [lindex $order $j]
-            lassign [lindex $shapes $second] layer_b bx1 by1 bx2 by2
-            if {$bx1 > $ax2 + 1e-6} {
-                break
-            }
-            set across [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
-            set along [expr {min($ay2, $by2) - max($ay1, $by1)}]
-            if {$layer_a eq $layer_b} {
-                set joined [expr {$across > -1e-6 && $along > -1e-6 && ($across > 1e-6 || $along > 1e-6)}]
-            } elseif {"via1" in [list $layer_a $layer_b] && "metal1" in [list $layer_a $layer_b] || "via1" in [list $layer_a $layer_b] && "metal2" in [list $layer_a $layer_b]} {
-                set joined [expr {$across > 1e-6 && $along > 1e-6}]
-            } else {
-                set joined 0
-            }
-            if {$joined} {
-                set a [root $parent $first]
-                set b [root $parent $second]
-                if {$a != $b} {
-                    dict set parent $b $a
-                }
-            }
-        }
-    }
-
-    # Hold each net to one piece and each piece to one net
-    set pieces [dict create]
-    set holders [dict create]
-    for {set index 0} {$index < $count} {incr index} {
-        set net [lindex $nets $index]
-        if {$net eq ""} {
-            continue
-        }
-        set piece [root $parent $index]
-        if {![dict exists $pieces $net] || $piece ni [dict get $pieces $net]} {
-            dict lappend pieces $net $piece
-        }
-        if {![dict exists $holders $piece] || $net ni [dict get $holders $piece]} {
-            dict lappend holders $piece $net
-        }
-    }
-    set problems {}
-    dict for {net found} $pieces {
-        if {[llength $found] > 1} {
-            lappend problems "$net in [llength $found] pieces"
-        }
-    }
-    dict for {piece found} $holders {
-        if {[llength $found] > 1} {
-            lappend problems "[join [lsort $found] { and }] joined"
-        }
-    }
-    return [lsort -unique $problems]
+    return [tile_problems [tile_shapes $plan $pins]]
 }
 
 # Input pair

@@ -93,138 +93,15 @@ proc order_of {plan} {
 
 # Connectivity
 
-# Read a leaf once
-proc leaf {cell} {
-    global cells leaves
-    if {![info exists leaves($cell)]} {
-        set leaves($cell) [giarb::leaves::read [file join $cells $cell.mag]]
-    }
-    return $leaves($cell)
-}
+source [file join $root tests tile_nets.tcl]
 
-# Gather the plan's conductors as {layer x1 y1 x2 y2 tag}: its own metal
-# and vias, each leaf's metal1 (a contact to li counts as metal1), each
-# segment pin tagged with its net and each port label tagged with its port
-proc conductors {plan} {
-    set nodes [drawn $plan]
-    set items {}
-    foreach rect [dict get $plan rects] {
-        lappend items [list {*}$rect ""]
-    }
-    foreach entry [dict get $plan cells] {
-        lassign $entry cell name x y turn
-        set read [leaf $cell]
-        set placed [giarb::leaves::place $read $x $y $turn]
-        foreach layer {metal1 viali} {
-            if {[dict exists $placed $layer]} {
-                foreach rect [dict get $placed $layer] {
-                    lappend items [list metal1 {*}$rect ""]
-                }
-            }
-        }
-        if {[dict exists $nodes $name]} {
-            foreach pin {a b} net [dict get $nodes $name] {
-                if {[dict exists $read pins $pin]} {
-                    lassign [dict get $read pins $pin] layer x1 y1 x2 y2
-                    lappend items [list $layer [expr {$x + $x1}] [expr {$y + $y1}] \
-                        [expr {$x + $x2}] [expr {$y + $y2}] "pin $name.$pin $net"]
-                }
-            }
-        }
-    }
-    foreach label [dict get $plan labels] {
-        lassign $label net layer x1 y1 x2 y2
-        lappend items [list $layer $x1 $y1 $x2 $y2 "port $net $net"]
-    }
-    return $items
-}
-
-# Follow a parent array to its root
-proc root {name index} {
-    upvar 1 $name parent
-    while {$parent($index) != $index} {
-        set index $parent($index)
-    }
-    return $index
-}
-
-# Join touching conductors of one layer, a via joining metal1 to metal2,
-# and list every net that is broken or shorted to another
-proc connectivity {items} {
-    set count [llength $items]
-    for {set index 0} {$index < $count} {incr index} {
-        set parent($index) $index
-    }
-
-    # Sort each layer by left edge, a via on both metals
-    set layers [dict create metal1 {} metal2 {}]
-    set index 0
-    foreach item $items {
-        lassign $item layer x1 y1 x2 y2
-        foreach on [expr {$layer eq "via1" ? {metal1 metal2} : [list $layer]}] {
-            dict lappend layers $on [list $index $x1 $y1 $x2 $y2]
-        }
-        incr index
-    }
-
-    # Sweep each layer for pairs that overlap or share an edge
-    dict for {layer members} $layers {
-        set members [lsort -real -index 1 $members]
-        set total [llength $members]
-        for {set i 0} {$i < $total} {incr i} {
-            lassign [lindex $members $i] a ax1 ay1 ax2 ay2
-            for {set j [expr {$i + 1}]} {$j < $total} {incr j} {
-                lassign [lindex $members $j] b bx1 by1 bx2 by2
-                if {$bx1 > $ax2 + 1e-6} {
-                    break
-                }
-                set across [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
-                set along [expr {min($ay2, $by2) - max($ay1, $by1)}]
-                if {$along < -1e-6 || ($across < 1e-6 && $along < 1e-6)} {
-                    continue
-                }
-                set ra [root parent $a]
-                set rb [root parent $b]
-                if {$ra != $rb} {
-                    set parent($rb) $ra
-                }
-            }
-        }
-    }
-
-    # Hold every tagged item's piece against its net
-    set pieces [dict create]
-    set index 0
-    foreach item $items {
-        set tag [lindex $item 5]
-        if {$tag ne ""} {
-            lassign $tag kind what net
-            dict lappend pieces $net [root parent $index]
-        }
-        incr index
-    }
-    set problems {}
-    set owner [dict create]
-    dict for {net roots} $pieces {
-        set roots [lsort -unique $roots]
-        if {[llength $roots] > 1} {
-            lappend problems "$net is [llength $roots] pieces"
-        }
-        foreach piece $roots {
-            if {[dict exists $owner $piece]} {
-                lappend problems "$net is shorted to [dict get $owner $piece]"
-            }
-            dict set owner $piece $net
-        }
-    }
-    return $problems
-}
-
-# Check a plan's nets, saying how many conductors were joined
+# Check a plan's nets, each segment's pins on the nets that it is drawn with
 proc nets_of {plan} {
-    set items [conductors $plan]
-    puts "res_array: joining [llength $items] conductors"
-    return [connectivity $items]
+    set pins [dict create]
+    dict for {name nodes} [drawn $plan] {
+        dict set pins $name [list a [lindex $nodes 0] b [lindex $nodes 1]]
+    }
+    return [tile_problems [tile_shapes $plan $pins]]
 }
 
 set plans [dict create]
@@ -346,14 +223,14 @@ test centroid-1.7 {dummies that do not split over the row ends fail with both co
 # half of the row holds as many of one as of the other give or take the
 # unpaired segment of an odd count, and their mean distances from the
 # centre agree within a pitch.
-test alike-1.1 {r2at and r2bt of the committed sizing mirror each other} -body {
+test alike-1.1 {r2at and r2bt of the committed sizing are alike and both centred, one trade apart in spread} -body {
     puts "res_array: comparing r2at and r2bt of the committed sizing"
     set found [giarb::resarray::alike [order_of [dict get $plans committed]] r2at r2bt $pitch]
     lassign [dict get $found r2at] count left right centroid spread
     lassign [dict get $found r2bt] - other_left other_right other_centroid other_spread
     list $count $left $right $other_left $other_right [format %.3f $centroid] [format %.3f $other_centroid] \
         [format %.3f [expr {abs($spread - $other_spread)}]]
-} -result {13 7 6 6 7 -0.084 0.084 0.000}
+} -result {13 7 6 6 7 -0.000 0.000 0.168}
 
 test alike-1.2 {r2at and r2bt of the made-up sizings are alike} -body {
     lmap name {even odd reversed} {
@@ -403,7 +280,7 @@ test nets-1.4 {a metal2 strap across the lower channel shorts its nets} -body {
     set plan [dict get $plans even]
     lassign [dict get $plan box] - - width
     dict lappend plan rects [list metal2 2 0.5 2.4 5]
-    expr {[llength [lsearch -all -glob [nets_of $plan] "* is shorted to *"]] > 0}
+    expr {[llength [lsearch -all -glob [nets_of $plan] "* joined"]] > 0}
 } -result 1
 
 test nets-1.5 {each port label lies at the tile's edge} -body {

@@ -64,13 +64,24 @@ test interleave-1.5 {two odd devices sit on mirrored places next to the centre, 
         [rows [giarb::tiles::interleave 1 6 {{B 3} {A 3}}] 6]
 } -result {ABABBA BABAAB}
 
-test interleave-1.6 {odd counts stay within one pitch of the centre, and a lone odd unit is off by its share} -body {
+test interleave-1.6 {three odd devices in a grid with a centre place are all centred exactly} -body {
     puts "tiles: centroids of odd counts"
-    set order [giarb::tiles::interleave 1 113 {{r1 4} {r2at 13} {r2ab 30} {r2bt 13} {r2bb 30} {r3 23}} 1.09 1]
-    set offsets [giarb::tiles::centroids $order 113 1.09 1]
-    list [format %.4f [lindex [dict get $offsets r2at] 0]] [format %.4f [lindex [dict get $offsets r2bt] 0]] \
-        [format %.4f [lindex [dict get $offsets r3] 0]] [expr {[worst $order 113 1.09 1] <= 1.09}]
-} -result {-0.0838 0.0838 -0.0000 1}
+    set result {}
+    foreach {rows columns devices} {
+        1 113 {{r1 4} {r2at 13} {r2ab 30} {r2bt 13} {r2bb 30} {r3 23}}
+        3 3 {{A 3} {B 3} {C 3}}
+        3 5 {{A 5} {B 5} {C 5}}
+    } {
+        set order [giarb::tiles::interleave $rows $columns $devices 1.09 15.69]
+        lappend result [expr {[worst $order $columns 1.09 15.69] < 1e-9}]
+    }
+    set result
+} -result {1 1 1}
+
+test interleave-1.8 {two odd devices trade one unit each across a step, by hand} -body {
+    # Seated ABACBBA leaves A at -1 and B at +1 step; A at 0 and B at 1 trade
+    rows [giarb::tiles::interleave 1 7 {{A 3} {B 3} {C 1}}] 7
+} -result {BAACBBA}
 
 test interleave-1.7 {devices of unequal counts spread evenly} -body {
     rows [giarb::tiles::interleave 1 12 {{A 4} {B 8}}] 12
@@ -139,6 +150,10 @@ test ring-1.3 {the ring's corners lie on the 3.81 um grid from its origin} -body
         lrange $entry 2 3
     }
 } -result {{1.0 2.0} {4.81 2.0} {1.0 5.81} {4.81 5.81}}
+
+test via-1.1 {a via1 is 0.26 um square about its centre, on the grid} -body {
+    giarb::tiles::via 1.0 2.0
+} -result {via1 0.87 1.87 1.13 2.13}
 
 # Reading
 

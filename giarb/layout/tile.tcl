@@ -38,5 +38,4 @@ proc giarb::layout::draw {plan} {
         port make [incr index]
     }
     puts "giarb: labelled [llength [dict get $plan labels]] ports"
-
 }

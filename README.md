@@ -74,9 +74,10 @@ The leaves of the other tiles (the resistor segment and its dummy, the lvt finge
 | `tests/physics.test` | the constants and the worked values of the design note (Low-noise bandgap reference design, sections 1.1, 4.1 and 5.2) at 300 K, and the refusal of a missing, garbled or out-of-range argument |
 | `tests/pnp_array.test` | the tiling plan and the emitted schematic of the pnp array |
 | `tests/layout.test` | the Magic tiling of the pnp array in a copy of the tool, and its stop at a missing leaf |
-| `tests/tiles.test` | the interleaving of the matched tiles (ABBA in both orders, the snake of four devices, odd counts next to the centre, uneven counts), centroids against hand figures with an offset just past the tolerance in both orders, the ring's size and segments, the netlist reader with a garbled line and a missing group, and the leaf reader's stop at a missing leaf |
+| `tests/tiles.test` | the interleaving of the matched tiles (ABBA in both orders, the snake of four devices, odd counts next to the centre and their trade that centres three odd devices exactly, uneven counts), centroids against hand figures with an offset just past the tolerance in both orders, the ring's size and segments, the netlist reader with a garbled line and a missing group, and the leaf reader's stop at a missing leaf |
 | `tests/res_array.test` | the resistor array's plan: every segment drawn once, the nets on one side of the row, each resistor centred within a pitch for the committed sizing and made-up ones in `tests/cases/tiles/`, the taps of R2A and R2B alike with four cases that are not, every net joined and apart from the others over the plan's own metal with a via taken away and a strap added, and the stops at a missing leaf, a garbled netlist, a branched chain and dummies that do not split |
 | `tests/mos_tiles.test` | the input pair's and the mirror's plans: ABBA rows and the mirror's snake for the committed sizing and made-up ones, every device centred within a grid step, every finger listed as drawn, every net joined over the plan's own metal, and the stops at sides of 30 and 34 fingers, odd counts in a grid without a centre, an odd finger count, a dummy count that does not match, a missing leaf and a garbled netlist |
+| `tests/tile_nets.tcl` | not a test file: the wiring check that `tests/res_array.test` and `tests/mos_tiles.test` share, which joins a plan's metal1, metal2 and via1 with the leaves' metal and pins and lists each net in more than one piece and each piece that holds two nets |
 | `tests/leaves.test` | the leaf reader on every leaf and on garbled, cut-short and nested `.mag` files in `tests/cases/leaves/`, the sizes that Giarb reads from the paint, the leaves that the block's netlist needs and the stop at a missing leaf or length, Magic's extraction of every needed leaf against the netlist with a segment one grid step too long, and ring segments that abut into one tap run with a gap of one grid step found in both orders |
 | `tests/kit_resistor.test` | what ngspice does with res_xhigh_po: a flat R(T) and no thermal noise from the body, so that a change of the kit or the simulator is noticed |
 | `tests/characterisation.test` | the ngspice runner's refusals, the kit's sections and model cards, one point of each kind of table figure against a second simulation or a hand value, on the tables that `make` built, and the mismatch samples: a draw for each instance, repeated by a fixed seed and gone with the switch off, and each kind of sigma against the kit's matching constant |

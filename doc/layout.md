@@ -94,7 +94,7 @@ The wiring inside a tile uses metal1 and metal2 only, joined by via1, so that me
 
 ### Interleaving
 
-Every tile orders its devices the same way. The places of a grid are taken in reflected pairs, place i of the row-major order with place N-1-i, so that each device's units lie point-symmetric about the grid's centre and its centroid is the centre exactly. The pairs go to the devices in turn, each next when it is furthest behind its share, and among equal devices the one placed last goes first again. Two equal devices therefore give ABBA, and four give ABCDDCBA. A device of odd count has one unit without a mirror. Those units take the places nearest the centre, two devices at a time on mirrored places, and a last one at the centre itself. A tile checks each centroid against its tolerance and stops with the device and its offset named when the counts cannot meet it.
+Every tile orders its devices the same way. The places of a grid are taken in reflected pairs, place i of the row-major order with place N-1-i, so that each device's units lie point-symmetric about the grid's centre and its centroid is the centre exactly. The pairs go to the devices in turn, each next when it is furthest behind its share, and among equal devices the one placed last goes first again. Two equal devices therefore give ABBA, and four give ABCDDCBA. A device of odd count has one unit without a mirror. Those units take the places nearest the centre, two devices at a time on mirrored places, and a last one at the centre itself. Where the centre is a place of the grid, the two devices of a mirrored pair are then one step off the centre in opposite senses, so one unit of each trades places across that step and both lie at the centre exactly. Where the centre falls between places, an odd count cannot be centred exactly, and its offset is a fraction of a pitch. A tile checks each centroid against its tolerance and stops with the device and its offset named when the counts cannot meet it.
 
 ### Resistor array
 
@@ -103,10 +103,10 @@ Every tile orders its devices the same way. The places of a grid are taken in re
 The row of the committed sizing, one letter a segment (D dummy, 1 R1, A and a the upper and lower parts of R2A, B and b those of R2B, 3 R3):
 
 ```
-DDab3ABba3ab3baBA1ab3ba3ABabba3abBA3ba3abAB1ba3ab3baBA3abA3Bba3ABab3ba3ab1BAba3ab3ABba3abbaBA3ab3ba1ABab3ba3abBA3baDD
+DDab3ABba3ab3baBA1ab3ba3ABabba3abBA3ba3abAB1ba3ab3baBA3abA3Bba3BAab3ba3ab1BAba3ab3ABba3abbaBA3ab3ba1ABab3ba3abBA3baDD
 ```
 
-R1 and R3 lie at the centre of the row, and R2A and R2B 0.025 um to either side of it, well within the pitch of 1.09 um that the plan allows a resistor. R2A, R2B and R3 have odd counts (43, 43 and 23), and a row has only one place that is its own mirror. R3 takes that place, and the unpaired segments of the upper parts of R2A and R2B (13 each) sit on either side of it (`A3B`), which moves those parts 0.084 um from the centre. The taps of R2A and R2B are placed alike: the same count, the same number of segments in each half of the row give or take the unpaired one, and the same mean distance from the centre within a pitch. The plan checks this and stops where it does not hold.
+R1, R2A, R2B and R3 and the upper and lower parts of R2A and R2B all lie at the centre of the row. The plan allows a resistor one pitch (1.09 um). R3 and the upper parts of R2A and R2B (13 segments each) have odd counts. R3 takes the centre, the unpaired segments of the two upper parts sit on either side of it (`A3B`), and an A and a B just right of it trade places (`3BAab`), which centres both. The taps of R2A and R2B are placed alike: the same count, the same number of segments in each half of the row give or take the unpaired one, and the same mean distance from the centre within a pitch (the trade leaves them 0.17 um apart). The plan checks this and stops where it does not hold.
 
 | port | layer | net |
 |---|---|---|
@@ -164,7 +164,7 @@ ms  ms  ms  ms  (below the ring)
 
 ### Areas and wiring
 
-The figures of the sign-off step of `.ci/run` on a clean clone of 6c5bcf8:
+The figures of the sign-off step of `.ci/run` on a clean clone of 6c5bcf8. After the trade of one R2A and one R2B segment described above, a `signoff run --only drc,lvs,pex` of the working tree read the same areas and 312.47 fF of wiring for the resistor array.
 
 | tile | box (um) | area of the box (um2) | area in sign-off (um2) | wiring capacitance (fF) |
 |---|---|---|---|---|
