@@ -30,13 +30,13 @@ $(LIMITS): signoff/bgr_0v6.limits.toml giarb/limits_json.py
 SIZING = build/bgr_0v6/sizing.tcl
 size: $(SIZING)
 
-$(SIZING): $(TABLES) $(LIMITS) targets/bgr_0v6.tcl giarb/core.tcl giarb/amp.tcl giarb/equaliser.tcl giarb/pairs.tcl giarb/noise.tcl giarb/mismatch.tcl giarb/bgr.tcl giarb/tables.tcl giarb/target.tcl giarb/limits.tcl giarb/pnp_unit.tcl giarb/leaves.tcl giarb/giarb.tcl $(LEAVES)
+$(SIZING): $(TABLES) $(LIMITS) targets/bgr_0v6.tcl netlist/giarb_pnp_array_access.txt giarb/pnp_array.tcl giarb/core.tcl giarb/amp.tcl giarb/equaliser.tcl giarb/pairs.tcl giarb/noise.tcl giarb/mismatch.tcl giarb/bgr.tcl giarb/tables.tcl giarb/target.tcl giarb/limits.tcl giarb/pnp_unit.tcl giarb/leaves.tcl giarb/giarb.tcl $(LEAVES)
 	$(TCLSH) giarb/giarb.tcl size bgr_0v6
 
 # Emit the schematics into build/ for comparison with the committed copies
 TILES = res_array pair_abba mirror_cc
 TILE_SOURCES = giarb/tiles.tcl giarb/res_array.tcl giarb/mos_tiles.tcl giarb/leaves.tcl giarb/netlist_edit.tcl
-netlist: build/netlist/giarb_pnp_array.spice build/netlist/bgr_0v6.spice $(TILES:%=build/netlist/giarb_%.spice)
+netlist: build/netlist/giarb_pnp_array.spice build/netlist/bgr_0v6.spice $(TILES:%=build/netlist/giarb_%.spice) build/netlist/giarb_pnp_array_access.txt
 
 build/netlist/bgr_0v6.spice: $(SIZING) giarb/bgr.tcl netlist/giarb_pnp_array.spice
 	$(TCLSH) giarb/giarb.tcl emit bgr_0v6 $@
@@ -55,6 +55,11 @@ build/netlist/giarb_pnp_array.spice: giarb/pnp_array.tcl giarb/giarb.tcl
 build/netlist/giarb_%.spice: build/netlist/bgr_0v6.spice $(TILE_SOURCES) giarb/giarb.tcl $(LEAVES)
 	$(TCLSH) giarb/giarb.tcl emit $* $@
 
+# Extract the pnp array with resistance for its emitter access resistance.
+# The sizing reads the committed copy, so it never waits for the layout.
+build/netlist/giarb_pnp_array_access.txt: build/mag/giarb_pnp_array.mag giarb/pnp_array.tcl giarb/giarb.tcl
+	$(TCLSH) giarb/giarb.tcl access $@
+
 # Tile the arrays in Magic batch, all in one run
 layout: build/mag/giarb_pnp_array.mag
 
@@ -64,9 +69,10 @@ build/mag/giarb_pnp_array.mag: giarb/pnp_array.tcl giarb/layout/build.tcl giarb/
 # Copy freshly emitted schematics over the committed ones
 update-netlist: netlist benches
 	cp build/netlist/giarb_pnp_array.spice netlist/giarb_pnp_array.spice
+	cp build/netlist/giarb_pnp_array_access.txt netlist/giarb_pnp_array_access.txt
 	cp build/netlist/bgr_0v6.spice netlist/bgr_0v6.spice
 	for tile in $(TILES); do cp build/netlist/giarb_$$tile.spice netlist/; done
-	cp build/benches/op.sp build/benches/tc.sp build/benches/line.sp build/benches/startup.sp benches/
+	cp build/benches/op.sp build/benches/tc.sp build/benches/line.sp build/benches/startup.sp build/benches/psrr.sp build/benches/noise.sp benches/
 
 # Compare Giarb's predictions with ngspice .op and .noise and the loop probes
 check: all

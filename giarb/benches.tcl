@@ -48,7 +48,8 @@ proc giarb::benches::values {limits} {
     return [dict create \
         TEMP_LOW $temp_low TEMP_HIGH $temp_high \
         VDD_LOW $vdd_low VDD_HIGH $vdd_high \
-        START_FLOOR [giarb::limits::bound $limits start min]]
+        START_FLOOR [giarb::limits::bound $limits start min] \
+        IDD_MAX [giarb::limits::bound $limits idd max]]
 }
 
 # Write every template, filled, with a generated-file line after its title

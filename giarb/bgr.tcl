@@ -12,6 +12,7 @@ package require giarb::noise
 package require giarb::equaliser
 package require giarb::pairs
 package require giarb::mismatch
+package require giarb::tcbudget
 
 namespace eval giarb::bgr {
     namespace export size segments netlist report startup_check
@@ -62,6 +63,16 @@ proc giarb::bgr::size {target limits} {
         set core [giarb::core::solve $target $limits $unit]
     }
 
+    # Choose R2/R1 again with the amplifier's systematic offset in place,
+    # over every transistor and passive corner at both supplies
+    set amplifier [dict create pair [dict merge [dict get $target pair] [dict create fingers $pair_fingers]] \
+        tail [dict get $target tail] load [dict get $target load] mirror [dict get $target mirror] \
+        tap $tap r3_over_r1 [dict get $core r3_over_r1]]
+    lassign [giarb::tcbudget::choose $core $amplifier $limits [dict get $core r2_over_r1]] ratio worst
+    dict set core core_ratio [dict get $core r2_over_r1]
+    set core [giarb::core::set_ratio $core $ratio $limits]
+    dict set core predicted_worst_tc $worst
+
     # Find the typical point
     set nominal [giarb::core::Nominal $limits]
     set typical ""
@@ -96,22 +107,17 @@ proc giarb::bgr::size {target limits} {
     set segment [segments [dict get $target resistor] $r1 [dict get $target segment_min_um]]
     set n1 [dict get $segment units]
     set r2_units [expr {[dict get $core r2_over_r1] * $n1}]
-    lassign [giarb::core::quantize [expr {$tap * $r2_units}]] bottom bottom_groups
-    lassign [giarb::core::quantize [expr {$r2_units - $bottom}]] top top_groups
-    lassign [giarb::core::quantize [expr {[dict get $core r3_over_r1] * $n1}]] r3 r3_groups
+    set largest [dict get $target largest_group]
+    lassign [giarb::core::quantize_tap $r2_units $tap $largest] bottom bottom_groups top top_groups
+    lassign [giarb::core::quantize [expr {[dict get $core r3_over_r1] * $n1}] $largest] r3 r3_groups
     set resistors [dict create r1 [lrepeat $n1 1] r2_top $top_groups r2_bottom $bottom_groups r3 $r3_groups]
     set built_r2 [expr {$top + $bottom}]
     set built_tap [expr {$bottom / $built_r2}]
 
-    # Predict TC both ways at both supplies with the built ratios, beside
-    # the least mirror ratio over temperature
+    # Keep the least mirror ratio over temperature at each corner
     set predictions [dict create]
     dict for {name supplies} [dict get $core sweeps] {
         dict for {vdd sweep} $supplies {
-            foreach way {flat kit} {
-                dict set predictions $name $vdd $way [giarb::core::tc_box \
-                    [giarb::core::vref_curve [dict get $sweep $way] [expr {$built_r2 / $n1}] 1.0] [dict get $core span]]
-            }
             dict set predictions $name $vdd ratio [tcl::mathfunc::min {*}[lmap row [dict get $sweep flat] {lindex $row 3}]]
         }
     }
@@ -203,6 +209,15 @@ proc giarb::bgr::size {target limits} {
     dict set sizing series_vsd [SeriesDrain $core $limits]
     dict set sizing equaliser_figures [giarb::equaliser::gain [dict get $sizing equaliser] $typical]
     dict set sizing pairs [giarb::pairs::candidates $sizing $limits]
+
+    # Budget the TC by cause at every corner as built, and take both
+    # predictions from it
+    set table [giarb::tcbudget::table $sizing $limits]
+    dict set sizing tc_budget $table
+    foreach row $table {
+        lassign $row process passive vdd way
+        dict set sizing predictions ${process}_$passive $vdd $way [lindex $row end]
+    }
 
     # Budget VREF mismatch, each lever of the plan, and a cheap way to the
     # 3-sigma row, taken as a third of the row's half-width, with and
@@ -608,14 +623,18 @@ proc giarb::bgr::report {sizing} {
     }
     lappend lines ""
 
-    # TC both ways
+    # TC both ways, by cause
     lappend lines "## Temperature coefficient, predicted" "" \
-        "With flat resistors, as ngspice simulates the kit device, and with plain resistors that carry the kit's coefficient, at both ends of the supply range. The prediction holds the pnp, the resistors and the mirror ratio I3/I1, not the amplifier's offset. The ratio is one while the equaliser holds d3 at va, and above the hand-over it is the ratio of the table's currents at VDD - VREF and VDD - VBE1. The last column gives its least value over temperature." "" \
-        "| corner | VDD (V) | flat (ppm/C) | kit coefficient (ppm/C) | least I3/I1 |" "|---|---|---|---|---|"
-    dict for {corner supplies} [dict get $sizing predictions] {
-        dict for {vdd figures} $supplies {
-            lappend lines [format "| %s | %s | %.1f | %.1f | %.5f |" $corner $vdd [dict get $figures flat] [dict get $figures kit] [dict get $figures ratio]]
-        }
+        [format "R2/R1 is %.5f as built. Giarb chose %.5f with the amplifier's systematic offset in place, for the least worst box of both ways over every transistor corner with every passive corner at both ends of the supply range (%.1f ppm/C predicted), after the core's own choice of %.5f." \
+            [dict get $sizing r2_over_r1] [dict get $sizing core r2_over_r1] [dict get $sizing core predicted_worst_tc] [dict get $sizing core core_ratio]] "" \
+        "Each row splits the box of one corner into its causes, added in this order: the curvature of the core with neither the pnp's alpha, the resistor model, the mirror error nor the offset, at its own best R2/R1; the pnp's alpha; the built R2/R1 against the best one for the row's resistors (flat, as ngspice simulates the kit device, or with the kit's coefficient); the mirror ratio I3/I1 below the hand-over, one while the equaliser holds d3 at va; the hand-over, above which I3/I1 is the ratio of the table's currents at VDD - VREF and VDD - VBE1; and the main amplifier's systematic offset. The parts sum to the total. The last column gives the least I3/I1 over temperature." "" \
+        "| corner | VDD (V) | resistors | curvature | alpha | R2/R1 | mirror | hand-over | offset | total (ppm/C) | least I3/I1 |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|"
+    foreach row [dict get $sizing tc_budget] {
+        lassign $row process passive vdd way curvature beta resistors mirror handover offset total
+        lappend lines [format "| %s, %s passives | %s | %s | %.1f | %.1f | %.1f | %.1f | %.1f | %.1f | %.1f | %.5f |" \
+            $process $passive $vdd $way $curvature $beta $resistors $mirror $handover $offset $total \
+            [dict get $sizing predictions ${process}_$passive $vdd ratio]]
     }
     lappend lines ""
 

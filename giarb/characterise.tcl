@@ -168,14 +168,16 @@ proc giarb::characterise::mos_deck {kit device polarity process} {
 }
 
 # Build the deck of both pnp units at one process corner
-proc giarb::characterise::pnp_deck {kit process} {
+proc giarb::characterise::pnp_deck {kit process {passive nom}} {
     variable pnp_units
     variable pnp_temp_sweep
     variable pnp_noise_temps
     variable pnp_noise_freqs
 
-    set lines [list "VBE and noise characterisation of the pnp units at $process" \
-        [giarb::ngspice::models $kit $process] "vsense acg 0 dc 0" "hout out 0 vsense 1"]
+    # The kit divides the pnp's saturation current by the p+ diffusion's
+    # sheet factor of the resistor corner, so VBE follows the passive corner
+    set lines [list "VBE and noise characterisation of the pnp units at $process with $passive passives" \
+        [giarb::ngspice::models $kit $process $passive] "vsense acg 0 dc 0" "hout out 0 vsense 1"]
 
     # Bias each unit from its own current, and short its emitter to the sense
     # source through a large capacitor so that its noise current is measured
@@ -435,9 +437,11 @@ proc giarb::characterise::plan {kit folder} {
         for {set t 0} {$t < [llength $pnp_noise_temps]} {incr t} {
             lappend outputs noise_t$t.txt [llength $pnp_noise_freqs]
         }
-        set name pnp_$process
-        lappend runs [dict create name $name kind pnp process $process \
-            folder [file join $folder runs $name] outputs $outputs deck [pnp_deck $kit $process]]
+        foreach passive $giarb::ngspice::passives {
+            set name [expr {$passive eq "nom" ? "pnp_$process" : "pnp_${process}_$passive"}]
+            lappend runs [dict create name $name kind pnp process $process passive $passive \
+                folder [file join $folder runs $name] outputs $outputs deck [pnp_deck $kit $process $passive]]
+        }
 
         foreach passive $giarb::ngspice::passives {
             set name res_${process}_$passive
@@ -576,6 +580,8 @@ proc giarb::characterise::convert_pnp {kit run folder} {
 
     set runfolder [dict get $run folder]
     set process [dict get $run process]
+    set passive [expr {[dict exists $run passive] ? [dict get $run passive] : "nom"}]
+    set suffix [expr {$passive eq "nom" ? "" : "_$passive"}]
     set currents [Currents]
     set dc [giarb::ngspice::read_columns [file join $runfolder vbe.txt]]
     set sweep [column $dc temp-sweep]
@@ -598,10 +604,13 @@ proc giarb::characterise::convert_pnp {kit run folder} {
                     [expr {$collector / $base}]]
             }
         }
-        Write [file join $folder vbe_${unit}_$process.tbl] \
-            [Header $kit [list device $unit corner $process] {temp_c ie_a vbe_v beta}]\n[join $rows \n]
+        Write [file join $folder vbe_${unit}_$process$suffix.tbl] \
+            [Header $kit [list device $unit corner $process passive $passive] {temp_c ie_a vbe_v beta}]\n[join $rows \n]
 
-        # Tabulate the emitter noise current
+        # Tabulate the emitter noise current at the nominal passives only
+        if {$passive ne "nom"} {
+            continue
+        }
         set rows {}
         foreach temp $pnp_noise_temps {
             set t [lsearch $pnp_noise_temps $temp]

@@ -12,7 +12,7 @@ namespace eval giarb::bench {
     variable benches {
         tc_kit {deck tc.sp header 2 figures {tc_ppm vref_min vref_max} coefficients kit}
         op_kit {deck op.sp header 2 figures {vref idd_ua} coefficients kit}
-        noise_body {deck noise.sp header 1 figures {vn_uvrms vref} coefficients none}
+        noise_body {deck noise.sp header 2 figures {vn_uvrms vref} coefficients none}
         stb {deck stb.sp header 1 figures {vref} probe vg}
         stb_aux {deck stb_aux.sp header 1 figures {vref} probe sg}
     }
@@ -144,13 +144,27 @@ proc giarb::bench::Deck {name settings netlist body} {
     return [join $lines \n]\n
 }
 
-# Run one deck in its own folder
+# Run one deck in its own folder. A deck that voids its run says why on
+# its Error lines, so a failed run names them.
 proc giarb::bench::Run {name folder deck} {
     giarb::ngspice::prepare $folder $deck
-    giarb::ngspice::run_all [list [dict create name $name folder $folder outputs {}]] 1
-    set channel [open [file join $folder ngspice.log] r]
-    set log [read $channel]
-    close $channel
+    set failed [catch {
+        giarb::ngspice::run_all [list [dict create name $name folder $folder outputs {}]] 1
+    } message]
+    set path [file join $folder ngspice.log]
+    set log ""
+    if {[file isfile $path]} {
+        set channel [open $path r]
+        set log [read $channel]
+        close $channel
+    }
+    if {$failed} {
+        set reasons [regexp -all -inline -line {^Error: .*$} $log]
+        if {[llength $reasons]} {
+            error "[join $reasons {; }] ($message)"
+        }
+        error $message
+    }
     return $log
 }
 

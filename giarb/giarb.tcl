@@ -9,6 +9,7 @@ proc usage {} {
     puts stderr "usage: tclsh giarb/giarb.tcl emit pnp_array ?file?"
     puts stderr "       tclsh giarb/giarb.tcl emit res_array|pair_abba|mirror_cc ?file?"
     puts stderr "       tclsh giarb/giarb.tcl layout ?tile ...?"
+    puts stderr "       tclsh giarb/giarb.tcl access ?file?"
     puts stderr "       tclsh giarb/giarb.tcl tables ?-kit KIT? ?-jobs N? ?-out FOLDER?"
     puts stderr "       tclsh giarb/giarb.tcl pnp TARGET"
     puts stderr "       tclsh giarb/giarb.tcl size TARGET"
@@ -134,6 +135,59 @@ proc layout {tiles} {
             exit 1
         }
     }
+}
+
+# Extract the pnp array with resistance and write its emitter access resistance
+proc access {{path ""}} {
+    global root
+    package require giarb::pnparray
+    cd $root
+    set layout build/mag/giarb_pnp_array.mag
+    set extracted build/extracted/giarb_pnp_array.spice
+    set config build/access/giarb_pnp_array.toml
+    if {$path eq ""} {
+        set path [file join $root netlist giarb_pnp_array_access.txt]
+    }
+    if {[catch {
+        if {![file isfile $layout]} {
+            error "$layout is missing (run tclsh giarb/giarb.tcl layout pnp_array)"
+        }
+        write_file $config [join [list \
+            "# pnp array with wiring resistance, for tclsh giarb/giarb.tcl access" \
+            {include = "signoff/bgr_0v6.limits.toml"} \
+            {name = "giarb_access"} \
+            "" \
+            {[library]} \
+            {mag_path = ["cells"]} \
+            "" \
+            {[[cell]]} \
+            {name = "giarb_pnp_array"} \
+            "layout = \"$layout\"" \
+            {schematic = "netlist/giarb_pnp_array.spice"} \
+            {ports = "e1 e8 vss"} \
+            {parasitics = "rc"}] \n]\n
+
+        # Drop the last extraction so that a failed run leaves nothing to read
+        file delete $extracted
+        puts "giarb: extracting giarb_pnp_array with resistance"
+        if {[catch {exec signoff extract $config giarb_pnp_array 2>@1} output]} {
+            error "signoff extract $config failed: [lindex [split [string trim $output] \n] end]"
+        }
+        if {![file isfile $extracted]} {
+            error "signoff extract wrote no $extracted"
+        }
+        set channel [open $extracted r]
+        set text [read $channel]
+        close $channel
+        set figures [giarb::pnparray::access $text $extracted]
+    } message]} {
+        puts stderr "giarb: access failed: $message"
+        exit 1
+    }
+    dict for {name value} $figures {
+        puts [format "giarb: %s %.1f Ohm" $name $value]
+    }
+    write_file $path [giarb::pnparray::access_view $figures $extracted "tclsh giarb/giarb.tcl access"]
 }
 
 # Count the cores that this process may use
@@ -329,6 +383,10 @@ switch -- [lindex $argv 0] {
     }
     layout {
         layout [lrange $argv 1 end]
+    }
+    access {
+        if {[llength $argv] ni {1 2}} usage
+        access {*}[lrange $argv 1 end]
     }
     tables {
         tables [lrange $argv 1 end]

@@ -403,7 +403,14 @@ proc giarb::mismatch::cheapest {sizing target limits goal units {largest 64}} {
                 if {$value eq ""} continue
                 list -$name $value
             }]]
-            set next [budget $sizing $target $limits {*}$arguments]
+            # Drop a lever that takes a device past the mismatch tables,
+            # which cannot judge it
+            if {[catch {budget $sizing $target $limits {*}$arguments} next]} {
+                if {![string match "*outside the table*" $next]} {
+                    return -code error -errorinfo $::errorInfo $next
+                }
+                continue
+            }
             set added [expr {[added_area $sizing $trial] - $area}]
             set bought [expr {([dict get $current sigma] ** 2 - [dict get $next sigma] ** 2) / max($added, 1e-9)}]
             if {$best eq "" || $bought > [lindex $best 0]} {

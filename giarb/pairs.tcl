@@ -82,12 +82,20 @@ proc giarb::pairs::main_pmos {sizing tap point} {
             -vds [Grid $vgs_load 0.1 0.9]]
     }
 
-    # Find the tail node, with the pair's body on VDD
+    # Find the tail node, with the pair's body on VDD, on a bias rounded to
+    # 10 mV and then twice on the bias itself, because the rounded bias can
+    # swing between two steps
     set vtail [expr {$vcm + 0.5}]
-    for {set pass 0} {$pass < 3} {incr pass} {
+    foreach rounded {1 1 1 0 0} {
+        set vds [giarb::core::Clamp [expr {$vtail - $vg}] 0.1 0.9]
+        set vsb [giarb::core::Clamp [expr {$vdd - $vtail}] 0 0.4]
+        if {$rounded} {
+            set vds [format %.2f $vds]
+            set vsb [format %.2f $vsb]
+        }
         set vsg [giarb::core::vgs_at [dict get $pair device] $process \
             [expr {$half / ($finger_um * [dict get $pair fingers])}] -temp $temp -l [dict get $pair length] \
-            -vds [Grid [expr {$vtail - $vg}] 0.1 0.9] -vsb [Grid [expr {$vdd - $vtail}] 0 0.4]]
+            -vds $vds -vsb $vsb]
         set vtail [expr {$vcm + $vsg}]
     }
     return [list \

@@ -8,19 +8,24 @@ package require giarb::characterise
 namespace eval giarb::tables {
     namespace import ::giarb::ngspice::column
     namespace export use mos flicker vbe beta vbe_slope emitter_noise \
-        emitter_noise_rms resistance kit_coefficients integrate vgs_sigma vbe_sigma resistor_sigma
+        emitter_noise_rms resistance kit_coefficients integrate vgs_sigma vbe_sigma resistor_sigma \
+        vgs_for
 
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable kit ""
     variable folder ""
 
-    # Parsed tables, by path
+    # Parsed tables by path, and what was derived from them
     variable cache
     array set cache {}
 
     # Slack on the edges of a grid, so that a query at a printed grid value
     # is not refused for its last digit
     variable slack 1e-9
+
+    # Gate voltages between which vgs_for searches
+    variable vgs_floor 0.05
+    variable vgs_ceiling 1.15
 }
 
 # Choose the kit and the folder of its tables
@@ -64,7 +69,34 @@ proc giarb::tables::Load {file} {
     set lines [split [read $channel] \n]
     close $channel
 
-    # Read the header and the rows
+    # Read the header and the rows. A file of plain decimals, as the
+    # generator writes it, is read a line at a time and its numbers are
+    # checked all at once. Any other file, and a plain one that fails, is
+    # read again value by value, so that the error names the first bad line.
+    set plain [Plain $lines]
+    if {[catch {Lines $path $lines $plain} result] || ($plain && ![Finite [lindex $result 2]])} {
+        set result [Lines $path $lines 0]
+    }
+    lassign $result header width rows
+
+    # Check the header
+    if {!$width} {
+        error "$path: no columns line"
+    }
+    if {![llength $rows]} {
+        error "$path: no data"
+    }
+    if {![dict exists $header kit] || [dict get $header kit] ne $kit} {
+        error "$path: the table is not of kit $kit"
+    }
+    set table [dict create path $path header $header columns [dict get $header columns] rows $rows]
+    set cache($path) $table
+    return $table
+}
+
+# Read the header and the rows of a table's lines. A line of a plain file
+# whose width fits is taken as it is.
+proc giarb::tables::Lines {path lines plain} {
     set header [dict create]
     set rows {}
     set width 0
@@ -86,6 +118,10 @@ proc giarb::tables::Load {file} {
         if {!$width} {
             error "$path:$number: data before the columns line"
         }
+        if {$plain && [llength $line] == $width} {
+            lappend rows [lrange $line 0 end]
+            continue
+        }
         set values [regexp -all -inline {\S+} $line]
         if {[llength $values] != $width} {
             error "$path:$number: [llength $values] values, expected $width"
@@ -97,20 +133,28 @@ proc giarb::tables::Load {file} {
         }
         lappend rows $values
     }
+    return [list $header $width $rows]
+}
 
-    # Check the header
-    if {!$width} {
-        error "$path: no columns line"
+# Tell whether every value of the rows reads as a finite number. The rows
+# are summed a thousand at a time, because one sum over a whole MOS table
+# raised the sizing's peak memory by some 50 MB.
+proc giarb::tables::Finite {rows} {
+    for {set first 0} {$first < [llength $rows]} {incr first 1000} {
+        if {[catch {::tcl::mathop::+ {*}[concat {*}[lrange $rows $first $first+999]]} sum] || abs($sum) == Inf} {
+            return 0
+        }
     }
-    if {![llength $rows]} {
-        error "$path: no data"
-    }
-    if {![dict exists $header kit] || [dict get $header kit] ne $kit} {
-        error "$path: the table is not of kit $kit"
-    }
-    set table [dict create path $path header $header columns [dict get $header columns] rows $rows]
-    set cache($path) $table
-    return $table
+    return 1
+}
+
+# Tell whether the data lines hold nothing but digits, signs, points,
+# exponents and blanks, with no number that starts with a zero and a digit.
+# Each word of such a line that Tcl reads as a number is then a plain
+# decimal, and one that is finite needs no other check.
+proc giarb::tables::Plain {lines} {
+    set data [join [lsearch -all -inline -not -glob $lines #*] \n]
+    return [expr {![regexp {[^-+0-9.eE \t\n]} $data] && ![regexp {(?:^|\s)[-+]?0[0-9]} $data]}]
 }
 
 # Accept plain finite decimal numbers only. A leading zero is refused too,
@@ -211,13 +255,24 @@ proc giarb::tables::Group {table count {single 0}} {
     if {[info exists cache($key)]} {
         return $cache($key)
     }
-    set groups [dict create]
+
+    # Gather the rows by the words of their first columns, then key each
+    # group by its numbers. Words that differ but read as the same numbers
+    # would merge groups out of file order, so such a table is gathered
+    # again row by row.
+    set words [dict create]
     foreach row [dict get $table rows] {
-        set values {}
-        foreach value [lrange $row 0 [expr {$count - 1}]] {
-            lappend values [expr {double($value)}]
+        dict lappend words [lrange $row 0 $count-1] $row
+    }
+    set groups [dict create]
+    dict for {head rows} $words {
+        dict set groups [lmap value $head {expr {double($value)}}] $rows
+    }
+    if {[dict size $groups] != [dict size $words]} {
+        set groups [dict create]
+        foreach row [dict get $table rows] {
+            dict lappend groups [lmap value [lrange $row 0 $count-1] {expr {double($value)}}] $row
         }
-        dict lappend groups $values $row
     }
     set axes {}
     for {set index 0} {$index < $count} {incr index} {
@@ -319,9 +374,8 @@ proc giarb::tables::Smooth {name value axis path {scale linear}} {
     return $result
 }
 
-# Sum a body over every combination of bracketing grid points, weighted. The
-# body runs in the caller with key set to the grid point and returns a dict.
-proc giarb::tables::Combine {brackets body} {
+# Every combination of bracketing grid points, as a key and its weight
+proc giarb::tables::Combinations {brackets} {
     set combinations {{{} 1.0}}
     foreach bracket $brackets {
         set next {}
@@ -333,8 +387,14 @@ proc giarb::tables::Combine {brackets body} {
         }
         set combinations $next
     }
+    return $combinations
+}
+
+# Sum a body over every combination of bracketing grid points, weighted. The
+# body runs in the caller with key set to the grid point and returns a dict.
+proc giarb::tables::Combine {brackets body} {
     set result [dict create]
-    foreach combination $combinations {
+    foreach combination [Combinations $brackets] {
         lassign $combination key weight
         uplevel 1 [list set key $key]
         dict for {name value} [uplevel 1 $body] {
@@ -347,23 +407,53 @@ proc giarb::tables::Combine {brackets body} {
     return $result
 }
 
-# Find a point of a sweep by one of its columns. For a target that is met
-# more than once, the crossing nearest the end of the sweep is taken, which
-# for gm/ID is the one at the top of weak inversion.
-proc giarb::tables::Along {rows column target path label} {
-    set values {}
-    foreach row $rows {
-        lappend values [lindex $row $column]
+# One column of a sweep, with its least and greatest value and whether it
+# rises or falls strictly
+proc giarb::tables::Column {table groups key column} {
+    variable cache
+    set name "[dict get $table path] column $key $column"
+    if {[info exists cache($name)]} {
+        return $cache($name)
     }
-    set largest [tcl::mathfunc::max {*}$values]
-    set smallest [tcl::mathfunc::min {*}$values]
+    set values [lmap row [dict get $groups $key] {lindex $row $column}]
+    set rising 1
+    set falling 1
+    set previous [lindex $values 0]
+    foreach value [lrange $values 1 end] {
+        if {$value <= $previous} {
+            set rising 0
+        }
+        if {$value >= $previous} {
+            set falling 0
+        }
+        set previous $value
+    }
+    set order [expr {$rising ? "increasing" : ($falling ? "decreasing" : "")}]
+    set cache($name) [list $values [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values] $order]
+    return $cache($name)
+}
+
+# Find a point of a sweep by one of its columns, as Column gives it. For a
+# target that is met more than once, the crossing nearest the end of the
+# sweep is taken, which for gm/ID is the one at the top of weak inversion.
+proc giarb::tables::Along {column target path label} {
+    lassign $column values smallest largest order
     if {$target > $largest} {
         error "$label $target is above the table's largest [format %.4g $largest] ($path)"
     }
     if {$target < $smallest} {
         error "$label $target is below the table's smallest [format %.4g $smallest] ($path)"
     }
-    for {set index [expr {[llength $rows] - 2}]} {$index >= 0} {incr index -1} {
+
+    # Search a column that rises or falls strictly by halves, which finds
+    # the same crossing as the walk from the end
+    set last [expr {[llength $values] - 2}]
+    if {$order ne "" && $last >= 0} {
+        set index [expr {min([lsearch -bisect -real -$order $values $target], $last)}]
+        set left [lindex $values $index]
+        return [list $index [expr {double($target - $left) / ([lindex $values $index+1] - $left)}]]
+    }
+    for {set index $last} {$index >= 0} {incr index -1} {
         set left [lindex $values $index]
         set right [lindex $values $index+1]
         if {($left - $target) * ($right - $target) <= 0} {
@@ -394,12 +484,8 @@ proc giarb::tables::Blend {rows index weight columns logs} {
     return $result
 }
 
-# MOS operating point at a gm/ID or a VGS
-proc giarb::tables::mos {device corner args} {
-    Device $device [dict keys $giarb::characterise::mos_devices]
-    Corner $corner
-    set options [Options $args {vsb 0 gmid "" vgs ""} {temp l vds}]
-    lassign [Either $options] name target label
+# Bracket the sweeps of a MOS table around a temperature, length, VSB and VDS
+proc giarb::tables::Sweeps {device corner options} {
     set table [Load mos_${device}_$corner.tbl]
     set path [dict get $table path]
     lassign [Group $table 4] groups axes
@@ -409,19 +495,185 @@ proc giarb::tables::mos {device corner args} {
         [Bracket length [dict get $options l] $lengths $path log] \
         [Bracket VSB [dict get $options vsb] $vsbs $path] \
         [Bracket VDS [dict get $options vds] $vdss $path]]
-    set columns [dict get $table columns]
     foreach needed {vgs_v id_w_a_per_um gm_id_per_v gm_gds cgg_w_f_per_um} {
         column $table $needed
     }
+    return [list $table $groups $brackets]
+}
+
+# MOS operating point at a gm/ID or a VGS
+proc giarb::tables::mos {device corner args} {
+    variable cache
+    set query [list mos $device $corner {*}$args]
+    if {[info exists cache($query)]} {
+        return $cache($query)
+    }
+    Device $device [dict keys $giarb::characterise::mos_devices]
+    Corner $corner
+    set options [Options $args {vsb 0 gmid "" vgs ""} {temp l vds}]
+    lassign [Either $options] name target label
+    lassign [Sweeps $device $corner $options] table groups brackets
+    set path [dict get $table path]
+    set columns [dict get $table columns]
     set column [column $table $name]
     set result [Combine $brackets {
-        set rows [dict get $groups $key]
-        lassign [Along $rows $column $target $path $label] index weight
-        Blend $rows $index $weight $columns {id_w_a_per_um}
+        lassign [Along [Column $table $groups $key $column] $target $path $label] index weight
+        Blend [dict get $groups $key] $index $weight $columns {id_w_a_per_um}
     }]
-    return [dict create vgs [dict get $result vgs_v] id_w [dict get $result id_w_a_per_um] \
+    set cache($query) [dict create vgs [dict get $result vgs_v] id_w [dict get $result id_w_a_per_um] \
         gm_id [dict get $result gm_id_per_v] gm_gds [dict get $result gm_gds] \
         cgg_w [dict get $result cgg_w_f_per_um]]
+    return $cache($query)
+}
+
+# VGS at which a device carries a current density, solved on the same blend
+# of the table that mos gives at a VGS, between the floor and the ceiling.
+# A density that the floor already carries gives the floor. Note that this
+# reads high for a device that needs less gate voltage than the floor.
+proc giarb::tables::vgs_for {device corner density args} {
+    variable vgs_floor
+    variable vgs_ceiling
+    Device $device [dict keys $giarb::characterise::mos_devices]
+    Corner $corner
+    set options [Options $args {vsb 0} {temp l vds}]
+    if {![Decimal $density]} {
+        error "the current density of $device at $corner must be a number, got \"$density\""
+    }
+    lassign [Sweeps $device $corner $options] table groups brackets
+    set path [dict get $table path]
+    set vgs [column $table vgs_v]
+    set id [column $table id_w_a_per_um]
+
+    # Collect the sweeps with their weights
+    set parts {}
+    foreach combination [Combinations $brackets] {
+        lassign $combination key weight
+        set sweep [Column $table $groups $key $vgs]
+        if {[lindex $sweep 3] ne "increasing"} {
+            error "the VGS of the sweep at $key does not rise ($path)"
+        }
+        lappend parts $weight [lindex $sweep 0] [lindex [Column $table $groups $key $id] 0]
+    }
+
+    # Refuse a density beyond the ceiling's current, and give the floor for
+    # one that the floor carries
+    set ceiling [Current $parts $vgs_ceiling $path]
+    if {$density <= 0 || $density > $ceiling} {
+        error "$device at $corner cannot carry [format %.3g $density] A/um within VGS of $vgs_ceiling V ($args)"
+    }
+    if {$density <= [Current $parts $vgs_floor $path]} {
+        return $vgs_floor
+    }
+
+    # Gather the grid points of every sweep between the floor and the ceiling
+    set points {}
+    foreach {weight grid currents} $parts {
+        lappend points {*}$grid
+    }
+    set points [lsort -real -unique $points]
+    set inside [lrange $points [lsearch -bisect -real $points $vgs_floor]+1 [lsearch -bisect -real $points $vgs_ceiling]]
+    if {[lindex $inside end] == $vgs_ceiling} {
+        set inside [lrange $inside 0 end-1]
+    }
+    set points [list $vgs_floor {*}$inside $vgs_ceiling]
+
+    # Halve down to the step between two points that holds the density
+    set low 0
+    set high [expr {[llength $points] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[Current $parts [lindex $points $middle] $path] < $density} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set low [lindex $points $low]
+    set high [lindex $points $high]
+
+    # Take each sweep's two rows about the step
+    set centre [expr {($low + $high) / 2.0}]
+    set terms {}
+    foreach {weight grid currents} $parts {
+        set index [expr {min([lsearch -bisect -real $grid $centre], [llength $grid] - 2)}]
+        lassign [lrange $grid $index $index+1] left right
+        lassign [lrange $currents $index $index+1] a b
+        if {$a > 0 && $b > 0} {
+            lappend terms $weight $left $right $a $b [expr {log($a)}] [expr {log($b)}]
+        } else {
+            lappend terms $weight $left $right $a $b "" ""
+        }
+    }
+
+    # Solve by Newton steps on the log of the current to well under a
+    # nanovolt, halving the step wherever a Newton step would leave it
+    set at [expr {($low + $high) / 2.0}]
+    for {set count 0} {$count < 60} {incr count} {
+        lassign [Blended $terms $at] current slope
+        if {$current == $density} {
+            break
+        }
+        if {$current < $density} {
+            set low $at
+        } else {
+            set high $at
+        }
+        set next [expr {($low + $high) / 2.0}]
+        if {$slope > 0} {
+            if {$current > 0} {
+                set step [expr {log($density / $current) * $current / $slope}]
+            } else {
+                set step [expr {($density - $current) / $slope}]
+            }
+            if {abs($step) < 1e-13} {
+                return [expr {$at + $step}]
+            }
+            if {$at + $step > $low && $at + $step < $high} {
+                set next [expr {$at + $step}]
+            }
+        }
+        set at $next
+    }
+    return $at
+}
+
+# Blended current of the sweeps at a VGS, found on each sweep as Along does
+proc giarb::tables::Current {parts at path} {
+    set current 0.0
+    foreach {weight grid currents} $parts {
+        if {$at < [lindex $grid 0] || $at > [lindex $grid end]} {
+            error "VGS $at is outside the sweep's [lindex $grid 0] to [lindex $grid end] ($path)"
+        }
+        set index [expr {min([lsearch -bisect -real $grid $at], [llength $grid] - 2)}]
+        lassign [lrange $grid $index $index+1] left right
+        lassign [lrange $currents $index $index+1] a b
+        set fraction [expr {double($at - $left) / ($right - $left)}]
+        if {$a > 0 && $b > 0} {
+            set value [expr {exp((1 - $fraction) * log($a) + $fraction * log($b))}]
+        } else {
+            set value [expr {(1 - $fraction) * $a + $fraction * $b}]
+        }
+        set current [expr {$current + $weight * $value}]
+    }
+    return $current
+}
+
+# Blended current of the sweeps at a VGS between two rows, and its slope
+proc giarb::tables::Blended {terms at} {
+    set current 0.0
+    set slope 0.0
+    foreach {weight left right a b log_a log_b} $terms {
+        set fraction [expr {double($at - $left) / ($right - $left)}]
+        if {$log_a ne ""} {
+            set value [expr {exp((1 - $fraction) * $log_a + $fraction * $log_b)}]
+            set slope [expr {$slope + $weight * $value * ($log_b - $log_a) / ($right - $left)}]
+        } else {
+            set value [expr {(1 - $fraction) * $a + $fraction * $b}]
+            set slope [expr {$slope + $weight * ($b - $a) / ($right - $left)}]
+        }
+        set current [expr {$current + $weight * $value}]
+    }
+    return [list $current $slope]
 }
 
 # Input-referred flicker noise per unit of gate area, and the channel noise factor
@@ -444,9 +696,8 @@ proc giarb::tables::flicker {device corner args} {
     set column [column $table $name]
     set logs {id_w_a_per_um svf_10hz_v2um2_per_hz svf_1khz_v2um2_per_hz}
     set result [Combine $brackets {
-        set rows [dict get $groups $key]
-        lassign [Along $rows $column $target $path $label] index weight
-        Blend $rows $index $weight $columns $logs
+        lassign [Along [Column $table $groups $key $column] $target $path $label] index weight
+        Blend [dict get $groups $key] $index $weight $columns $logs
     }]
     return [dict create vgs [dict get $result vgs_v] vds [dict get $result vds_v] \
         gm_id [dict get $result gm_id_per_v] svf_10hz [dict get $result svf_10hz_v2um2_per_hz] \
@@ -455,10 +706,15 @@ proc giarb::tables::flicker {device corner args} {
 
 # VBE and beta of one pnp unit at a temperature and emitter current
 proc giarb::tables::Pnp {unit corner arguments} {
+    variable cache
+    set query [list pnp $unit $corner {*}$arguments]
+    if {[info exists cache($query)]} {
+        return $cache($query)
+    }
     Device $unit $giarb::characterise::pnp_units
     Corner $corner
-    set options [Options $arguments {} {temp ie}]
-    set table [Load vbe_${unit}_$corner.tbl]
+    set options [Options $arguments {passive nom} {temp ie} [list passive $giarb::ngspice::passives]]
+    set table [Load [PnpFile $unit $corner [dict get $options passive]]]
     set path [dict get $table path]
     lassign [Group $table 2 1] groups axes
     lassign $axes temps currents
@@ -468,10 +724,19 @@ proc giarb::tables::Pnp {unit corner arguments} {
     set columns [dict get $table columns]
     set vbe [column $table vbe_v]
     set beta [column $table beta]
-    return [Combine $brackets {
+    set cache($query) [Combine $brackets {
         set row [lindex [dict get $groups $key] 0]
         dict create vbe [lindex $row $vbe] beta [lindex $row $beta]
     }]
+    return $cache($query)
+}
+
+# Name of the VBE table of a unit at a process and passive corner
+proc giarb::tables::PnpFile {unit corner passive} {
+    if {$passive eq "nom"} {
+        return vbe_${unit}_$corner.tbl
+    }
+    return vbe_${unit}_${corner}_$passive.tbl
 }
 
 proc giarb::tables::vbe {unit corner args} {
@@ -485,12 +750,13 @@ proc giarb::tables::beta {unit corner args} {
 # Slope of VBE over temperature along a current that is itself a function of
 # temperature, given as a command prefix that returns amperes for degrees C
 proc giarb::tables::vbe_slope {unit corner args} {
-    set options [Options $args {} {temp current} {current command}]
+    set options [Options $args {passive nom} {temp current} [list current command passive $giarb::ngspice::passives]]
     set temp [dict get $options temp]
     set current [dict get $options current]
+    set passive [dict get $options passive]
     Device $unit $giarb::characterise::pnp_units
     Corner $corner
-    set table [Load vbe_${unit}_$corner.tbl]
+    set table [Load [PnpFile $unit $corner $passive]]
     set temps [lindex [Group $table 2 1] 1 0]
 
     # Step half a degree, one-sided at the ends of the table
@@ -512,7 +778,7 @@ proc giarb::tables::vbe_slope {unit corner args} {
         if {![string is double -strict $amperes]} {
             error "the current command gave \"$amperes\" at $at C, not a number"
         }
-        set sum [expr {$sum + $factor * [vbe $unit $corner -temp $at -ie $amperes]}]
+        set sum [expr {$sum + $factor * [vbe $unit $corner -temp $at -ie $amperes -passive $passive]}]
     }
     return [expr {$sum / (2 * $step)}]
 }

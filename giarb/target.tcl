@@ -2,12 +2,13 @@
 
 package require Tcl 8.6
 package require giarb::leaves
+package require giarb::pnparray
 
 namespace eval giarb::target {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable required {kit limits emitter_ratio ptat_current pnp_units resistor segment_min_um resistor_dummies
         mirror mirror_choices load pair tail headroom_margin crossover_hz mim_unit startup startup_corners noise_band noise_corner noise_temp
-        tail_ratios amp_noise_share idd_share vref_tau equaliser}
+        tail_ratios amp_noise_share idd_share vref_tau equaliser pnp_access largest_group}
 }
 
 # Read a target in an interpreter of its own, so that it sets nothing here
@@ -43,6 +44,9 @@ proc giarb::target::load {name} {
 
     # Read the MIM unit's side from its leaf
     dict set target mim_unit_um [giarb::leaves::mim_side [file join $root cells [dict get $target mim_unit].mag]]
+
+    # Read the emitter access resistance of the extracted pnp tile
+    dict set target access [giarb::pnparray::access_read [file join $root [dict get $target pnp_access]]]
     return $target
 }
 

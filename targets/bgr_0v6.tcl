@@ -12,10 +12,19 @@ set emitter_ratio 8
 set ptat_current 0.4e-6
 set pnp_units {sky130_fd_pr__pnp_05v5_W0p68L0p68 sky130_fd_pr__pnp_05v5_W3p40L3p40}
 
+# Take the emitter access resistance of Q1 and of each Q2 unit from the
+# extracted pnp tile, so that R1 is set for what the layout gives
+set pnp_access netlist/giarb_pnp_array_access.txt
+
 # Draw every resistor from segments of one cell, none shorter than the tables go
 set resistor sky130_fd_pr__res_xhigh_po_0p69
 set segment_min_um 10
 set resistor_dummies 4
+
+# Set R2/R1 finer than a whole segment with up to two groups of at most this
+# many segments in parallel in each part of a tap string. R1 holds only a
+# few segments, so groups of up to four left steps of 0.23 % in R2/R1.
+set largest_group 8
 
 # Size the current sources and the amplifier in 4 um fingers. Long mirrors
 # keep I3/I1 steady while VBE1 moves M1 and M2 over 0.3 V of drain voltage.
@@ -33,10 +42,10 @@ set tail {device sky130_fd_pr__nfet_01v8_lvt length 4 fingers 1}
 set tail_ratios {1 2 3}
 set amp_noise_share 0.12
 
-# Keep the predicted supply current under this share of its limit, because
-# the prediction leaves out the start-up inverter and the low resistor
-# corner, and read 12 to 16 % under the op and op_kit benches
-set idd_share 0.85
+# Keep the predicted supply current under this share of its limit. The
+# prediction takes each corner's own resistors and leaves out the start-up
+# inverter.
+set idd_share 0.95
 
 # Hold every amplifier and core device this far above 4 VT of drain voltage
 set headroom_margin 0.01

@@ -15,8 +15,9 @@ package require giarb::ngspice
 package require giarb::limits
 package require giarb::benches
 
-# Stop a run that hangs
+# Stop a run that hangs, the block's own runs later than the stand-ins
 set time_limit 60
+set block_time_limit 300
 
 # Compare within an absolute tolerance
 customMatch within [list apply {{expected actual} {
@@ -53,19 +54,10 @@ proc template {bench} {
     return $text
 }
 
-# Benches written by hand in benches/, which have no template
-set hand_written {noise psrr}
-
-# Read a bench as signoff gets it, filled from its template or as written
+# Read a bench as signoff gets it, filled from its template
 proc bench_text {bench} {
-    global root values hand_written
-    if {$bench ni $hand_written} {
-        return [giarb::benches::fill [template $bench] $values]
-    }
-    set channel [open [file join $root benches $bench.sp] r]
-    set text [read $channel]
-    close $channel
-    return $text
+    global values
+    return [giarb::benches::fill [template $bench] $values]
 }
 
 # Find the load of the first row that reads a figure of the bench, or else
@@ -80,7 +72,8 @@ proc bench_cload {bench} {
     return $cload
 }
 
-# Build a run deck as signoff does, with a stand-in cell in place of the block
+# Build a run deck as signoff does, with a stand-in cell or a netlist of the
+# block from tests/cases/benches
 proc bench_deck {bench cell temp vdd} {
     global cases
     set lines [split [bench_text $bench] \n]
@@ -95,8 +88,11 @@ proc bench_deck {bench cell temp vdd} {
 }
 
 # Run one deck in its own folder and keep its exit status and log
-proc run_bench {bench cell temp vdd} {
-    global run_root time_limit
+proc run_bench {bench cell temp vdd {time_limit ""}} {
+    global run_root
+    if {$time_limit eq ""} {
+        set time_limit $::time_limit
+    }
     limits
     foreach tool {ngspice timeout} {
         if {[auto_execok $tool] eq ""} {
@@ -134,6 +130,19 @@ proc run_bench {bench cell temp vdd} {
         }
     }
     return [dict create name $name status $code log $log]
+}
+
+# Sum up a run that a bench must void: its exit status, whether its log
+# holds an Error line that matches the pattern, and whether it printed the
+# figure all the same
+proc voided {run pattern figure} {
+    set log [dict get $run log]
+    list [dict get $run status] [regexp -line "^Error: $pattern" $log] [regexp -line "^$figure = " $log]
+}
+
+# Count the lines of a run's log that say that a point is found again
+proc retries {run bench} {
+    regexp -all -line "^$bench: .* outside the rails, so the point is found again" [dict get $run log]
 }
 
 # Figures of a clean run, by name
@@ -238,6 +247,7 @@ test values-1.1 {values come from the corners and the start row} -setup limits -
     dict set expected VDD_LOW $low
     dict set expected VDD_HIGH $high
     dict set expected START_FLOOR [giarb::limits::bound $limits start min]
+    dict set expected IDD_MAX [giarb::limits::bound $limits idd max]
     expr {[lsort -stride 2 $values] eq [lsort -stride 2 $expected]}
 } -result 1
 
@@ -268,7 +278,7 @@ test emit-1.1 {every bench is written with the title first and the generator sec
     set folder [file join $run_root emitted]
     set paths [giarb::benches::emit $limits $folder "tclsh tests/benches.test"]
     set problems {}
-    foreach bench {op tc line startup} {
+    foreach bench {op tc line startup psrr noise} {
         set path [file join $folder $bench.sp]
         if {$path ni $paths} {
             lappend problems "$bench.sp not written"
@@ -296,16 +306,65 @@ test emit-1.2 {the start-up bench runs no optran command, where the op bench doe
     list [regexp -line -nocase $pattern [template startup]] [regexp -line -nocase $pattern [template op]]
 } -result {0 1}
 
-test emit-1.3 {every bench that finds a working point does so as Giarb's own runs do} -body {
+# Read the decks of every bench, templates and written ones alike
+proc decks {} {
     global root
-    set problems {}
+    set result {}
     foreach path [lsort [glob [file join $root giarb benches *.sp] [file join $root benches *.sp]]] {
         set channel [open $path r]
-        set text [read $channel]
+        dict set result $path [read $channel]
         close $channel
-        foreach line [regexp -all -inline -line {^\s*optran\M.*$} $text] {
-            if {[string trim $line] ni [list $giarb::ngspice::working_point $giarb::ngspice::linear_point $giarb::ngspice::loop_point]} {
-                lappend problems "[file tail $path]: $line"
+    }
+    return $result
+}
+
+# Give a time in microseconds, written as ngspice takes it with the suffix u
+proc micro {text} {
+    if {![regexp {^([0-9.]+)u$} $text -> value]} {
+        error "\"$text\" is not a time in us"
+    }
+    return $value
+}
+
+test emit-1.3 {every bench finds its working point first in Giarb's own steps, and again only in finer ones} -body {
+    set problems {}
+    dict for {path text} [decks] {
+        set lines [lmap line [regexp -all -inline -line {^\s*optran\M.*$} $text] {string trim $line}]
+        if {![llength $lines]} {
+            continue
+        }
+        set first [lindex $lines 0]
+        if {$first ni [list $giarb::ngspice::working_point $giarb::ngspice::linear_point $giarb::ngspice::loop_point]} {
+            lappend problems "[file tail $path] first runs \"$first\""
+            continue
+        }
+        set step [lindex $first 4]
+        foreach line [lrange $lines 1 end] {
+            if {$line ne $first && !([lreplace $line 4 4 $step] eq $first && [micro [lindex $line 4]] < [micro $step])} {
+                lappend problems "[file tail $path] tries again with \"$line\""
+            }
+        }
+    }
+    set problems
+} -result {}
+
+test emit-1.4 {every bench that finds a working point ramps its supply and holds every node to the rails} -body {
+    set problems {}
+    dict for {path text} [decks] {
+        if {![regexp -line {^\s*optran\M} $text]} {
+            continue
+        }
+        foreach pattern {
+            {^vdd supply 0 }
+            {^rramp supply vdd 10m\M}
+            {^cramp vdd 0 100u$}
+            {^\s*alter cramp = 50u$}
+            {^\s*foreach node vref xdut.va xdut.vb xdut.vg xdut.ta xdut.tb$}
+            {^let rail_low = -0.1$}
+            {^\s*let rail_high = (run_vdd|supply) \+ 0.1$}
+        } {
+            if {![regexp -line $pattern $text]} {
+                lappend problems "[file tail $path] has no line like $pattern"
             }
         }
     }
@@ -385,16 +444,13 @@ test tc-2.1 {the sweep runs from the lowest to the highest corner temperature} -
     list [expr {[lindex $simulated 0] == $low}] [expr {[lindex $simulated end] == $high}]
 } -result {1 1}
 
-test tc-3.1 {a VREF just under the start floor at one temperature voids the run} -setup limits -body {
+test tc-3.1 {a VREF just under the start floor at one temperature gives the figure of a started block} -setup limits -body {
     set floor [giarb::limits::bound $limits start min]
     if {!(0.5699 < $floor && $floor - 0.5699 < 0.001)} {
         error "the stand-in dips to 0.5699 V, not just under the $floor V floor"
     }
-    set run [run_bench tc tc_under_floor 27 1.2]
-    list [dict get $run status] \
-        [regexp -line {^Error: VREF is 0.5699 V at 5 C, under the start floor} [dict get $run log]] \
-        [regexp -line {^tc_ppm = } [dict get $run log]]
-} -result {1 1 0}
+    lindex [figures [run_bench tc tc_under_floor 27 1.2] {tc_ppm vref_min}] 1
+} -match within -result {0.5699 1e-7}
 
 test tc-3.2 {a VREF just over the start floor passes} -setup limits -body {
     set floor [giarb::limits::bound $limits start min]
@@ -438,16 +494,13 @@ foreach {number cell slope side} {
     } -result {1 1}
 }
 
-test line-2.1 {a VREF just under the start floor at the lowest supply voids the run} -setup limits -body {
+test line-2.1 {a VREF just under the start floor at the lowest supply gives the spread of a started block} -setup limits -body {
     set floor [giarb::limits::bound $limits start min]
     if {!(0.5699 < $floor && $floor - 0.5699 < 0.001)} {
         error "the stand-in dips to 0.5699 V, not just under the $floor V floor"
     }
-    set run [run_bench line line_under_floor 27 1.2]
-    list [dict get $run status] \
-        [regexp -line {^Error: VREF is 0.5699 V at one supply, under the start floor} [dict get $run log]] \
-        [regexp -line {^line_mv = } [dict get $run log]]
-} -result {1 1 0}
+    lindex [figures [run_bench line line_under_floor 27 1.2] {line_mv vref}] 0
+} -match within -result {30.1 1e-6}
 
 test line-2.2 {a VREF just over the start floor at the lowest supply passes} -setup limits -body {
     set floor [giarb::limits::bound $limits start min]
@@ -533,5 +586,178 @@ foreach {number cell top side} {
 test psrr-2.1 {an output that the supply cannot reach voids the run} -setup limits -body {
     figures [run_bench psrr psrr_isolated 27 1.2] {psrr_db vref}
 } -returnCodes error -match glob -result {*argument out of range for db* on psrr_psrr_isolated_27_1.2}
+
+# Rails of the working point
+
+# Each stand-in holds one node just past or just inside a rail at 1.2 V
+set rails {
+    rails_vref_low_out vref -0.101 out
+    rails_vref_low_in vref -0.099 in
+    rails_vref_high_out vref 1.301 out
+    rails_vref_high_in vref 1.299 in
+    rails_va_low_out xdut.va -0.101 out
+    rails_va_low_in xdut.va -0.099 in
+    rails_va_high_out xdut.va 1.301 out
+    rails_va_high_in xdut.va 1.299 in
+}
+
+# Give the Error line of a point outside the rails, as each bench words it
+proc rails_error {bench node volts} {
+    set where [dict get {op "" tc " at -40 C" noise ""} $bench]
+    set verb [dict get {op reaches tc reaches noise "is at"} $bench]
+    return "[string map {. \.} $node] $verb $volts V$where, outside -0\\.1 V to VDD \\+ 0\\.1 V with VDD at 1\\.2 V"
+}
+
+set number 0
+foreach {cell node volts side} $rails {
+    incr number
+    if {$side eq "in"} {
+        continue
+    }
+    foreach {bench figure} {op idd_ua tc tc_ppm noise vn_uvrms} {
+        test rails-1.$number.$bench "$bench voids a run whose $node sits at $volts V after one more try" -body {
+            if {!($volts < -0.1 || $volts > 1.3) || min(abs($volts + 0.1), abs($volts - 1.3)) > 0.002} {
+                error "$cell holds $node at $volts V, not just outside -0.1 to 1.3 V"
+            }
+            set run [run_bench $bench $cell 27 1.2]
+            list {*}[voided $run [rails_error $bench $node $volts] $figure] [retries $run $bench]
+        } -result {1 1 0 1}
+    }
+}
+
+set number 0
+foreach {cell node volts side} $rails {
+    incr number
+    if {$side eq "out"} {
+        continue
+    }
+    foreach {bench figure} {op idd_ua tc tc_ppm noise vn_uvrms} {
+        if {$bench eq "op" && $node eq "vref" && $volts < 0} {
+            continue
+        }
+        test rails-2.$number.$bench "$bench gives its figure with $node at $volts V, on the first try" -body {
+            if {$volts < -0.1 || $volts > 1.3 || min(abs($volts + 0.1), abs($volts - 1.3)) > 0.002} {
+                error "$cell holds $node at $volts V, not just inside -0.1 to 1.3 V"
+            }
+            set run [run_bench $bench $cell 27 1.2]
+            list [llength [figures $run $figure]] [retries $run $bench]
+        } -result {1 0}
+    }
+}
+
+# VREF just over -0.1 V passes the rails and meets the op bench's own guard
+test rails-2.2.op {op voids a VREF of -0.099 V by a tenth of the start floor, not by the rails} -body {
+    set run [run_bench op rails_vref_low_in 27 1.2]
+    list {*}[voided $run {VREF is -0.099 V, under a tenth of the start floor} idd_ua] [retries $run op]
+} -result {1 1 0 0}
+
+test rails-3.1 {tc voids a point that starts outside the rails and comes back inside by the end of the run} -body {
+    set run [run_bench tc rails_vref_early 27 1.2]
+    voided $run [rails_error tc vref 1.301] tc_ppm
+} -result {1 1 0}
+
+test rails-3.2 {tc voids a point that starts inside the rails and leaves them by the end of the run} -body {
+    set run [run_bench tc rails_vref_late 27 1.2]
+    voided $run [rails_error tc vref 1.301] tc_ppm
+} -result {1 1 0}
+
+# The stand-in latches at its working point only with the faster ramp, so
+# tc finds every temperature again
+foreach {bench names tries} {op {vref idd_ua} 1 tc {vref_min tc_ppm} 12 noise {vref vn_uvrms} 1} {
+    test rails-4.1.$bench "$bench gives the figure of a point that the second try finds inside the rails" -body {
+        set run [run_bench $bench rails_retry 27 1.2]
+        list [expr {abs([lindex [figures $run $names] 0] - 0.6) < 1e-6}] [retries $run $bench]
+    } -result [list 1 $tries]
+}
+
+foreach {bench figure} {op idd_ua tc tc_ppm noise vn_uvrms} {
+    test rails-5.1.$bench "$bench voids a run that has no va" -body {
+        voided [run_bench $bench rails_no_va 27 1.2] {the run has no node xdut\.va to hold to the rails} $figure
+    } -result {1 1 0}
+}
+
+# Started block
+
+foreach {number cell amps} {
+    1 started_idd_under 0.99
+    2 started_idd_over 1.01
+} {
+    test started-1.$number "tc judges a block that draws $amps uA against a tenth of the idd row's max" -setup limits -body {
+        set bound [expr {[giarb::limits::bound $limits idd max] / 10.0}]
+        if {abs($amps - $bound) > 0.02} {
+            error "$cell draws $amps uA, not just past $bound uA"
+        }
+        set run [run_bench tc $cell 27 1.2]
+        set pattern "the block draws $amps uA at -40 C, under the [format %g $bound] uA of a dead block, so it has not started"
+        list [expr {$amps < $bound}] {*}[voided $run $pattern tc_ppm]
+    } -result [expr {$amps < 1 ? {1 1 1 0} : {0 0 0 1}}]
+}
+
+foreach {number cell high low apart} {
+    1 started_ta_over ta tb 0.051
+    2 started_tb_over tb ta 0.051
+    3 started_ta_under ta tb 0.049
+    4 started_tb_under tb ta 0.049
+} {
+    test started-2.$number "tc judges taps $apart V apart with $high above $low against 50 mV" -body {
+        set run [run_bench tc $cell 27 1.2]
+        set pattern "the taps are $apart V apart at -40 C, over 0.05 V, so the amplifier does not hold them"
+        voided $run $pattern tc_ppm
+    } -result [expr {$apart > 0.05 ? {1 1 0} : {0 0 1}}]
+}
+
+foreach {bench where figure} {
+    tc " at -40 C" tc_ppm
+    line " at 1.08 V" line_mv
+    psrr "" psrr_db
+    noise "" vn_uvrms
+} {
+    test started-3.$bench "$bench voids a block that has not started" -body {
+        set run [run_bench $bench not_started 27 1.2]
+        voided $run "the block draws \\S+ uA$where, under the 1 uA of a dead block, so it has not started" $figure
+    } -result {1 1 0}
+}
+
+test started-4.1 {tc gives the figure of a started block at the wrong VREF} -setup limits -body {
+    lassign [giarb::limits::temperature_range $limits] low high
+    set run [run_bench tc tc_wrong_vref 27 1.2]
+    lassign [figures $run {tc_ppm vref_min vref_max}] tc vref_min vref_max
+    set middle [expr {($low + $high) / 2.0}]
+    set expected [expr {10e-6 * ($high - $low) / (0.53 * ($high - $low)) * 1e6}]
+    list [expr {abs($tc - $expected) < 1e-4 * $expected}] \
+        [expr {abs($vref_min - (0.53 + 10e-6 * ($low - $middle))) < 1e-7}] \
+        [expr {abs($vref_max - (0.53 + 10e-6 * ($high - $middle))) < 1e-7}]
+} -result {1 1 1}
+
+# The block's own netlist
+
+test block-1.1 {tc on the block with the pnp tile's emitter resistors prints a figure only from a point inside the rails} -setup limits -body {
+    set run [run_bench tc bgr_0v6_emitter_r 27 1.2 $block_time_limit]
+    set log [dict get $run log]
+    set points [regexp -all -inline -line {^tc: VREF is (\S+) V at (\S+) C$} $log]
+    puts "benches: [retries $run tc] points of bgr_0v6_emitter_r found again"
+    if {[dict get $run status]} {
+        puts "benches: [lindex [regexp -inline -line {^Error: .*$} $log] 0]"
+        if {[voided $run {\S+ reaches \S+ V at \S+ C, outside -0\.1 V to VDD \+ 0\.1 V} tc_ppm] eq {1 1 0}} {
+            return voided
+        }
+        return "voided without its Error line"
+    }
+    set tc [lindex [figures $run {tc_ppm vref_min vref_max}] 0]
+    set plausible [expr {[llength $points] == 36 && $tc < 2 * [giarb::limits::bound $limits tc max]}]
+    foreach {-> volts celsius} $points {
+        set plausible [expr {$plausible && abs($volts - 0.6) < 0.03}]
+    }
+    if {$plausible} {
+        return "plausible figure"
+    }
+    return "a figure of $tc ppm/C from [expr {[llength $points] / 3}] points"
+} -match regexp -result {^(voided|plausible figure)$}
+
+test block-1.2 {tc on the block with R2A and R2B 20 % high prints a figure far above the tc row's max} -setup limits -body {
+    set run [run_bench tc bgr_0v6_r2_high 27 1.2 $block_time_limit]
+    lassign [figures $run {tc_ppm vref_min vref_max}] tc vref_min vref_max
+    list [expr {$tc > 2 * [giarb::limits::bound $limits tc max]}] [expr {$vref_min > 0.5 && $vref_max < 0.57}]
+} -result {1 1}
 
 cleanupTests

@@ -134,7 +134,19 @@ test plan-1.1 {the plan holds every corner of every device} -body {
         lappend names [dict get $run name]
     }
     list [llength $names] [lsearch -all -inline $names *_ss*]
-} -result {33 {mos_nfet_01v8_lvt_ss mos_pfet_01v8_lvt_ss pnp_ss res_ss_nom res_ss_low res_ss_high}}
+} -result {43 {mos_nfet_01v8_lvt_ss mos_pfet_01v8_lvt_ss pnp_ss pnp_ss_low pnp_ss_high res_ss_nom res_ss_low res_ss_high}}
+
+test plan-1.3 {the pnp runs at the low and high passives read the kit at that passive corner} -body {
+    set found {}
+    foreach run [giarb::characterise::plan sky130A [file join $run_root plan]] {
+        if {[dict get $run name] in {pnp_tt pnp_tt_low pnp_tt_high}} {
+            lappend found [dict get $run name] [dict get $run passive] \
+                [regexp -line {parameters_res_(\w+)\.spice} [dict get $run deck] -> file] [expr {[info exists file] ? $file : ""}]
+            unset -nocomplain file
+        }
+    }
+    set found
+} -result {pnp_tt nom 1 nom pnp_tt_low low 1 low pnp_tt_high high 1 high}
 
 test plan-1.2 {the mismatch samples are three runs at tt with mismatch switched on and a fixed seed} -body {
     set found {}

@@ -295,6 +295,11 @@ test command_bench-1.5 {op_kit prints the divider's output and supply current at
         [expr {abs([figure $result idd_ua] / (1.2 / ($bottom + 100e3) * 1e6) - 1) < 1e-3}]
 } -result {1 1}
 
+test command_bench-1.6 {tc_kit on the emitted tc.sp voids a block that has not started} -body {
+    headers
+    refused [run_bench kit_not_started tc_kit [file join $cases kit_not_started.spice] $tt_header 1.2 27]
+} -match glob -result {*Error: the block draws * uA at -40 C, under the 1 uA of a dead block, so it has not started*}
+
 # Refused inputs
 
 test command_bench-2.1 {netlist without a kit resistor fails} -body {
@@ -445,6 +450,29 @@ test command_bench-4.9 {stb still probes vg and gives the old figures on the two
     set result [cached_bench loop_pm50 stb [file join $cases loop_pm50.spice] $tt_header 1.2 27]
     list [lindex [split [dict get $result out] \n] 0] [figure $result pm_deg] [figure $result fc_hz]
 } -result {{stb: probe at vg, moved onto vg_drive: g1:p} 49.5437 75600.9}
+
+# Count the lines of a command bench's log that say that a point is found again
+proc retries {result command} {
+    set channel [open [file join [dict get $result folder] $command ngspice.log] r]
+    set log [read $channel]
+    close $channel
+    regexp -all -line "^$command: .* outside the rails, so the point is found again" $log
+}
+
+test command_bench-4.10 {stb voids a working point with va just under -0.1 V after one more try} -body {
+    headers
+    set result [run_bench loop_va_low_out stb [file join $cases loop_va_low_out.spice] $tt_header 1.2 27]
+    set message [refused $result]
+    list [string match {*Error: xdut.va is at -0.101 V, outside -0.1 V to VDD + 0.1 V with VDD at 1.2 V*} $message] \
+        [retries $result stb]
+} -result {1 1}
+
+test command_bench-4.11 {stb linearises a working point with va just over -0.1 V on the first try} -body {
+    headers
+    set result [run_bench loop_va_low_in stb [file join $cases loop_va_low_in.spice] $tt_header 1.2 27]
+    list [expr {abs([figure $result pm_deg] - [dict get [two_pole 1000 1e6 1.6e-9 1e3 1.8e-9] pm_deg]) <= 1}] \
+        [retries $result stb]
+} -result {1 0}
 
 # Auxiliary loop at sg
 
@@ -635,5 +663,10 @@ test command_bench-6.7 {noise_body fails when the body prints no vn_uvrms} -body
     refused [run_bench noise_no_figure noise_body [file join $cases noise_rc.spice] $tt_header 1.2 27 \
         [file join $cases no_figure]]
 } -match glob -result {*noise_body printed no vn_uvrms}
+
+test command_bench-6.8 {noise_body voids a block that has not started, naming its current} -body {
+    headers
+    refused [run_bench noise_not_started noise_body [file join $cases kit_not_started.spice] $tt_header 1.2 27]
+} -match glob -result {*Error: the block draws * uA, under the 1 uA of a dead block, so it has not started*}
 
 cleanupTests

@@ -55,7 +55,7 @@ test layout-1.2 {the ports are labelled on metal in the top cell, in schematic o
         lappend ports [list $index $name $layer]
     }
     lsort -index 0 -integer $ports
-} -result {{1 e1 metal3} {2 e8 metal2} {3 vss metal1}}
+} -result {{1 e1 metal2} {2 e8 metal2} {3 vss metal1}}
 
 test layout-1.3 {a missing leaf stops the tiling} -body {
     tile_copy missing giarb_ring_ptap_corner.mag

@@ -50,9 +50,9 @@ test read-1.5 {a missing leaf fails} -body {
 
 # Measuring a leaf from its paint
 
-test measure-1.1 {the resistor segment draws 0.69 x 11.13 um with the contact extension} -body {
+test measure-1.1 {the resistor segment draws 0.69 x 11.14 um with the contact extension} -body {
     dict filter [giarb::leaves::measure [file join $cells giarb_res_seg.mag]] key device w l count
-} -result {device sky130_fd_pr__res_xhigh_po_0p69 w 0.69 l 11.13 count 1}
+} -result {device sky130_fd_pr__res_xhigh_po_0p69 w 0.69 l 11.14 count 1}
 
 test measure-1.2 {the pairs draw two fingers of W 4 um at their lengths, the singles one} -body {
     lmap leaf {giarb_nfet_pair_L1 giarb_nfet_pair_L4 giarb_pfet_pair_L8 giarb_pfet_pair_L0p5 giarb_nfet_finger_L4 giarb_pfet_finger_L8} {
@@ -114,11 +114,11 @@ test needs-1.3 {a length that has no pair leaf stops with the leaf named} -body 
 test needs-1.4 {a segment length that no leaf draws stops with both lengths} -body {
     set text "xr1_1 a b vss sky130_fd_pr__res_xhigh_po_0p69 l=11.2\n"
     giarb::leaves::check $cells [giarb::leaves::needs $text $finger]
-} -returnCodes error -match glob -result {*giarb_res_seg.mag draws l = 11.13 um, and the sizing needs sky130_fd_pr__res_xhigh_po_0p69 of W 0.69 um and L 11.2 um}
+} -returnCodes error -match glob -result {*giarb_res_seg.mag draws l = 11.14 um, and the sizing needs sky130_fd_pr__res_xhigh_po_0p69 of W 0.69 um and L 11.2 um}
 
 test needs-1.5 {a segment one grid step longer than the netlist's fails} -body {
     giarb::leaves::check [file join $cases long] [dict filter $needs key giarb_res_seg]
-} -returnCodes error -match glob -result {*giarb_res_seg.mag draws l = 11.135 um, and the sizing needs * L 11.13 um}
+} -returnCodes error -match glob -result {*giarb_res_seg.mag draws l = 11.145 um, and the sizing needs * L 11.14 um}
 
 test needs-1.6 {an odd count of fingers needs a pair leaf and a one-finger leaf} -body {
     set text "xmt_1 a b c d sky130_fd_pr__nfet_01v8_lvt w=4 l=4\nxmt_2 a b c d sky130_fd_pr__nfet_01v8_lvt w=4 l=4\nxmt_3 a b c d sky130_fd_pr__nfet_01v8_lvt w=4 l=4\nxmb_1 a a c d sky130_fd_pr__pfet_01v8_lvt w=4 l=8\n"
@@ -145,11 +145,11 @@ test extract-1.1 {each needed leaf extracts to the netlist's device and size} -b
         lappend agreed $leaf [lindex $devices 0]
     }
     set agreed
-} -result {giarb_mim_unit {sky130_fd_pr__cap_mim_m3_1 10 10} giarb_nfet_finger_L4 {sky130_fd_pr__nfet_01v8_lvt 4 4} giarb_nfet_pair_L1 {sky130_fd_pr__nfet_01v8_lvt 4 1} giarb_nfet_pair_L4 {sky130_fd_pr__nfet_01v8_lvt 4 4} giarb_pfet_finger_L8 {sky130_fd_pr__pfet_01v8_lvt 4 8} giarb_pfet_pair_L0p5 {sky130_fd_pr__pfet_01v8_lvt 4 0.5} giarb_pfet_pair_L8 {sky130_fd_pr__pfet_01v8_lvt 4 8} giarb_res_seg {sky130_fd_pr__res_xhigh_po_0p69 0.69 11.13} giarb_res_seg_dummy {sky130_fd_pr__res_xhigh_po_0p69 0.69 11.13}}
+} -result {giarb_mim_unit {sky130_fd_pr__cap_mim_m3_1 10 10} giarb_nfet_finger_L4 {sky130_fd_pr__nfet_01v8_lvt 4 4} giarb_nfet_pair_L1 {sky130_fd_pr__nfet_01v8_lvt 4 1} giarb_nfet_pair_L4 {sky130_fd_pr__nfet_01v8_lvt 4 4} giarb_pfet_finger_L8 {sky130_fd_pr__pfet_01v8_lvt 4 8} giarb_pfet_pair_L0p5 {sky130_fd_pr__pfet_01v8_lvt 4 0.5} giarb_pfet_pair_L8 {sky130_fd_pr__pfet_01v8_lvt 4 8} giarb_res_seg {sky130_fd_pr__res_xhigh_po_0p69 0.69 11.14} giarb_res_seg_dummy {sky130_fd_pr__res_xhigh_po_0p69 0.69 11.14}}
 
 test extract-1.2 {the segment one grid step long extracts past the netlist's length and fails} -body {
     giarb::leaves::agree giarb_res_seg [extract [file join $cases long] giarb_res_seg] [dict get $needs giarb_res_seg]
-} -returnCodes error -result {giarb_res_seg extracts to w = 0.69 um and l = 11.135 um, and the sizing needs w = 0.69 um and l = 11.13 um}
+} -returnCodes error -result {giarb_res_seg extracts to w = 0.69 um and l = 11.145 um, and the sizing needs w = 0.69 um and l = 11.14 um}
 
 test extract-1.3 {the ring segments extract to no device} -body {
     list [extract $cells giarb_ring_ntap_straight] [extract $cells giarb_ring_ntap_corner]

@@ -107,9 +107,9 @@ test margin-1.5 {auxiliary amplifier, PMOS pair with NMOS mirror} -body {
 test nodes-1.1 {the PMOS output side and the tail of the main amplifier share VSG of M1} -body {
     lassign [dict get $cold core] - - - - - vsg1
     set devices [giarb::pairs::main_pmos $sizing 0.5 $cold]
-    list [format %.6f [expr {[drain $devices "pair, output side"] + [drain $devices tail] - $vsg1}]] \
-        [format %.6f [expr {[drain $devices "load, output side"] - ($low - $vsg1)}]]
-} -result {0.000000 0.000000}
+    list [expr {abs([drain $devices "pair, output side"] + [drain $devices tail] - $vsg1) < 1e-6}] \
+        [expr {abs([drain $devices "load, output side"] - ($low - $vsg1)) < 1e-6}]
+} -result {1 1}
 
 test nodes-1.2 {the PMOS pair's VSG is the table's at its own current and bias} -body {
     lassign [dict get $cold core] - vbe1 - - - vsg1 branch
@@ -120,7 +120,7 @@ test nodes-1.2 {the PMOS pair's VSG is the table's at its own current and bias} 
     set pair [dict get $sizing pair]
     set half [expr {$branch * [dict get $sizing tail ratio] / 2.0}]
     set op [giarb::tables::mos sky130_fd_pr__pfet_01v8_lvt ss -temp -40 -l [dict get $pair length] \
-        -vds [format %.2f [expr {$vtail - $vg}]] -vsb [format %.2f [expr {$low - $vtail}]] -vgs [expr {$vtail - $tap * $vbe1}]]
+        -vds [expr {min(max($vtail - $vg, 0.1), 0.9)}] -vsb [expr {min(max($low - $vtail, 0.0), 0.4)}] -vgs [expr {$vtail - $tap * $vbe1}]]
     set density [expr {$half / (4.0 * [dict get $pair fingers])}]
     puts [format "pairs: PMOS pair at %.4g A/um against %.4g A/um wanted" [dict get $op id_w] $density]
     expr {abs([dict get $op id_w] / $density - 1) < 0.02}
@@ -129,15 +129,15 @@ test nodes-1.2 {the PMOS pair's VSG is the table's at its own current and bias} 
 test nodes-1.3 {the NMOS OTA's output side and tail stack up to the series gate} -body {
     set sg [dict get [giarb::equaliser::voltages [dict get $sizing equaliser] $cold] gate]
     set devices [giarb::pairs::auxiliary_nmos $sizing $cold]
-    format %.6f [expr {[drain $devices "pair, output side"] + [drain $devices tail] - $sg}]
-} -result 0.000000
+    expr {abs([drain $devices "pair, output side"] + [drain $devices tail] - $sg) < 1e-6}
+} -result 1
 
 test nodes-1.4 {the PMOS OTA's output side and tail stack up to VDD less the series gate} -body {
     set sg [dict get [giarb::equaliser::voltages [dict get $sizing equaliser] $cold] gate]
     set devices [giarb::pairs::auxiliary_pmos $sizing $cold]
-    list [format %.6f [expr {[drain $devices "pair, output side"] + [drain $devices tail] - ($low - $sg)}]] \
-        [format %.6f [expr {[drain $devices "load, output side"] - $sg}]]
-} -result {0.000000 0.000000}
+    list [expr {abs([drain $devices "pair, output side"] + [drain $devices tail] - ($low - $sg)) < 1e-6}] \
+        [expr {abs([drain $devices "load, output side"] - $sg) < 1e-6}]
+} -result {1 1}
 
 test nodes-1.5 {above the hand-over no candidate keeps a row on the series gate or the off side} -body {
     lmap command {auxiliary_folded auxiliary_nmos auxiliary_pmos} {

@@ -1,47 +1,139 @@
 bgr_0v6 line regulation
 xdut vdd vref 0 bgr_0v6
-vdd vdd 0 {vdd}
+vdd supply 0 {vdd}
+* Supply ramp of 1 us for optran, which drops 0.1 uV at the block's current
+rramp supply vdd 10m
+cramp vdd 0 100u
 
 .control
-* Compare with lt, eq, ge and not, because > and < redirect output in a control block
+* Compare with lt, gt and eq, because > and < redirect output in a control block
 let vdd_low = @VDD_LOW@
 let vdd_high = @VDD_HIGH@
 let count = 5
 let run_vdd = @vdd[dc]
 let vrefs = vector(count)
 let at_run = 0
+let rail_low = -0.1
+
+* Judge a start by the block's current and taps, never by VREF. A dead
+* block draws leakage (0.2 uA at ff, 125 C and 1.32 V) against 5.3 uA
+* running at ss_cold_low, and a pair in regulation holds its taps within
+* its offset of about a millivolt.
+let idd_dead = @IDD_MAX@ / 10
+let taps_apart = 0.05
+
+* Declare the working vectors here, because a vector first made while a
+* run's plot is current goes when that plot is destroyed
+let supply = 0
+let rail_high = 0
+let tries = 0
+let outside = 0
+let lowest = 0
+let highest = 0
+let volts = 0
+let last = 0
+let point = 0
+let idd_ua = 0
+let taps = 0
+
+* Run the supply of the corner on its own after the sweep when the sweep misses it
 let found = 0
 let index = 0
-
-* Settle each supply as the op bench does
-optran 0 0 0 0.2u 50u 0
-save vref
 repeat $&count
   let supply = vdd_low + (vdd_high - vdd_low) * index / (count - 1)
-  alter vdd dc = supply
-  tran 0.2u 10u
-  let vrefs[index] = v(vref)[length(time) - 1]
-  destroy $curplot
   if abs(supply - run_vdd) lt 1u
-    let at_run = vrefs[index]
     let found = 1
   end
   let index = index + 1
 end
+let points = count + 1 - found
 
-* Run the supply of the corner on its own when the sweep misses it
-if found eq 0
-  alter vdd dc = run_vdd
-  tran 0.2u 10u
-  let at_run[0] = v(vref)[length(time) - 1]
+* Settle each supply as the op bench does, with the supply rising through
+* rramp and cramp. ngspice 45 leaves voltage sources at full value under
+* optran's own ramp argument, so the ramp is built here.
+optran 0 0 0 0.2u 50u 0
+save vref xdut.va xdut.vb xdut.vg xdut.ta xdut.tb vdd#branch
+let index = 0
+repeat $&points
+  let supply = run_vdd
+  if index lt count
+    let supply = vdd_low + (vdd_high - vdd_low) * index / (count - 1)
+  end
+  alter vdd dc = supply
+  let rail_high = supply + 0.1
+
+  * Hold every node to the rails of this supply over the whole run, and find
+  * a point outside them once more in finer steps with a faster ramp
+  let tries = 0
+  while tries lt 2
+    tran 0.2u 10u
+    let tries = tries + 1
+    let outside = 0
+    foreach node vref xdut.va xdut.vb xdut.vg xdut.ta xdut.tb
+      * Mark the node unread, because a let that fails leaves its vector as it was
+      let lowest = 1e30
+      let lowest = vecmin(v($node))
+      let highest = vecmax(v($node))
+      if lowest eq 1e30
+        echo "Error: the run has no node $node to hold to the rails"
+        quit 1
+      end
+      if outside eq 0
+        if lowest lt rail_low
+          let outside = 1
+          let volts = lowest
+          set culprit = $node
+        end
+        if highest gt rail_high
+          let outside = 1
+          let volts = highest
+          set culprit = $node
+        end
+      end
+    end
+    if outside eq 0
+      break
+    end
+    if tries eq 1
+      echo "line: $culprit reaches $&volts V at $&supply V, outside the rails, so the point is found again in 0.1 us steps with a 0.5 us ramp"
+      destroy $curplot
+      optran 0 0 0 0.1u 50u 0
+      alter cramp = 50u
+    else
+      echo "Error: $culprit reaches $&volts V, outside -0.1 V to VDD + 0.1 V with VDD at $&supply V"
+      quit 1
+    end
+  end
+
+  * Read the point
+  let last = length(time) - 1
+  let point = v(vref)[last]
+  let idd_ua = -i(vdd)[last] * 1e6
+  let taps = abs(v(xdut.ta)[last] - v(xdut.tb)[last])
   destroy $curplot
-end
+  if index lt count
+    let vrefs[index] = point
+  end
+  if abs(supply - run_vdd) lt 1u
+    let at_run = point
+  end
 
-* Void the run on a supply where the block sits at its zero-current state
-let lowest = vecmin(vrefs)
-if not (lowest ge @START_FLOOR@)
-  echo "Error: VREF is $&lowest V at one supply, under the start floor of @START_FLOOR@ V"
-  quit 1
+  * Void the run if the block has not started
+  if idd_ua lt idd_dead
+    echo "Error: the block draws $&idd_ua uA at $&supply V, under the $&idd_dead uA of a dead block, so it has not started"
+    quit 1
+  end
+  if taps gt taps_apart
+    echo "Error: the taps are $&taps V apart at $&supply V, over $&taps_apart V, so the amplifier does not hold them and the block has not started"
+    quit 1
+  end
+
+  * Go back to the first steps and ramp
+  if tries eq 2
+    optran 0 0 0 0.2u 50u 0
+    alter cramp = 100u
+  end
+  let index = index + 1
 end
 
 * Print the spread

@@ -5,4 +5,11 @@ ibias vdd n dc 0.52u
 rn n vss 100k
 cn n vss 1p
 eout vref vss n vss 11.54
+* supply current and nodes of a running block
+iload vdd vss dc 4u
+vva va vss 0.83
+vvb vb vss 0.83
+vvg vg vss 0.58
+vta ta vss 0.63
+vtb tb vss 0.63
 .ends bgr_0v6

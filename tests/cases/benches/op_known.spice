@@ -3,4 +3,10 @@
 bref vref vss v = 0.6 + 20u * (temper - 27)
 iload vdd vss dc 4.5u
 rload vdd vss 1meg
+* nodes that the benches hold to the rails
+vva va vss 0.83
+vvb vb vss 0.83
+vvg vg vss 0.58
+vta ta vss 0.63
+vtb tb vss 0.63
 .ends bgr_0v6

@@ -29,4 +29,8 @@ eser ds vss sg vss 1
 rser ds d3 1k
 cd3 d3 vss 1n
 eout vref vss vdd vss 0.5
+* nodes that the benches hold to the rails
+vvb vb vss 0.83
+vta ta vss 0.63
+vtb tb vss 0.63
 .ends bgr_0v6

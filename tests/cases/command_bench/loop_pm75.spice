@@ -8,4 +8,9 @@ e2 xa vss vg vss 1
 r2 xa x 1k
 c2 x vss 0.45n
 eout vref vss vdd vss 0.5
+* nodes that the benches hold to the rails
+vva va vss 0.83
+vvb vb vss 0.83
+vta ta vss 0.63
+vtb tb vss 0.63
 .ends bgr_0v6

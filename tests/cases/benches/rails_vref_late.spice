@@ -1,0 +1,12 @@
+* Stand-in whose VREF starts each run at 0.6 V and leaves for just over
+* VDD + 0.1 V at 1.2 V after 5 us
+.subckt bgr_0v6 vdd vref vss
+bref vref vss v = time < 5u ? 0.6 : 1.301
+* supply current and nodes of a running block
+iload vdd vss dc 5u
+vva va vss 0.83
+vvb vb vss 0.83
+vvg vg vss 0.58
+vta ta vss 0.63
+vtb tb vss 0.63
+.ends bgr_0v6

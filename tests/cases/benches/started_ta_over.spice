@@ -1,0 +1,11 @@
+* Stand-in whose ta sits 51 mV above tb, just over 50 mV
+.subckt bgr_0v6 vdd vref vss
+bref vref vss v = 0.6 + 10u * (temper - 42.5)
+* supply current and nodes of a running block
+iload vdd vss dc 5u
+vva va vss 0.83
+vvb vb vss 0.83
+vvg vg vss 0.58
+vta ta vss 0.681
+vtb tb vss 0.63
+.ends bgr_0v6

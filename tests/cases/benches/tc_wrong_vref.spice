@@ -1,0 +1,12 @@
+* Started stand-in at the wrong VREF, 0.53 V at the middle of the range with
+* 10 uV/C
+.subckt bgr_0v6 vdd vref vss
+bref vref vss v = 0.53 + 10u * (temper - 42.5)
+* supply current and nodes of a running block
+iload vdd vss dc 5u
+vva va vss 0.83
+vvb vb vss 0.83
+vvg vg vss 0.58
+vta ta vss 0.63
+vtb tb vss 0.63
+.ends bgr_0v6

@@ -39,11 +39,12 @@ make test
 | `tclsh giarb/giarb.tcl pnp bgr_0v6` | `build/bgr_0v6/pnp_unit.md`, the pnp unit chosen for the target's noise budget |
 | `tclsh giarb/giarb.tcl size bgr_0v6` | `build/bgr_0v6/sizing.tcl` and the sizing report `build/bgr_0v6/report.md`, after holding the leaves in `cells/` against the sized netlist |
 | `tclsh giarb/giarb.tcl emit bgr_0v6 ?file?` | the schematic of the block, by default over `netlist/bgr_0v6.spice` |
-| `tclsh giarb/giarb.tcl benches bgr_0v6 ?folder?` | the benches `op`, `tc`, `line` and `startup`, filled from the limits, by default over `benches/` |
+| `tclsh giarb/giarb.tcl benches bgr_0v6 ?folder?` | the benches `op`, `tc`, `line`, `startup`, `psrr` and `noise`, filled from the limits, by default over `benches/` |
+| `tclsh giarb/giarb.tcl access ?file?` | the emitter access resistance of Q1 and of each Q2 unit, extracted with resistance from `build/mag/giarb_pnp_array.mag` by `signoff extract`, by default over `netlist/giarb_pnp_array_access.txt` |
 | `tclsh giarb/giarb.tcl check bgr_0v6` | `build/bgr_0v6/predictions.md`, Giarb's predictions against ngspice `.op`, `.noise` and the loop probes, from runs in `build/bgr_0v6/check/`; it fails when the report differs from `doc/predictions.md` or a miss is not on the open list |
 | `tclsh giarb/command_bench.tcl tc_kit\|op_kit\|noise_body\|stb\|stb_aux` | run by `signoff` as command benches, from the netlist that it hands over |
 
-The committed schematics in `netlist/` and the generated benches in `benches/` must equal the ones that `make` emits, which `signoff` checks. After you change the tiling, the target or the sizer, run `make update-netlist` and commit the result. `benches/stb.sp`, `benches/stb_aux.sp`, `benches/noise.sp` and `benches/psrr.sp` are written by hand. After a change of the sizing, run `make update-predictions` and commit `doc/predictions.md`.
+The committed schematics in `netlist/` and the generated benches in `benches/` must equal the ones that `make` emits, which `signoff` checks. After you change the tiling, the target or the sizer, run `make update-netlist` and commit the result. `benches/stb.sp` and `benches/stb_aux.sp` are written by hand. After a change of the sizing, run `make update-predictions` and commit `doc/predictions.md`.
 
 ## The pnp array
 
@@ -51,7 +52,7 @@ The committed schematics in `netlist/` and the generated benches in `benches/` m
 
 | port | layer | description |
 |---|---|---|
-| `e1` | metal3 | emitter of Q1 |
+| `e1` | metal2 | emitter of Q1 |
 | `e8` | metal2 | emitters of the eight units of Q2, joined |
 | `vss` | metal1 | bases, collectors and the p-tap ring |
 
@@ -72,7 +73,7 @@ The leaves of the other tiles (the resistor segment and its dummy, the lvt finge
 | file | what it tests |
 |---|---|
 | `tests/physics.test` | the constants and the worked values of the design note (Low-noise bandgap reference design, sections 1.1, 4.1 and 5.2) at 300 K, and the refusal of a missing, garbled or out-of-range argument |
-| `tests/pnp_array.test` | the tiling plan and the emitted schematic of the pnp array |
+| `tests/pnp_array.test` | the tiling plan and the emitted schematic of the pnp array, the route of `e1` on metal1 with nothing above metal2, a planted short to `vss` and to `e8`, the nodal solve of the access resistance against a hand calculation and against ngspice on the extracted tile, and its refusals of a missing port, emitter or resistor line |
 | `tests/layout.test` | the Magic tiling of the pnp array in a copy of the tool, and its stop at a missing leaf |
 | `tests/tiles.test` | the interleaving of the matched tiles (ABBA in both orders, the snake of four devices, odd counts next to the centre and their trade that centres three odd devices exactly, uneven counts), centroids against hand figures with an offset just past the tolerance in both orders, the ring's size and segments, the netlist reader with a garbled line and a missing group, and the leaf reader's stop at a missing leaf |
 | `tests/res_array.test` | the resistor array's plan: every segment drawn once, the nets on one side of the row, each resistor centred within a pitch for the committed sizing and made-up ones in `tests/cases/tiles/`, the taps of R2A and R2B alike with four cases that are not, every net joined and apart from the others over the plan's own metal with a via taken away and a strap added, and the stops at a missing leaf, a garbled netlist, a branched chain and dummies that do not split |
@@ -83,7 +84,9 @@ The leaves of the other tiles (the resistor segment and its dummy, the lvt finge
 | `tests/characterisation.test` | the ngspice runner's refusals, the kit's sections and model cards, one point of each kind of table figure against a second simulation or a hand value, on the tables that `make` built, and the mismatch samples: a draw for each instance, repeated by a fixed seed and gone with the switch off, and each kind of sigma against the kit's matching constant |
 | `tests/tables.test` | the table reader on small tables in `tests/cases/tables/`, whose round values give every expected answer in closed form, with its edges and its refusals |
 | `tests/core.test` | the core solver against a hand calculation of R1, R2/R1 and R3/R1 at tt and 27 C, the box TC, the segment strings, and the headroom margins with a case just past the margin and a missing table |
-| `tests/benches.test` | the `op`, `tc`, `line`, `startup`, `noise` and `psrr` benches on stand-in cells in `tests/cases/benches/` with known answers, and the template filling |
+| `tests/tc_budget.test` | the pnp's VBE at the three passive corners against ngspice, the PTAT current at the low, nominal and high passives and with the emitter access resistance against hand calculations, R2/R1 chosen between two corners in both orders and moved by a steeper one, the tap strings split together, and the TC budget: its parts summed forward and backward, its refusals of a missing or garbled table and a wrong order, and its box at tt against the `tc` bench |
+| `tests/vgs_search.test` | the VGS search against a plain bisection at every corner, its floor and ceiling, its refusals, and a table in `tests/cases/vgs_search/` whose sweeps have grids of their own |
+| `tests/benches.test` | the `op`, `tc`, `line`, `startup`, `noise` and `psrr` benches on stand-in cells in `tests/cases/benches/` with known answers, the rails just inside and just outside on each side, a point found again in finer steps, a block that has not started and one that runs at the wrong VREF, the block with the pnp tile's emitter resistors and with R2 20 % high, and the template filling |
 | `tests/command_bench.test` | the kit-resistor replacement against the kit device's own `.op`, the body noise of `noise_body` against 4kTR through one pole, the refusals, the probe insertion, the phase margin of known two-pole loops in `tests/cases/command_bench/` at `vg` and at `sg` (the equaliser's loop, just under and just over 60 deg, reversed, and without `sg`), and the refusal of a loop point under the `start` row's floor or still swinging |
 | `tests/noise.test` | the noise integration against the closed form of a white floor with a 1/f corner through one pole, the sum in power in both orders, the budget's R3 line against 2kT/(pi C), and a missing table or a transfer that cannot be formed |
 | `tests/equaliser.test` | the drain equaliser: its fingers from the target's shares and the refusal of a leg over half a branch, the mirror ratio of the TC prediction in both orders of VBE1 against VREF, the series device's drain voltage at tt, -40 C and 1.2 V by hand, the headroom rows with a margin just past the least one and a missing table, the PSRR terms against hand figures, the device biases with the output at the pull-up's current and their refusal above the hand-over, and the series gate, the offset, the DC gain and the crossover against ngspice runs of the emitted netlist |
@@ -101,7 +104,7 @@ The leaves of the other tiles (the resistor segment and its dummy, the lvt finge
 | `cells/` | hand-drawn leaf cells |
 | `netlist/` | emitted schematics, committed with their generator |
 | `targets/` | one target file for each reference (`bgr_0v6.tcl`) |
-| `benches/` | ngspice benches, generated from `giarb/benches/` except `stb.sp`, `noise.sp` and `psrr.sp` |
+| `benches/` | ngspice benches, generated from `giarb/benches/` except `stb.sp` and `stb_aux.sp` |
 | `signoff/` | the sign-off configuration, the copied specification and the open list |
 | `tests/` | tcltest unit tests, with `tests/cases/` for inputs written here, `tests/fixtures/` for files from elsewhere and `tests/faults/` for planted faults |
 | `doc/` | the design review table, the guide to the layout leaves, the CI timings and the short benches, the guide to the characterisation tables, the sizing guide with the mismatch budget, the generated report of the prediction check and the crossing study |

@@ -17,7 +17,7 @@ Each run has its own folder in `build/tables/runs/` with its deck (`deck.sp`), a
 | run | corners | what it measures |
 |---|---|---|
 | `mos_nfet_01v8_lvt_C`, `mos_pfet_01v8_lvt_C` | tt, ss, ff, sf, fs | the gm/ID sweep and the `.noise` points of one device kind |
-| `pnp_C` | tt, ss, ff, sf, fs | VBE and beta of both pnp units over temperature, and their emitter noise |
+| `pnp_C`, `pnp_C_P` | tt, ss, ff, sf, fs, each with nom, low and high passives | VBE and beta of both pnp units over temperature, and their emitter noise at the nominal passives |
 | `res_C_P` | tt, ss, ff, sf, fs, each with nom, low and high passives | R(T) of both res_xhigh_po widths |
 | `mismatch_mos_tt`, `mismatch_pnp_tt`, `mismatch_res_tt` | tt, with the kit's mismatch switched on | 200 draws of one lvt finger, one pnp unit or one resistor segment at each point |
 
@@ -31,7 +31,7 @@ Every table starts with a line that names its generator, then `# key value` line
 |---|---|---|
 | `mos_DEVICE_C.tbl` | T of -40, 27 and 125 C; L of 0.35, 0.5, 1, 2, 4, 8 and 16 um; VSB of 0, 0.2 and 0.4 V; VDS from 0.1 to 0.9 V in 0.1 V steps; VGS from 0 to 1.2 V in 10 mV steps | ID/W (A/um), gm/ID (1/V), gm/gds, Cgg/W (F/um) |
 | `flicker_DEVICE_C.tbl` | T and L as above; VGS from 0.2 to 1.0 V in 50 mV steps at VDS of 0.3 V and no body bias | ID/W, gm/ID, input-referred flicker density at 10 Hz and 1 kHz times W L (V² um²/Hz), and the channel noise factor gamma |
-| `vbe_UNIT_C.tbl` | T from -40 to 125 C in 1 C steps; IE from 10 nA to 10 uA, 10 points a decade | VBE (V), beta (IC/IB) |
+| `vbe_UNIT_C.tbl`, `vbe_UNIT_C_P.tbl` | T from -40 to 125 C in 1 C steps; IE from 10 nA to 10 uA, 10 points a decade; the nominal passives, and the low and high ones | VBE (V), beta (IC/IB) |
 | `pnpnoise_UNIT_C.tbl` | T of -40, 27 and 125 C; IE as above | emitter noise current (A/rtHz) at 10 Hz, 100 Hz, 1 kHz, 10 kHz and 100 kHz |
 | `res_DEVICE_C_P.tbl` | T from -40 to 125 C in 1 C steps; L of 10, 20, 50, 100 and 200 um | R as ngspice simulates it, and R with the kit's stated coefficients (Ohm) |
 | `mismatch_DEVICE_tt.tbl` (lvt MOS) | 27 C; L of 1 and 4 um (nfet), 0.5 and 8 um (pfet); ID/W of 0.1, 1, 10 and 100 nA/um | mean VGS and the sigma of VGS of one 4 um finger (V) |
@@ -60,7 +60,8 @@ giarb::tables::vbe_slope sky130_fd_pr__pnp_05v5_W0p68L0p68 tt -temp 27 \
 |---|---|
 | `mos DEVICE C -temp T -l L -vds V ?-vsb V? -gmid G` (or `-vgs V`) | a dict of vgs, id_w, gm_id, gm_gds and cgg_w |
 | `flicker DEVICE C -temp T -l L -gmid G` (or `-vgs V`) | vgs, vds, gm_id, svf_10hz, svf_1khz and gamma |
-| `vbe UNIT C -temp T -ie I`, `beta UNIT C -temp T -ie I` | VBE in V, beta |
+| `vbe UNIT C -temp T -ie I ?-passive P?`, `beta UNIT C -temp T -ie I ?-passive P?` | VBE in V, beta, at the nominal passives unless P (low or high) is given |
+| `vgs_for DEVICE C D -temp T -l L -vds V ?-vsb V?` | the VGS in V at which ID/W is D, on the blend that `mos` uses, between 0.05 and 1.15 V |
 | `vbe_slope UNIT C -temp T -current COMMAND` | dVBE/dT in V/K along a current that COMMAND returns for each temperature |
 | `emitter_noise UNIT C -temp T -ie I -freq F` | A/rtHz |
 | `emitter_noise_rms UNIT C -temp T -ie I -band {F1 F2}` | A rms over the band |
@@ -194,3 +195,8 @@ The VBE difference of the small unit lies 2.2 % above nf VT ln 8, because the ba
 The mismatch rows of the checks come from the `tests/characterisation.test` run on the tables of commit a35f329, and the other rows from the CI run named above. The tests allow 12 % on the MOS figures and 10 % on the others, which holds a sampling error of 5 % and still catches a factor of the root of 2.
 
 The tables do not hold mismatch away from tt and 27 C, finger widths other than 4 um, VDS below 0.1 V, or temperatures between -40, 27 and 125 C for the MOS devices, where the reader interpolates linearly. The sizer must stay on the grid or accept that interpolation.
+
+## The pnp at the passive corners
+
+The kit divides the saturation current of its pnp units by the sheet factor of the p+ diffusion, which the resistor corner sets, so VBE at a fixed current follows the passive corner. At ss, 27 C and 0.4 uA the small unit reads 0.713066, 0.717640 and 0.721544 V at the low, nominal and high passives (runs `pnp_ss_low`, `pnp_ss` and `pnp_ss_high`), and a separate ngspice `.op` of the kit agrees within 0.3 mV (`pnp-1.1` in `tests/tc_budget.test`). The core takes VBE at each corner's own passives, because the PTAT current moves with the resistors and the two effects nearly cancel in VA.
+

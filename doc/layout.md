@@ -6,8 +6,8 @@ The block's layout is tiled from small leaf cells in `cells/`, each drawn in Mag
 
 | leaf | device | pins (layer) | abutment box (um) | extracts to |
 |---|---|---|---|---|
-| `giarb_res_seg` | one res_xhigh_po segment | `a`, `b` (metal1) | 1.09 x 15.69 | `sky130_fd_pr__res_xhigh_po_0p69` l = 11.13 |
-| `giarb_res_seg_dummy` | the same segment with both ends joined on metal1 | `a` (metal1) | 1.09 x 15.69 | the same resistor, both ends on `a` |
+| `giarb_res_seg` | one res_xhigh_po segment | `a`, `b` (metal1) | 1.09 x 15.70 | `sky130_fd_pr__res_xhigh_po_0p69` l = 11.14 |
+| `giarb_res_seg_dummy` | the same segment with both ends joined on metal1 | `a` (metal1) | 1.09 x 15.70 | the same resistor, both ends on `a` |
 | `giarb_nfet_pair_L1`, `giarb_nfet_pair_L4` | two nfet_01v8_lvt fingers | `d`, `g`, `s`, `b` (metal1) | 5.60 x 5.80, 17.60 x 5.80 | two `sky130_fd_pr__nfet_01v8_lvt` of w = 4 and l = 1 or 4 |
 | `giarb_pfet_pair_L8`, `giarb_pfet_pair_L0p5` | two pfet_01v8_lvt fingers in n-well | `d`, `g`, `s`, `b` (metal1) | 33.60 x 5.80, 3.60 x 5.80 | two `sky130_fd_pr__pfet_01v8_lvt` of w = 4 and l = 8 or 0.5 |
 | `giarb_nfet_finger_L4` | one nfet_01v8_lvt finger | `d`, `g`, `s`, `b` (metal1) | 13.14 x 5.80 | one `sky130_fd_pr__nfet_01v8_lvt` of w = 4 and l = 4 |
@@ -20,7 +20,7 @@ The pnp unit and the p-tap ring segments of the pnp array (`giarb_pnp_unit`, `gi
 
 ### Resistor segment
 
-The body is 0.69 um wide and is drawn 10.97 um long between two poly-resistor contact heads of 2.16 um, because Magic's extraction adds 0.16 um of contact extension to the drawn body. Each head is covered by metal1 with its contacts, and the pins are those two metal1 pads. The box leaves 0.2 um on every side of the poly, so that segments abut at 0.4 um spacing, above the 0.21 um that the precision resistors need between them. The body terminal of the resistor is the substrate, which the array's p-tap ring ties to `vss`.
+The body is 0.69 um wide and is drawn 10.98 um long between two poly-resistor contact heads of 2.16 um, because Magic's extraction adds 0.16 um of contact extension to the drawn body. Each head is covered by metal1 with its contacts, and the pins are those two metal1 pads. The box leaves 0.2 um on every side of the poly, so that segments abut at 0.4 um spacing, above the 0.21 um that the precision resistors need between them. The body terminal of the resistor is the substrate, which the array's p-tap ring ties to `vss`.
 
 ### Finger pairs and single fingers
 
@@ -86,6 +86,30 @@ The wiring capacitance of each leaf, from the sign-off step of `.ci/run` on a cl
 | `giarb_ring_ntap_straight` | 0.9525 |
 | `giarb_ring_ntap_corner` | 0.2066 |
 
+## Pnp array
+
+`giarb_pnp_array` (its leaves and ports are described in the README) is planned in plain Tcl like the matched tiles. `giarb/pnp_array.tcl` lists its leaves, its route and its port labels, and the Magic script only paints them, so the tests read the route without Magic. The tile uses nothing above metal2, so that the MIM arrays can sit over it on metal3 and metal4.
+
+The eight Q2 emitters are joined by a 0.4 um metal2 loop through the centres of the outer units, which leads out at the top as `e8`. `e1` leaves Q1's emitter pad on metal1, steps left onto a 0.6 um metal1 column 1.32 um left of Q1's centre and runs up beside the pad of the Q2 unit above, under the `e8` loop. It hops to metal2 only where the p-tap ring's metal1 is in the way, once between Q1 and that unit and once at the top edge, with a via1 at each end of a hop. The metal1 of the lead keeps 0.38 um from the ring's upright segments and from the Q2 pad, and ends 0.2 um short of each ring row that it hops.
+
+| port | layer | leaves at the top edge at (um) |
+|---|---|---|
+| `e1` | metal2 | x 4.60 to 5.20 |
+| `e8` | metal2 | x 1.91 to 2.31 |
+| `vss` | metal1 | the ring, labelled at x 3.815 to 4.215 |
+
+### Emitter access resistance
+
+`tclsh giarb/giarb.tcl access` extracts the tile with its wiring resistance (`signoff extract` on a configuration that it writes to `build/access/`, with `parasitics = "rc"`) and solves the resistor network of `build/extracted/giarb_pnp_array.spice` by its node equations. It writes `netlist/giarb_pnp_array_access.txt`, which the sizing reads. `make` builds the same file into `build/netlist/` from the tile, and `make update-netlist` copies it over the committed one. An emitter belongs to the port whose name its extracted node carries (Magic names the pieces of net `e8` as `e8__...`), and the command stops when a port has no resistor to its emitters, misses one of them, or reaches the other port's.
+
+| figure | resistance | Ohm |
+|---|---|---|
+| re1 | from `e1` to Q1's emitter | 163.5 |
+| re8 | from `e8` to the eight Q2 emitters held together | 21.3 |
+| re2 | of one Q2 unit that gives the same composite (8 x re8) | 170.1 |
+
+The figures are from `tclsh giarb/giarb.tcl access` on the working tree of 365f114 with `e1` on metal1, through signoff 1.6c and Magic 8.3. Nearly all of re1 lies inside the unit, because each Q2 branch of the same extraction holds 160.05 Ohm between the metal2 loop and its emitter. The same extraction of the earlier tile, whose `e1` rose to a metal3 strap through a via2, gave re1 163.9 Ohm. In `tests/pnp_array.test`, an ngspice `.op` of the extracted network with 1 uA into `e1` agrees with re1 within 0.001 Ohm.
+
 ## Matched tiles
 
 Giarb tiles the leaves into three matched arrays besides the pnp array. Each tile is planned in plain Tcl from the sized netlist (`giarb/tiles.tcl`, `giarb/res_array.tcl` and `giarb/mos_tiles.tcl`), so the tests read the plan without Magic. The same plan gives the tile's schematic (`netlist/giarb_TILE.spice`, written by `tclsh giarb/giarb.tcl emit TILE`) and its layout (`build/mag/giarb_TILE.mag`, painted by `tclsh giarb/giarb.tcl layout` in Magic batch). The schematic lists every finger, segment and dummy as drawn, with the sized netlist's instance names, so LVS compares sizes and counts. Each tile is its own `[[cell]]` in `signoff/bgr_0v6.toml`, with a `[[rebuilt]]` entry that holds the committed schematic equal to the one that `make` emits.
@@ -100,13 +124,13 @@ Every tile orders its devices the same way. The places of a grid are taken in re
 
 `giarb_res_array` holds every segment of R1, R2A, R2B and R3 in one row, with two dummy segments at each end. Each resistor's segments take their places from left to right in the order of its series chain, and each chain's nodes alternate between the channel below the row and the channel above it, so that every net has its pins on one side. A channel runs the nets on metal2 tracks, assigned left edge first, with a metal1 stub from each pin to its track. The resistor body is the substrate, so a closed p-tap ring of `giarb_ring_ptap` segments runs around the row and its channels, and every `vss` pin runs on metal1 straight onto the ring.
 
-The row of the committed sizing, one letter a segment (D dummy, 1 R1, A and a the upper and lower parts of R2A, B and b those of R2B, 3 R3):
+The row of the committed sizing, one letter a segment (D dummy, 1 R1, A and a the upper and lower parts of R2A, B and b those of R2B, 3 R3). Each part of a tap string holds whole segments and up to two groups of two to eight segments in parallel, so R2A's upper part has 14 segments and its lower part 39:
 
 ```
-DDab3ABba3ab3baBA1ab3ba3ABabba3abBA3ba3abAB1ba3ab3baBA3abA3Bba3BAab3ba3ab1BAba3ab3ABba3abbaBA3ab3ba1ABab3ba3abBA3baDD
+DDab3ABbaab3baBA3ab1ba3abABba3abba3BAab3baABab3ba1ab3BAba3abbaAB3baa3bba3BAabba3abAB3ba1ab3baBAab3baAB3abba3abBAba3ab1ba3ABab3baabBA3baDD
 ```
 
-R1, R2A, R2B and R3 and the upper and lower parts of R2A and R2B all lie at the centre of the row. The plan allows a resistor one pitch (1.09 um). R3 and the upper parts of R2A and R2B (13 segments each) have odd counts. R3 takes the centre, the unpaired segments of the two upper parts sit on either side of it (`A3B`), and an A and a B just right of it trade places (`3BAab`), which centres both. The taps of R2A and R2B are placed alike: the same count, the same number of segments in each half of the row give or take the unpaired one, and the same mean distance from the centre within a pitch (the trade leaves them 0.17 um apart). The plan checks this and stops where it does not hold.
+R1, R2A, R2B and R3 and the upper and lower parts of R2A and R2B all lie at the centre of the row. The plan allows a resistor one pitch (1.09 um). A device with an odd count takes the centre or sits next to it with its unpaired segment, and where two odd devices would both sit off centre, one segment of each trades places across one step, which centres both. The taps of R2A and R2B are placed alike: the same count, the same number of segments in each half of the row give or take the unpaired one, and the same mean distance from the centre within a pitch (0.16 um apart in the committed sizing). The plan checks this and stops where it does not hold.
 
 | port | layer | net |
 |---|---|---|
@@ -164,11 +188,11 @@ ms  ms  ms  ms  (below the ring)
 
 ### Areas and wiring
 
-The figures of the sign-off step of `.ci/run` on a clean clone of 6c5bcf8. After the trade of one R2A and one R2B segment described above, a `signoff run --only drc,lvs,pex` of the working tree read the same areas and 312.47 fF of wiring for the resistor array.
+The figures of a `signoff run --only drc,lvs,pex` of the three tiles and the pnp array as `make` builds them for this sizing, from a scratch configuration that lists them, in which all four pass DRC, LVS and extraction. The pair and the mirror read as in the sign-off step of `.ci/run` on a clean clone of 6c5bcf8. The resistor array grew from 113 to 133 segments (from 133.76 x 27.08 um, 3662 um2 and 312.5 fF at 6c5bcf8) because of the wider parallel groups.
 
 | tile | box (um) | area of the box (um2) | area in sign-off (um2) | wiring capacitance (fF) |
 |---|---|---|---|---|
-| `giarb_res_array` | 133.76 x 27.08 | 3622 | 3662 | 312.5 |
+| `giarb_res_array` | 152.81 x 27.08 | 4138 | 4183 | 365.1 |
 | `giarb_pair_abba` | 107.09 x 27.08 | 2900 | 2934 | 450.6 |
 | `giarb_mirror_cc` | 107.52 x 114.59 | 12321 | 12321 | 2022.5 |
 

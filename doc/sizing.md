@@ -45,19 +45,20 @@ The amplifier's systematic offset (`d3` against `va`, 2.6 mV at ss_cold_low in s
 | `python3 giarb/limits_json.py signoff/bgr_0v6.limits.toml build/bgr_0v6/limits.json` | the specification | its JSON copy, which Giarb reads |
 | `tclsh giarb/giarb.tcl size bgr_0v6` | the tables, the JSON copy, `targets/bgr_0v6.tcl` | `build/bgr_0v6/sizing.tcl` and `build/bgr_0v6/report.md` |
 | `tclsh giarb/giarb.tcl emit bgr_0v6 ?file?` | the sizing | `netlist/bgr_0v6.spice` |
-| `tclsh giarb/giarb.tcl benches bgr_0v6 ?folder?` | `giarb/benches/*.sp`, the JSON copy | `benches/op.sp`, `tc.sp`, `line.sp`, `startup.sp` |
+| `tclsh giarb/giarb.tcl benches bgr_0v6 ?folder?` | `giarb/benches/*.sp`, the JSON copy | `benches/op.sp`, `tc.sp`, `line.sp`, `startup.sp`, `psrr.sp`, `noise.sp` |
+| `tclsh giarb/giarb.tcl access ?file?` | `build/mag/giarb_pnp_array.mag` | `netlist/giarb_pnp_array_access.txt`, the emitter access resistance of the extracted pnp tile |
 | `tclsh giarb/giarb.tcl check bgr_0v6` | the sizing, the emitted netlist, `signoff/pending` | `build/bgr_0v6/predictions.md`, which must equal `doc/predictions.md` |
 
-The target file holds the design choices of this reference: the PTAT current, the resistor cell and its shortest segment, the mirror, load, pair and tail devices, the tail ratios and the amplifier's share of the noise limit, the share of the supply-current limit that the prediction may use, the headroom margin, the loop crossover, the time constant that bounds the capacitor at `vref`, and the start-up devices. It holds no limit of the specification. After a change of the target or of Giarb, run `make update-netlist` and commit the netlist and benches, because `signoff` compares them with a rebuild.
+The target file holds the design choices of this reference: the PTAT current, the file of the pnp tile's emitter access resistance, the resistor cell, its shortest segment and its largest parallel group, the mirror, load, pair and tail devices, the tail ratios and the amplifier's share of the noise limit, the share of the supply-current limit that the prediction may use, the headroom margin, the loop crossover, the time constant that bounds the capacitor at `vref`, and the start-up devices. It holds no limit of the specification. After a change of the target or of Giarb, run `make update-netlist` and commit the netlist and benches, because `signoff` compares them with a rebuild.
 
 ## What the sizer does
 
 1. It picks the pnp unit by integrated emitter noise (the small 0.68 um unit).
-2. It sets R1 from the VBE difference of one unit against eight at the PTAT current, and R2/R1 from the VBE slope along that current over the slope of the VBE difference.
-3. It predicts VREF(T) at every corner and at both ends of the supply range from the tables, with the mirror ratio I3/I1 (one below the hand-over, and above it the ratio that the drain voltages of M1, VDD - VBE1, and M3, VDD - VREF, give), once with flat resistors and once with the kit's tc1 and tc2, and moves R2/R1 to the least worst box TC of both.
+2. It sets R1 from the VBE difference of one unit against eight at the PTAT current, less the emitter access resistance of the extracted pnp tile, and a first R2/R1 from the VBE slope along that current over the slope of the VBE difference.
+3. It predicts VREF(T) at every transistor corner with every passive corner and at both ends of the supply range from the tables, with each corner's own resistors and pnp, and with the mirror ratio I3/I1 (one below the hand-over, and above it the ratio that the drain voltages of M1, VDD - VBE1, and M3, VDD - VREF, give), once with flat resistors and once with the kit's tc1 and tc2, and moves R2/R1 to the least worst box TC of both (section Temperature coefficient).
 4. It chooses the mirror width, the pair width and the tap fraction so that every device of the core and the amplifier keeps 4 VT plus the target's margin of drain voltage at every corner, at its supply and at -40 C, 27 C, its own temperature and 125 C. A negative least margin stops the sizing and names the device.
 5. It sizes the drain equaliser: the fingers from the target's shares of a branch, the smallest series device that keeps the output device's headroom, the fewest pair fingers that reach the target's gm/ID, and the MIM units on `sg` for the target's crossover of the auxiliary loop. Every device of the equaliser joins the headroom table.
-6. It draws R1, R2A, R2B and R3 from one res_xhigh_po segment, so that the layout can interdigitate them. A value between whole segments takes one or two groups of two to four segments in parallel.
+6. It chooses R2/R1 again with the main amplifier's systematic offset in place, and draws R1, R2A, R2B and R3 from one res_xhigh_po segment, so that the layout can interdigitate them. A value between whole segments takes one or two groups of two to eight segments in parallel, and the two parts of each tap string are chosen together.
 7. It sizes Cc for the target crossover at the typical corner, counting the gate capacitance of M1 to M4 and the loads on `vg`.
 8. It builds the noise budget at tt and 27 C and applies the levers in the order below, with the budget after each.
 9. It predicts both loops at the typical corner with the loop model below, PSRR at 100 Hz at every corner, and the noise and phase margin of two planted faults.
@@ -65,7 +66,7 @@ The target file holds the design choices of this reference: the PTAT current, th
 11. It checks the start-up at ss_cold_low and ff_hot_high: the release point must lie above the dead-zone edge of the core and below the `start` row's floor, and the pull-downs on `vg` and on the series gate must conduct with `vref` at 0 V.
 12. It budgets the spread of VREF from mismatch at tt and 27 C, line by line from the mismatch samples in the tables, and works out what each lever of the plan would bring (below). It applies none of them.
 
-The report lists the operating point, every W, L, R and C, the poles, zeros and phase margin of both loops, the equaliser's gain and crossover, the hand-over temperature of each corner, both TC predictions at both supplies beside the least mirror ratio, the headroom table, the least margin of every input pair candidate at 1.08 V with the sentence that the figures support, the start-up check, the supply current at 1.32 V both ways with the equaliser's share, the noise budget with its levers, the PSRR prediction term by term, the mismatch budget with its levers and the predicted faults.
+The report lists the operating point, every W, L, R and C, the poles, zeros and phase margin of both loops, the equaliser's gain and crossover, the hand-over temperature of each corner, the TC budget by cause at every transistor and passive corner at both supplies beside the least mirror ratio, the headroom table, the least margin of every input pair candidate at 1.08 V with the sentence that the figures support, the start-up check, the supply current at 1.32 V both ways with the equaliser's share, the noise budget with its levers, the PSRR prediction term by term, the mismatch budget with its levers and the predicted faults.
 
 ## Noise budget
 
@@ -146,6 +147,94 @@ In the equaliser's loop, the MIM units on `sg` set the dominant pole. The series
 
 `giarb::equaliser::loop_at` fails above the hand-over, where the amplifier holds `sg` at ground and its loop is open.
 
+## Temperature coefficient
+
+VREF is R3 times the branch current, VA / R2 + I, where I is the PTAT current that the VBE difference of Q1 against the eight Q2 units drives through R1. Giarb predicts VREF(T) at every transistor corner with every passive corner, at 1.08 and 1.32 V, once with flat resistors (as ngspice simulates the kit's res_xhigh_po) and once with the kit's body tc1 and tc2 on plain resistors, and takes the box over the `tc` bench's 12 temperatures. These 30 conditions hold the specification's seven corners and every crossing of `signoff/bgr_0v6_crossings.toml`, because the two TC rows sweep temperature themselves.
+
+### The core at every passive corner
+
+Each corner takes its own sheet resistance. The kit also divides the pnp's saturation current by the p+ diffusion's sheet factor of the same resistor corner, so at a fixed current VBE moves with the passive corner, by -4.6 mV at the low passives and +3.9 mV at the high ones (ss, 27 C, 0.4 uA). The characterisation therefore runs the pnp units at every passive corner, and `giarb::tables::vbe` takes `-passive`. The two effects nearly cancel in VA: ngspice reads VA within 0.2 mV at the three passive corners while the supply current moves by 17 %. A model with the resistor corner and without the pnp's own corner put ±13 ppm/C of spread between the passive corners, against the ±4 ppm/C that the `tc` bench reads.
+
+### Emitter access resistance
+
+The extracted pnp tile puts `re1` in series with Q1 and `re2` with each Q2 unit. `tclsh giarb/giarb.tcl access` extracts the tile with resistance and writes them to `netlist/giarb_pnp_array_access.txt` (163.5 and 170.1 Ohm), which the target names. The loop holds VA equal to VB, so I (R1 + re2 / 8 - re1) is the VBE difference, and Giarb sets R1 that much larger (142 Ohm, one segment length step of 0.01 um). VA carries I re1 as well. The schematic has no access resistors, so on the schematic the PTAT current runs 0.1 % low until the block is extracted.
+
+### R2/R1
+
+The core's solve chooses R2/R1 for the least worst box of both ways over the 30 conditions without the amplifier. Once the amplifier's pair, tap and tail are chosen, Giarb chooses again with the amplifier's systematic offset in place (below), by golden section on 1/(R2/R1). The parts of R2A and R2B below and above the tap are then built together: each part takes whole segments and up to two groups of two to eight segments in parallel (`largest_group` in the target), and the pair of parts whose sum comes nearest R2 is kept, the nearer tap breaking a tie. With groups of up to four, and the parts built one at a time, one step of R2/R1 was 0.23 %. Now the built R2/R1 lies within 0.01 % of the chosen one (9.02321 against 9.02393).
+
+### Budget by cause
+
+The report splits the box at each of the 30 conditions into causes, added in turn. Each line is the rise of the box when its cause is added, so the lines sum to the predicted box in any order (`budget-1.1` in `tests/tc_budget.test` adds them forward and backward).
+
+| cause | what it holds |
+|---|---|
+| curvature | the box of VA / R2 + I with neither the pnp's alpha, the mirror error nor the offset, at the best R2/R1 for the condition |
+| alpha | the pnp's VT ln(beta / (beta + 1)) in VA and in the VBE difference |
+| R2/R1 | the built R2/R1 against the best one for this condition's resistors, flat or with the kit's coefficient |
+| mirror | I3/I1 below the hand-over, which the equaliser holds at one |
+| hand-over | I3/I1 above about 93 C, where VBE1 is under VREF and M3 sits at VDD - VREF while M1 sits at VDD - VBE1 |
+| offset | the main amplifier's systematic offset: the drains of its input devices differ by vg less the mirror node, the taps settle apart by that difference times the output conductance over the pair's gm, and the taps' difference reaches `vref` through R3 / (k (Zb - Za)) |
+
+The conditions that bind, from the report of this sizing (ppm/C):
+
+| condition | resistors | curvature | alpha | R2/R1 | mirror | hand-over | offset | box |
+|---|---|---|---|---|---|---|---|---|
+| ss, high passives, 1.08 V | flat | 31.9 | -0.5 | 17.9 | 0.0 | 12.1 | -1.3 | 60.1 |
+| sf, low passives, 1.08 V | kit | 18.1 | 1.5 | 38.5 | 0.0 | -1.4 | 3.3 | 60.0 |
+| tt, nominal passives, 1.08 V | flat | 31.1 | -0.1 | 13.8 | 0.0 | 11.5 | -1.5 | 54.7 |
+| tt, nominal passives, 1.08 V | kit | 18.5 | -0.2 | 33.0 | 0.0 | -0.3 | 2.0 | 53.0 |
+
+The curvature is 31 ppm/C with flat resistors and 18 ppm/C with the kit's coefficient, whose PTAT current rises faster with temperature and straightens VA. The two ways want R2/R1 about 4 % apart, and one R2/R1 serves both, so each row pays for the distance to its own optimum (the R2/R1 line), 7.7 to 18.5 ppm/C flat and 29.7 to 38.5 ppm/C with the kit's coefficient. The hand-over adds 8.1 to 12.5 ppm/C to the flat rows and nothing to the kit rows, whose curve peaks near the hand-over. The pnp's alpha moves the box by under 2 ppm/C, and the offset by 1 to 5 ppm/C except at fs (below).
+
+At tt, 1.2 V and with flat resistors, the budget's box lies within 2 ppm/C of the `tc` bench on the emitted netlist (`budget-2.1`: 53.87 against 54.09 ppm/C, without the access resistance, as the schematic has none). Over the 22 corners and crossings below it lies within 3.0 ppm/C of the benches at every corner but the two at fs, where its offset line reads -9.3 to -14.8 ppm/C flat and the benches show no such term (`giarb:miss:tc_budget_fs`).
+
+### Corners and crossings
+
+These figures are from `signoff sim` of `tc`, `tc_kit` and `psrr` at the seven corners of the specification and the 15 crossings, on the emitted netlist of this sizing with the access resistors of the extracted pnp tile added (163.5 Ohm to Q1 and 170.1 Ohm to each Q2 unit), without mismatch samples, run in `build/scratch/study`. The predicted columns are the budget's boxes from the sizing report (at tt, the worse of 1.08 and 1.32 V).
+| corner | transistors, passives, VDD | `tc` (ppm/C) | predicted | `tc_kit` (ppm/C) | predicted | `psrr` (dB) |
+|---|---|---|---|---|---|---|
+| `tt` | tt, nom, 1.2 V | 53.54 | 54.7 | 51.61 | 53.0 | 71.70 |
+| `ss_cold_low` | ss, high, 1.08 V | 59.50 | 60.1 | 50.48 | 50.4 | 52.11 |
+| `ff_hot_high` | ff, low, 1.32 V | 46.52 | 45.0 | 55.24 | 57.0 | 63.17 |
+| `sf_hot_low` | sf, nom, 1.08 V | 52.71 | 54.1 | 58.62 | 56.9 | 53.29 |
+| `fs_cold_low` | fs, nom, 1.08 V | 56.02 | 44.3 | 47.79 | 54.5 | 54.60 |
+| `ff_hot_low` | ff, high, 1.08 V | 58.15 | 57.0 | 49.98 | 52.7 | 53.29 |
+| `ss_cold_high` | ss, low, 1.32 V | 48.54 | 47.7 | 53.69 | 55.0 | 66.70 |
+| `ss_cold_low_nom` | ss, nom, 1.08 V | 55.53 | 55.6 | 52.10 | 52.4 | 51.58 |
+| `ss_cold_high_nom` | ss, nom, 1.32 V | 53.62 | 53.5 | 50.95 | 51.6 | 67.04 |
+| `ss_cold_low_rlow` | ss, low, 1.08 V | 50.74 | 49.8 | 54.81 | 55.8 | 50.89 |
+| `ss_cold_high_rhigh` | ss, high, 1.32 V | 57.71 | 58.1 | 49.31 | 49.6 | 67.35 |
+| `ff_hot_low_nom` | ff, nom, 1.08 V | 54.21 | 52.7 | 51.61 | 54.5 | 52.86 |
+| `ff_hot_low_rlow` | ff, low, 1.08 V | 49.32 | 47.4 | 54.53 | 57.5 | 52.26 |
+| `sf_hot_low_rhigh` | sf, high, 1.08 V | 56.42 | 58.4 | 56.71 | 55.1 | 53.78 |
+| `sf_hot_low_rlow` | sf, low, 1.08 V | 48.02 | 48.9 | 61.63 | 60.0 | 52.65 |
+| `ff_cold_low_rhigh` | ff, high, 1.08 V | 58.15 | 57.0 | 49.92 | 52.7 | 64.56 |
+| `ff_cold_high_rhigh` | ff, high, 1.32 V | 55.54 | 54.6 | 50.86 | 52.2 | 74.11 |
+| `ff_hot_high_rhigh` | ff, high, 1.32 V | 55.54 | 54.6 | 50.93 | 52.2 | 63.58 |
+| `ss_hot_low_rlow` | ss, low, 1.08 V | 50.74 | 49.8 | 54.89 | 55.8 | 52.09 |
+| `ss_hot_high_rlow` | ss, low, 1.32 V | 48.54 | 47.7 | 53.77 | 55.0 | 62.52 |
+| `sf_cold_low` | sf, nom, 1.08 V | 52.71 | 54.1 | 58.55 | 56.9 | 39.69 |
+| `fs_hot_low` | fs, nom, 1.08 V | 56.02 | 44.3 | 47.85 | 54.5 | 51.15 |
+
+Every row of the specification holds at its seven corners. Two crossings miss their limit (`tc_kit` at sf_hot_low_rlow, 61.63 ppm/C, and `psrr` at sf_cold_low, 39.69 dB) and stay in `signoff/pending`. No crossing was mended, so `signoff/bgr_0v6.toml` gains no corner. Before this sizing, the same benches read 60.96 ppm/C and 39.88 dB there on the emitted netlist without the access resistors (doc/crossings.md).
+
+### Attempts at the margins
+
+The target's own margins are both TC rows at most 57 ppm/C and PSRR at least 43 dB at every corner and crossing. Neither is reached. Each attempt below was run as above, on its own emitted netlist with the access resistors.
+
+| attempt | what changed | worst `tc` (ppm/C) | worst `tc_kit` (ppm/C) | best R2/R1 (ppm/C) | worst `psrr` (dB) | kept |
+|---|---|---|---|---|---|---|
+| 1 | the core at every passive corner with the access resistance, R2/R1 chosen over the 30 conditions with the offset, on the finer grid (this sizing) | 59.50, ss_cold_low | 61.63, sf_hot_low_rlow | 60.45 | 39.69, sf_cold_low | yes |
+| 2 | as 1 with a headroom margin of 20 mV, which doubles the input pair to 128 fingers a side | 58.95, ss_cold_low | 61.38, sf_hot_low_rlow | 60.03 | 42.69, sf_cold_low | no |
+| 3 | as 2 with 105 kOhm (three segments) from the drains of M1 and M2 to `va` and `vb`, and the equaliser's input on the drain of M1, so that M3 never hands over | 48.53, ss_cold_high_rhigh | 69.56, sf_hot_low_rlow | 57.09 | 31.04, fs_cold_low | no |
+
+The best R2/R1 column tilts each simulated curve as a change of R2/R1 would and takes the least worst box of both rows over the 22 corners and crossings, from a scan outside the project. In attempt 1 no R2/R1 holds `tc_kit` at sf_hot_low_rlow under 60 ppm/C without taking `tc` at ss_cold_low over it.
+
+Attempt 2 gave the pair's output-side device 107 mV at sf, -40 C, 1.08 V against 99 mV, but the doubled gate capacitance on the taps took the core loop's phase margin at ss_cold_high, -40 C to 56.2 deg in the prediction check, under the `pm` row's 60 deg. Attempt 3 removed the hand-over line, but M1 and M2 lost about 100 mV of drain voltage at -40 C, where their output conductance rises steeply, and PSRR fell to 31 dB at the cold corners. Neither was kept.
+
+What stops the margins is the distance between the optima of the two ways, which the kit's body coefficient of -2470 ppm/K sets through R1's PTAT current, and the hand-over in the flat rows. The levers left are a curvature term or an R1 whose temperature coefficient partly cancels the kit's, both changes of the circuit that need their own design review.
+
 ## Testbenches
 
 | bench | kind | prints |
@@ -163,7 +252,16 @@ In the equaliser's loop, the MIM units on `sg` set the dominant pole. The series
 
 Every bench except `startup` finds its operating point by a transient from power-on through the start-up (`optran`). Newton, gmin and source stepping can land on a solution at hundreds of volts on a kit resistor node, where the body resistance of res_xhigh_po turns negative, and a `.dc temp` sweep drifts by tenths of a millivolt between points even with reltol at 1e-7. The `op`, `tc` and `line` benches run optran for 50 us in 0.2 us steps and read their figures at the end of a 10 us transient from that point, because the op that optran leaves still carries the capacitor currents of its last step. The loaded benches linearise at the last step of optran in 0.1 us steps, which runs for 100 us in `stb_aux`, `noise` and `psrr` and for 50 us in `stb`, because with 10 pF on `vref` the block settles more slowly. doc/ci.md gives the evidence for both lengths. signoff notes that these operating points came from ngspice's transient fallback.
 
-The `tc` and `line` benches void their run when VREF falls under the `start` row's floor at any temperature or supply. The `op` bench voids its run when VREF falls under a tenth of that floor, where the block sits at its zero-current state and the supply current would pass its row. The bound is lower than the floor because a mismatch sample may lie under the floor itself. The `stb` bench fails when the loop's low-frequency phase shows positive feedback, when the loop gain has no crossover, when `vref` is under the `start` row's floor at the point that it linearises, or when `vref` swings by more than 1 mV over the second half of the 40 us run after that point.
+While optran runs, the supply of every such bench rises through 10 mOhm into 100 uF, a ramp of 1 us. The ramp is part of the deck, because ngspice 45 leaves voltage sources at full value under optran's own ramp argument. A working point is accepted only when `vref`, `va`, `vb`, `vg`, `ta` and `tb` lie between -0.1 V and the run's supply plus 0.1 V, over the whole 10 us run in `op`, `tc` and `line` and at the point that `psrr`, `noise`, `stb` and `stb_aux` linearise. A point outside these rails is found once more with half the optran step and a ramp of 0.5 us. If it is still outside, the bench voids the run with an `Error:` line that names the node, its voltage and the supply. With only the nine emitter resistors of the extracted pnp tile added to the netlist, optran without a ramp left VREF at 2.54 V at tt, 1.2 V and -40 C, and `tc` printed 15,491 ppm/C. With the ramp the same netlist reads 0.5992 V there and 52.0 ppm/C (`tests/cases/benches/bgr_0v6_emitter_r.spice`).
+
+`tc`, `line`, `psrr` and `noise` void their run only when the block has not started, which they judge by its supply current and its taps.
+
+| test | voids the run when | because |
+|---|---|---|
+| supply current | under a tenth of the `idd` row's max (1 uA) | a block that has not started draws leakage (0.2 uA at ff, 125 C and 1.32 V), and a running one 5.3 uA at ss_cold_low |
+| taps | more than 50 mV apart | a pair in regulation holds its taps within its offset of about a millivolt |
+
+VREF plays no part in these tests, so a block that starts but runs at the wrong VREF still gives its figure and fails its row. With R2A and R2B 20 % high, VREF runs from 0.531 to 0.552 V over temperature at tt and `tc` reads 234 ppm/C. The `op` bench voids its run when VREF falls under a tenth of the `start` row's floor, where the block sits at its zero-current state and the supply current would pass its row. The bound is lower than the floor because a mismatch sample may lie under the floor itself. The `stb` bench fails when the loop's low-frequency phase shows positive feedback, when the loop gain has no crossover, when `vref` is under the `start` row's floor at the point that it linearises, or when `vref` swings by more than 1 mV over the second half of the 40 us run after that point.
 
 ## Results on the schematic
 
@@ -230,7 +328,7 @@ The equaliser holds M3 at the drain voltage of M1 while VBE1 is above VREF, so t
 | ff_hot_low | 50.8 | 52.9 |
 | ss_cold_high | 64.9 | 66.5 |
 
-At the three hot corners the equaliser has handed over, and the figure is the mirror term of M3 at VDD - VREF against M1 at VDD - VBE1, as before. The design review found 40.0 dB at sf, -40 C, 1.08 V, a point that is not one of the specification's corners, where the main amplifier's output-side input device is short of room. It stands as `giarb:miss:psrr_sf_cold` until the crossing study.
+At the three hot corners the equaliser has handed over, and the figure is the mirror term of M3 at VDD - VREF against M1 at VDD - VBE1, as before. The design review found 40.0 dB at sf, -40 C, 1.08 V, a point that is not one of the specification's corners, where the main amplifier's output-side input device is short of room. It stands as `giarb:miss:psrr_sf_cold` (section Temperature coefficient, attempts at the margins).
 
 ### Phase margins and the planted faults
 
@@ -257,10 +355,6 @@ The equaliser's loop is probed at `sg` by `stb_aux` at every corner at -40 and 2
 | Cc cut to a quarter | 47.6 deg at tt | `pm`, at least 60 deg: revealed |
 
 The faulted pair is not revealed by the `noise` row, because the amplifier takes a small share of the noise limit. Its fault entry needs the per-source check of the plan, and it stays open as `giarb:build:fault_pair`. The faulted Cc was not simulated again with this design.
-
-### TC with the kit's coefficient
-
-With the mirror ratio at one below the hand-over, Giarb chose R2/R1 of 9.04 (9.58 before), and both rows hold at every corner: `tc` reads 46.4 to 59.1 ppm/C and `tc_kit` 47.9 to 58.6 ppm/C. The prediction gives 52.7 to 56.4 and 46.9 to 55.0 ppm/C over the corners at both supplies, so it still misses the spread of the corners by up to about 8 ppm/C.
 
 ### Mismatch against the samples
 
@@ -338,4 +432,4 @@ The series device's noise is 0.011 uV predicted against 0.028 uV simulated, unde
 
 ## Limits of the prediction
 
-The TC prediction leaves out the amplifier's offset and finite gain, and the series device's own drain voltage above the hand-over. The supply-current estimate uses the nominal resistor value at every corner and leaves out the start-up inverter, so it reads 12 to 16 % under the `op` and `op_kit` benches (7.82 against 9.19 uA at ff_hot_high with the kit's coefficient). The PSRR prediction sums its three terms in magnitude and reads 2 to 4 dB low at the cold corners. The loop model leaves out the transit delay of the long mirror and load devices, whose drain charge puts a right-half-plane zero near gm over Cdg (about 9 MHz at tt), because the tables hold no Cdg. It also leaves out the capacitance of the resistor bodies to the substrate (about 0.9 fF a segment), the pair's gate capacitance to the tail node, and the drain and pnp capacitance on `va` and `vb`. The netlist gives the drains no area, so ngspice puts no junction there, and Q1's diffusion and junction capacitance (about 10 fF) is under 2 % of what the taps put on `va`. A small-signal check built from the operating point that ngspice prints for each device found the transit delay worth 1.4 deg at tt and 1.7 deg at ss_cold_high, -40 C, and the resistor bodies 0.4 deg, against the 0.9 and -0.5 deg by which the model differs from `stb`. In the equaliser's loop the model leaves out the cascode's body effect and the pole of the pair's tail node, which its own zero nearly cancels. Cc is sized with the loads' gates counted on `vg`, while they sit on the mirror node, so the sizing counts about 2.4 pF too much there. The loop model counts them on the mirror node. The equaliser's DC loop gain and crossover carry the gain from `sg` to `d3` (0.84 at tt) and lie within 5 % of a probe run at tt (47.8 against 47.3, and 269 against 258 kHz, `tests/equaliser.test`). The MOS tables hold -40, 27 and 125 C only, so the sizer interpolates in between. The mismatch budget holds tt, 27 C and 1.2 V only, with gains linearised at the operating point, and each sampled sigma carries about 5 % of sampling error from its 200 draws. Its levers keep the sized operating point and see only the device area.
+The TC prediction holds the main amplifier's systematic offset to first order and leaves out its finite gain, the equaliser's offset and the series device's own drain voltage above the hand-over. It lies within 3.0 ppm/C of the benches except at fs. The supply-current estimate takes each corner's own resistors and leaves out the start-up inverter. The PSRR prediction sums its three terms in magnitude and reads 2 to 4 dB low at the cold corners. The loop model leaves out the transit delay of the long mirror and load devices, whose drain charge puts a right-half-plane zero near gm over Cdg (about 9 MHz at tt), because the tables hold no Cdg. It also leaves out the capacitance of the resistor bodies to the substrate (about 0.9 fF a segment), the pair's gate capacitance to the tail node, and the drain and pnp capacitance on `va` and `vb`. The netlist gives the drains no area, so ngspice puts no junction there, and Q1's diffusion and junction capacitance (about 10 fF) is under 2 % of what the taps put on `va`. A small-signal check built from the operating point that ngspice prints for each device found the transit delay worth 1.4 deg at tt and 1.7 deg at ss_cold_high, -40 C, and the resistor bodies 0.4 deg, against the 0.9 and -0.5 deg by which the model differs from `stb`. In the equaliser's loop the model leaves out the cascode's body effect and the pole of the pair's tail node, which its own zero nearly cancels. Cc is sized with the loads' gates counted on `vg`, while they sit on the mirror node, so the sizing counts about 2.4 pF too much there. The loop model counts them on the mirror node. The equaliser's DC loop gain and crossover carry the gain from `sg` to `d3` (0.84 at tt) and lie within 5 % of a probe run at tt (47.8 against 47.3, and 269 against 258 kHz, `tests/equaliser.test`). The MOS tables hold -40, 27 and 125 C only, so the sizer interpolates in between. The mismatch budget holds tt, 27 C and 1.2 V only, with gains linearised at the operating point, and each sampled sigma carries about 5 % of sampling error from its 200 draws. Its levers keep the sized operating point and see only the device area.
