@@ -10,10 +10,9 @@ architecture) before any of it was built.
 
 Each row gives a case that breaks the plan as first written, its severity,
 what the plan now does about it, and the test or run that will catch it if it
-comes back. The project skeleton, the 3x3 pnp array, the characterisation
-tables and the sized schematic with its DC, transient, loop, noise and PSRR
-benches exist
-so far. Where the covering test is not written yet, the row names the step of
+comes back. The project skeleton, the characterisation tables, the sized
+schematic with its benches, the leaf cells, the 3x3 pnp array and the matched
+tiles exist so far. Where the covering test is not written yet, the row names the step of
 the plan's order of work (Giarb architecture, section Order of work) that
 adds it.
 
@@ -553,3 +552,81 @@ covered as follows, with the figures of the ``signoff run`` inside
        more) in ``tests/equaliser.test``; the ``idd`` and ``idd_kit`` rows
        (7.28 and 9.19 uA at ff_hot_high, 125 C, 1.32 V) and ``settle``
        (46.2 us at ss_cold_low, 125 C).
+
+Fourth review, of the block's layout
+------------------------------------
+
+The plan's fourth review (Design review of the plan, section Fourth review)
+was made on the schematic of f41a75e with the extracted pnp tile. Its
+findings 21 to 23 and 25 concern the room for extraction, and are answered
+as follows. Finding 24, the shrunk-pair fault, belongs to the planted faults
+and stays open as ``giarb:build:fault_pair``. The figures are from
+``signoff sim`` of the ``tc``, ``tc_kit`` and ``psrr`` benches at the seven
+corners and the 15 crossings, on the emitted netlist of 1016a78 with the
+access resistors of the extracted pnp tile added, without mismatch samples
+(doc/sizing.md, section Temperature coefficient).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - Finding
+     - Failing case
+     - What the design does
+     - Covering test or run
+   * - 21
+     - The extracted pnp tile takes about 143 Ohm out of R1, which took
+       ``tc_kit`` to 60.78 ppm/C at sf_hot_low, and one step of R2/R1 on the
+       segment grid was 0.23 %, wider than the window in which both TC rows
+       held.
+     - ``tclsh giarb/giarb.tcl access`` extracts the tile with resistance
+       (163.5 Ohm to Q1 and 170.1 Ohm to each Q2 unit) and Giarb sets R1 for
+       them. The core takes each corner's own resistors and the pnp's own
+       VBE at that passive corner. R2/R1 is chosen over every transistor and
+       passive corner at both supplies with the amplifier's offset, and the
+       tap strings take groups of up to eight segments in parallel, which
+       builds it within 0.01 %. The specification's corners set R2/R1,
+       held with the access resistance and without it. On the schematic
+       the rows hold at the seven corners (``tc`` 58.94 ppm/C at
+       ss_cold_low, ``tc_kit`` 58.15 at sf_hot_low), but with the access
+       resistors ``tc_kit`` reads 60.56 ppm/C at sf_hot_low, Giarb's own
+       margin of 57 ppm/C is not reached, and ``tc_kit`` reads 63.54 ppm/C
+       at the crossing sf_hot_low_rlow. These stay open
+       (``giarb:miss:tc_room_extraction``, ``giarb:miss:tc_margin``,
+       ``giarb:miss:tc_kit_sf_hot_rlow``) with three attempts in
+       doc/sizing.md.
+     - ``access-1.1`` to ``1.3`` and ``ptat-1.1``, ``1.2`` and ``pnp-1.1``
+       in ``tests/tc_budget.test``; ``access-1.1`` and ``1.2`` in
+       ``tests/pnp_array.test``; the ``tc`` and ``tc_kit`` rows at every
+       corner.
+   * - 22
+     - With the nine extracted emitter resistors, optran at tt, 1.2 V and
+       -40 C finished at ``va`` of -74 kV and VREF of 2.19 V, which the
+       ``tc`` bench accepted.
+     - Every bench that finds a working point ramps its supply, holds
+       ``vref``, ``va``, ``vb``, ``vg``, ``ta`` and ``tb`` between -0.1 V
+       and the supply plus 0.1 V, finds a point outside them once more with
+       a finer step and a faster ramp, and then voids the run. On the
+       nine-resistor netlist the ``tc`` bench reads 52.0 ppm/C from points
+       inside the rails.
+     - ``rails-1.*`` to ``rails-5.*``, ``emit-1.4`` and ``block-1.1`` in
+       ``tests/benches.test``, on ``tests/cases/benches/bgr_0v6_emitter_r.spice``;
+       ``command_bench-4.10`` and ``4.11`` in ``tests/command_bench.test``.
+   * - 23
+     - With R2A and R2B 20 % high VREF runs at 0.53 V, and the ``tc`` bench
+       voided the run at the start floor, so the fault gave no figure.
+     - ``tc`` and ``line`` void a run only when the block draws under a
+       tenth of the ``idd`` row's max or its taps are more than 50 mV apart.
+       With R2 20 % high ``tc`` reads 234 ppm/C.
+     - ``started-1.*`` to ``started-4.1`` and ``block-1.2`` in
+       ``tests/benches.test``. The fault's own entry stays open as
+       ``giarb:build:fault_r2``.
+   * - 25
+     - ``e1`` left the pnp tile on metal3 from a via2 at its centre, where
+       the MIM arrays must sit.
+     - ``e1`` leaves on metal1 under the metal2 ``e8`` loop and hops to
+       metal2 only over the p-tap ring's metal1. The tile holds nothing
+       above metal2, and its access resistance was extracted again after
+       the change (0.4 Ohm less on Q1).
+     - ``route-1.1`` to ``route-1.6`` in ``tests/pnp_array.test``; the
+       tile's DRC, LVS and extraction in ``signoff run``.

@@ -68,10 +68,13 @@ proc giarb::bgr::size {target limits} {
     set amplifier [dict create pair [dict merge [dict get $target pair] [dict create fingers $pair_fingers]] \
         tail [dict get $target tail] load [dict get $target load] mirror [dict get $target mirror] \
         tap $tap r3_over_r1 [dict get $core r3_over_r1]]
-    lassign [giarb::tcbudget::choose $core $amplifier $limits [dict get $core r2_over_r1]] ratio worst
+    lassign [giarb::tcbudget::choose $core $amplifier $limits [dict get $core r2_over_r1] [dict get $target tc_margin]] \
+        ratio worst worst_all held
     dict set core core_ratio [dict get $core r2_over_r1]
     set core [giarb::core::set_ratio $core $ratio $limits]
     dict set core predicted_worst_tc $worst
+    dict set core predicted_worst_all $worst_all
+    dict set core crossings_held $held
 
     # Find the typical point
     set nominal [giarb::core::Nominal $limits]
@@ -625,8 +628,10 @@ proc giarb::bgr::report {sizing} {
 
     # TC both ways, by cause
     lappend lines "## Temperature coefficient, predicted" "" \
-        [format "R2/R1 is %.5f as built. Giarb chose %.5f with the amplifier's systematic offset in place, for the least worst box of both ways over every transistor corner with every passive corner at both ends of the supply range (%.1f ppm/C predicted), after the core's own choice of %.5f." \
-            [dict get $sizing r2_over_r1] [dict get $sizing core r2_over_r1] [dict get $sizing core predicted_worst_tc] [dict get $sizing core core_ratio]] "" \
+        [format "R2/R1 is %.5f as built. Giarb chose %.5f with the amplifier's systematic offset in place, after the core's own choice of %.5f. %s The worst box predicted is %.1f ppm/C over the specification's corners, with the pnp tile's access resistance and without it, and %.1f ppm/C over every transistor corner with every passive corner at both ends of the supply range, with it." \
+            [dict get $sizing r2_over_r1] [dict get $sizing core r2_over_r1] [dict get $sizing core core_ratio] \
+            [expr {[dict get $sizing core crossings_held] ? "The crossings hold the target's margin, so they joined the choice." : "The crossings cannot hold the target's margin, so the specification's corners alone set it."}] \
+            [dict get $sizing core predicted_worst_tc] [dict get $sizing core predicted_worst_all]] "" \
         "Each row splits the box of one corner into its causes, added in this order: the curvature of the core with neither the pnp's alpha, the resistor model, the mirror error nor the offset, at its own best R2/R1; the pnp's alpha; the built R2/R1 against the best one for the row's resistors (flat, as ngspice simulates the kit device, or with the kit's coefficient); the mirror ratio I3/I1 below the hand-over, one while the equaliser holds d3 at va; the hand-over, above which I3/I1 is the ratio of the table's currents at VDD - VREF and VDD - VBE1; and the main amplifier's systematic offset. The parts sum to the total. The last column gives the least I3/I1 over temperature." "" \
         "| corner | VDD (V) | resistors | curvature | alpha | R2/R1 | mirror | hand-over | offset | total (ppm/C) | least I3/I1 |" \
         "|---|---|---|---|---|---|---|---|---|---|---|"

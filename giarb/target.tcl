@@ -8,7 +8,7 @@ namespace eval giarb::target {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable required {kit limits emitter_ratio ptat_current pnp_units resistor segment_min_um resistor_dummies
         mirror mirror_choices load pair tail headroom_margin crossover_hz mim_unit startup startup_corners noise_band noise_corner noise_temp
-        tail_ratios amp_noise_share idd_share vref_tau equaliser pnp_access largest_group}
+        tail_ratios amp_noise_share idd_share vref_tau equaliser pnp_access largest_group tc_margin}
 }
 
 # Read a target in an interpreter of its own, so that it sets nothing here

@@ -269,22 +269,54 @@ proc giarb::tcbudget::corners {limits} {
     return $result
 }
 
-# R2/R1 with the least worst box of both ways over the corners, with every
-# cause of the budget in place, searched either side of a first ratio.
-# Returns the ratio and its worst box.
-proc giarb::tcbudget::choose {core amplifier limits first} {
-    variable search_span
-    variable search_steps
+# R2/R1 with the least worst box of both ways, with every cause of the
+# budget in place, searched either side of a first ratio. The corners of the
+# specification bind, and until the block is extracted they are held both
+# with the emitter access resistance and without it, as the schematic has
+# none. The crossings join them only while the worst box of all stays under
+# the lower TC limit less the target's own margin, because a crossing that
+# cannot hold that margin would push a corner of the specification toward
+# its limit. Returns the ratio, its worst box over the specification's
+# corners, its worst box over every corner with the access resistance, and
+# whether the crossings were held.
+proc giarb::tcbudget::choose {core amplifier limits first margin} {
     lassign [giarb::limits::temperature_range $limits] low high
     set span [expr {$high - $low}]
-    set sets {}
+    set temps [Temps $low $high]
+    set bare $core
+    dict set bare re1 0.0
+    dict set bare re2 0.0
+
+    # Sort the conditions into the specification's and the crossings
+    set binding {}
+    foreach corner [giarb::limits::corners $limits] {
+        lappend binding [list [dict get $corner process] [dict get $corner passive]]
+    }
+    set spec {}
+    set crossings {}
     foreach corner [corners $limits] {
         foreach way {flat kit} {
-            lappend sets [curve $core $amplifier $corner $way [Temps $low $high]]
+            set rows [curve $core $amplifier $corner $way $temps]
+            if {[list [dict get $corner process] [dict get $corner passive]] in $binding} {
+                lappend spec $rows [curve $bare $amplifier $corner $way $temps]
+            } else {
+                lappend crossings $rows
+            }
         }
     }
+
+    # Hold the crossings as well while they keep the margin
     set included [lrange [causes] 1 end]
-    return [Least [list giarb::tcbudget::WorstAt $sets [dict get $amplifier r3_over_r1] $included $span] $first]
+    set r3_ratio [dict get $amplifier r3_over_r1]
+    set limit [expr {min([giarb::limits::bound $limits tc max], [giarb::limits::bound $limits tc_kit max]) - $margin}]
+    lassign [Least [list giarb::tcbudget::WorstAt [concat $spec $crossings] $r3_ratio $included $span] $first] ratio worst
+    set held [expr {$worst <= $limit}]
+    if {!$held} {
+        set ratio [lindex [Least [list giarb::tcbudget::WorstAt $spec $r3_ratio $included $span] $first] 0]
+    }
+    set with_access [lmap {rows -} $spec {set rows}]
+    return [list $ratio [WorstAt $spec $r3_ratio $included $span $ratio] \
+        [WorstAt [concat $with_access $crossings] $r3_ratio $included $span $ratio] $held]
 }
 
 # Budgets of a sizing at every transistor and passive corner and both ends

@@ -50,6 +50,10 @@ set idd_share 0.95
 # Hold every amplifier and core device this far above 4 VT of drain voltage
 set headroom_margin 0.01
 
+# Hold both TC rows this far under their limit. R2/R1 is chosen over the
+# crossings as well only while they keep this margin.
+set tc_margin 3.0
+
 # Place the loop crossover at the typical corner, and draw Cc from square
 # MIM units of this leaf, whose side Giarb reads from cells/
 set crossover_hz 150e3

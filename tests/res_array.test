@@ -122,14 +122,14 @@ test plan-1.1 {every segment and dummy of the netlist is drawn once, with its ow
     }
     set got [lmap line [dict get [dict get $plans committed] devices] {list [lindex $line 0] [lsort [lrange $line 1 2]]}]
     list [llength $got] [expr {[lsort $got] eq [lsort $wanted]}]
-} -result {137 1}
+} -result {138 1}
 
 test plan-1.2 {the schematic lists the ports in order and a body on vss for each device} -body {
     puts "res_array: writing the schematic"
     set text [giarb::tiles::schematic [dict get $plans committed] test]
     set lines [split [string trim $text] \n]
     list [lindex $lines 3] [llength [lsearch -all -regexp $lines {^x\S+ \S+ \S+ vss sky130_fd_pr__res_xhigh_po_0p69 l=11.14$}]]
-} -result {{.subckt giarb_res_array va vb vb1 ta tb vref vss} 137}
+} -result {{.subckt giarb_res_array va vb vb1 ta tb vref vss} 138}
 
 test plan-1.3 {every net but vss has all its pins on one side of the row} -body {
     puts "res_array: finding the side of every pin"
@@ -230,7 +230,7 @@ test alike-1.1 {r2at and r2bt of the committed sizing are alike and both centred
     lassign [dict get $found r2bt] - other_left other_right other_centroid other_spread
     list $count $left $right $other_left $other_right [format %.3f $centroid] [format %.3f $other_centroid] \
         [format %.3f [expr {abs($spread - $other_spread)}]]
-} -result {14 7 7 7 7 0.000 -0.000 0.156}
+} -result {13 7 6 6 7 -0.042 0.042 0.000}
 
 test alike-1.2 {r2at and r2bt of the made-up sizings are alike} -body {
     lmap name {even odd reversed} {

@@ -162,7 +162,7 @@ test groups-1.1 {the committed netlist gives every group of the tiles} -body {
     set groups [giarb::tiles::groups [read $channel] netlist/bgr_0v6.spice]
     close $channel
     lmap name {mpa mpb mnd m1 mla rd r2at r3} {llength [dict get $groups $name]}
-} -result {64 64 16 16 16 4 14 23}
+} -result {64 64 16 16 16 4 13 24}
 
 test groups-2.1 {a garbled netlist fails with the line} -body {
     set channel [open [file join $cases garbled.spice]]

@@ -124,13 +124,13 @@ Every tile orders its devices the same way. The places of a grid are taken in re
 
 `giarb_res_array` holds every segment of R1, R2A, R2B and R3 in one row, with two dummy segments at each end. Each resistor's segments take their places from left to right in the order of its series chain, and each chain's nodes alternate between the channel below the row and the channel above it, so that every net has its pins on one side. A channel runs the nets on metal2 tracks, assigned left edge first, with a metal1 stub from each pin to its track. The resistor body is the substrate, so a closed p-tap ring of `giarb_ring_ptap` segments runs around the row and its channels, and every `vss` pin runs on metal1 straight onto the ring.
 
-The row of the committed sizing, one letter a segment (D dummy, 1 R1, A and a the upper and lower parts of R2A, B and b those of R2B, 3 R3). Each part of a tap string holds whole segments and up to two groups of two to eight segments in parallel, so R2A's upper part has 14 segments and its lower part 39:
+The row of the committed sizing, one letter a segment (D dummy, 1 R1, A and a the upper and lower parts of R2A, B and b those of R2B, 3 R3). Each part of a tap string holds whole segments and up to two groups of two to eight segments in parallel, so R2A's upper part has 13 segments and its lower part 40:
 
 ```
-DDab3ABbaab3baBA3ab1ba3abABba3abba3BAab3baABab3ba1ab3BAba3abbaAB3baa3bba3BAabba3abAB3ba1ab3baBAab3baAB3abba3abBAba3ab1ba3ABab3baabBA3baDD
+DDab3baABab3ba3abBA1ba3abba3ABab3baab3baBAab3ba3abAB1ba3abba3BAab3baABab3baAB3abba3ab1BAba3ab3baABab3baab3baBA3abba3ab1ABba3ab3baBAab3baDD
 ```
 
-R1, R2A, R2B and R3 and the upper and lower parts of R2A and R2B all lie at the centre of the row. The plan allows a resistor one pitch (1.09 um). A device with an odd count takes the centre or sits next to it with its unpaired segment, and where two odd devices would both sit off centre, one segment of each trades places across one step, which centres both. The taps of R2A and R2B are placed alike: the same count, the same number of segments in each half of the row give or take the unpaired one, and the same mean distance from the centre within a pitch (0.16 um apart in the committed sizing). The plan checks this and stops where it does not hold.
+R1, R2A, R2B and R3 and the lower parts of R2A and R2B lie at the centre of the row. The plan allows a resistor one pitch (1.09 um). The row holds an even count of places, so its centre falls between two of them, and the upper parts of R2A and R2B (13 segments each, an odd count) cannot be centred exactly: they sit 0.042 um either side of it. Where the row has a centre place, a device with an odd count takes it or sits next to it with its unpaired segment, and one segment of each of two odd devices trades places across one step, which centres both. The taps of R2A and R2B are placed alike: the same count, the same number of segments in each half of the row give or take the unpaired one, and the same mean distance from the centre within a pitch. The plan checks this and stops where it does not hold.
 
 | port | layer | net |
 |---|---|---|
@@ -188,11 +188,11 @@ ms  ms  ms  ms  (below the ring)
 
 ### Areas and wiring
 
-The figures of a `signoff run --only drc,lvs,pex` of the three tiles and the pnp array as `make` builds them for this sizing, from a scratch configuration that lists them, in which all four pass DRC, LVS and extraction. The pair and the mirror read as in the sign-off step of `.ci/run` on a clean clone of 6c5bcf8. The resistor array grew from 113 to 133 segments (from 133.76 x 27.08 um, 3662 um2 and 312.5 fF at 6c5bcf8) because of the wider parallel groups.
+The figures of a `signoff run --only drc,lvs,pex` of the three tiles and the pnp array as `make` builds them for this sizing, from a scratch configuration that lists them, in which all four pass DRC, LVS and extraction. The pair and the mirror read as in the sign-off step of `.ci/run` on a clean clone of 6c5bcf8. The resistor array grew from 113 to 134 segments (from 133.76 x 27.08 um, 3662 um2 and 312.5 fF at 6c5bcf8) because of the wider parallel groups.
 
 | tile | box (um) | area of the box (um2) | area in sign-off (um2) | wiring capacitance (fF) |
 |---|---|---|---|---|
-| `giarb_res_array` | 152.81 x 27.08 | 4138 | 4183 | 365.1 |
+| `giarb_res_array` | 156.62 x 27.08 | 4241 | 4287 | 364.8 |
 | `giarb_pair_abba` | 107.09 x 27.08 | 2900 | 2934 | 450.6 |
 | `giarb_mirror_cc` | 107.52 x 114.59 | 12321 | 12321 | 2022.5 |
 

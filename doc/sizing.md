@@ -161,7 +161,9 @@ The extracted pnp tile puts `re1` in series with Q1 and `re2` with each Q2 unit.
 
 ### R2/R1
 
-The core's solve chooses R2/R1 for the least worst box of both ways over the 30 conditions without the amplifier. Once the amplifier's pair, tap and tail are chosen, Giarb chooses again with the amplifier's systematic offset in place (below), by golden section on 1/(R2/R1). The parts of R2A and R2B below and above the tap are then built together: each part takes whole segments and up to two groups of two to eight segments in parallel (`largest_group` in the target), and the pair of parts whose sum comes nearest R2 is kept, the nearer tap breaking a tie. With groups of up to four, and the parts built one at a time, one step of R2/R1 was 0.23 %. Now the built R2/R1 lies within 0.01 % of the chosen one (9.02321 against 9.02393).
+The core's solve chooses R2/R1 for the least worst box of both ways over the 30 conditions without the amplifier. Once the amplifier's pair, tap and tail are chosen, Giarb chooses again with the amplifier's systematic offset in place (below), by golden section on 1/(R2/R1). The specification's corners bind, and until the block is extracted Giarb holds them both with the access resistance and without it, because the schematic that CI signs off now has none. The crossings join the choice only while the worst box of all stays 3 ppm/C under the limit (`tc_margin` in the target). They cannot at present (61.9 ppm/C predicted), so the specification's corners alone set R2/R1 at 9.03900 (59.5 ppm/C predicted). With the crossings in the choice, R2/R1 was 9.02393, and the schematic read 60.41 ppm/C of `tc` at ss_cold_low in the `signoff run` inside `.ci/run` on a clean clone of 1016a78, over its limit.
+
+The parts of R2A and R2B below and above the tap are then built together: each part takes whole segments and up to two groups of two to eight segments in parallel (`largest_group` in the target), and the pair of parts whose sum comes nearest R2 is kept, the nearer tap breaking a tie. With groups of up to four, and the parts built one at a time, one step of R2/R1 was 0.23 %. Now the built R2/R1 lies within 0.01 % of the chosen one (9.03958 against 9.03900).
 
 ### Budget by cause
 
@@ -176,48 +178,49 @@ The report splits the box at each of the 30 conditions into causes, added in tur
 | hand-over | I3/I1 above about 93 C, where VBE1 is under VREF and M3 sits at VDD - VREF while M1 sits at VDD - VBE1 |
 | offset | the main amplifier's systematic offset: the drains of its input devices differ by vg less the mirror node, the taps settle apart by that difference times the output conductance over the pair's gm, and the taps' difference reaches `vref` through R3 / (k (Zb - Za)) |
 
-The conditions that bind, from the report of this sizing (ppm/C):
+The conditions that bind, from the report of this sizing, with the access resistance (ppm/C):
 
 | condition | resistors | curvature | alpha | R2/R1 | mirror | hand-over | offset | box |
 |---|---|---|---|---|---|---|---|---|
-| ss, high passives, 1.08 V | flat | 31.9 | -0.5 | 17.9 | 0.0 | 12.1 | -1.3 | 60.1 |
-| sf, low passives, 1.08 V | kit | 18.1 | 1.5 | 38.5 | 0.0 | -1.4 | 3.3 | 60.0 |
-| tt, nominal passives, 1.08 V | flat | 31.1 | -0.1 | 13.8 | 0.0 | 11.5 | -1.5 | 54.7 |
-| tt, nominal passives, 1.08 V | kit | 18.5 | -0.2 | 33.0 | 0.0 | -0.3 | 2.0 | 53.0 |
+| ss, high passives, 1.08 V | flat | 31.9 | -0.5 | 16.3 | 0.0 | 12.1 | -1.3 | 58.5 |
+| sf, nominal passives, 1.08 V | kit | 18.6 | 0.7 | 37.1 | 0.0 | -0.7 | 3.2 | 58.9 |
+| sf, low passives, 1.08 V | kit | 18.6 | 2.1 | 39.9 | 0.0 | -1.9 | 3.3 | 62.0 |
+| tt, nominal passives, 1.08 V | flat | 31.1 | -0.1 | 12.2 | 0.0 | 11.5 | -1.5 | 53.1 |
+| tt, nominal passives, 1.08 V | kit | 18.5 | -0.2 | 35.5 | 0.0 | -0.7 | 2.0 | 55.1 |
 
-The curvature is 31 ppm/C with flat resistors and 18 ppm/C with the kit's coefficient, whose PTAT current rises faster with temperature and straightens VA. The two ways want R2/R1 about 4 % apart, and one R2/R1 serves both, so each row pays for the distance to its own optimum (the R2/R1 line), 7.7 to 18.5 ppm/C flat and 29.7 to 38.5 ppm/C with the kit's coefficient. The hand-over adds 8.1 to 12.5 ppm/C to the flat rows and nothing to the kit rows, whose curve peaks near the hand-over. The pnp's alpha moves the box by under 2 ppm/C, and the offset by 1 to 5 ppm/C except at fs (below).
+The curvature is 31 ppm/C with flat resistors and 18 ppm/C with the kit's coefficient, whose PTAT current rises faster with temperature and straightens VA. The two ways want R2/R1 about 4 % apart, and one R2/R1 serves both, so each row pays for the distance to its own optimum (the R2/R1 line), 6.3 to 16.9 ppm/C flat and 32.0 to 39.9 ppm/C with the kit's coefficient. The hand-over adds 8.1 to 12.5 ppm/C to the flat rows and nothing to the kit rows, whose curve peaks near the hand-over. The pnp's alpha moves the box by up to 2.1 ppm/C, and the offset by 1 to 5 ppm/C except at fs (below).
 
-At tt, 1.2 V and with flat resistors, the budget's box lies within 2 ppm/C of the `tc` bench on the emitted netlist (`budget-2.1`: 53.87 against 54.09 ppm/C, without the access resistance, as the schematic has none). Over the 22 corners and crossings below it lies within 3.0 ppm/C of the benches at every corner but the two at fs, where its offset line reads -9.3 to -14.8 ppm/C flat and the benches show no such term (`giarb:miss:tc_budget_fs`).
+At tt, 1.2 V and with flat resistors, the budget's box lies within 2 ppm/C of the `tc` bench on the emitted netlist (`budget-2.1`: 52.49 against 53.09 ppm/C, without the access resistance, as the schematic has none). Over the 22 corners and crossings below it lies within 3.2 ppm/C of the benches at every corner but the two at fs, where its offset line reads -9.3 to -14.8 ppm/C flat and the benches show no such term (`giarb:miss:tc_budget_fs`).
 
 ### Corners and crossings
 
 These figures are from `signoff sim` of `tc`, `tc_kit` and `psrr` at the seven corners of the specification and the 15 crossings, on the emitted netlist of this sizing with the access resistors of the extracted pnp tile added (163.5 Ohm to Q1 and 170.1 Ohm to each Q2 unit), without mismatch samples, run in `build/scratch/study`. The predicted columns are the budget's boxes from the sizing report (at tt, the worse of 1.08 and 1.32 V).
 | corner | transistors, passives, VDD | `tc` (ppm/C) | predicted | `tc_kit` (ppm/C) | predicted | `psrr` (dB) |
 |---|---|---|---|---|---|---|
-| `tt` | tt, nom, 1.2 V | 53.54 | 54.7 | 51.61 | 53.0 | 71.70 |
-| `ss_cold_low` | ss, high, 1.08 V | 59.50 | 60.1 | 50.48 | 50.4 | 52.11 |
-| `ff_hot_high` | ff, low, 1.32 V | 46.52 | 45.0 | 55.24 | 57.0 | 63.17 |
-| `sf_hot_low` | sf, nom, 1.08 V | 52.71 | 54.1 | 58.62 | 56.9 | 53.29 |
-| `fs_cold_low` | fs, nom, 1.08 V | 56.02 | 44.3 | 47.79 | 54.5 | 54.60 |
-| `ff_hot_low` | ff, high, 1.08 V | 58.15 | 57.0 | 49.98 | 52.7 | 53.29 |
-| `ss_cold_high` | ss, low, 1.32 V | 48.54 | 47.7 | 53.69 | 55.0 | 66.70 |
-| `ss_cold_low_nom` | ss, nom, 1.08 V | 55.53 | 55.6 | 52.10 | 52.4 | 51.58 |
-| `ss_cold_high_nom` | ss, nom, 1.32 V | 53.62 | 53.5 | 50.95 | 51.6 | 67.04 |
-| `ss_cold_low_rlow` | ss, low, 1.08 V | 50.74 | 49.8 | 54.81 | 55.8 | 50.89 |
-| `ss_cold_high_rhigh` | ss, high, 1.32 V | 57.71 | 58.1 | 49.31 | 49.6 | 67.35 |
-| `ff_hot_low_nom` | ff, nom, 1.08 V | 54.21 | 52.7 | 51.61 | 54.5 | 52.86 |
-| `ff_hot_low_rlow` | ff, low, 1.08 V | 49.32 | 47.4 | 54.53 | 57.5 | 52.26 |
-| `sf_hot_low_rhigh` | sf, high, 1.08 V | 56.42 | 58.4 | 56.71 | 55.1 | 53.78 |
-| `sf_hot_low_rlow` | sf, low, 1.08 V | 48.02 | 48.9 | 61.63 | 60.0 | 52.65 |
-| `ff_cold_low_rhigh` | ff, high, 1.08 V | 58.15 | 57.0 | 49.92 | 52.7 | 64.56 |
-| `ff_cold_high_rhigh` | ff, high, 1.32 V | 55.54 | 54.6 | 50.86 | 52.2 | 74.11 |
-| `ff_hot_high_rhigh` | ff, high, 1.32 V | 55.54 | 54.6 | 50.93 | 52.2 | 63.58 |
-| `ss_hot_low_rlow` | ss, low, 1.08 V | 50.74 | 49.8 | 54.89 | 55.8 | 52.09 |
-| `ss_hot_high_rlow` | ss, low, 1.32 V | 48.54 | 47.7 | 53.77 | 55.0 | 62.52 |
-| `sf_cold_low` | sf, nom, 1.08 V | 52.71 | 54.1 | 58.55 | 56.9 | 39.69 |
-| `fs_hot_low` | fs, nom, 1.08 V | 56.02 | 44.3 | 47.85 | 54.5 | 51.15 |
+| `tt` | tt, nom, 1.2 V | 52.03 | 53.1 | 53.59 | 55.1 | 71.63 |
+| `ss_cold_low` | ss, high, 1.08 V | 58.03 | 58.5 | 52.45 | 52.4 | 52.13 |
+| `ff_hot_high` | ff, low, 1.32 V | 45.23 | 43.6 | 57.24 | 59.1 | 63.08 |
+| `sf_hot_low` | sf, nom, 1.08 V | 51.46 | 52.7 | 60.56 | 58.9 | 53.17 |
+| `fs_cold_low` | fs, nom, 1.08 V | 54.61 | 42.7 | 49.57 | 56.5 | 54.61 |
+| `ff_hot_low` | ff, high, 1.08 V | 56.67 | 55.3 | 51.82 | 54.7 | 53.17 |
+| `ss_cold_high` | ss, low, 1.32 V | 47.27 | 46.3 | 55.68 | 57.0 | 66.66 |
+| `ss_cold_low_nom` | ss, nom, 1.08 V | 54.06 | 54.0 | 54.07 | 54.4 | 51.61 |
+| `ss_cold_high_nom` | ss, nom, 1.32 V | 52.12 | 51.9 | 52.95 | 53.7 | 67.00 |
+| `ss_cold_low_rlow` | ss, low, 1.08 V | 49.51 | 48.4 | 56.76 | 57.8 | 50.92 |
+| `ss_cold_high_rhigh` | ss, high, 1.32 V | 56.21 | 56.5 | 51.32 | 51.7 | 67.30 |
+| `ff_hot_low_nom` | ff, nom, 1.08 V | 52.72 | 51.1 | 53.55 | 56.5 | 52.73 |
+| `ff_hot_low_rlow` | ff, low, 1.08 V | 48.06 | 46.0 | 56.48 | 59.6 | 52.13 |
+| `sf_hot_low_rhigh` | sf, high, 1.08 V | 55.08 | 56.8 | 58.68 | 57.1 | 53.66 |
+| `sf_hot_low_rlow` | sf, low, 1.08 V | 46.76 | 47.5 | 63.54 | 62.0 | 52.54 |
+| `ff_cold_low_rhigh` | ff, high, 1.08 V | 56.67 | 55.3 | 51.75 | 54.7 | 64.59 |
+| `ff_cold_high_rhigh` | ff, high, 1.32 V | 54.02 | 53.0 | 52.89 | 54.3 | 74.04 |
+| `ff_hot_high_rhigh` | ff, high, 1.32 V | 54.02 | 53.0 | 52.96 | 54.3 | 63.49 |
+| `ss_hot_low_rlow` | ss, low, 1.08 V | 49.51 | 48.4 | 56.84 | 57.8 | 51.96 |
+| `ss_hot_high_rlow` | ss, low, 1.32 V | 47.27 | 46.3 | 55.76 | 57.0 | 62.41 |
+| `sf_cold_low` | sf, nom, 1.08 V | 51.46 | 52.7 | 60.49 | 58.9 | 39.97 |
+| `fs_hot_low` | fs, nom, 1.08 V | 54.61 | 42.7 | 49.63 | 56.5 | 51.03 |
 
-Every row of the specification holds at its seven corners. Two crossings miss their limit (`tc_kit` at sf_hot_low_rlow, 61.63 ppm/C, and `psrr` at sf_cold_low, 39.69 dB) and stay in `signoff/pending`. No crossing was mended, so `signoff/bgr_0v6.toml` gains no corner. Before this sizing, the same benches read 60.96 ppm/C and 39.88 dB there on the emitted netlist without the access resistors (doc/crossings.md).
+On the schematic without the access resistors, as CI signs it off, `tc` reads 58.94 ppm/C at ss_cold_low and `tc_kit` 58.15 ppm/C at sf_hot_low (`signoff sim` of `signoff/bgr_0v6.toml`, same sizing), so both rows hold at the seven corners. With the access resistors, `tc_kit` at sf_hot_low reads 60.56 ppm/C, over its limit, because the budget reads that row 1.7 ppm/C under the bench. A scan of R2/R1 over the simulated curves of both netlists at the seven corners finds 59.67 ppm/C at best, so the specification's corners can hold on both, with little room, and Giarb's model does not yet place R2/R1 there (`giarb:miss:tc_room_extraction`). Two crossings miss their limit (`tc_kit` at sf_hot_low_rlow, 63.54 ppm/C, and `psrr` at sf_cold_low, 39.97 dB) and stay in `signoff/pending`. No crossing was mended, so `signoff/bgr_0v6.toml` gains no corner. Before this sizing, the same benches read 60.96 ppm/C and 39.88 dB there on the emitted netlist without the access resistors (doc/crossings.md).
 
 ### Attempts at the margins
 
@@ -225,11 +228,12 @@ The target's own margins are both TC rows at most 57 ppm/C and PSRR at least 43 
 
 | attempt | what changed | worst `tc` (ppm/C) | worst `tc_kit` (ppm/C) | best R2/R1 (ppm/C) | worst `psrr` (dB) | kept |
 |---|---|---|---|---|---|---|
-| 1 | the core at every passive corner with the access resistance, R2/R1 chosen over the 30 conditions with the offset, on the finer grid (this sizing) | 59.50, ss_cold_low | 61.63, sf_hot_low_rlow | 60.45 | 39.69, sf_cold_low | yes |
+| 1 | the core at every passive corner with the access resistance, the finer grid, and R2/R1 chosen over the 30 conditions with the offset, crossings included (1016a78, R2/R1 9.02321) | 59.50, ss_cold_low | 61.63, sf_hot_low_rlow | 60.45 | 39.69, sf_cold_low | no |
 | 2 | as 1 with a headroom margin of 20 mV, which doubles the input pair to 128 fingers a side | 58.95, ss_cold_low | 61.38, sf_hot_low_rlow | 60.03 | 42.69, sf_cold_low | no |
 | 3 | as 2 with 105 kOhm (three segments) from the drains of M1 and M2 to `va` and `vb`, and the equaliser's input on the drain of M1, so that M3 never hands over | 48.53, ss_cold_high_rhigh | 69.56, sf_hot_low_rlow | 57.09 | 31.04, fs_cold_low | no |
+| kept | as 1 with the specification's corners first, held with and without the access resistance (R2/R1 9.03958) | 58.03, ss_cold_low | 63.54, sf_hot_low_rlow | 60.44 | 39.97, sf_cold_low | yes |
 
-The best R2/R1 column tilts each simulated curve as a change of R2/R1 would and takes the least worst box of both rows over the 22 corners and crossings, from a scan outside the project. In attempt 1 no R2/R1 holds `tc_kit` at sf_hot_low_rlow under 60 ppm/C without taking `tc` at ss_cold_low over it.
+The best R2/R1 column tilts each simulated curve as a change of R2/R1 would and takes the least worst box of both rows over the 22 corners and crossings, from a scan outside the project. No R2/R1 holds `tc_kit` at sf_hot_low_rlow under 60 ppm/C without taking `tc` at ss_cold_low over it. Attempt 1 put ss_cold_low over its limit on the schematic (60.41 ppm/C without the access resistors), which the kept choice mends.
 
 Attempt 2 gave the pair's output-side device 107 mV at sf, -40 C, 1.08 V against 99 mV, but the doubled gate capacitance on the taps took the core loop's phase margin at ss_cold_high, -40 C to 56.2 deg in the prediction check, under the `pm` row's 60 deg. Attempt 3 removed the hand-over line, but M1 and M2 lost about 100 mV of drain voltage at -40 C, where their output conductance rises steeply, and PSRR fell to 31 dB at the cold corners. Neither was kept.
 
@@ -432,4 +436,4 @@ The series device's noise is 0.011 uV predicted against 0.028 uV simulated, unde
 
 ## Limits of the prediction
 
-The TC prediction holds the main amplifier's systematic offset to first order and leaves out its finite gain, the equaliser's offset and the series device's own drain voltage above the hand-over. It lies within 3.0 ppm/C of the benches except at fs. The supply-current estimate takes each corner's own resistors and leaves out the start-up inverter. The PSRR prediction sums its three terms in magnitude and reads 2 to 4 dB low at the cold corners. The loop model leaves out the transit delay of the long mirror and load devices, whose drain charge puts a right-half-plane zero near gm over Cdg (about 9 MHz at tt), because the tables hold no Cdg. It also leaves out the capacitance of the resistor bodies to the substrate (about 0.9 fF a segment), the pair's gate capacitance to the tail node, and the drain and pnp capacitance on `va` and `vb`. The netlist gives the drains no area, so ngspice puts no junction there, and Q1's diffusion and junction capacitance (about 10 fF) is under 2 % of what the taps put on `va`. A small-signal check built from the operating point that ngspice prints for each device found the transit delay worth 1.4 deg at tt and 1.7 deg at ss_cold_high, -40 C, and the resistor bodies 0.4 deg, against the 0.9 and -0.5 deg by which the model differs from `stb`. In the equaliser's loop the model leaves out the cascode's body effect and the pole of the pair's tail node, which its own zero nearly cancels. Cc is sized with the loads' gates counted on `vg`, while they sit on the mirror node, so the sizing counts about 2.4 pF too much there. The loop model counts them on the mirror node. The equaliser's DC loop gain and crossover carry the gain from `sg` to `d3` (0.84 at tt) and lie within 5 % of a probe run at tt (47.8 against 47.3, and 269 against 258 kHz, `tests/equaliser.test`). The MOS tables hold -40, 27 and 125 C only, so the sizer interpolates in between. The mismatch budget holds tt, 27 C and 1.2 V only, with gains linearised at the operating point, and each sampled sigma carries about 5 % of sampling error from its 200 draws. Its levers keep the sized operating point and see only the device area.
+The TC prediction holds the main amplifier's systematic offset to first order and leaves out its finite gain, the equaliser's offset and the series device's own drain voltage above the hand-over. It lies within 3.2 ppm/C of the benches except at fs. The supply-current estimate takes each corner's own resistors and leaves out the start-up inverter. The PSRR prediction sums its three terms in magnitude and reads 2 to 4 dB low at the cold corners. The loop model leaves out the transit delay of the long mirror and load devices, whose drain charge puts a right-half-plane zero near gm over Cdg (about 9 MHz at tt), because the tables hold no Cdg. It also leaves out the capacitance of the resistor bodies to the substrate (about 0.9 fF a segment), the pair's gate capacitance to the tail node, and the drain and pnp capacitance on `va` and `vb`. The netlist gives the drains no area, so ngspice puts no junction there, and Q1's diffusion and junction capacitance (about 10 fF) is under 2 % of what the taps put on `va`. A small-signal check built from the operating point that ngspice prints for each device found the transit delay worth 1.4 deg at tt and 1.7 deg at ss_cold_high, -40 C, and the resistor bodies 0.4 deg, against the 0.9 and -0.5 deg by which the model differs from `stb`. In the equaliser's loop the model leaves out the cascode's body effect and the pole of the pair's tail node, which its own zero nearly cancels. Cc is sized with the loads' gates counted on `vg`, while they sit on the mirror node, so the sizing counts about 2.4 pF too much there. The loop model counts them on the mirror node. The equaliser's DC loop gain and crossover carry the gain from `sg` to `d3` (0.84 at tt) and lie within 5 % of a probe run at tt (47.8 against 47.3, and 269 against 258 kHz, `tests/equaliser.test`). The MOS tables hold -40, 27 and 125 C only, so the sizer interpolates in between. The mismatch budget holds tt, 27 C and 1.2 V only, with gains linearised at the operating point, and each sampled sigma carries about 5 % of sampling error from its 200 draws. Its levers keep the sized operating point and see only the device area.
