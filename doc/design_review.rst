@@ -562,7 +562,7 @@ findings 21 to 23 and 25 concern the room for extraction, and are answered
 as follows. Finding 24, the shrunk-pair fault, belongs to the planted faults
 and stays open as ``giarb:build:fault_pair``. The figures are from
 ``signoff sim`` of the ``tc``, ``tc_kit`` and ``psrr`` benches at the seven
-corners and the 15 crossings, on the emitted netlist of 1016a78 with the
+corners and the 15 crossings, on the emitted netlist of 14b9326 with the
 access resistors of the extracted pnp tile added, without mismatch samples
 (doc/sizing.md, section Temperature coefficient).
 

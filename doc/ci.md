@@ -16,6 +16,8 @@ The sign-off runs every bench at each of the seven corners, most of them at two 
 | `psrr`, `noise`, `noise_body` | optran to 300 us, then a 100 us run | optran in 0.1 us steps to 100 us, then a 10 us run |
 | `startup` | unchanged | unchanged |
 
+Since 14b9326 every bench but `startup` also ramps its supply in 1 us while it finds its working point, holds `vref`, `va`, `vb`, `vg` and both taps to the rails, and tries a point outside them once more in half the step with a 0.5 us ramp (doc/sizing.md, section Testbenches). `line` and `tc` void a run by the block's supply current and taps instead of the `start` floor. A run whose first point holds costs the same as before. On the sign-off of the schematic every point held at the first try.
+
 Every ngspice deck of the sign-off now runs on one thread (`set num_threads=1` in the `[spice]` table of `signoff/bgr_0v6.toml`). Before, each run took two threads and gained no time from the second.
 
 Scratch runs set these lengths. They were run on this machine outside CI, and their decks and logs are not kept.
@@ -77,6 +79,34 @@ The matched tiles (6c5bcf8) added three cells to the sign-off's DRC, LVS and ext
 | `signoff run` | 121 | 146 |
 
 Inside that sign-off, DRC took 16 s, LVS 19 s and extraction 19 s for the 15 cells, against 9, 3 and 3 s for the 12 cells before, while the benches ran beside them. Alone on this machine, `tclsh giarb/giarb.tcl layout` tiles all four arrays in Magic in 0.9 s, and `tests/tiles.test`, `tests/res_array.test` and `tests/mos_tiles.test` take 0.1, 0.5 and 3.7 s. The tiles have not been timed on two cores.
+
+The sizing at every passive corner, the benches' rails and the finer resistor groups (14b9326) were run by `.ci/run` on a clean clone, on eight cores, which ended with `1002 passed, 0 failed` and `SIGNOFF OPEN`. The build step fell from 96 to 18 s with the faster sizing, and the tables rose by the ten pnp runs.
+
+| step | 6c5bcf8, 8 cores (s) | 14b9326, 8 cores (s) |
+|---|---|---|
+| tables | 49 | 54 |
+| build | 96 | 18 |
+| unit tests | 225 | 175 |
+| prediction check | 37 | 30 |
+| `signoff run` | 146 | 159 |
+
+This run was not repeated on two cores.
+
+## Sizing time
+
+The sizing was timed on one core of this machine with `/usr/bin/time -v taskset -c 2 tclsh giarb/giarb.tcl size bgr_0v6`, with nothing else running, on the tables that `make tables` built. Before, every VGS was found by a 24-step bisection that read the table afresh at each step, some 21,000 times a sizing. The table reader now solves for VGS on the blend that `mos` uses (`giarb::tables::vgs_for`) and reads each table once. On the sizing of 365f114 the report stayed the same apart from the order of two rows whose margins tie.
+
+| sizing | code | wall time (s) | user time (s) | peak resident memory (MB) |
+|---|---|---|---|---|
+| 365f114 | as committed | 84.2 and 89.4 | 83.5 and 88.7 | 698 |
+| 365f114 | with the VGS search | 8.5 to 8.6 | 8.0 to 8.1 | 707 |
+| 14b9326 | the core at every passive corner, the offset-aware choice of R2/R1 and the TC budget | 14.3 | 13.6 | 786 |
+
+The sizing of 14b9326 sweeps 30 transistor and passive corners instead of seven, in the `tc` bench's 15 C steps instead of 5 C, and works out the TC budget at each. About 3.5 s of its time is the first reading of the ten MOS tables, which also hold most of the memory.
+
+The characterisation now runs the pnp units at every passive corner, so `make tables` runs 43 ngspice runs instead of 33. The ten added runs take about 2 s each on one core.
+
+No crossing was mended, so the sign-off still runs the seven corners of the specification and no corner was added.
 
 ## Budget for later steps
 

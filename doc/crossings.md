@@ -61,6 +61,6 @@ The block starts and settles at every crossing, and every loop keeps more than 6
 - `tc_kit` reads 60.96 ppm/C at `sf_hot_low_rlow`. The 34-point form of the bench (5 C apart, with optran in 0.1 us steps as at commit 2ad968e) reads 61.16 ppm/C there, 0.20 ppm/C higher, and 57.04 and 54.48 ppm/C at `sf_hot_low_rhigh` and `ss_cold_low_rlow` (`signoff sim` of `tc` and `tc_kit` at those three crossings with the step of `benches/tc.sp` set to 5 for that run only).
 - `psrr` reads 39.88 dB at `sf_cold_low`, where the main amplifier's output-side input device is short of room at -40 C and 1.08 V.
 
-Neither is mended yet. Mending either means sizing the core again: R2/R1 and the curvature for the first, the input pair's headroom at the cold low-supply corners for the second. Both stand in `signoff/pending` with their figures (`giarb:miss:tc_kit_sf_hot_rlow` and `giarb:miss:psrr_sf_cold`). When a mend lands, add its crossing as a `[[corner]]` of `signoff/bgr_0v6.toml`, so that CI repeats it.
+Giarb now solves the core at every transistor corner with every passive corner, with the pnp tile's access resistance, and the sizing of 14b9326 was run at these crossings again (doc/sizing.md, section Temperature coefficient). Neither crossing is mended: `tc_kit` reads 63.54 ppm/C at `sf_hot_low_rlow` and `psrr` 39.97 dB at `sf_cold_low` there, on the emitted netlist with the access resistors. Both stand in `signoff/pending` with their figures and attempts (`giarb:miss:tc_kit_sf_hot_rlow` and `giarb:miss:psrr_sf_cold`). When a mend lands, add its crossing as a `[[corner]]` of `signoff/bgr_0v6.toml`, so that CI repeats it.
 
 The `tc` and `tc_kit` figures come from the short form of the bench, whose 12 temperatures can only read low against a finer grid (doc/ci.md).

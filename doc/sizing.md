@@ -178,7 +178,7 @@ The report splits the box at each of the 30 conditions into causes, added in tur
 | hand-over | I3/I1 above about 93 C, where VBE1 is under VREF and M3 sits at VDD - VREF while M1 sits at VDD - VBE1 |
 | offset | the main amplifier's systematic offset: the drains of its input devices differ by vg less the mirror node, the taps settle apart by that difference times the output conductance over the pair's gm, and the taps' difference reaches `vref` through R3 / (k (Zb - Za)) |
 
-The conditions that bind, from the report of this sizing, with the access resistance (ppm/C):
+The conditions that bind, from the sizing report of 14b9326, with the access resistance (ppm/C):
 
 | condition | resistors | curvature | alpha | R2/R1 | mirror | hand-over | offset | box |
 |---|---|---|---|---|---|---|---|---|
@@ -194,7 +194,7 @@ At tt, 1.2 V and with flat resistors, the budget's box lies within 2 ppm/C of th
 
 ### Corners and crossings
 
-These figures are from `signoff sim` of `tc`, `tc_kit` and `psrr` at the seven corners of the specification and the 15 crossings, on the emitted netlist of this sizing with the access resistors of the extracted pnp tile added (163.5 Ohm to Q1 and 170.1 Ohm to each Q2 unit), without mismatch samples, run in `build/scratch/study`. The predicted columns are the budget's boxes from the sizing report (at tt, the worse of 1.08 and 1.32 V).
+These figures are from `signoff sim` of `tc`, `tc_kit` and `psrr` at the seven corners of the specification and the 15 crossings, on the emitted netlist of 14b9326 with the access resistors of the extracted pnp tile added (163.5 Ohm to Q1 and 170.1 Ohm to each Q2 unit), without mismatch samples, run in `build/scratch/study`. The predicted columns are the budget's boxes from the sizing report (at tt, the worse of 1.08 and 1.32 V).
 | corner | transistors, passives, VDD | `tc` (ppm/C) | predicted | `tc_kit` (ppm/C) | predicted | `psrr` (dB) |
 |---|---|---|---|---|---|---|
 | `tt` | tt, nom, 1.2 V | 52.03 | 53.1 | 53.59 | 55.1 | 71.63 |
@@ -220,7 +220,7 @@ These figures are from `signoff sim` of `tc`, `tc_kit` and `psrr` at the seven c
 | `sf_cold_low` | sf, nom, 1.08 V | 51.46 | 52.7 | 60.49 | 58.9 | 39.97 |
 | `fs_hot_low` | fs, nom, 1.08 V | 54.61 | 42.7 | 49.63 | 56.5 | 51.03 |
 
-On the schematic without the access resistors, as CI signs it off, `tc` reads 58.94 ppm/C at ss_cold_low and `tc_kit` 58.15 ppm/C at sf_hot_low (`signoff sim` of `signoff/bgr_0v6.toml`, same sizing), so both rows hold at the seven corners. With the access resistors, `tc_kit` at sf_hot_low reads 60.56 ppm/C, over its limit, because the budget reads that row 1.7 ppm/C under the bench. A scan of R2/R1 over the simulated curves of both netlists at the seven corners finds 59.67 ppm/C at best, so the specification's corners can hold on both, with little room, and Giarb's model does not yet place R2/R1 there (`giarb:miss:tc_room_extraction`). Two crossings miss their limit (`tc_kit` at sf_hot_low_rlow, 63.54 ppm/C, and `psrr` at sf_cold_low, 39.97 dB) and stay in `signoff/pending`. No crossing was mended, so `signoff/bgr_0v6.toml` gains no corner. Before this sizing, the same benches read 60.96 ppm/C and 39.88 dB there on the emitted netlist without the access resistors (doc/crossings.md).
+On the schematic without the access resistors, as CI signs it off, `tc` reads 58.94 ppm/C at ss_cold_low and `tc_kit` 58.15 ppm/C at sf_hot_low (`signoff sim` of `tc` and `tc_kit` with `signoff/bgr_0v6.toml` at 14b9326), so both rows hold at the seven corners. With the access resistors, `tc_kit` at sf_hot_low reads 60.56 ppm/C, over its limit, because the budget reads that row 1.7 ppm/C under the bench. A scan of R2/R1 over the simulated curves of both netlists at the seven corners finds 59.67 ppm/C at best, so the specification's corners can hold on both, with little room, and Giarb's model does not yet place R2/R1 there (`giarb:miss:tc_room_extraction`). Two crossings miss their limit (`tc_kit` at sf_hot_low_rlow, 63.54 ppm/C, and `psrr` at sf_cold_low, 39.97 dB) and stay in `signoff/pending`. No crossing was mended, so `signoff/bgr_0v6.toml` gains no corner. Before this sizing, the same benches read 60.96 ppm/C and 39.88 dB there on the emitted netlist without the access resistors (doc/crossings.md).
 
 ### Attempts at the margins
 
@@ -231,7 +231,7 @@ The target's own margins are both TC rows at most 57 ppm/C and PSRR at least 43 
 | 1 | the core at every passive corner with the access resistance, the finer grid, and R2/R1 chosen over the 30 conditions with the offset, crossings included (1016a78, R2/R1 9.02321) | 59.50, ss_cold_low | 61.63, sf_hot_low_rlow | 60.45 | 39.69, sf_cold_low | no |
 | 2 | as 1 with a headroom margin of 20 mV, which doubles the input pair to 128 fingers a side | 58.95, ss_cold_low | 61.38, sf_hot_low_rlow | 60.03 | 42.69, sf_cold_low | no |
 | 3 | as 2 with 105 kOhm (three segments) from the drains of M1 and M2 to `va` and `vb`, and the equaliser's input on the drain of M1, so that M3 never hands over | 48.53, ss_cold_high_rhigh | 69.56, sf_hot_low_rlow | 57.09 | 31.04, fs_cold_low | no |
-| kept | as 1 with the specification's corners first, held with and without the access resistance (R2/R1 9.03958) | 58.03, ss_cold_low | 63.54, sf_hot_low_rlow | 60.44 | 39.97, sf_cold_low | yes |
+| kept | as 1 with the specification's corners first, held with and without the access resistance (14b9326, R2/R1 9.03958) | 58.03, ss_cold_low | 63.54, sf_hot_low_rlow | 60.44 | 39.97, sf_cold_low | yes |
 
 The best R2/R1 column tilts each simulated curve as a change of R2/R1 would and takes the least worst box of both rows over the 22 corners and crossings, from a scan outside the project. No R2/R1 holds `tc_kit` at sf_hot_low_rlow under 60 ppm/C without taking `tc` at ss_cold_low over it. Attempt 1 put ss_cold_low over its limit on the schematic (60.41 ppm/C without the access resistors), which the kept choice mends.
 
@@ -269,40 +269,40 @@ VREF plays no part in these tests, so a block that starts but runs at the wrong 
 
 ## Results on the schematic
 
-These figures are from the `signoff run` inside `.ci/run` on a clean clone of commit 9c78b33 (the drain equaliser and the capacitors above the taps), at all seven corners of the specification. The block has no layout yet, so every row stands open for the extracted netlist.
+These figures are from the `signoff run` inside `.ci/run` on a clean clone of commit 14b9326, at all seven corners of the specification. The block has no layout yet, so every row stands open for the extracted netlist.
 
 | row | limit | worst on the schematic | where |
 |---|---|---|---|
-| `vref` | 0.594 to 0.606 V | 0.6011 V | tt |
-| `tc` | at most 60 ppm/C | 59.1 ppm/C | ss_cold_low |
-| `tc_kit` | at most 60 ppm/C | 58.6 ppm/C | sf_hot_low |
-| `idd` | at most 10 uA | 7.28 uA | ff_hot_high, 125 C, 1.32 V |
-| `idd_kit` | at most 10 uA | 9.19 uA | ff_hot_high, 125 C, 1.32 V |
-| `noise` | at most 150 uV | 97.9 uV | tt |
-| `noise_body` | at most 150 uV | 144.1 uV | tt |
+| `vref` | 0.594 to 0.606 V | 0.5995 V | tt |
+| `tc` | at most 60 ppm/C | 58.9 ppm/C | ss_cold_low |
+| `tc_kit` | at most 60 ppm/C | 58.1 ppm/C | sf_hot_low |
+| `idd` | at most 10 uA | 7.27 uA | ff_hot_high, 125 C, 1.32 V |
+| `idd_kit` | at most 10 uA | 9.18 uA | ff_hot_high, 125 C, 1.32 V |
+| `noise` | at most 150 uV | 97.8 uV | tt |
+| `noise_body` | at most 150 uV | 143.5 uV | tt |
 | `psrr` | at least 40 dB | 52.1 dB | ss_cold_low |
-| `pm` | at least 60 deg | 64.7 deg | ss_cold_high |
-| `settle` | at most 50 us | 46.2 us | ss_cold_low, 125 C |
-| `start` | at least 0.57 V | 0.595 V | sf_hot_low, 125 C |
+| `pm` | at least 60 deg | 64.0 deg | ss_cold_high |
+| `settle` | at most 50 us | 46.8 us | ss_cold_low, 125 C |
+| `start` | at least 0.57 V | 0.593 V | sf_hot_low, 125 C |
 | `pm_aux` (the project's own) | at least 60 deg | 72.0 deg | ff_hot_high, -40 C |
-| `line` (stretch) | at most 2 mV | 0.32 mV | ff_hot_high |
-| `noise_low` (stretch) | at most 60 uV | 144.1 uV, missed | tt |
-| `vref_3sigma` (stretch) | 0.588 to 0.612 V | 0.647 V, missed | tt, 30 samples |
+| `line` (stretch) | at most 2 mV | 0.31 mV | ff_hot_high |
+| `noise_low` (stretch) | at most 60 uV | 143.5 uV, missed | tt |
+| `vref_3sigma` (stretch) | 0.588 to 0.612 V | 0.567 to 0.639 V, missed | tt, 30 samples |
 
-Every binding row is met on the schematic. `tc` and `tc_kit` hold with about 1 ppm/C to spare, so the R2/R1 that Giarb chose between the two optima leaves little room for the extracted netlist. The equaliser also brought `line` from 3.21 mV to 0.32 mV.
+Every binding row is met on the schematic. `tc` and `tc_kit` hold with 1.1 and 1.9 ppm/C to spare, and with the pnp tile's access resistors `tc_kit` at sf_hot_low reads 60.56 ppm/C (section Temperature coefficient). The equaliser brought `line` from 3.21 mV to 0.31 mV.
 
 ### Noise and the levers
 
-The sizing report of the same netlist gives the budget after each lever, with the resistor bodies and without them:
+The sizing report of 14b9326 gives the budget after each lever, with the resistor bodies and without them:
 
 | lever | with bodies (uV) | kit netlist (uV) |
 |---|---|---|
-| as first sized (tail at M4's current, 10 pF at `vref`) | 178.3 | 127.5 |
-| 25 MIM units (5.15 pF) at `vref`, R3 C of 10.9 us at the highest R3 | 150.9 | 108.3 |
-| input pair area doubled (not applied) | 150.3 | 107.5 |
-| tail at twice M4's current, pair of 64 fingers a side | 142.2 | 95.9 |
+| as first sized (tail at M4's current, 10 pF at `vref`) | 178.0 | 127.3 |
+| 26 MIM units (5.36 pF) at `vref`, R3 C of 11.0 us at the highest R3 | 149.8 | 107.5 |
+| input pair area doubled (not applied) | 149.2 | 106.7 |
+| tail at twice M4's current, pair of 64 fingers a side | 141.2 | 95.2 |
 
-The budget's totals lie 2.0 % under the `noise` bench (95.9 against 97.9 uV) and 1.3 % under the `noise_body` bench (142.2 against 144.1 uV). The equaliser's lines sum to about 1.5 uV in power, which moves the total by under 0.1 uV, because its input error reaches `vref` only through R3 times the output conductance of M3. The largest sources are M2 through Zb and the resistors above the taps, which reach the pair's input directly. A capacitor bound of 8.9 us gave 36.6 us of settling and 155.9 uV with bodies (scratch `signoff run` of the design before the equaliser), so the bound of 11 us trades about 9 us of the `settle` row for about 12 uV.
+The budget's totals lie 2.7 % under the `noise` bench (95.2 against 97.8 uV) and 1.6 % under the `noise_body` bench (141.2 against 143.5 uV) of the same commit. The supply-current share of the target is now 95 %, because the prediction takes each corner's own resistors and reads 9.21 uA at ff_hot_high and 125 C with the kit's coefficient against the 9.18 uA of `op_kit`, and the tail at twice M4's current fits under it. The equaliser's lines sum to about 1.5 uV in power, which moves the total by under 0.1 uV, because its input error reaches `vref` only through R3 times the output conductance of M3. The largest sources are M2 through Zb and the resistors above the taps, which reach the pair's input directly. A capacitor bound of 8.9 us gave 36.6 us of settling and 155.9 uV with bodies (scratch `signoff run` of the design before the equaliser), so the bound of 11 us trades about 9 us of the `settle` row for about 12 uV.
 
 ### Attempts on the way
 
@@ -421,16 +421,16 @@ None of the levers draws supply current by itself. More core current does not he
 
 The check compares, group by group and summed over each group's fingers, the gm of every transistor group, the branch currents, both tails and the supply current, eight node voltages, every line of the noise budget and its two totals, and the phase margin and crossover of both loops. A figure passes within 15 % of the simulation. The check writes its report to `build/bgr_0v6/predictions.md` and fails when the report differs from the committed `doc/predictions.md`, when a miss has no `giarb:predict:KEY` row in `signoff/pending`, or when a listed prediction is met. After a change of the sizing, run `make update-predictions` and commit the report with the open list. A miss itself does not fail the check.
 
-The committed report comes from the check of the netlist with MD5 128233f2d07530ad716bed24dee56dd0, the netlist of this sizing. Of its 69 figures, 68 lie within 15 %:
+The committed report comes from the check of the netlist with MD5 23733a081ad3c3dbfda910567ac4ea3c, the netlist of 14b9326. Of its 69 figures, 68 lie within 15 %:
 
 | figures | count | largest deviation |
 |---|---|---|
 | gm of each transistor group | 21 | the pair, 3.5 % high |
 | currents | 6 | the amplifier tail, 3.3 % high |
-| node voltages | 8 | `d3`, 0.1 % low |
+| node voltages | 8 | `d3` and the series gate, 0.1 % low |
 | noise lines and totals | 26 | the series device, 59 % low (the one miss), then the equaliser's tail, 10.7 % high |
 | phase margins | 4 | the core's loop at tt, 1.3 % high |
-| crossovers | 4 | the core's loop at ss_cold_high, -40 C, 10.3 % high |
+| crossovers | 4 | the core's loop at ss_cold_high, -40 C, 8.6 % high |
 
 The series device's noise is 0.011 uV predicted against 0.028 uV simulated, under 0.01 % of the output noise in power, and stands as `giarb:predict:noise_series`. The budget divides it by one plus the auxiliary loop's gain through one pole. Without that division it read 6.8 times the simulation, so the loop's shape near its pole is what the model misses. The tail current and the pair's gm read about 3 % high because Giarb takes the tail at twice the branch, while the tail device's lower drain voltage gives it less.
 
