@@ -220,7 +220,7 @@ These figures are from `signoff sim` of `tc`, `tc_kit` and `psrr` at the seven c
 | `sf_cold_low` | sf, nom, 1.08 V | 51.46 | 52.7 | 60.49 | 58.9 | 39.97 |
 | `fs_hot_low` | fs, nom, 1.08 V | 54.61 | 42.7 | 49.63 | 56.5 | 51.03 |
 
-On the schematic without the access resistors, as CI signs it off, `tc` reads 58.94 ppm/C at ss_cold_low and `tc_kit` 58.15 ppm/C at sf_hot_low (`signoff sim` of `tc` and `tc_kit` with `signoff/bgr_0v6.toml` at 14b9326), so both rows hold at the seven corners. With the access resistors, `tc_kit` at sf_hot_low reads 60.56 ppm/C, over its limit, because the budget reads that row 1.7 ppm/C under the bench. A scan of R2/R1 over the simulated curves of both netlists at the seven corners finds 59.67 ppm/C at best, so the specification's corners can hold on both, with little room, and Giarb's model does not yet place R2/R1 there (`giarb:miss:tc_room_extraction`). Two crossings miss their limit (`tc_kit` at sf_hot_low_rlow, 63.54 ppm/C, and `psrr` at sf_cold_low, 39.97 dB) and stay in `signoff/pending`. No crossing was mended, so `signoff/bgr_0v6.toml` gains no corner. Before this sizing, the same benches read 60.96 ppm/C and 39.88 dB there on the emitted netlist without the access resistors (doc/crossings.md).
+On the schematic without the access resistors, as CI signs it off, `tc` reads 58.94 ppm/C at ss_cold_low and `tc_kit` 58.15 ppm/C at sf_hot_low (`signoff sim` of `tc` and `tc_kit` with `signoff/bgr_0v6.toml` at 14b9326), so both rows hold at the seven corners. With the access resistors, `tc_kit` at sf_hot_low reads 60.56 ppm/C, over its limit, because the budget reads that row 1.7 ppm/C under the bench. A scan of R2/R1 over the simulated curves of both netlists at the seven corners finds 59.67 ppm/C at best, so the specification's corners can hold on both, with little room, and Giarb's model does not yet place R2/R1 there (`giarb:miss:tc_room_extraction`). The budget holds I3/I1 at one below the hand-over. Giarb's own prediction of the equaliser's systematic offset (3.4 mV at sf, -40 C, 1.08 V, from `giarb::equaliser::voltages`) puts I3/I1 at 0.9996 there, and a trial of the budget that held it added 2.4 ppm/C to the sf rows with the kit's coefficient, about the 1.7 ppm/C that the budget misses. The trial was not kept, because working out the offset in every curve took the sizing to 24.6 s. Two crossings miss their limit (`tc_kit` at sf_hot_low_rlow, 63.54 ppm/C, and `psrr` at sf_cold_low, 39.97 dB) and stay in `signoff/pending`. No crossing was mended, so `signoff/bgr_0v6.toml` gains no corner. Before this sizing, the same benches read 60.96 ppm/C and 39.88 dB there on the emitted netlist without the access resistors (doc/crossings.md).
 
 ### Attempts at the margins
 
