@@ -63,7 +63,7 @@ build/netlist/giarb_pnp_array_access.txt: build/mag/giarb_pnp_array.mag giarb/pn
 # Tile the arrays in Magic batch, all in one run
 layout: build/mag/giarb_pnp_array.mag
 
-build/mag/giarb_pnp_array.mag: giarb/pnp_array.tcl giarb/layout/build.tcl giarb/layout/pnp_array.tcl giarb/layout/tile.tcl build/netlist/bgr_0v6.spice $(TILE_SOURCES) $(LEAVES)
+build/mag/giarb_pnp_array.mag: giarb/pnp_array.tcl giarb/layout/build.tcl giarb/layout/tile.tcl build/netlist/bgr_0v6.spice $(TILE_SOURCES) $(LEAVES)
 	$(TCLSH) giarb/giarb.tcl layout
 
 # Copy freshly emitted schematics over the committed ones

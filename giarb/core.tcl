@@ -7,7 +7,7 @@ package require giarb::limits
 package require giarb::ngspice
 
 namespace eval giarb::core {
-    namespace export solve set_ratio vgs_at tc_box quantize quantize_tap vref_curve conductance emitter_resistance built_point
+    namespace export solve set_ratio vgs_at tc_box tc_temps tc_corners quantize quantize_tap vref_curve conductance emitter_resistance built_core built_point
 
     # Sweep temperature in the tc bench's own steps
     variable temp_step 15
@@ -146,14 +146,20 @@ proc giarb::core::AccessOhms {core} {
 # built resistors at the corner's own sheet resistance. Returns R1, R2 and
 # the point as Point gives it.
 proc giarb::core::built_point {sizing corner temp} {
+    set core [built_core $sizing]
+    set factor [PassiveFactor $core [dict get $corner process] [dict get $corner passive] $temp flat]
+    return [dict create r1 [expr {[dict get $core r1_ohm] * $factor}] r2 [expr {[dict get $core r2_ohm] * $factor}] \
+        point [Point $core $corner $temp flat]]
+}
+
+# Core of a sizing with its built segment, R1 and R2 at the typical corner
+proc giarb::core::built_core {sizing} {
     set segment [dict get $sizing segment]
     set core [dict get $sizing core]
     dict set core segment_um [dict get $segment length_um]
     dict set core r1_ohm [expr {[dict get $segment units] * [dict get $segment unit_ohm]}]
     dict set core r2_ohm [expr {[dict get $sizing r2_over_r1] * [dict get $core r1_ohm]}]
-    set factor [PassiveFactor $core [dict get $corner process] [dict get $corner passive] $temp flat]
-    return [dict create r1 [expr {[dict get $core r1_ohm] * $factor}] r2 [expr {[dict get $core r2_ohm] * $factor}] \
-        point [Point $core $corner $temp flat]]
+    return $core
 }
 
 # Mirror ratio I3/I1. The drain equaliser holds M3 at the drain voltage of M1
@@ -190,15 +196,40 @@ proc giarb::core::Ptat {unit corner temp r1 ratio start {passive nom}} {
 # and the mirror ratio I3/I1, both with the simulator's flat resistors and
 # with the kit's coefficient on plain ones
 proc giarb::core::Sweep {core corner} {
-    variable temp_step
-    lassign [dict get $core temps] low high
     set result [dict create]
     foreach way {flat kit} {
         set rows {}
-        for {set temp $low} {$temp <= $high} {incr temp $temp_step} {
+        foreach temp [tc_temps {*}[dict get $core temps]] {
             lappend rows [Point $core $corner $temp $way]
         }
         dict set result $way $rows
+    }
+    return $result
+}
+
+# Temperatures of the tc bench from the lowest to the highest
+proc giarb::core::tc_temps {low high} {
+    variable temp_step
+    set temps {}
+    for {set temp $low} {$temp < $high} {incr temp $temp_step} {
+        lappend temps $temp
+    }
+    lappend temps $high
+    return $temps
+}
+
+# Conditions of the TC rows: every transistor corner of the limits with
+# every passive corner at both ends of the supply range, which holds the
+# specification's corners and every crossing of them
+proc giarb::core::tc_corners {limits} {
+    set processes [lsort -unique [lmap corner [giarb::limits::corners $limits] {dict get $corner process}]]
+    set result {}
+    foreach process $processes {
+        foreach passive $giarb::ngspice::passives {
+            foreach vdd [lsort -unique -real [giarb::limits::supply_range $limits]] {
+                lappend result [dict create name ${process}_$passive process $process passive $passive vdd $vdd]
+            }
+        }
     }
     return $result
 }
@@ -227,18 +258,11 @@ proc giarb::core::Worst {sweeps ratio span} {
     return $worst
 }
 
-# Sweeps of every transistor and passive corner at both ends of the supply
-# range, named PROCESS_PASSIVE
+# Sweeps of the TC rows' conditions, named PROCESS_PASSIVE, by supply
 proc giarb::core::TcSweeps {core limits} {
-    set processes [lsort -unique [lmap corner [giarb::limits::corners $limits] {dict get $corner process}]]
     set sweeps [dict create]
-    foreach process $processes {
-        foreach passive $giarb::ngspice::passives {
-            foreach vdd [lsort -unique -real [giarb::limits::supply_range $limits]] {
-                set corner [dict create name ${process}_$passive process $process passive $passive vdd $vdd]
-                dict set sweeps ${process}_$passive $vdd [Sweep $core $corner]
-            }
-        }
+    foreach corner [tc_corners $limits] {
+        dict set sweeps [dict get $corner name] [dict get $corner vdd] [Sweep $core $corner]
     }
     return $sweeps
 }

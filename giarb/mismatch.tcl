@@ -405,9 +405,9 @@ proc giarb::mismatch::cheapest {sizing target limits goal units {largest 64}} {
             }]]
             # Drop a lever that takes a device past the mismatch tables,
             # which cannot judge it
-            if {[catch {budget $sizing $target $limits {*}$arguments} next]} {
-                if {![string match "*outside the table*" $next]} {
-                    return -code error -errorinfo $::errorInfo $next
+            if {[catch {budget $sizing $target $limits {*}$arguments} next options]} {
+                if {[lrange [dict get $options -errorcode] 0 2] ne {GIARB TABLE OUTSIDE}} {
+                    return -options $options $next
                 }
                 continue
             }

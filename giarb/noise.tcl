@@ -110,21 +110,18 @@ proc giarb::noise::Emitter {unit process temp current freqs} {
 
 # Small-signal quantities of the sized block at one corner and temperature
 proc giarb::noise::operating_point {sizing target corner temp cload} {
-    set core [dict get $sizing core]
     set process [dict get $corner process]
     set vdd [dict get $corner vdd]
 
     # Resistors as built
-    set segment [dict get $sizing segment]
-    set r1 [expr {[dict get $segment units] * [dict get $segment unit_ohm]}]
-    set r2 [expr {[dict get $sizing r2_over_r1] * $r1}]
+    set core [giarb::core::built_core $sizing]
+    set r1 [dict get $core r1_ohm]
+    set r2 [dict get $core r2_ohm]
     set r3 [expr {[dict get $sizing r3_over_r1] * $r1}]
     set tap [dict get $sizing tap]
     if {![giarb::physics::decimal $tap] || $tap <= 0 || $tap > 1} {
         error "the tap fraction is \"$tap\", so the transfer from the pair's input to vref cannot be formed"
     }
-    dict set core r1_ohm $r1
-    dict set core r2_ohm $r2
 
     # Core currents and impedances at va and vb
     lassign [giarb::core::Point $core $corner $temp flat] - vbe1 - ratio ptat vsg1 branch

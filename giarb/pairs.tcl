@@ -87,12 +87,9 @@ proc giarb::pairs::main_pmos {sizing tap point} {
     # swing between two steps
     set vtail [expr {$vcm + 0.5}]
     foreach rounded {1 1 1 0 0} {
-        set vds [giarb::core::Clamp [expr {$vtail - $vg}] 0.1 0.9]
-        set vsb [giarb::core::Clamp [expr {$vdd - $vtail}] 0 0.4]
-        if {$rounded} {
-            set vds [format %.2f $vds]
-            set vsb [format %.2f $vsb]
-        }
+        set bias [expr {$rounded ? "Grid" : "giarb::core::Clamp"}]
+        set vds [$bias [expr {$vtail - $vg}] 0.1 0.9]
+        set vsb [$bias [expr {$vdd - $vtail}] 0 0.4]
         set vsg [giarb::core::vgs_at [dict get $pair device] $process \
             [expr {$half / ($finger_um * [dict get $pair fingers])}] -temp $temp -l [dict get $pair length] \
             -vds $vds -vsb $vsb]

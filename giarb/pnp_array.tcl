@@ -1,9 +1,10 @@
 # pnp array tiling
 
 package require Tcl 8.6
+package require giarb::tiles
 
 namespace eval giarb::pnparray {
-    namespace export devices cells rects labels netlist access access_read
+    namespace export devices cells rects labels plan netlist access access_read
 
     # Leaf cells and device
     variable unit_cell giarb_pnp_unit
@@ -71,10 +72,15 @@ proc giarb::pnparray::unit_center {column row} {
     return [list [expr {$column * $step + $half}] [expr {$row * $step + $half}]]
 }
 
-# Round a rectangle's corners to the 0.005 um grid
+# Round a rectangle's corners to the tiles' grid
 proc giarb::pnparray::snap {rect} {
     lassign $rect layer x1 y1 x2 y2
-    return [list $layer {*}[lmap value [list $x1 $y1 $x2 $y2] {format %.3f $value}]]
+    return [list $layer {*}[lmap value [list $x1 $y1 $x2 $y2] {giarb::tiles::snap $value}]]
+}
+
+# Return the tile's plan, in the form that the tile painter draws
+proc giarb::pnparray::plan {} {
+    return [dict create name giarb_pnp_array cells [cells] rects [rects] labels [labels]]
 }
 
 # List the leaves as {cell name x y turn}, units first

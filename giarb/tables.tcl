@@ -309,7 +309,7 @@ proc giarb::tables::Inside {name value axis path} {
     set high [lindex $axis end]
     set span [expr {max(abs($high), abs($low), 1e-300)}]
     if {$value < $low - $slack * $span || $value > $high + $slack * $span} {
-        error "$name $value is outside the table's $low to $high ($path)"
+        return -code error -errorcode {GIARB TABLE OUTSIDE} "$name $value is outside the table's $low to $high ($path)"
     }
     return [expr {$slack * $span}]
 }
@@ -592,18 +592,7 @@ proc giarb::tables::vgs_for {device corner density args} {
     set high [lindex $points $high]
 
     # Take each sweep's two rows about the step
-    set centre [expr {($low + $high) / 2.0}]
-    set terms {}
-    foreach {weight grid currents} $parts {
-        set index [expr {min([lsearch -bisect -real $grid $centre], [llength $grid] - 2)}]
-        lassign [lrange $grid $index $index+1] left right
-        lassign [lrange $currents $index $index+1] a b
-        if {$a > 0 && $b > 0} {
-            lappend terms $weight $left $right $a $b [expr {log($a)}] [expr {log($b)}]
-        } else {
-            lappend terms $weight $left $right $a $b "" ""
-        }
-    }
+    set terms [Terms $parts [expr {($low + $high) / 2.0}] $path]
 
     # Solve by Newton steps on the log of the current to well under a
     # nanovolt, halving the step wherever a Newton step would leave it
@@ -637,9 +626,10 @@ proc giarb::tables::vgs_for {device corner density args} {
     return $at
 }
 
-# Blended current of the sweeps at a VGS, found on each sweep as Along does
-proc giarb::tables::Current {parts at path} {
-    set current 0.0
+# Each sweep's weight and its two rows about a VGS, found as Along does, with
+# the logs of their currents where both are positive
+proc giarb::tables::Terms {parts at path} {
+    set terms {}
     foreach {weight grid currents} $parts {
         if {$at < [lindex $grid 0] || $at > [lindex $grid end]} {
             error "VGS $at is outside the sweep's [lindex $grid 0] to [lindex $grid end] ($path)"
@@ -647,15 +637,18 @@ proc giarb::tables::Current {parts at path} {
         set index [expr {min([lsearch -bisect -real $grid $at], [llength $grid] - 2)}]
         lassign [lrange $grid $index $index+1] left right
         lassign [lrange $currents $index $index+1] a b
-        set fraction [expr {double($at - $left) / ($right - $left)}]
         if {$a > 0 && $b > 0} {
-            set value [expr {exp((1 - $fraction) * log($a) + $fraction * log($b))}]
+            lappend terms $weight $left $right $a $b [expr {log($a)}] [expr {log($b)}]
         } else {
-            set value [expr {(1 - $fraction) * $a + $fraction * $b}]
+            lappend terms $weight $left $right $a $b "" ""
         }
-        set current [expr {$current + $weight * $value}]
     }
-    return $current
+    return $terms
+}
+
+# Blended current of the sweeps at a VGS
+proc giarb::tables::Current {parts at path} {
+    return [lindex [Blended [Terms $parts $at $path] $at] 0]
 }
 
 # Blended current of the sweeps at a VGS between two rows, and its slope

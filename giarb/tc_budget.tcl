@@ -7,11 +7,7 @@ package require giarb::core
 package require giarb::amp
 
 namespace eval giarb::tcbudget {
-    namespace export curve budget causes table choose corners amplifier
-    variable finger_um 4.0
-
-    # Temperatures of the tc bench
-    variable step 15
+    namespace export curve budget causes table choose amplifier
 
     # Causes in the order that they are added
     variable causes {curvature beta resistors mirror handover offset}
@@ -26,27 +22,6 @@ namespace eval giarb::tcbudget {
 proc giarb::tcbudget::causes {} {
     variable causes
     return $causes
-}
-
-# Temperatures of the tc bench over the limits' range
-proc giarb::tcbudget::Temps {low high} {
-    variable step
-    set temps {}
-    for {set temp $low} {$temp < $high} {incr temp $step} {
-        lappend temps $temp
-    }
-    lappend temps $high
-    return $temps
-}
-
-# Core of a sizing with its built resistors
-proc giarb::tcbudget::BuiltCore {sizing} {
-    set core [dict get $sizing core]
-    set segment [dict get $sizing segment]
-    dict set core segment_um [dict get $segment length_um]
-    dict set core r1_ohm [expr {[dict get $segment units] * [dict get $segment unit_ohm]}]
-    dict set core r2_ohm [expr {[dict get $sizing r2_over_r1] * [dict get $core r1_ohm]}]
-    return $core
 }
 
 # Main amplifier of a sizing, as the offset needs it
@@ -235,7 +210,7 @@ proc giarb::tcbudget::budget {sizing corner way limits {order ""}} {
     }
     lassign [giarb::limits::temperature_range $limits] low high
     set span [expr {$high - $low}]
-    set rows [curve [BuiltCore $sizing] [amplifier $sizing] $corner $way [Temps $low $high]]
+    set rows [curve [giarb::core::built_core $sizing] [amplifier $sizing] $corner $way [giarb::core::tc_temps $low $high]]
     set ratio [dict get $sizing r2_over_r1]
     set r3_ratio [dict get $sizing r3_over_r1]
 
@@ -253,22 +228,6 @@ proc giarb::tcbudget::budget {sizing corner way limits {order ""}} {
         vref [Vref $rows $ratio $r3_ratio $included] temps [lmap row $rows {dict get $row temp}]]
 }
 
-# Corners of the TC rows: every transistor corner of the limits with every
-# passive corner at both ends of the supply range, which holds the
-# specification's corners and every crossing of them
-proc giarb::tcbudget::corners {limits} {
-    set processes [lsort -unique [lmap corner [giarb::limits::corners $limits] {dict get $corner process}]]
-    set result {}
-    foreach process $processes {
-        foreach passive $giarb::ngspice::passives {
-            foreach vdd [lsort -unique -real [giarb::limits::supply_range $limits]] {
-                lappend result [dict create name ${process}_$passive process $process passive $passive vdd $vdd]
-            }
-        }
-    }
-    return $result
-}
-
 # R2/R1 with the least worst box of both ways, with every cause of the
 # budget in place, searched either side of a first ratio. The corners of the
 # specification bind, and until the block is extracted they are held both
@@ -282,7 +241,7 @@ proc giarb::tcbudget::corners {limits} {
 proc giarb::tcbudget::choose {core amplifier limits first margin} {
     lassign [giarb::limits::temperature_range $limits] low high
     set span [expr {$high - $low}]
-    set temps [Temps $low $high]
+    set temps [giarb::core::tc_temps $low $high]
     set bare $core
     dict set bare re1 0.0
     dict set bare re2 0.0
@@ -294,7 +253,7 @@ proc giarb::tcbudget::choose {core amplifier limits first margin} {
     }
     set spec {}
     set crossings {}
-    foreach corner [corners $limits] {
+    foreach corner [giarb::core::tc_corners $limits] {
         foreach way {flat kit} {
             set rows [curve $core $amplifier $corner $way $temps]
             if {[list [dict get $corner process] [dict get $corner passive]] in $binding} {
@@ -325,7 +284,7 @@ proc giarb::tcbudget::choose {core amplifier limits first margin} {
 proc giarb::tcbudget::table {sizing limits} {
     variable causes
     set rows {}
-    foreach corner [corners $limits] {
+    foreach corner [giarb::core::tc_corners $limits] {
         foreach way {flat kit} {
             set budget [budget $sizing $corner $way $limits]
             set row [list [dict get $corner process] [dict get $corner passive] [dict get $corner vdd] $way]

@@ -360,6 +360,25 @@ test budget-1.4 {a lever that is not a number above zero is refused} -body {
     giarb::mismatch::budget $sizing $target $limits -pair_area 0
 } -returnCodes error -result {budget: -pair_area must be a number above zero, got "0"}
 
+test cheapest-1.1 {the cheapest path drops a lever that leaves the mismatch tables and goes on} -body {
+    puts "mismatch: walking the cheapest path to the end of every lever"
+    set steps [giarb::mismatch::cheapest $sizing $target $limits 0.0 {} 64]
+    set widest 0.0
+    foreach step $steps {
+        set widest [expr {max($widest, [dict get $step options pair_area])}]
+    }
+    set density [expr {[dict get $sizing noise op branch] * [dict get $sizing tail ratio] / 2.0 \
+        / (4.0 * [dict get $sizing pair fingers] * $widest)}]
+    puts [format "mismatch: the pair went to %g times its area, %.3g A/um" $widest $density]
+    list [expr {[llength $steps] > 1}] [expr {$widest > 1}] [expr {$density >= 1e-10}]
+} -result {1 1 1}
+
+test cheapest-1.2 {an error other than a table's edge stops the cheapest path} -body {
+    set broken $sizing
+    dict set broken pair device nokit
+    giarb::mismatch::cheapest $broken $target $limits 0.0 {} 64
+} -returnCodes error -match glob -result {*nokit*}
+
 # Characterisation conversion on the committed case
 
 # Each case point holds five draws, 3, 1, -2, -4 and 2 steps off the mean, so

@@ -41,7 +41,7 @@ proc near {value expected tolerance} {
 # Core of the sizing with its built resistors and chosen access resistance
 proc built {{re1 ""} {re2 ""}} {
     global sizing
-    set core [giarb::tcbudget::BuiltCore $sizing]
+    set core [giarb::core::built_core $sizing]
     if {$re1 ne ""} {
         dict set core re1 $re1
         dict set core re2 $re2

@@ -5,7 +5,6 @@ cd $root
 lappend auto_path [file join $root giarb]
 package require giarb::pnparray
 package require giarb::tiles
-source [file join $root giarb layout pnp_array.tcl]
 source [file join $root giarb layout tile.tcl]
 
 # Take the tiles and the sized netlist from the layout command

@@ -2,10 +2,28 @@
 
 namespace eval giarb::layout {}
 
-# Build one tile in the edit cell, from its plan where it has one
+# Place one leaf with its lower-left corner at x y microns
+proc giarb::layout::place {cell name x y {orientation 0}} {
+    # Stop at a missing leaf, which Magic would place as an empty cell
+    if {![file exists [file join cells $cell.mag]]} {
+        error "leaf cell cells/$cell.mag is missing"
+    }
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $cell $orientation
+    identify $name
+}
+
+# Paint a rectangle given in microns
+proc giarb::layout::rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Build one tile in the edit cell from its plan. The pnp array's plan needs
+# no netlist.
 proc giarb::layout::build {tile netlist} {
     if {$tile eq "pnp_array"} {
-        pnp_array
+        draw [giarb::pnparray::plan]
         return
     }
     if {$netlist eq ""} {
