@@ -265,17 +265,26 @@ proc giarb::tcbudget::choose {core amplifier limits first margin} {
     }
 
     # Hold the crossings as well while they keep the margin
-    set included [lrange [causes] 1 end]
     set r3_ratio [dict get $amplifier r3_over_r1]
     set limit [expr {min([giarb::limits::bound $limits tc max], [giarb::limits::bound $limits tc_kit max]) - $margin}]
-    lassign [Least [list giarb::tcbudget::WorstAt [concat $spec $crossings] $r3_ratio $included $span] $first] ratio worst
-    set held [expr {$worst <= $limit}]
-    if {!$held} {
-        set ratio [lindex [Least [list giarb::tcbudget::WorstAt $spec $r3_ratio $included $span] $first] 0]
-    }
+    lassign [Pick $spec $crossings $r3_ratio $limit $first $span] ratio held
+    set included [lrange [causes] 1 end]
     set with_access [lmap {rows -} $spec {set rows}]
     return [list $ratio [WorstAt $spec $r3_ratio $included $span $ratio] \
         [WorstAt [concat $with_access $crossings] $r3_ratio $included $span $ratio] $held]
+}
+
+# R2/R1 for the least worst box over the specification's curves and the
+# crossings' together, while that worst stays at or under a limit, or else
+# over the specification's alone. Returns the ratio and whether the
+# crossings were held.
+proc giarb::tcbudget::Pick {spec crossings r3_ratio limit first span} {
+    set included [lrange [causes] 1 end]
+    lassign [Least [list giarb::tcbudget::WorstAt [concat $spec $crossings] $r3_ratio $included $span] $first] ratio worst
+    if {$worst <= $limit} {
+        return [list $ratio 1]
+    }
+    return [list [lindex [Least [list giarb::tcbudget::WorstAt $spec $r3_ratio $included $span] $first] 0] 0]
 }
 
 # Budgets of a sizing at every transistor and passive corner and both ends

@@ -194,6 +194,49 @@ test choose-1.2 {a corner whose box rises past the other's moves the choice towa
     expr {$steeper < $even}
 } -result 1
 
+# The same bow as rows of the budget, with every cause but the bare core at nothing
+proc bow_rows {best curvature} {
+    lmap row [dict get [bow $best $curvature] flat] {
+        lassign $row temp va drop
+        dict create temp $temp va $va drop $drop alpha_va 0.0 alpha_drop 0.0 below 1.0 above 1.0 offset 0.0
+    }
+}
+
+# Worst box of the two bows together at their joint best R2/R1
+proc joint_worst {spec crossing} {
+    set sets [list $spec $crossing]
+    set included [lrange [giarb::tcbudget::causes] 1 end]
+    lassign [giarb::tcbudget::Least [list giarb::tcbudget::WorstAt $sets 1.0 $included 165] 9.1] ratio worst
+    return [list $ratio $worst]
+}
+
+test pick-1.1 {a crossing whose joint box lies just under the limit joins the choice} -body {
+    set spec [bow_rows 9.0 1e-7]
+    set crossing [bow_rows 9.2 1e-7]
+    lassign [joint_worst $spec $crossing] joint worst
+    lassign [giarb::tcbudget::Pick [list $spec] [list $crossing] 1.0 [expr {$worst + 0.01}] 9.1 165] ratio held
+    list $held [expr {abs($ratio - $joint) < 1e-6}]
+} -result {1 1}
+
+test pick-1.2 {a crossing whose joint box lies just over the limit leaves the choice to the specification} -body {
+    set spec [bow_rows 9.0 1e-7]
+    set crossing [bow_rows 9.2 1e-7]
+    lassign [joint_worst $spec $crossing] joint worst
+    set alone [lindex [giarb::tcbudget::Least [list giarb::tcbudget::WorstAt [list $spec] 1.0 \
+        [lrange [giarb::tcbudget::causes] 1 end] 165] 9.1] 0]
+    lassign [giarb::tcbudget::Pick [list $spec] [list $crossing] 1.0 [expr {$worst - 0.01}] 9.1 165] ratio held
+    puts "tc_budget: joint R2/R1 [format %.4f $joint], the specification's alone [format %.4f $alone], picked [format %.4f $ratio]"
+    list $held [expr {abs($ratio - $alone) < 1e-6}] [expr {abs($ratio - $joint) > 0.01}]
+} -result {0 1 1}
+
+test pick-1.3 {the specification's and the crossings' curves in either order give the same joint choice} -body {
+    set one [bow_rows 9.0 1e-7]
+    set two [bow_rows 9.2 1.1e-7]
+    lassign [giarb::tcbudget::Pick [list $one] [list $two] 1.0 1000.0 9.1 165] first
+    lassign [giarb::tcbudget::Pick [list $two] [list $one] 1.0 1000.0 9.1 165] second
+    expr {abs($first - $second) < 1e-6}
+} -result 1
+
 test choose-1.3 {the offset-aware choice over every corner lies within the search around the core's own} -body {
     set first [dict get $sizing core core_ratio]
     set chosen [dict get $sizing core r2_over_r1]

@@ -84,14 +84,14 @@ The leaves of the other tiles (the resistor segment and its dummy, the lvt finge
 | `tests/characterisation.test` | the ngspice runner's refusals, the kit's sections and model cards, one point of each kind of table figure against a second simulation or a hand value, on the tables that `make` built, and the mismatch samples: a draw for each instance, repeated by a fixed seed and gone with the switch off, and each kind of sigma against the kit's matching constant |
 | `tests/tables.test` | the table reader on small tables in `tests/cases/tables/`, whose round values give every expected answer in closed form, with its edges and its refusals |
 | `tests/core.test` | the core solver against a hand calculation of R1, R2/R1 and R3/R1 at tt and 27 C, the box TC, the segment strings, and the headroom margins with a case just past the margin and a missing table |
-| `tests/tc_budget.test` | the pnp's VBE at the three passive corners against ngspice, the PTAT current at the low, nominal and high passives and with the emitter access resistance against hand calculations, R2/R1 chosen between two corners in both orders and moved by a steeper one, the tap strings split together, and the TC budget: its parts summed forward and backward, its refusals of a missing or garbled table and a wrong order, and its box at tt against the `tc` bench |
+| `tests/tc_budget.test` | the pnp's VBE at the three passive corners against ngspice, the PTAT current at the low, nominal and high passives and with the emitter access resistance against hand calculations, R2/R1 chosen between two corners in both orders and moved by a steeper one, a crossing that joins the choice just under the limit and leaves it to the specification's corners just over it, the tap strings split together, and the TC budget: its parts summed forward and backward, its refusals of a missing or garbled table and a wrong order, and its box at tt against the `tc` bench |
 | `tests/vgs_search.test` | the VGS search against a plain bisection at every corner, its floor and ceiling, its refusals, and a table in `tests/cases/vgs_search/` whose sweeps have grids of their own |
 | `tests/benches.test` | the `op`, `tc`, `line`, `startup`, `noise` and `psrr` benches on stand-in cells in `tests/cases/benches/` with known answers, the rails just inside and just outside on each side, a point found again in finer steps, a block that has not started and one that runs at the wrong VREF, the block with the pnp tile's emitter resistors and with R2 20 % high, and the template filling |
 | `tests/command_bench.test` | the kit-resistor replacement against the kit device's own `.op`, the body noise of `noise_body` against 4kTR through one pole, the refusals, the probe insertion, the phase margin of known two-pole loops in `tests/cases/command_bench/` at `vg` and at `sg` (the equaliser's loop, just under and just over 60 deg, reversed, and without `sg`), and the refusal of a loop point under the `start` row's floor or still swinging |
 | `tests/noise.test` | the noise integration against the closed form of a white floor with a 1/f corner through one pole, the sum in power in both orders, the budget's R3 line against 2kT/(pi C), and a missing table or a transfer that cannot be formed |
 | `tests/equaliser.test` | the drain equaliser: its fingers from the target's shares and the refusal of a leg over half a branch, the mirror ratio of the TC prediction in both orders of VBE1 against VREF, the series device's drain voltage at tt, -40 C and 1.2 V by hand, the headroom rows with a margin just past the least one and a missing table, the PSRR terms against hand figures, the device biases with the output at the pull-up's current and their refusal above the hand-over, and the series gate, the offset, the DC gain and the crossover against ngspice runs of the emitted netlist |
 | `tests/pairs.test` | the input pair candidates at 1.08 V: the points at the lowest supply, each pair type of both amplifiers with a margin just past its least one, the drain voltages against the nodes that set them, the PMOS pair's tap, the least-margin pick in both orders, the report's sentence from made-up figures, and the refusal of the made-up kit `nokit` |
-| `tests/mismatch.test` | the mismatch budget: the sum in power in both orders, resistor strings by hand, every gain against a numerical solve of the core's equations, the refusal of a device, length or unit with no mismatch entry and of a missing or garbled table, the input pair's line against a hand Pelgrom figure from the sampled constant, the lever options, and the conversion of a small committed case in `tests/cases/mismatch/` |
+| `tests/mismatch.test` | the mismatch budget: the sum in power in both orders, resistor strings by hand, every gain against a numerical solve of the core's equations, the refusal of a device, length or unit with no mismatch entry and of a missing or garbled table, the input pair's line against a hand Pelgrom figure from the sampled constant, the lever options, the cheapest path dropping a lever that leaves the tables and stopping at any other error, and the conversion of a small committed case in `tests/cases/mismatch/` |
 | `tests/levers.test` | the capacitor at `vref` just under its settling bound, the supply-current share of the tail ratios, the PSRR prediction, and the segment length of the emitted resistors |
 | `tests/check.test` | the prediction check: pairs just inside and just outside 15 % in both orders, the worst pick in both orders, a prediction that is not a number, the open list's rows, the noise and operating-point readers on files in `tests/cases/check/` with a device missing, a garbled line and an unfinished log, an operating point that did not converge in ngspice, the groups of the emitted netlist against the sizing, and a bench script run with its own environment |
 | `tests/loop.test` | the phase margin of a three-pole loop and of zeros on either side against hand figures, the refusal of a pole at or below zero, a garbled or missing figure and a loop with no crossover, both loop models at tt and at the cold corners (their poles by node, the tail's share of the mirror's zero, a quarter of Cc), the auxiliary loop's refusal above the hand-over, and the MIM unit at the passive corners |

@@ -102,6 +102,8 @@ The sizing was timed on one core of this machine with `/usr/bin/time -v taskset 
 | 365f114 | with the VGS search | 8.5 to 8.6 | 8.0 to 8.1 | 707 |
 | 14b9326 | the core at every passive corner, the offset-aware choice of R2/R1 and the TC budget | 14.3 | 13.6 | 786 |
 
+The sizing is not held under 15 s on every core. With the code of fd8de8f, on this machine with nothing else running, it took 14.3 and 14.9 s pinned to core 4, but 16.3 to 20.7 s in five runs pinned to cores 2, 5 and 6, and the code of 14b9326 took 19.1 s on core 5 in the same hour, while the code of 365f114 with the VGS search took 8.1 s on core 4 (`giarb:miss:sizing_time`).
+
 The sizing of 14b9326 sweeps 30 transistor and passive corners instead of seven, in the `tc` bench's 15 C steps instead of 5 C, and works out the TC budget at each. About 3.5 s of its time is the first reading of the ten MOS tables, which also hold most of the memory.
 
 The characterisation now runs the pnp units at every passive corner, so `make tables` runs 43 ngspice runs instead of 33. The ten added runs take about 2 s each on one core.
