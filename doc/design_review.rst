@@ -630,3 +630,9 @@ access resistors of the extracted pnp tile added, without mismatch samples
        the change (0.4 Ohm less on Q1).
      - ``route-1.1`` to ``route-1.6`` in ``tests/pnp_array.test``; the
        tile's DRC, LVS and extraction in ``signoff run``.
+   * - tiles
+     - The extracted resistor, pair and mirror tiles in the top level take
+       ``pm`` under 60 deg at ss_cold_high; with the kit's resistor
+       coefficient, ``settle`` fails at ss_cold_low.
+     - Open; the block's layout must mend both.
+     - Rows ``pm`` and ``settle`` of signoff/pending.
