@@ -34,7 +34,7 @@ The amplifier's systematic offset (`d3` against `va`, 2.6 mV at ss_cold_low in s
 |---|---|---|
 | `vdd` | supply | 1.08 to 1.32 V |
 | `vss` | ground | substrate and pnp collectors |
-| `vref` | output | 0.60 V, loaded by 10 pF in the testbenches. `vref` is the top of R3 (622 kOhm in the sizing report of 5eb4423), so it takes no DC load: a current drawn from it moves VREF by that current times R3, and a load that draws current needs a buffer |
+| `vref` | output | 0.60 V at the top of R3 (622 kOhm in the sizing report of 5eb4423), loaded by 10 pF in the testbenches. It takes no DC load: a current drawn from it moves VREF by that current times R3, so a load that draws current needs a buffer |
 
 ## Running Giarb
 
@@ -289,7 +289,7 @@ These figures are from the `signoff run` inside `.ci/run` on a clean clone of co
 | `noise_low` (stretch) | at most 60 uV | 143.5 uV, missed | tt |
 | `vref_3sigma` (stretch) | 0.588 to 0.612 V | 0.567 to 0.639 V, missed | tt, 30 samples |
 
-Every binding row is met on the schematic at the specification's corners. `tc` and `tc_kit` hold with 1.1 and 1.9 ppm/C to spare, and with the pnp tile's access resistors `tc_kit` at sf_hot_low reads 60.56 ppm/C (section Temperature coefficient). The equaliser brought `line` from 3.21 mV to 0.31 mV. The `stb` and `startup` benches run on the schematic top, which holds none of the tiles, and with the extracted resistor array, input pair and mirror tiles put in place of their schematic devices the core loop's phase margin already falls under the `pm` row at ss_cold_high, and with the kit's resistor temperature coefficient, which ngspice drops, settling also misses the `settle` row at ss_cold_low, -40 C. The `tc`, `tc_kit` and `psrr` rows are corner figures without mismatch, as the specification sets them, and are met at its corners; under the kit's mismatch the block, which is not trimmed, takes some dies over the TC limit at tt and under 40 dB of PSRR at fs_cold_low.
+Every binding row is met on the schematic at the specification's corners. `tc` and `tc_kit` hold with 1.1 and 1.9 ppm/C to spare, and with the pnp tile's access resistors `tc_kit` at sf_hot_low reads 60.56 ppm/C (section Temperature coefficient). The equaliser brought `line` from 3.21 mV to 0.31 mV. The `stb` and `startup` benches run on the schematic top, which holds none of the tiles; with the extracted resistor array, input pair and mirror tiles in place of their schematic devices, the core loop's phase margin already falls under the `pm` row at ss_cold_high, and settling misses the `settle` row at ss_cold_low, -40 C once the kit's resistor temperature coefficient, which ngspice drops, is restored as well. The `tc`, `tc_kit` and `psrr` rows are corner figures without mismatch, as the specification sets them, and are met at its corners; under the kit's mismatch the block, which is not trimmed, takes some dies over the TC limit at tt and under 40 dB of PSRR at fs_cold_low.
 
 ### Noise and the levers
 
